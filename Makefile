@@ -1,0 +1,48 @@
+# wimcells build
+
+PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := st_not st_not_nonmerged
+SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml
+
+MAG := $(CELLS:%=build/mag/%.mag)
+SPICE := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all test signoff sizing clean
+.SECONDARY:
+all: $(MAG) $(SPICE)
+
+# Write schematics and Magic scripts from the cell descriptions
+build/views.stamp: $(SOURCES)
+	$(PYTHON) -m wimcells.build --fingers sizing/fingers.toml --out build
+	touch $@
+
+build/xschem/%.sch build/tcl/%.tcl: build/views.stamp
+	@test -f $@
+
+# Draw each layout in Magic
+build/mag/%.mag: build/tcl/%.tcl
+	@mkdir -p build/mag
+	cd build/mag && magic -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl </dev/null >$*.magic.log 2>&1
+	@test -f $@ || { echo "magic wrote no $@; see build/mag/$*.magic.log"; exit 1; }
+
+# Netlist each schematic for LVS and the benches
+# xschem gets an undo store in memory, because runs that start together can
+# otherwise exit without a netlist.
+build/spice/%.spice: build/xschem/%.sch
+	@mkdir -p build/spice
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+		-o $(CURDIR)/build/spice -N $*.spice $< >build/spice/$*.xschem.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/cells.toml
+
+clean:
+	rm -rf build

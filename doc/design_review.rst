@@ -1,0 +1,202 @@
+Design review
+=============
+
+This page keeps the findings of the review of the plan, one row for each,
+with the test or run that covers it. So far the project builds the
+primitives, ``st_not`` in the merged and non-merged styles, its ``not``
+bench and ``signoff/cells.toml``, so most of these tests are still to come.
+When a finding's test comes with a later block, you find that block named in
+the row, and the finding stays open until the block lands.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1. A transmission-gate write loses a held 0 at fs
+     - serious
+     - At fs, 50 C the off pfet of a transmission gate leaks far more than
+       the keeper's nfet can sink, so a stored 0 flips while the data line
+       holds 1 for another row. A keeper wide enough to hold it then loses a
+       write of 1 at sf.
+     - The bitcell is a clocked latch of ST gates. The write inverter drives
+       S only while the write line is high, the keeper is cut meanwhile, and
+       every pfet cut is a shielded pair.
+     - The ``latch`` bench of ``bitcell`` at every corner (held 0 and held 1
+       against the opposite data line, a write of each value), and the
+       checkerboard of the ``pattern`` bench of ``array8x8``. Neither is
+       built yet.
+     - open: comes with ``bitcell`` and ``array8x8``
+   * - R2. A write of 0 loses to the keeper's pull-up at fs
+     - serious
+     - At fs the nfets of the write path are so much weaker than the
+       keeper's pfet pull-up that a write of 0 leaves S high, even with very
+       wide nfets.
+     - No write is a contest between device types. Both stacks of the keeper
+       are cut during a write, and its pfet cut is shielded as in R1.
+     - The ``writetrip`` and ``latch`` benches of ``bitcell`` at fs, 0 C and
+       fs, 50 C, not built yet.
+     - open: comes with ``bitcell``
+   * - R3. Data changes before the write line falls
+     - serious
+     - A controller that lowers ``EN`` and sets the next ``D`` at once lets
+       ``D`` reach the data line through fewer gates than the write line
+       takes to fall. The word just written then takes the next word's data.
+     - Setup time, hold time and the shortest ``EN`` pulse are derived from
+       the slowest and fastest paths, characterised at every corner and
+       carried in the datasheet, the Liberty file and the Verilog model,
+       which drives X on a violation.
+     - The ``pattern`` bench of ``array8x8``, which changes ``A``, ``D`` and
+       ``RW`` exactly one specified hold time after ``EN`` falls, and a
+       Verilog test of the violation. Neither is built yet.
+     - open: comes with ``array8x8`` and its Verilog model
+   * - R4. The hold steps count in the binding level rows
+     - serious
+     - If the level figures and ``pattern.ok`` include the 100 mV hold step,
+       a low output there settles far outside the band, and ``level_low``,
+       ``level_high`` and ``monte_carlo`` fail for a supply that no binding
+       row covers.
+     - ``pattern.pass``, ``pattern.ok`` and the level figures come only from
+       steps at the corner's supply before the last hold. The read-backs
+       after a hold decide only ``pattern.hold_mv``.
+     - A unit test of the pattern post script on a recorded case whose
+       100 mV step is out of band while every step at the corner's supply is
+       inside. It comes with the ``pattern`` bench of ``array8x8``.
+     - open: comes with ``array8x8``
+   * - R5. CI runs past 60 minutes
+     - serious
+     - The runs of the extracted tile that the specification and the faults
+       ask for would take well over the hour on 2 cores at the measured speed
+       of a 64-latch netlist.
+     - The trim bench is a DC sweep, and one pattern transient has a budget
+       of 30 s of one core, measured before the tile's layout is finished.
+       The levers are saved nodes, fewer devices and fewer steps, never fewer
+       runs.
+     - The CI log of every landing, and ``doc/ci_budget.rst``, which records
+       each step's wall time.
+     - partly: the tile's run time is not measured yet
+   * - R6. The trim range would make every gate huge
+     - serious
+     - Covering the fs corner with parallel nfet spares alone needs hundreds
+       of times the pfet width in nfets, which puts the bitcell far above the
+       specification's area.
+     - Coarse trim steps bypass series pfet fingers with metal, fine steps
+       strap in parallel nfet spares, and the codes step in equal ratios.
+     - The sizing solver's test that the codes cover every corner, the
+       ``trim`` bench of ``array8x8`` at every corner, and the
+       ``bitcell_area`` row of ``bitcell``. None is built yet.
+     - open: comes with the sizing solver, ``bitcell`` and ``array8x8``
+   * - R7. Spare fingers push leakage past the limit
+     - serious
+     - In every ST gate one pfet group is off with the full supply across
+       it. One more spare finger in each such group takes the tile past the
+       specification's leakage per bit.
+     - A parallel spare that is left out has its drain strapped to its source
+       and its gate off, a bypassed series finger carries no current, and the
+       finger search rejects counts over the leakage limit.
+     - The ``leakage`` row of ``array8x8``, and a hand count of off-current
+       per bit compared with it. Neither exists yet.
+     - open: comes with ``array8x8``
+   * - R8. Timing of the lower-supply runs
+     - minor
+     - At 100 mV a gate is many times slower than at 250 mV. A pattern timed
+       for 250 mV then fails the stretch rows because of the bench, and a
+       short hold can pass a latch that would lose its data.
+     - The bench stretches its timing exponentially with the supply drop and
+       holds for at least ten gate delays of the hold supply.
+     - The ``operation_150mv`` and ``operation_100mv`` stretch rows of
+       ``array8x8``, and a unit test of the timing function that comes with
+       the ``pattern`` bench.
+     - open: comes with ``array8x8``
+   * - R9. The keeper fault patch could be undone by the build
+     - minor
+     - The ``keeper_sf`` fault patches ``sizing/fingers.toml``. If the build
+       regenerated that file, the fault would never be planted.
+     - The build reads the committed file and never rewrites it.
+       ``make sizing`` writes into ``build/sizing/``, and a unit test
+       compares the two.
+     - ``tests/test_fingers.py::test_build_never_rewrites_fingers``, then the
+       ``keeper_sf`` fault entry and a check that the patched counts reach
+       the extracted netlist.
+     - test exists; the fault entry keeper_sf comes with the bitcell
+   * - R10. The trim fault needs a corner with one code in the window
+     - minor
+     - If two codes lie inside the window at every corner, the calibration
+       picks the other one and ``trim_rise`` passes with the patch in place.
+     - The patch goes on the code picked at the corner with the fewest codes
+       inside the window. If no corner has only one, the entry stays and is
+       listed as a miss.
+     - The ``trim_short`` fault entry, which needs the ``trim`` bench of
+       ``array8x8``.
+     - open: comes with ``array8x8``
+   * - R11. Write time at ss, 0 C
+     - minor
+     - The stored node settles only after the write inverter and then the
+       driver have switched, which at ss, 0 C takes longer than the stretch
+       row allows.
+     - None is needed for sign-off, because the row is a stretch row. The
+       write time is measured and printed at every corner.
+     - The ``write_time`` row of ``array8x8``, not built yet.
+     - open: comes with ``array8x8``
+   * - R12. Characterisation budget
+     - minor
+     - The CI time set aside for characterisation covers too few runs of the
+       tile for every arc from ``A``, ``D``, ``RW`` and ``EN`` to ``Q`` at two
+       corners.
+     - The Liberty configuration is budgeted from a measured run when it is
+       locked.
+     - The run-time measurement that comes with the Liberty work.
+     - open: comes with the Liberty
+   * - R13. The fixes of R1 and R2 tried in a deck
+     - serious
+     - A schematic run of the clocked latch over five corners showed four
+       faults. A shunt gated by the write line loses a held 1, a strong
+       feedback pfet spoils the high level, wider nfets alone cannot balance
+       the pull-ups, and one set of counts must span the whole ratio range.
+     - Where a node can hold either value, its shunt is gated by that node.
+       Feedback devices stay within a few times their drivers, pull-ups are
+       weakened by series pfet fingers, and the finger search centres the
+       counts and includes the latch at every corner.
+     - The ``latch`` bench of ``bitcell`` at every corner, and the sizing
+       solver's report of the switching points per corner. Neither is built
+       yet.
+     - open: comes with ``bitcell`` and the sizing solver
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 24 18 18
+
+   * - Case
+     - Where
+     - Outcome
+     - Covered by
+   * - 1. Setting ``RW`` to 0 just after a read can overwrite the word that
+       was read, because ``RW`` reaches the row drivers before the fall of
+       ``EN`` has passed through the decoder.
+     - ``decoder3to8`` and ``rowdrv``, the change from read to write
+     - PENDING-LEAD
+     - PENDING-LEAD
+   * - 2. A pattern followed only by its inverse never writes half of the
+       bits from 1 to 0, so a mismatch sample whose keeper is too strong can
+       still pass the ``monte_carlo`` row.
+     - the ``pattern`` bench of ``array8x8``
+     - PENDING-LEAD
+     - PENDING-LEAD
+   * - 3. The spare fingers that the fs trim code needs would make every
+       gate enormous, about 600 um of nfet per group.
+     - the trim steps and the sizing solver
+     - PENDING-LEAD
+     - PENDING-LEAD

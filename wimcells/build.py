@@ -1,0 +1,46 @@
+"""Cell view writer"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from wimcells import fingers
+from wimcells.cells import st_not
+
+# Cells that the build draws, with their styles
+CELLS = [
+    (st_not, "merged"),
+    (st_not, "non-merged"),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write xschem schematics and Magic scripts of every cell.")
+    parser.add_argument("--fingers", default="sizing/fingers.toml", help="finger counts to read")
+    parser.add_argument("--out", default="build", help="build folder")
+    parser.add_argument("--kit", default="sky130", help="process kit")
+    args = parser.parse_args(argv)
+
+    # Refuse kits that the package does not draw for
+    from wimcells.kit import KitError, kit
+    try:
+        kit(args.kit)
+        table = fingers.load(args.fingers)
+    except (KitError, fingers.FingersError) as error:
+        print(f"wimcells.build: {error}", file=sys.stderr)
+        return 2
+
+    # Write each cell's views
+    out = Path(args.out)
+    (out / "xschem").mkdir(parents=True, exist_ok=True)
+    (out / "tcl").mkdir(parents=True, exist_ok=True)
+    for module, style in CELLS:
+        drawn = module.build(table, style)
+        (out / "xschem" / f"{drawn.name}.sch").write_text(drawn.schematic)
+        (out / "tcl" / f"{drawn.name}.tcl").write_text(drawn.tcl)
+        print(f"wrote {drawn.name}: {len(drawn.fingers)} fingers, {len(drawn.layout.rects)} shapes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

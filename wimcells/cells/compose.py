@@ -1,0 +1,206 @@
+"""Single-stage cell assembly"""
+
+from dataclasses import dataclass
+
+from wimcells.fingers import groups as read_groups
+from wimcells.geometry import Label, Layout, magic_tcl
+from wimcells.network import check_series_parallel, non_merged, place
+from wimcells.primitives.deep_nwell import draw_deep_nwell
+from wimcells.primitives.finger_row import TRACK_WIDTH, draw_row
+from wimcells.primitives.tap_ring import RING_WIDTH, draw_tap_ring
+from wimcells.rules import rule
+from wimcells.xschem import schematic
+
+STYLES = ("merged", "non-merged")
+
+# Clearances of the assembly, in nanometres
+ROW_TO_RING = 250        # li and metal 1 of a row to the inner edge of its tap ring
+TAP_TO_WELL = 200        # p+ tap ring to n-well, over difftap.11
+WELL_TO_ROW = 200        # n-well edge to the outermost shape of the pfet row
+REGION_MARGIN = 300      # rows and rings to the inner edge of the n-well ring
+GUARD_GAP = 300          # n-well ring to the guard ring, over difftap.11
+COLUMN_WIDTH = 260       # metal 2 column, via.1a plus 2 x m2.4
+COLUMN_PITCH = 400
+COLUMN_START = 300
+TIE_PAD = (320, 260)     # metal 1 pad of a ring tie, holding mcon and via 1
+
+
+@dataclass
+class Cell:
+    """What a single-stage cell is made of."""
+
+    name: str
+    title: str
+    ports: list
+    groups: dict
+    counts: str
+    supply: str = "VDD"
+    ground: str = "VSS"
+
+
+@dataclass
+class Drawn:
+    """A cell's layout, its Magic script, its schematic and its devices."""
+
+    name: str
+    layout: Layout
+    tcl: str
+    schematic: str
+    fingers: list
+    ports: list
+
+
+def _tracks(islands, gate_nets, ports):
+    """Return the diffusion and gate nets of a row that need metal tracks."""
+    columns = {}
+    for island in islands:
+        for net in island.nets:
+            columns[net] = columns.get(net, 0) + 1
+    port_names = [p for p, _ in ports]
+    diffusion = [n for n in port_names if n in columns]
+    diffusion += sorted(n for n, count in columns.items() if n not in port_names and count > 1)
+    gates = [n for n in port_names if n in gate_nets] + sorted(n for n in gate_nets if n not in port_names)
+    return diffusion, gates
+
+
+def _column_nets(ports, track_sets):
+    """Return the nets that a metal 2 column joins across rows and sides."""
+    counts = {}
+    for tracks in track_sets:
+        for net in tracks:
+            counts[net] = counts.get(net, 0) + 1
+    port_names = [p for p, _ in ports]
+    return port_names + sorted(n for n, c in counts.items() if c > 1 and n not in port_names)
+
+
+def _via(layout, x, y):
+    """Drop via 1 with its metal 1 and metal 2 cover at (x, y)."""
+    half = rule("via.1a.magic") // 2
+    layout.add("via1", x - half, y - half, x + half, y + half)
+
+
+def _tie(layout, x, y):
+    """Tie a ring's li up to metal 2 at (x, y)."""
+    half = rule("ct.1") // 2
+    width, height = TIE_PAD
+    layout.add("mcon", x - half, y - half, x + half, y + half)
+    layout.add("metal1", x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+    _via(layout, x, y)
+
+
+def compose(cell, table, style):
+    """Draw a cell of one nfet row and one pfet row under a deep n-well."""
+    if style not in STYLES:
+        raise ValueError(f"{cell.name}: unknown style {style!r}, expected one of {', '.join(STYLES)}")
+    groups = read_groups(table, cell.counts, cell.groups)
+    unit = table["unit"]
+    widths = {"nfet": unit["nfet_width_nm"], "pfet": unit["pfet_width_nm"]}
+    length = unit["length_nm"]
+    port_names = [p for p, _ in cell.ports]
+    layout = Layout()
+
+    # Order fingers of each row; both styles share the merged anchors
+    rows = {}
+    fingers = []
+    for kind in ("nfet", "pfet"):
+        kind_groups = [g for g in groups if g.kind == kind]
+        islands, kind_fingers = place(kind_groups, cell.supply, cell.ground)
+        check_series_parallel(kind_fingers, set(port_names))
+        ordered = [f for island in islands for f in island.fingers]
+        if style == "non-merged":
+            islands = non_merged(ordered)
+        rows[kind] = islands
+        fingers.extend(ordered)
+
+    # Draw both rows with their tracks
+    tracks = {}
+    drawn = {}
+    for kind in ("nfet", "pfet"):
+        gate_nets = sorted({f.gate for island in rows[kind] for f in island.fingers})
+        diffusion, gates = _tracks(rows[kind], gate_nets, cell.ports)
+        tracks[kind] = (diffusion, gates)
+        drawn[kind] = draw_row(rows[kind], kind, widths[kind], length, diffusion, gates)
+
+    # Enclose the nfet row in its p-well tap ring at the supply
+    nfet = drawn["nfet"]
+    nx1, ny1, nx2, ny2 = nfet.bbox()
+    layout.merge(nfet)
+    ring_inner = (nx1 - ROW_TO_RING, ny1 - ROW_TO_RING, nx2 + ROW_TO_RING, ny2 + ROW_TO_RING)
+    ptap = draw_tap_ring(cell.supply, "p", *ring_inner)
+    layout.merge(ptap)
+    ptap_outer = (ring_inner[0] - RING_WIDTH, ring_inner[1] - RING_WIDTH,
+                  ring_inner[2] + RING_WIDTH, ring_inner[3] + RING_WIDTH)
+
+    # Flip the pfet row above it, gates facing down
+    well_bottom = ptap_outer[3] + TAP_TO_WELL
+    pfet = drawn["pfet"]
+    px1, py1, px2, py2 = pfet.bbox()
+    shift = well_bottom + WELL_TO_ROW + py2
+    layout.merge(pfet, 0, shift, flip_y=True)
+    pfet_top = shift - py1
+
+    # Put both rows under one deep n-well
+    region = (min(ptap_outer[0], px1) - REGION_MARGIN, ptap_outer[1] - REGION_MARGIN,
+              max(ptap_outer[2], px2) + REGION_MARGIN, pfet_top + REGION_MARGIN)
+    layout.add("nwell", region[0], well_bottom, region[2], region[3])
+    well = draw_deep_nwell(cell.supply, *region, tap_width=RING_WIDTH)
+    layout.merge(well)
+    wx1, wy1, wx2, wy2 = well.bbox(["nwell"])
+
+    # Guard the block with substrate taps at ground
+    guard = draw_tap_ring(cell.ground, "p", wx1 - GUARD_GAP, wy1 - GUARD_GAP, wx2 + GUARD_GAP, wy2 + GUARD_GAP)
+    layout.merge(guard)
+
+    # Collect track heights and ring sides of each net
+    stops = {}
+    track_rects = {}
+    for pin in layout.pins:
+        if pin.layer == "metal1":
+            stops.setdefault(pin.net, []).append(("via", pin.center_y))
+            track_rects.setdefault(pin.net, []).append(pin)
+    ring_sides = []
+    for ring in (ptap, well, guard):
+        for pin in ring.pins:
+            if pin.x2 - pin.x1 > pin.y2 - pin.y1:
+                ring_sides.append(pin)
+
+    # Join each net's tracks and ring sides with a metal 2 column
+    columns = _column_nets(cell.ports, [tracks["nfet"][0], tracks["nfet"][1], tracks["pfet"][0], tracks["pfet"][1]])
+    half = COLUMN_WIDTH // 2
+    column_x = {}
+    for index, net in enumerate(columns):
+        x = COLUMN_START + index * COLUMN_PITCH
+        column_x[net] = x
+        points = list(stops.get(net, []))
+        points += [("tie", side.center_y) for side in ring_sides
+                   if side.net == net and side.x1 + TIE_PAD[0] <= x <= side.x2 - TIE_PAD[0]]
+        if not points:
+            raise ValueError(f"{cell.name}: net {net} has no track or ring to join")
+        for kind, y in points:
+            if kind == "via":
+                _via(layout, x, y)
+            else:
+                _tie(layout, x, y)
+        ys = [y for _, y in points]
+        low, high = min(ys) - 170, max(ys) + 170
+        layout.add("metal2", x - half, low, x + half, high)
+
+        # Reach the column from tracks that end short of it
+        for pin in track_rects.get(net, []):
+            if pin.x2 < x + 160:
+                layout.add("metal1", pin.x2 - 10, pin.y1, x + 160, pin.y2)
+
+        # Label ports on the column
+        if net in port_names:
+            number = port_names.index(net) + 1
+            direction = dict(cell.ports)[net]
+            use = "power" if net == cell.supply else "ground" if net == cell.ground else "signal"
+            middle = (low + high) // 2 // 5 * 5
+            layout.labels.append(Label(net, "metal2", x - half, middle - half, x + half, middle + half,
+                                       number, direction, use))
+
+    # Write the views
+    tcl = magic_tcl(layout, cell.name, f"{cell.title}, {style} style")
+    body = {"nfet": cell.supply, "pfet": cell.supply}
+    sch = schematic(fingers, cell.ports, widths, length, body, title=f"{cell.title}")
+    return Drawn(cell.name, layout, tcl, sch, fingers, cell.ports)

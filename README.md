@@ -1,0 +1,64 @@
+# wimcells
+
+wimcells is a Python package of Magic layout primitives, each with an xschem schematic and bench. From these primitives it builds Schmitt-trigger (ST) memory for SKY130, so that a battery-free tag keeps its data through supply sags to a few hundred millivolts. The cells are drawn for a 250 mV supply on `nfet_01v8_lvt` and `pfet_01v8_lvt` devices at L = 0.35 um.
+
+One Python description of each block writes its xschem schematic, a Magic Tcl script that draws its layout, and its bench. `make` runs xschem and Magic on them, and `signoff` judges what they built.
+
+## What you need
+
+| tool | use |
+|---|---|
+| Magic | draws the layouts, extracts them and checks them with its full rules |
+| Netgen | compares layout and schematic (LVS) |
+| KLayout | runs the kit's DRC deck |
+| xschem | netlists the schematics and benches |
+| ngspice | runs the benches |
+| `signoff` | the sign-off command that the project needs (`signoff help` describes it) |
+
+You also need the sky130A kit at `$PDK_ROOT` and Python 3.11 or newer. The package installs numpy, scipy and matplotlib, and its `test` extra installs pytest.
+
+## Setting up
+
+Build the cells and sign off `signoff/cells.toml` from the repository's root:
+
+```sh
+python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make && make signoff
+```
+
+Once the virtual environment exists, run the tests:
+
+```sh
+make test
+```
+
+`make` writes everything into `build/`. The schematics that Python writes go to `build/xschem/`, xschem's netlists to `build/spice/`, and Magic's scripts and layouts to `build/tcl/` and `build/mag/`.
+
+## Sign-off
+
+The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means that a configuration is signed off. `SIGNOFF OPEN` means that every check that failed is listed in `signoff/pending`, which holds the items that are not met yet. `SIGNOFF FAIL` and `SIGNOFF ERROR` mean that something failed outside that list or that the configuration could not be read.
+
+| configuration | what it signs off |
+|---|---|
+| `signoff/cells.toml` | the gates and blocks, each on its own bench |
+| `signoff/array8x8.toml` | the 8x8 tile |
+
+The limits of each configuration are in the file of the same name that ends in `.limits.toml`. CI runs `.ci/run`, which installs what the build needs, runs `make`, the tests and both configurations, and prints `signoff/pending`.
+
+## Cells
+
+| cell | what it is |
+|---|---|
+| `st_not` | ST NOT, merged style, in which neighbouring fingers share a diffusion |
+| `st_not_nonmerged` | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `wimcells/` | the Python package, with the primitives and the cell generators |
+| `sizing/` | finger counts and trim codes that the cell generators read |
+| `benches/` | the benches that `signoff` runs |
+| `signoff/` | sign-off configurations, their limits and the pending list |
+| `tests/` | unit tests for pytest |
+| `doc/` | design documents |
+| `.ci/` | the CI script |
