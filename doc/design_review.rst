@@ -187,16 +187,16 @@ A second review of the plan raised the three cases below.
        was read, because ``RW`` reaches the row drivers before the fall of
        ``EN`` has passed through the decoder.
      - ``decoder3to8`` and ``rowdrv``, the change from read to write
-     - PENDING-LEAD
-     - PENDING-LEAD
+     - not built yet: the tile does not exist. Its description states the hold rule for reads as well as writes and the turnaround bench.
+     - row ``read_then_write`` of ``signoff/array8x8.toml`` (``turnaround`` bench, pending until the tile is drawn), and ``doc/array8x8.rst``
    * - 2. A pattern followed only by its inverse never writes half of the
        bits from 1 to 0, so a mismatch sample whose keeper is too strong can
        still pass the ``monte_carlo`` row.
      - the ``pattern`` bench of ``array8x8``
-     - PENDING-LEAD
-     - PENDING-LEAD
+     - not built yet: the pattern bench does not exist. Its description writes the first pattern again after the inverse and holds with both contents.
+     - row ``both_flips`` of ``signoff/array8x8.toml`` (``pattern.flips_min``, pending until the tile is drawn), and ``doc/array8x8.rst``
    * - 3. The spare fingers that the fs trim code needs would make every
        gate enormous, about 600 um of nfet per group.
      - the trim steps and the sizing solver
-     - PENDING-LEAD
-     - PENDING-LEAD
+     - wrong: on the kit's models a single nfet finger in N0 and N1 puts both switching points inside 0.4 to 0.6 VDD at fs, 25 C and fs, 50 C, with 0.441 um2 of nfet gate area.
+     - ``doc/study_trim_range.rst`` (``python3 studies/trim_range/run.py``, 2026-12-22)

@@ -20,7 +20,6 @@ TEMPLATE = STUDY / "st_not_trim.sp"
 CORNERS = (("fs", 25), ("fs", 50), ("sf", 0), ("tt", 25))
 WINDOW = (0.4, 0.6)
 WORKERS = 6
-RUN_TIMEOUT = 300
 FINGER_WIDTH = 0.42
 FINGER_LENGTH = 0.35
 FINGER_AREA = FINGER_WIDTH * FINGER_LENGTH
@@ -126,7 +125,7 @@ def simulate(job):
     # Run ngspice on one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "st_not_trim.sp"], cwd=FOLDER, env=environment,
-                            capture_output=True, text=True, timeout=RUN_TIMEOUT)
+                            capture_output=True, text=True)
     (FOLDER / "st_not_trim.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"{label}: ngspice exited with {result.returncode}")

@@ -1,0 +1,77 @@
+"""The not bench against a second simulation"""
+
+import os
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from wimcells.measure import levels
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = ROOT / "build" / "spice" / "st_not.spice"
+BENCH = ROOT / "benches" / "not.sp"
+EXPECT = "v(n1)=1,0,1 v(a)=0,1,0 v(y)=1,0,1 v(z1)=0,1,0 v(z2)=0,1,0"
+LOW_AT_ZERO = ["v(a)", "v(z1)", "v(z2)"]
+HIGH_AT_ZERO = ["v(n1)", "v(y)"]
+
+# Agreement asked of the two simulations, as a share of the supply
+TOLERANCE = 0.005
+
+
+def header(corner="tt", temp=25):
+    """Return the model and netlist lines that the bench itself leaves out."""
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} is missing: run make before the tests")
+    return [f"* second simulation at {corner}, {temp} C", f".lib {MODELS} {corner}", f".temp {temp}",
+            ".param vdd=0.25", f".include {NETLIST}"]
+
+
+def ngspice(folder, lines):
+    """Run one deck in its own folder and return its output."""
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+    return result.stdout
+
+
+def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
+    # Run the bench's transient and its post script
+    transient = tmp_path / "transient"
+    transient.mkdir()
+    body = BENCH.read_text().splitlines()[1:]
+    print("running the not bench at tt, 25 C")
+    ngspice(transient, header() + [line for line in body if line.strip().lower() != ".end"] + [".end"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(transient))
+    assert levels.main(["--at", "3m,6.05m,9.1m", "--expect", EXPECT]) == 0
+    printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    figures = {k.strip(): float(v) for k, v in (line.split(" = ") for line in printed)}
+
+    # Solve the same chain at each input rail
+    chain = [line for line in body if line.startswith(("vdd ", "vss ", "x"))]
+    points = {}
+    for rail in ("0", "0.25"):
+        folder = tmp_path / f"op_{rail}"
+        folder.mkdir()
+        print(f"solving the operating point with the input at {rail} V")
+        nodes = HIGH_AT_ZERO + LOW_AT_ZERO
+        out = ngspice(folder, header() + chain + [f"vin in 0 {rail}", ".control", "op",
+                                                  f"print {' '.join(nodes)}", ".endc", ".end"])
+        points[rail] = {}
+        for node in nodes:
+            marker = f"{node} = "
+            line = next((l for l in out.splitlines() if l.strip().startswith(marker)), None)
+            if line is None:
+                pytest.fail(f"no {node} in the operating point output")
+            points[rail][node] = float(line.split("=")[1]) / 0.25
+
+    # Pick the worst levels by hand from the two operating points
+    lows = [points["0"][n] for n in LOW_AT_ZERO] + [points["0.25"][n] for n in HIGH_AT_ZERO]
+    highs = [points["0"][n] for n in HIGH_AT_ZERO] + [points["0.25"][n] for n in LOW_AT_ZERO]
+    print(f"bench {figures}, operating points low {max(lows):.6f} high {min(highs):.6f}")
+    assert figures["low_max"] == pytest.approx(max(lows), abs=TOLERANCE)
+    assert figures["high_min"] == pytest.approx(min(highs), abs=TOLERANCE)
