@@ -69,7 +69,7 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
                 pytest.fail(f"no {node} in the operating point output")
             points[rail][node] = float(line.split("=")[1]) / 0.25
 
-    # Pick the worst levels by hand from the two operating points
+    # Pick the worst levels from the two operating points
     lows = [points["0"][n] for n in LOW_AT_ZERO] + [points["0.25"][n] for n in HIGH_AT_ZERO]
     highs = [points["0"][n] for n in HIGH_AT_ZERO] + [points["0.25"][n] for n in LOW_AT_ZERO]
     print(f"bench {figures}, operating points low {max(lows):.6f} high {min(highs):.6f}")

@@ -6,7 +6,7 @@ from wimcells.fingers import groups as read_groups
 from wimcells.geometry import Label, Layout, magic_tcl
 from wimcells.network import check_series_parallel, non_merged, place
 from wimcells.primitives.deep_nwell import draw_deep_nwell
-from wimcells.primitives.finger_row import TRACK_WIDTH, draw_row
+from wimcells.primitives.finger_row import draw_row
 from wimcells.primitives.tap_ring import RING_WIDTH, draw_tap_ring
 from wimcells.rules import rule
 from wimcells.xschem import schematic

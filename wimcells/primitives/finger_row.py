@@ -1,7 +1,5 @@
 """Finger row"""
 
-from dataclasses import dataclass
-
 from wimcells.geometry import Layout
 from wimcells.kit import check_kind, kit
 from wimcells.rules import rule
@@ -12,26 +10,14 @@ TRACK_PITCH = 400      # TRACK_WIDTH plus m1.2, rounded up
 TRACK_OVERHANG = 100   # track past the outer contacts, for m1.5 at the mcon
 
 
-@dataclass
-class RowPlan:
-    """Where one finger row puts its gates, contacts and tracks."""
-
-    width: int
-    length: int
-    gate_pitch: int
-    end: int
-    gate_x: list
-    contact_x: list
-
-
-def contact_gap(length):
+def contact_gap():
     """Return the gate-to-gate distance across a contacted diffusion."""
     return 2 * rule("licon.11") + rule("licon.1")
 
 
 def finger_pitch(length):
     """Return the pitch of fingers that share a contacted diffusion."""
-    return length + contact_gap(length)
+    return length + contact_gap()
 
 
 def island_end():
@@ -59,14 +45,14 @@ def draw_row(islands, kind, width, length, diffusion_tracks, gate_tracks, kit_na
     layout = Layout()
     half = rule("licon.1") // 2
     end = island_end()
-    gap = contact_gap(length)
+    gap = contact_gap()
     enclosure = rule("licon.5c")
     x = 0
     columns = []
     gates = []
 
     # Lay out islands left to right
-    for index, island in enumerate(islands):
+    for island in islands:
         nets = island.nets
         span = 2 * end + len(island.fingers) * length + (len(island.fingers) - 1) * gap
         layout.add(diffusion, x, 0, x + span, width)
