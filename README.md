@@ -51,6 +51,16 @@ The limits of each configuration are in the file of the same name that ends in `
 | `st_not` | ST NOT, merged style, in which neighbouring fingers share a diffusion |
 | `st_not_nonmerged` | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
 
+## Documents
+
+| page | what it tells you |
+|---|---|
+| `doc/st_not.rst` | the ST NOT, its layout, its bench and its signed-off levels |
+| `doc/array8x8.rst` | the rules that the 8x8 tile and its benches must keep, before it is drawn |
+| `doc/design_review.rst` | the findings of the reviews of the plan and what covers each |
+| `doc/study_trim_range.rst` | how far the trim range reaches on one ST NOT |
+| `doc/ci_budget.rst` | the wall time of each CI step |
+
 ## Repository
 
 | folder | contents |
@@ -59,6 +69,7 @@ The limits of each configuration are in the file of the same name that ends in `
 | `sizing/` | finger counts and trim codes that the cell generators read |
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | sign-off configurations, their limits and the pending list |
-| `tests/` | unit tests for pytest |
+| `tests/` | unit tests for pytest, with their inputs in `tests/cases/` |
+| `studies/` | studies that CI does not run |
 | `doc/` | design documents |
 | `.ci/` | the CI script |
