@@ -200,3 +200,94 @@ A second review of the plan raised the three cases below.
      - the trim steps and the sizing solver
      - wrong: on the kit's models a single nfet finger in N0 and N1 puts both switching points inside 0.4 to 0.6 VDD at fs, 25 C and fs, 50 C, with 0.441 um2 of nfet gate area.
      - ``doc/study_trim_range.rst`` (``python3 studies/trim_range/run.py``, 2026-12-22)
+
+Review of the plan change for the tile's interface and the ST NOT
+-----------------------------------------------------------------
+
+The tile's interface rules, its turnaround and pattern benches, and the ST
+NOT as sized in ``sizing/fingers.toml`` went to one more reviewer, who had
+only the specification and the plan and was asked to break them with
+concrete cases. The reviewer ran short ngspice decks on the kit's models,
+mostly on the extracted ``st_not``, and reported the cases below. Where the
+reviewer built a circuit that the project does not have yet (a NAND2, a
+bitcell), the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Case
+     - Severity
+     - Outcome
+     - Covered by
+   * - 1. Two ``st_not`` in a loop lose their bit during a 20 ms hold at
+       150 mV at fs, 0 C and fs, 50 C. At fs, 150 mV an off pfet passes
+       thousands of times the current of an on nfet, and none of 27 tried
+       counts and lengths held at both fs and sf.
+     - serious
+     - still open. The locked ``retention`` row of the tile cannot hold with
+       these counts. The sizing solver must include a 150 mV hold at every
+       corner.
+     - stretch row ``pair_resolves_and_holds`` of ``signoff/cells.toml``
+       (``pair`` bench), printed as missed at fs
+   * - 2. At fs, 250 mV the loop has a third stable state near 0.80 VDD on
+       both nodes, and the switching points lie near 0.92 VDD. The ``not``
+       bench misses it because its chain starts from an ideal rail.
+     - serious
+     - still open, listed. The sizing solver must centre the switching
+       points.
+     - the same ``pair`` bench, which starts the loop 0.02 V apart near the
+       high rail
+   * - 3. A NAND2 with the NOT's counts per input does not pull low at fs,
+       50 C (reviewer's own NAND2).
+     - serious
+     - not built yet: ``st_nand2`` is sized on its own when it is drawn
+     - rows ``nand2_low`` and ``nand2_high``, pending
+   * - 4. The 150 mV and 100 mV operation rows cannot pass with these counts.
+     - minor
+     - not built yet: follows from case 1
+     - stretch rows ``operation_150mv`` and ``operation_100mv`` of the tile
+   * - 5. One rising edge of a loaded ``st_not`` takes 1 to 3 ms at sf, 0 C,
+       far over the 20 us ``write_time`` row, and longer than one hold of the
+       ``not`` bench at a fan-out of 8.
+     - minor
+     - not built yet: the pattern bench takes its timing from loaded edges
+     - stretch row ``write_time`` of the tile
+   * - 6. Two ``st_not`` alone come to about 130 um2, over the 100 um2 of
+       the ``bitcell_area`` row.
+     - minor
+     - not built yet: the bitcell shares wells and taps among its gates
+     - stretch row ``bitcell_area``
+   * - 7. A word checkerboard depends only on ``A[0]``, so a tile with
+       ``A[2]`` stuck low passes the pattern and turnaround benches.
+     - serious
+     - not built yet: ``doc/array8x8.rst`` now gives every word its own data
+       and counts flips from the values read back
+     - rows ``pattern`` and ``both_flips``, pending
+   * - 8. Both low-supply holds carried the same contents, against the
+       description.
+     - minor
+     - not built yet: ``doc/array8x8.rst`` now holds after each content
+     - row ``retention``, pending
+   * - 9. The turnaround bench fixed neither its data nor where the hold
+       time is measured.
+     - minor
+     - not built yet: ``doc/array8x8.rst`` now fixes both
+     - row ``read_then_write``, pending
+   * - 10. The interface rule left out setup time, the shortest ``EN``
+       pulse and what to do during a low-supply hold.
+     - serious
+     - not built yet: ``doc/array8x8.rst`` now states them
+     - the tile's Liberty and Verilog model, pending
+   * - 11. Leakage per bit is about 1.2 to 1.7 nA on extracted netlists but
+       3.7 to 4.3 nA on schematic ones, whose junction areas the models
+       default. The tile would be judged on its schematic until it is drawn.
+     - minor
+     - still open: the tile must be judged on its extracted netlist, and
+       the sizing model leaves out the forward-biased junction current
+     - row ``leakage``, pending
+
+A helper that ran the trim study also saw that ``set ngbehavior=hsa``, which
+``[spice] init`` sets for every simulation of a configuration, makes ngspice
+45 lose the hysteresis in a DC sweep. The ``trim`` bench of the tile relies
+on such a sweep, so it needs a way round that before it is written.

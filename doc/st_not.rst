@@ -250,6 +250,24 @@ level at or above 0.75 VDD.
      - 0.064773
      - 0.954355
 
+Known problems
+--------------
+
+At the kit's ``fs`` corners these counts leave the gate with little gain.
+Its switching points lie near 0.92 VDD, so a high level of 0.80 VDD, which
+the level rows accept, does not switch the next gate. Two gates in a loop
+then have a third stable state with both nodes near 0.80 VDD, and they lose
+their bit during a hold at 150 mV. The ``not`` bench cannot show this,
+because its chain starts from an ideal rail.
+
+The ``pair`` bench (``benches/pair.sp``) starts two ``st_not`` in a loop
+0.02 V apart near the high rail, lets them resolve for 10 ms, holds them at
+150 mV for 20 ms and reads them again. The project's stretch row
+``pair_resolves_and_holds`` prints its result. In ``signoff run
+signoff/cells.toml`` on 2026-12-22 it was missed at fs, 0 C and fs, 50 C and
+met at the other nine corners. The sizing solver must cure both faults
+before the bitcell is built from this gate.
+
 Schematic and layout netlists differ
 ------------------------------------
 
