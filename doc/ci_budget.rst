@@ -5,7 +5,7 @@ CI must end within 60 minutes on a machine of 2 cores. ``.ci/run`` prints the
 wall time of each step, and this page keeps the times of one run so that you
 can see how much of the budget is left.
 
-The run below is ``bash .ci/run`` on a clean clone of commit 087a96c, on
+The run below is ``bash .ci/run`` on a clean clone of commit f264fb2, on
 2026-12-22, with an empty HOME and CI=true, held to 2 cores with
 ``taskset -c 0,1`` (``nproc`` printed 2). It ended with ``CI PASS``.
 
@@ -27,20 +27,20 @@ The run below is ``bash .ci/run`` on a clean clone of commit 087a96c, on
    * - python
      - creates ``.venv`` and installs the package with numpy, scipy,
        matplotlib and pytest
-     - 20 s
+     - 19 s
    * - build
      - writes, draws and netlists ``st_not`` and ``st_not_nonmerged``
-     - 1 s
+     - 0 s
    * - test
-     - runs the unit tests, 45 of them
-     - 17 s
+     - runs the unit tests, 54 of them
+     - 19 s
    * - signoff
-     - runs ``signoff/cells.toml`` (DRC, LVS and extraction of 2 cells, 2
-       benches at 11 corners) and ``signoff/array8x8.toml`` (nothing built)
-     - 43 s
+     - runs ``signoff/cells.toml`` (DRC, LVS and extraction of 2 cells, the two ``not``
+       benches and the ``pair`` bench at 11 corners) and ``signoff/array8x8.toml`` (nothing built)
+     - 53 s
    * - total
      -
-     - 81 s
+     - 91 s
 
 The tile is not drawn yet, so the largest parts of the budget, its 61 pattern
 transients and its faults, are not measured. The run time of one pattern
