@@ -1,7 +1,9 @@
 """The not bench against a second simulation"""
 
 import os
+import shlex
 import subprocess
+import tomllib
 
 import pytest
 
@@ -12,12 +14,20 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 NETLIST = ROOT / "build" / "spice" / "st_not.spice"
 BENCH = ROOT / "benches" / "not.sp"
-EXPECT = "v(n1)=1,0,1 v(a)=0,1,0 v(y)=1,0,1 v(z1)=0,1,0 v(z2)=0,1,0"
+CONFIG = ROOT / "signoff" / "cells.toml"
 LOW_AT_ZERO = ["v(a)", "v(z1)", "v(z2)"]
 HIGH_AT_ZERO = ["v(n1)", "v(y)"]
 
 # Agreement asked of the two simulations, as a share of the supply
 TOLERANCE = 0.005
+
+
+def post_arguments():
+    """Return the --at and --expect arguments that the sign-off configuration gives the not bench."""
+    benches = tomllib.loads(CONFIG.read_text())["bench"]
+    post = next(b["post"] for b in benches if b["name"] == "not")
+    words = shlex.split(post)
+    return words[words.index("--at") + 1], words[words.index("--expect") + 1]
 
 
 def header(corner="tt", temp=25):
@@ -47,7 +57,8 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     print("running the not bench at tt, 25 C")
     ngspice(transient, header() + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
-    assert levels.main(["--at", "3m,6.05m,9.1m", "--expect", EXPECT]) == 0
+    at, expect = post_arguments()
+    assert levels.main(["--at", at, "--expect", expect]) == 0
     printed = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     figures = {k.strip(): float(v) for k, v in (line.split(" = ") for line in printed)}
 
