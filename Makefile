@@ -11,6 +11,9 @@ SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml
 MAG := $(CELLS:%=build/mag/%.mag)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
+SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/primitives/finger_row.py \
+	signoff/cells.limits.toml
+
 .PHONY: all test signoff sizing clean
 .SECONDARY:
 all: $(MAG) $(SPICE)
@@ -38,7 +41,14 @@ build/spice/%.spice: build/xschem/%.sch
 		-o $(CURDIR)/build/spice -N $*.spice $< >build/spice/$*.xschem.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
-test:
+# Fit, search and trim into build/sizing; the committed sizing/ files stay as they are
+# numpy runs on one thread, because the solver runs its own two processes.
+sizing: build/sizing/stamp
+build/sizing/stamp: $(SIZING_SOURCES)
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wimcells.sizing --out build/sizing
+	touch $@
+
+test: build/sizing/stamp all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,0 +1,132 @@
+"""Gate networks for the solver"""
+
+import numpy as np
+
+from wimcells.sizing.circuit import SWEEP_INERTIA, Circuit
+
+ST_GROUPS = ("N0", "N1", "N2", "P0", "P1", "P2")
+
+
+def new_circuit(fixed, free):
+    return Circuit(fixed=list(fixed), free=list(free))
+
+
+def add_node(circuit, name):
+    if name not in circuit.index:
+        circuit.free.append(name)
+        circuit.index[name] = len(circuit.names)
+        circuit.names.append(name)
+    return name
+
+
+def st_inverter(circuit, counts, slots, input_node, output, prefix, ground="VSS", supply="VDD"):
+    """Add an ST inverter (thesis Section 2.4.1) from `input_node` to `output`.
+
+    `counts` maps N0, N1 and N2 to parallel counts and P0, P1 and P2 to
+    series counts, each a number or an array over the batch; `slots` gives
+    the largest series count of each pfet group. The pull-down ends at
+    `ground` and the pull-up at `supply`, so that cut devices can sit
+    between a stack and its rail.
+    """
+    xn = add_node(circuit, f"{prefix}XN")
+    xp = add_node(circuit, f"{prefix}XP")
+    add_node(circuit, output)
+    circuit.add("nfet", xn, input_node, ground, counts["N0"])
+    circuit.add("nfet", output, input_node, xn, counts["N1"])
+    circuit.add("nfet", "VDD", output, xn, counts["N2"])
+    circuit.add_stack(f"{prefix}P0", "pfet", xp, input_node, supply, counts["P0"], 1, slots["P0"])
+    circuit.add_stack(f"{prefix}P1", "pfet", output, input_node, xp, counts["P1"], 1, slots["P1"])
+    circuit.add_stack(f"{prefix}P2", "pfet", "VSS", output, xp, counts["P2"], 1, slots["P2"])
+    return circuit
+
+
+def st_not(counts, slots):
+    """Return the network of st_not with input A and output Y."""
+    circuit = new_circuit(["VDD", "VSS", "A"], [])
+    return st_inverter(circuit, counts, slots, "A", "Y", "")
+
+
+def clocked_inverter(circuit, counts, slots, input_node, output, prefix, enable, enable_bar, shunt_gate):
+    """Add an ST inverter whose stacks are cut from the rails unless `enable` is high.
+
+    The nfet cut (NC) sits between N0 and VSS, gated by `enable`. The pfet
+    cut is a shielded pair (PC1 from VDD, PC2 to P0) gated by `enable_bar`,
+    with a shunt pfet (PS) from the pair's middle to VSS gated by
+    `shunt_gate` (architecture, Devices and Memory).
+    """
+    cut_low = add_node(circuit, f"{prefix}CN")
+    cut_high = add_node(circuit, f"{prefix}CP")
+    middle = add_node(circuit, f"{prefix}CM")
+    st_inverter(circuit, counts, slots, input_node, output, prefix, ground=cut_low, supply=cut_high)
+    circuit.add("nfet", cut_low, enable, "VSS", counts["NC"])
+    circuit.add("pfet", middle, enable_bar, "VDD", 1)
+    circuit.add("pfet", cut_high, enable_bar, middle, 1)
+    circuit.add("pfet", "VSS", shunt_gate, middle, counts["PS"])
+    return circuit
+
+
+def latch(driver, keeper, writer, slots, clocked_slots=None):
+    """Return the clocked latch of the bitcell: driver S to SB, keeper SB to S, writer D to S.
+
+    The keeper is cut while the write line W is high, and its shunt is gated
+    by the write line's complement WB. The writer drives S only while W is
+    high, and its shunt is gated by S, the node that it protects.
+    """
+    clocked_slots = clocked_slots or slots
+    circuit = new_circuit(["VDD", "VSS", "W", "WB", "D"], ["S", "SB"])
+    st_inverter(circuit, driver, slots, "S", "SB", "driver.")
+    clocked_inverter(circuit, keeper, clocked_slots, "SB", "S", "keeper.", enable="WB", enable_bar="W",
+                     shunt_gate="WB")
+    clocked_inverter(circuit, writer, clocked_slots, "D", "S", "writer.", enable="W", enable_bar="WB",
+                     shunt_gate="S")
+    return circuit
+
+
+def initial(circuit, supply, guesses, default=0.5):
+    """Return a start state: guesses as shares of the supply, the rest at `default`."""
+    voltages = np.outer(supply, np.full(len(circuit.names), default))
+    for name, ratio in guesses.items():
+        voltages[:, circuit.index[name]] = np.asarray(ratio) * supply
+    return voltages
+
+
+def transfer(circuit, models, thermal, supply, points=101, input_node="A", output="Y"):
+    """Sweep the input up from 0 and back down from VDD; return input ratios and output ratios.
+
+    Each point starts from the last one, so the sweep keeps the gate's
+    hysteresis as a DC sweep in ngspice does.
+    """
+    ratios = np.linspace(0, 1, points)
+    results = {}
+    for direction, order, start in (("up", ratios, 1.0), ("down", ratios[::-1], 0.0)):
+        voltages = initial(circuit, supply, {"VDD": 1.0, "VSS": 0.0, input_node: order[0], output: start},
+                           default=start)
+        outputs = []
+        for ratio in order:
+            voltages[:, circuit.index[input_node]] = ratio * supply
+            voltages = circuit.settle(voltages, models, thermal, supply, inertia=SWEEP_INERTIA)
+            outputs.append(voltages[:, circuit.index[output]] / supply)
+        outputs = np.array(outputs).T
+        results[direction] = outputs if direction == "up" else outputs[:, ::-1]
+    return ratios, results["up"], results["down"]
+
+
+def crossing(ratios, outputs, direction):
+    """Return the input ratio where each output first crosses one half, or NaN.
+
+    The up sweep is read from the low input end and the down sweep from the
+    high end, so each finds the point where the gate switched.
+    """
+    found = np.full(outputs.shape[0], np.nan)
+    for case in range(outputs.shape[0]):
+        values = outputs[case] if direction == "up" else outputs[case, ::-1]
+        inputs = ratios if direction == "up" else ratios[::-1]
+        below = values < 0.5 if direction == "up" else values > 0.5
+        hits = np.flatnonzero(below)
+        if len(hits) == 0 or hits[0] == 0:
+            continue
+        step = hits[0]
+        before, after = values[step - 1], values[step]
+        share = (before - 0.5) / (before - after)
+        found[case] = inputs[step - 1] + share * (inputs[step] - inputs[step - 1])
+    return found

@@ -1,0 +1,61 @@
+"""Middle nodes of st_not"""
+
+import numpy as np
+
+from wimcells import fingers
+from wimcells.sizing import gates, models
+
+NFET_GROUPS = ("N0", "N1", "N2")
+PFET_GROUPS = ("P0", "P1", "P2")
+
+
+class MiddleError(ValueError):
+    """Counts or a corner that the middle-node solve cannot take."""
+
+
+def active_counts(table, cell="st_not"):
+    """Return the solver's counts of one ST cell from a finger table.
+
+    nfet groups must be single fingers in parallel and pfet groups single
+    branches of series fingers, the two shapes that the solver models.
+    Spares that are left out carry no current and are not counted.
+    """
+    counts = table.get(cell)
+    if not isinstance(counts, dict):
+        raise MiddleError(f"no table [{cell}] in the finger counts")
+    result = {}
+    for name in NFET_GROUPS + PFET_GROUPS:
+        entry = counts.get(name)
+        if not isinstance(entry, dict):
+            raise MiddleError(f"[{cell}] has no counts for {name}")
+        parallel = entry.get("parallel", 1)
+        series = entry.get("series", 1) - entry.get("bypassed", 0)
+        if name in NFET_GROUPS:
+            if series != 1:
+                raise MiddleError(f"[{cell}.{name}] has {series} active series fingers; the solver takes 1")
+            result[name] = parallel
+        else:
+            if parallel != 1:
+                raise MiddleError(f"[{cell}.{name}] has {parallel} branches; the solver takes 1")
+            result[name] = series
+    return result
+
+
+def solve(fit_path, fingers_path, corner_name, input_voltage, supply):
+    """Return the solved voltages of Y, XN and XP of st_not at a held input."""
+    corners, fits, _ = models.load(fit_path)
+    chosen = [corner for corner in corners if corner.name == corner_name]
+    if not chosen:
+        raise MiddleError(f"{fit_path}: no fit for corner {corner_name!r}")
+    counts = active_counts(fingers.load(fingers_path))
+    table, thermal, _ = models.batch(chosen, fits)
+    supply = np.array([supply])
+    slots = {name: counts[name] for name in PFET_GROUPS}
+    circuit = gates.st_not(counts, slots)
+
+    # Start the output at the level that the input asks for
+    output = 1.0 if input_voltage < supply[0] / 2 else 0.0
+    voltages = gates.initial(circuit, supply, {"VDD": 1, "VSS": 0, "Y": output}, default=output)
+    voltages[:, circuit.index["A"]] = input_voltage
+    voltages = circuit.settle(voltages, table, thermal, supply)
+    return {name: float(voltages[0, circuit.index[name]]) for name in ("Y", "XN", "XP")}

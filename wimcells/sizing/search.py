@@ -1,0 +1,258 @@
+"""Finger search"""
+
+import concurrent.futures
+import itertools
+from dataclasses import dataclass
+
+import numpy as np
+
+from wimcells.sizing import evaluate
+
+# Candidate counts: N0 = N1 parallel, N2 parallel, P0 = P1 series, P2 series
+DRIVE_PARALLEL = (2, 3, 4, 6, 8, 12, 16)
+FEEDBACK_PARALLEL = (1, 2)
+DRIVE_SERIES = (1, 2, 3, 4, 5, 6)
+FEEDBACK_SERIES = (1, 2, 3, 4)
+
+# Feedback of the clocked gates: extra P2 series fingers, and N2 parallel fingers
+CLOCKED_FEEDBACK_EXTRA = (0, 2, 4)
+CLOCKED_FEEDBACK_PARALLEL = (1, 2)
+
+# The shielded pair of each clocked gate stands in for two pull-up series fingers
+CUT_SERIES = 2
+SHUNT_PARALLEL = 1
+
+# Hold the chain's levels with each device type weakened this many times in turn.
+# The extracted chain at fs, 50 C sits about 0.06 VDD below the solver's low
+# level, from junctions and spares that the solver does not count.
+MODEL_MARGIN = 2.0
+
+# Solver processes, one thread each
+WORKERS = 2
+
+# Leakage per bit: the latch, its read NAND2 and the periphery's share, in st_not gates
+LEAKAGE_LIMIT = 5e-9
+GATES_PER_BIT = 5
+LEAKAGE_CORNER = "tt_25"
+
+
+@dataclass(frozen=True, order=True)
+class Candidate:
+    drive_parallel: int
+    feedback_parallel: int
+    drive_series: int
+    feedback_series: int
+    clocked_feedback_extra: int = 0
+    clocked_feedback_parallel: int = 1
+
+    def fingers(self):
+        st_not = 2 * self.drive_parallel + self.feedback_parallel + 2 * self.drive_series + self.feedback_series
+        clocked = sum(self.clocked().values()) + CUT_SERIES
+        return st_not + 2 * clocked
+
+    def st_not_key(self):
+        return (self.drive_parallel, self.feedback_parallel, self.drive_series, self.feedback_series)
+
+    def base(self):
+        return Candidate(self.drive_parallel, self.feedback_parallel, self.drive_series, self.feedback_series)
+
+    def st_not(self):
+        return {"N0": self.drive_parallel, "N1": self.drive_parallel, "N2": self.feedback_parallel,
+                "P0": self.drive_series, "P1": self.drive_series, "P2": self.feedback_series}
+
+    def clocked(self):
+        """Return the counts of the keeper and the writer, whose P0 gives way to the cut pair."""
+        return dict(self.st_not(), P0=max(1, self.drive_series - CUT_SERIES),
+                    N2=self.clocked_feedback_parallel, P2=self.feedback_series + self.clocked_feedback_extra,
+                    NC=self.drive_parallel, PS=SHUNT_PARALLEL)
+
+
+@dataclass
+class Result:
+    candidate: Candidate
+    not_high: np.ndarray
+    not_low: np.ndarray
+    latch_high: np.ndarray
+    latch_low: np.ndarray
+    leakage: float
+    rise: np.ndarray = None
+    fall: np.ndarray = None
+
+    def not_passes(self):
+        return bool(np.all(self.not_high >= evaluate.BAND[1]) and np.all(self.not_low <= evaluate.BAND[0]))
+
+    def latch_corners(self):
+        return (self.latch_high >= evaluate.BAND[1]) & (self.latch_low <= evaluate.BAND[0])
+
+    def leakage_passes(self):
+        return self.leakage <= LEAKAGE_LIMIT
+
+    def centring(self):
+        """Return the worst distance of a switching point from VDD/2 over the corners."""
+        if self.rise is None or self.fall is None:
+            raise ValueError(f"{self.candidate}: no switching points yet")
+        points = np.concatenate([self.rise, self.fall])
+        if np.any(np.isnan(points)):
+            return np.inf
+        return float(np.max(np.abs(points - 0.5)))
+
+    def tier(self):
+        """Return the hard part of the pick: levels, leakage and latch corners."""
+        return (not self.not_passes(), not self.leakage_passes(), -int(self.latch_corners().sum()))
+
+    def key(self):
+        """Return the sort key of the pick: lowest first."""
+        return self.tier() + (self.centring(), self.candidate.fingers(), self.candidate)
+
+
+def candidates():
+    """Return the st_not counts of the search, without clocked variants."""
+    return [Candidate(*values) for values in
+            itertools.product(DRIVE_PARALLEL, FEEDBACK_PARALLEL, DRIVE_SERIES, FEEDBACK_SERIES)]
+
+
+def variants(base):
+    """Return the clocked-gate variants of one st_not candidate."""
+    return [Candidate(*base.st_not_key(), extra, parallel)
+            for extra in CLOCKED_FEEDBACK_EXTRA for parallel in CLOCKED_FEEDBACK_PARALLEL]
+
+
+def stack_counts(chosen, corners, part):
+    """Return each group's counts as arrays over candidates x corners."""
+    tables = [getattr(candidate, part)() for candidate in chosen]
+    return {name: evaluate.tile([table[name] for table in tables], len(corners)) for name in tables[0]}
+
+
+def slots_of(chosen):
+    return {"P0": max(candidate.drive_series for candidate in chosen),
+            "P1": max(candidate.drive_series for candidate in chosen),
+            "P2": max(candidate.feedback_series for candidate in chosen)}
+
+
+def clocked_slots_of(chosen):
+    tables = [candidate.clocked() for candidate in chosen]
+    return {name: max(table[name] for table in tables) for name in ("P0", "P1", "P2")}
+
+
+def topologies(chosen, key):
+    """Group candidates by their series counts, so that no batch needs straps."""
+    groups = {}
+    for candidate in chosen:
+        groups.setdefault(key(candidate), []).append(candidate)
+    return [groups[name] for name in sorted(groups)]
+
+
+def st_not_key(candidate):
+    return (candidate.drive_series, candidate.feedback_series)
+
+
+def latch_key(candidate):
+    return (candidate.drive_series, candidate.feedback_series, candidate.clocked_feedback_extra)
+
+
+def weakened(models, kind, factor):
+    """Return models with one device type's current divided by `factor`."""
+    changed = {name: dict(table) for name, table in models.items()}
+    changed[kind]["i_zero"] = changed[kind]["i_zero"] / factor
+    return changed
+
+
+def evaluate_st_not(chosen, corners, fits):
+    """Return chain levels and supply current of st_not for one topology.
+
+    The levels are the worst of the nominal models and of each device type
+    weakened by MODEL_MARGIN; the current is the nominal one.
+    """
+    models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
+    counts, slots = stack_counts(chosen, corners, "st_not"), slots_of(chosen)
+    high, low, current = evaluate.st_not_levels(counts, slots, models, thermal, supply)
+    for kind in ("nfet", "pfet"):
+        weak_high, weak_low, _ = evaluate.st_not_levels(counts, slots, weakened(models, kind, MODEL_MARGIN),
+                                                        thermal, supply)
+        high = np.minimum(high, weak_high)
+        low = np.maximum(low, weak_low)
+    count = len(corners)
+    return [(high[n * count:(n + 1) * count], low[n * count:(n + 1) * count], current[n * count:(n + 1) * count])
+            for n in range(len(chosen))]
+
+
+def evaluate_latch(chosen, corners, fits):
+    """Return latch levels and hold current for one topology."""
+    models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
+    clocked = stack_counts(chosen, corners, "clocked")
+    low, high, current = evaluate.latch_levels(
+        stack_counts(chosen, corners, "st_not"), clocked, clocked, slots_of(chosen), models, thermal, supply,
+        clocked_slots=clocked_slots_of(chosen))
+    count = len(corners)
+    return [(high[n * count:(n + 1) * count], low[n * count:(n + 1) * count], current[n * count:(n + 1) * count])
+            for n in range(len(chosen))]
+
+
+def run_groups(function, groups, corners, fits, workers, label, log):
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
+        futures = [executor.submit(function, group, corners, fits) for group in groups]
+        for number, (group, future) in enumerate(zip(groups, futures), 1):
+            for candidate, values in zip(group, future.result()):
+                results[candidate] = values
+            log(f"search: {label} {number} of {len(groups)} done, {len(group)} candidates at {len(corners)} corners",
+                flush=True)
+    return results
+
+
+def evaluate_all(chosen, corners, fits, workers=WORKERS, log=print):
+    """Return a Result for each candidate and clocked variant whose st_not holds its levels.
+
+    st_not comes first, at every corner. Only counts whose chain holds its
+    levels everywhere go on to the latch, each with every clocked variant.
+    """
+    chains = run_groups(evaluate_st_not, topologies(chosen, st_not_key), corners, fits, workers,
+                        "st_not topology", log)
+    holding = [candidate for candidate in chosen
+               if np.all(chains[candidate][0] >= evaluate.BAND[1]) and np.all(chains[candidate][1] <= evaluate.BAND[0])]
+    log(f"search: {len(holding)} of {len(chosen)} st_not candidates hold their levels at every corner", flush=True)
+    latch_candidates = [variant for candidate in holding for variant in variants(candidate)]
+    latches = run_groups(evaluate_latch, topologies(latch_candidates, latch_key), corners, fits, workers,
+                         "latch topology", log)
+    leakage_column = [corner.name for corner in corners].index(LEAKAGE_CORNER)
+    results = []
+    for candidate in latch_candidates:
+        high, low, not_current = chains[candidate.base()]
+        latch_high, latch_low, latch_current = latches[candidate]
+        leakage = latch_current[leakage_column] + GATES_PER_BIT * not_current[leakage_column]
+        results.append(Result(candidate, high, low, latch_high, latch_low, float(leakage)))
+    return results
+
+
+def switching_group(chosen, corners, fits, points=101):
+    """Return rising and falling switching points of st_not for one topology."""
+    models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
+    rise, fall = evaluate.switching_points(stack_counts(chosen, corners, "st_not"), slots_of(chosen),
+                                           models, thermal, supply, points=points)
+    count = len(corners)
+    return [(rise[n * count:(n + 1) * count], fall[n * count:(n + 1) * count]) for n in range(len(chosen))]
+
+
+def add_switching_points(results, corners, fits, workers=WORKERS, log=print):
+    """Add switching points to each result; clocked variants share their st_not's."""
+    bases = sorted({result.candidate.base() for result in results})
+    if not bases:
+        return results
+    points = run_groups(switching_group, topologies(bases, st_not_key), corners, fits, workers,
+                        "switching points of topology", log)
+    for result in results:
+        result.rise, result.fall = points[result.candidate.base()]
+    return results
+
+
+def pick(results):
+    """Return the best result; the order of `results` never changes the pick."""
+    if not results:
+        raise ValueError("no candidates to pick from")
+    return min(results, key=Result.key)
+
+
+def finalists(results):
+    """Return the results in the best tier of levels, leakage and latch corners."""
+    best = min(result.tier() for result in results)
+    return sorted((result for result in results if result.tier() == best), key=lambda result: result.candidate)

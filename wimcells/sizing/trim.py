@@ -1,0 +1,155 @@
+"""Trim codes"""
+
+import concurrent.futures
+import itertools
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from wimcells.sizing import evaluate, gates
+from wimcells.sizing.circuit import Circuit
+
+BITS = 3
+LARGEST_SERIES = 8
+WINDOW = (0.4, 0.6)
+STRENGTH_CORNER = "tt_25"
+
+
+class TrimError(ValueError):
+    """A trim table that breaks the rules of the codes."""
+
+
+@dataclass(frozen=True)
+class Code:
+    """One code: active series fingers of P0 and P1, and parallel fingers of N0 and N1."""
+
+    number: int
+    series: int
+    parallel: int
+    ratio: float
+
+    def st_not(self, base):
+        return {"N0": self.parallel, "N1": self.parallel, "N2": base.feedback_parallel,
+                "P0": self.series, "P1": self.series, "P2": base.feedback_series}
+
+
+def parallel_choices(base):
+    """Return the N0 and N1 counts that codes may strap: the base, half as many again, and twice."""
+    return sorted({base.drive_parallel, math.ceil(1.5 * base.drive_parallel), 2 * base.drive_parallel})
+
+
+def stack_current(kind, series, parallel, models, thermal, supply):
+    """Return the on-current of `parallel` branches of `series` fingers from VDD to VSS."""
+    gate = "VSS" if kind == "pfet" else "VDD"
+    circuit = Circuit(fixed=["VDD", "VSS"], free=[])
+    nodes = circuit.add_stack("stack", kind, "VDD", gate, "VSS", np.full(len(supply), series), parallel, series)
+    voltages = gates.initial(circuit, supply, {"VDD": 1, "VSS": 0})
+    voltages = circuit.settle(voltages, models, thermal, supply)
+    return -circuit.currents(voltages, models, thermal)[0][:, circuit.index["VDD"]]
+
+
+def strength_ratio(series, parallel, models, thermal, supply):
+    """Return pull-up over pull-down strength: P0 and P1 in series against N0 and N1 in series."""
+    up = stack_current("pfet", 2 * series, 1, models, thermal, supply)
+    down = stack_current("nfet", 2, parallel, models, thermal, supply)
+    return up / down
+
+
+def check(codes):
+    """Stop on a code table whose strength is not monotonic or that repeats a code."""
+    if len(codes) != 2 ** BITS:
+        raise TrimError(f"{len(codes)} codes, expected {2 ** BITS}")
+    seen = set()
+    for code in codes:
+        if (code.series, code.parallel) in seen:
+            raise TrimError(f"code {code.number} repeats the fingers of another code")
+        seen.add((code.series, code.parallel))
+    for before, after in zip(codes, codes[1:]):
+        if not after.ratio < before.ratio:
+            raise TrimError(f"code {after.number} is not weaker in its pull-up than code {before.number} "
+                            f"({after.ratio:.4g} against {before.ratio:.4g})")
+    return codes
+
+
+def evenness(codes):
+    """Return the spread of the code steps in the logarithm of the strength ratio."""
+    steps = np.diff([math.log(code.ratio) for code in codes])
+    return float(steps.max() - steps.min())
+
+
+def inside(rise, fall):
+    low, high = WINDOW
+    return (rise >= low) & (rise <= high) & (fall >= low) & (fall <= high)
+
+
+def series_points(series, parallel_choices, base, corners, fits):
+    """Return switching points of each N0 and N1 count at one series count of P0 and P1."""
+    models, thermal, supply = evaluate.corner_batch(corners, fits, len(parallel_choices))
+    parallel = evaluate.tile(list(parallel_choices), len(corners))
+    counts = {"N0": parallel, "N1": parallel, "N2": base.feedback_parallel,
+              "P0": series, "P1": series, "P2": base.feedback_series}
+    slots = {"P0": series, "P1": series, "P2": base.feedback_series}
+    rise, fall = evaluate.switching_points(counts, slots, models, thermal, supply)
+    rows = len(corners)
+    return {(series, count): (rise[n * rows:(n + 1) * rows], fall[n * rows:(n + 1) * rows])
+            for n, count in enumerate(parallel_choices)}
+
+
+def combination_table(base, corners, fits, parallel_choices, workers=2, log=print):
+    """Return strength ratios at the strength corner and switching points at every corner.
+
+    Each combination is (series of P0 and P1, parallel of N0 and N1), with
+    the base's feedback counts.
+    """
+    names = [corner.name for corner in corners]
+    strength = corners[names.index(STRENGTH_CORNER)]
+    models, thermal, supply = evaluate.corner_batch([strength], fits, 1)
+    ratios = {}
+    for series in range(1, LARGEST_SERIES + 1):
+        for parallel in parallel_choices:
+            ratios[(series, parallel)] = float(strength_ratio(series, parallel, models, thermal, supply)[0])
+
+    # Sweep every combination at every corner, one series count a batch
+    points = {}
+    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
+        futures = {series: executor.submit(series_points, series, list(parallel_choices), base, corners, fits)
+                   for series in range(1, LARGEST_SERIES + 1)}
+        for series, future in futures.items():
+            points.update(future.result())
+            log(f"trim: switching points with P0 = P1 = {series} series done", flush=True)
+    return ratios, points
+
+
+def choose(base, corners, ratios, points):
+    """Return the eight codes that put the most corners inside the window.
+
+    Codes are combinations in falling strength ratio. Ties go to the widest
+    span of the ratio, then to the evenest steps in its logarithm, then to
+    the fewest fingers. The
+    base counts are always one of the codes, because st_not is drawn at them.
+    """
+    combos = sorted(ratios, key=lambda combo: (-ratios[combo], combo))
+    base_combo = (base.drive_series, base.drive_parallel)
+    others = [combo for combo in combos if combo != base_combo]
+    windows = {combo: inside(*points[combo]) for combo in combos}
+    best = None
+    for chosen in itertools.combinations(others, 2 ** BITS - 1):
+        picked = sorted(chosen + (base_combo,), key=lambda combo: (-ratios[combo], combo))
+        covered = np.zeros(len(corners), dtype=bool)
+        for combo in picked:
+            covered |= windows[combo]
+        codes = [Code(number, series, parallel, ratios[(series, parallel)])
+                 for number, (series, parallel) in enumerate(picked)]
+        try:
+            check(codes)
+        except TrimError:
+            continue
+        fingers = 2 * max(series for series, _ in picked) + 2 * max(parallel for _, parallel in picked)
+        span = math.log(codes[0].ratio / codes[-1].ratio)
+        key = (-int(covered.sum()), -round(span, 6), round(evenness(codes), 6), fingers, picked)
+        if best is None or key < best[0]:
+            best = (key, codes, covered)
+    if best is None:
+        raise TrimError("no code table is monotonic without repeats")
+    return best[1], best[2]
