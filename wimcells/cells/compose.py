@@ -36,6 +36,7 @@ class Cell:
     counts: str
     supply: str = "VDD"
     ground: str = "VSS"
+    probes: tuple = ()
 
 
 @dataclass
@@ -198,6 +199,15 @@ def compose(cell, table, style):
             middle = (low + high) // 2 // 5 * 5
             layout.labels.append(Label(net, "metal2", x - half, middle - half, x + half, middle + half,
                                        number, direction, use))
+
+    # Label inner nets that benches probe
+    for net in cell.probes:
+        contacts = [pin for pin in layout.pins if pin.net == net and pin.layer == "li"]
+        if not contacts:
+            raise ValueError(f"{cell.name}: probed net {net} has no contact to label")
+        pin = min(contacts, key=lambda p: (p.y1, p.x1))
+        x, y = (pin.x1 + pin.x2) // 2 // 5 * 5, (pin.y1 + pin.y2) // 2 // 5 * 5
+        layout.labels.append(Label(net, "li", x - 5, y - 5, x + 5, y + 5))
 
     # Write the views
     tcl = magic_tcl(layout, cell.name, f"{cell.title}, {style} style")

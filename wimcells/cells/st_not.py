@@ -23,5 +23,6 @@ def build(table, style, name=None):
         ports=PORTS,
         groups=GROUPS,
         counts="st_not",
+        probes=("XN", "XP"),
     )
     return compose(cell, table, style)
