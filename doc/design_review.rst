@@ -3,8 +3,9 @@ Design review
 
 This page keeps the findings of the review of the plan, one row for each,
 with the test or run that covers it. So far the project builds the
-primitives, ``st_not`` in the merged and non-merged styles, its ``not``
-bench and ``signoff/cells.toml``, so most of these tests are still to come.
+primitives, ``st_not`` in the merged and non-merged styles, its ``not``,
+``middle`` and ``pair`` benches, the sizing solver and
+``signoff/cells.toml``, so most of these tests are still to come.
 When a finding's test comes with a later block, you find that block named in
 the row, and the finding stays open until the block lands.
 
@@ -90,10 +91,15 @@ Findings
        specification's area.
      - Coarse trim steps bypass series pfet fingers with metal, fine steps
        strap in parallel nfet spares, and the codes step in equal ratios.
-     - The sizing solver's test that the codes cover every corner, the
-       ``trim`` bench of ``array8x8`` at every corner, and the
-       ``bitcell_area`` row of ``bitcell``. None is built yet.
-     - open: comes with the sizing solver, ``bitcell`` and ``array8x8``
+     - ``tests/test_sizing_search.py`` checks that the codes are monotonic
+       in strength and never repeat one another, and ``make sizing`` reports
+       in ``sizing/trim.toml`` which corners each code covers.
+       ``doc/trim.rst`` records that 6 of the 11 corners have a code inside
+       the window. The ``trim`` bench of ``array8x8`` and the
+       ``bitcell_area`` row of ``bitcell`` are not built yet.
+     - open: the codes do not cover sf, fs and ff at 0 C (``doc/trim.rst``),
+       and the ``trim`` bench and ``bitcell_area`` row come with
+       ``bitcell`` and ``array8x8``
    * - R7. Spare fingers push leakage past the limit
      - serious
      - In every ST gate one pfet group is off with the full supply across
@@ -102,8 +108,11 @@ Findings
      - A parallel spare that is left out has its drain strapped to its source
        and its gate off, a bypassed series finger carries no current, and the
        finger search rejects counts over the leakage limit.
-     - The ``leakage`` row of ``array8x8``, and a hand count of off-current
-       per bit compared with it. Neither exists yet.
+     - The finger search of ``wimcells/sizing/`` rejects counts whose
+       leakage per bit at tt, 25 C exceeds the specification's limit, counted
+       as ``doc/sizing.rst`` describes. ``tests/test_sizing_search.py`` holds
+       a case just over the limit. The ``leakage`` row of ``array8x8`` and
+       its comparison with the solver's count come with the tile.
      - open: comes with ``array8x8``
    * - R8. Timing of the lower-supply runs
      - minor
@@ -165,10 +174,13 @@ Findings
        Feedback devices stay within a few times their drivers, pull-ups are
        weakened by series pfet fingers, and the finger search centres the
        counts and includes the latch at every corner.
-     - The ``latch`` bench of ``bitcell`` at every corner, and the sizing
-       solver's report of the switching points per corner. Neither is built
-       yet.
-     - open: comes with ``bitcell`` and the sizing solver
+     - The sizing solver holds the latch's hold and write levels at every
+       corner in its search, and ``doc/sizing.rst`` gives the switching
+       points and the latch levels per corner. The chosen counts keep the
+       latch at 10 of the 11 corners by the solver and fail at fs, 50 C.
+       The ``latch`` bench of ``bitcell`` is not built yet.
+     - open: the latch fails at fs, 50 C by the solver, and the ``latch``
+       bench comes with ``bitcell``
 
 Second review of the plan
 -------------------------
@@ -291,3 +303,98 @@ A helper that ran the trim study also saw that ``set ngbehavior=hsa``, which
 ``[spice] init`` sets for every simulation of a configuration, makes ngspice
 45 lose the hysteresis in a DC sweep. The ``trim`` bench of the tile relies
 on such a sweep, so it needs a way round that before it is written.
+
+Review of the sizing solver
+---------------------------
+
+The sizing solver, the latch that it models, the trim codes and the
+``middle`` bench went to one more reviewer, who had only the specification
+and a description of the plan and was asked to break it with concrete
+cases. The reviewer ran 8 ngspice runs on the kit's models, on schematic
+decks of unit fingers at the counts that the search had picked then (N0 =
+N1 = 2, N2 = 2, P0 = P1 = 5 series, P2 = 2 series), at tt, 25 C, ss, 0 C,
+sf, 0 C and fs, 50 C. The search has since moved to N0 = N1 = 3, N2 = 2,
+P0 = P1 = 6 series and P2 = 3 series, after the extracted chain showed the
+margin of finding 2. The reviewer did not run the solver itself, the
+extracted cell, the other seven corners or any mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 22 18
+
+   * - Finding
+     - Severity
+     - Case
+     - Outcome
+     - Covered by
+   * - 1. ``st_not`` is drawn at a code that the calibration never picks.
+     - serious
+     - At tt, 25 C the drawn code switches at 0.647 and 0.504 VDD, outside
+       the window, while six other codes lie inside it. The architecture
+       has the tile carry the code that the calibration picks there.
+     - still open: the cells are drawn at the search's centred counts, and
+       the tile must carry the calibration's pick (code 6 by the solver),
+       at which the solver's latch also fails at ``sf``, 0 C
+     - ``tests/test_sizing_trim_file.py``, a listed miss
+   * - 2. Switching points outside the level band pass, and the latch loses
+       a held 1 at ``fs``, 50 C.
+     - serious
+     - At ``fs``, 50 C the gate switched at 0.784 VDD with a high level of
+       0.887 VDD, and the latch's held 1 fell to 0.44 VDD.
+     - partly mended: the search now holds the chain's levels with each
+       device type weakened 2 times, which moved the counts. The latch
+       still fails at ``fs``, 50 C (``doc/sizing.rst``).
+     - ``tests/test_sizing_search.py``; the ``latch`` bench comes with
+       ``bitcell``
+   * - 3. ``st_nand2`` is not sized, and at the NOT's counts its low level
+       is 0.355 VDD at ``fs``, 50 C with gate-driven inputs.
+     - serious
+     - a NAND2 deck with two parallel ST pull-ups, driven by ``st_not``
+     - not built yet: the NAND2 comes with its own issue
+     - rows ``nand2_low`` and ``nand2_high``, pending
+   * - 4. The ``middle`` bench cannot see an error in the balance between
+       the two device types.
+     - serious
+     - Doubling every nfet moved the middle nodes at held rail inputs by
+       less than 0.0001 VDD at three corners and 0.0025 VDD at ``fs``,
+       50 C, but moved the switching points by up to 0.035 VDD.
+     - still open: the bench compares the middle nodes as the architecture
+       defines it, and the switching points are not compared with ngspice
+       yet
+     - ``tests/test_middle_bench.py``, a listed miss
+   * - 5. The supply stretch from the fit's n understates the slowdown at
+       150 mV.
+     - minor
+     - At ``ss``, 0 C a chain's stage delay grows 34 times from 250 to
+       150 mV, where the formula gives 18 to 24.
+     - not built yet: comes with the pattern bench
+     - R8's unit test of the timing function, with the tile
+   * - 6. A DC sweep of many gates on one input loses their hysteresis.
+     - serious
+     - 24 ST inverters on one input in a DC sweep switched together at
+       0.566 VDD where a slow ramp shows 0.574 to 0.695 VDD.
+     - not built yet: the ``trim`` bench must use a ramp or reject a sweep
+       that steps gmin
+     - rows ``trim_rise`` and ``trim_fall``, pending
+   * - 7. The codes cannot reach ``sf`` or ``fs``.
+     - serious
+     - The strongest code leaves the falling point at ``sf``, 0 C below
+       0.4 VDD and the weakest leaves both points at ``fs``, 50 C above
+       0.6 VDD.
+     - confirmed: ``doc/trim.rst`` records it with the best figures and
+       three attempts
+     - ``sizing/trim.toml`` and ``doc/trim.rst``
+   * - 8. The keeper's shunt is gated by the write line's complement.
+     - minor
+     - A write of 1 ends 0.012 VDD lower at tt, 25 C than with a shunt
+       gated by S, but gating it by S loses the held 1 at ``fs``, 50 C.
+     - kept as the architecture states it, until the latch at ``fs``,
+       50 C is solved
+     - the ``latch`` bench, with ``bitcell``
+   * - 9. The ``trim_short`` fault has no corner with exactly one code.
+     - minor
+     - With five corners outside every code, the corner with the fewest
+       codes has none, so the row fails before the patch.
+     - not built yet: the fault comes with the tile, which must check the
+       row before the patch
+     - ``fault:trim_short``, pending

@@ -50,31 +50,31 @@ forward body bias.
      - A
      - XN
      - VSS
-     - 8 in parallel
+     - 3 in parallel
    * - N1
      - nfet
      - A
      - Y
      - XN
-     - 8 in parallel
+     - 3 in parallel
    * - N2
      - nfet
      - Y
      - VDD
      - XN
-     - 1
+     - 2 in parallel
    * - P0
      - pfet
      - A
      - XP
      - VDD
-     - 3 in series
+     - 6 in series
    * - P1
      - pfet
      - A
      - Y
      - XP
-     - 3 in series
+     - 6 in series
    * - P2
      - pfet
      - Y
@@ -82,52 +82,13 @@ forward body bias.
      - XP
      - 3 in series
 
-Each group also carries one parallel spare that is left out. Its gate is on
-the rail that turns it off and both its sides are on one net, so it carries
-no current. The sizing solver will replace these counts; until then they
-are typed in.
-
-Why the pull-ups are stacks
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At the kit's ``fs`` corner an off pfet passes about a tenth of its
-on-current, and the pfet is hundreds of times stronger than the nfet. The
-counts were found with ``signoff sim signoff/cells.toml not --schematic`` at
-all 11 corners, on 2026-12-22, with an earlier form of the bench that held
-each input level for 400 us. These were the steps.
-
-.. list-table:: Schematic runs that led to the counts (worst corner of each)
-   :header-rows: 1
-
-   * - N0, N1
-     - P0, P1
-     - P2
-     - Worst low level
-     - Worst high level
-   * - 2 parallel
-     - 3 series
-     - 1
-     - 0.432 VDD at fs, 50 C
-     - 0.746 VDD at fs, 50 C
-   * - 2 parallel
-     - 3 series
-     - 3 series
-     - 0.802 VDD at fs, 0 C (no switch)
-     - 0.849 VDD at fs, 50 C
-   * - 8 parallel
-     - 3 series
-     - 1
-     - 0.272 VDD at fs, 0 C
-     - 0.810 VDD at fs, 50 C
-   * - 8 parallel
-     - 3 series
-     - 3 series
-     - 0.210 VDD at fs, 0 C
-     - 0.955 VDD at fs, 50 C
-
-With a single P2 finger, the off feedback pfet drags XP down and the high
-level falls. With P2 as weak as P0, the pull-down must beat two off pfet
-stacks while the output is still high, which takes the wide nfet groups.
+The counts come from the sizing solver (``doc/sizing.rst``), which writes
+``sizing/fingers.toml``. P0 and P1 are drawn with 8 series fingers each,
+of which a metal strap bypasses 2, and N0 and N1 carry 3 parallel spares
+each, so that every trim code of ``doc/trim.rst`` changes only metal. Each
+other group carries one parallel spare. A spare that is left out has its
+gate on the rail that turns it off and both its sides on one net, so it
+carries no current.
 
 Layout
 ------
@@ -142,7 +103,9 @@ The cell has one nfet row and one pfet row, each a finger row primitive.
 Diffusion contacts drop in local interconnect to metal 1 tracks on the
 outside of each row, and gate contacts rise to tracks on the inside. One
 metal 2 column for each port joins the tracks of both rows and the rings of
-its net, and carries the port's label.
+its net, and carries the port's label. The middle nodes XN and XP carry
+labels on one of their contacts, so that a bench can probe them on the
+extracted netlist.
 
 You can build the cell in two styles from one netlist.
 
@@ -154,10 +117,10 @@ You can build the cell in two styles from one netlist.
      - Area
    * - ``st_not``
      - merged: neighbouring fingers share a diffusion along an Euler path
-     - 275.34 um2
+     - 291.15 um2
    * - ``st_not_nonmerged``
      - non-merged: every finger has its own diffusion and contacts
-     - 485.36 um2
+     - 586.90 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
 tile shares among many gates.
@@ -175,16 +138,20 @@ highest level of any output that should be low and the lowest level of any
 output that should be high, as shares of VDD. The ``not_nonmerged`` bench is
 the same with ``st_not_nonmerged``.
 
-The slowest edge is the rise through the three-finger pfet stack at sf,
+The ``middle`` bench (``benches/middle.sp``) holds the cell's input low and
+high and compares both middle nodes with the sizing solver.
+``doc/sizing.rst`` gives its figures.
+
+The slowest edge is the rise through the six-finger pfet stack at sf,
 0 C, which takes several hundred microseconds on the extracted netlist.
 
 Results
 -------
 
 These figures come from ``signoff run signoff/cells.toml`` on the extracted
-netlists, at commit d124be6 on 2026-12-22, on an 8-core machine. The
-specification asks for every low level at or below 0.25 VDD and every high
-level at or above 0.75 VDD.
+netlists, at the commit that adds the sizing solver, on a 2-core machine.
+The specification asks for every low level at or below 0.25 VDD and every
+high level at or above 0.75 VDD.
 
 .. list-table:: Settled levels, shares of VDD
    :header-rows: 1
@@ -195,78 +162,76 @@ level at or above 0.75 VDD.
      - non-merged low
      - non-merged high
    * - tt, 25 C
-     - 0.000635
-     - 0.998546
-     - 0.000966
-     - 0.998544
+     - 0.003372
+     - 0.997064
+     - 0.004089
+     - 0.997057
    * - tt, 0 C
-     - 0.001342
-     - 0.999413
-     - 0.001394
-     - 0.999413
+     - 0.011169
+     - 0.998775
+     - 0.011276
+     - 0.998775
    * - tt, 50 C
-     - 0.001589
-     - 0.996722
-     - 0.003223
-     - 0.996707
+     - 0.004818
+     - 0.993388
+     - 0.008375
+     - 0.993320
    * - ss, 0 C
-     - 0.004723
-     - 0.999841
-     - 0.004908
-     - 0.999841
+     - 0.036352
+     - 0.999621
+     - 0.036688
+     - 0.999621
    * - ss, 50 C
-     - 0.004464
-     - 0.999028
-     - 0.009070
-     - 0.999010
+     - 0.013119
+     - 0.997993
+     - 0.022712
+     - 0.997908
    * - ff, 0 C
-     - 0.000418
-     - 0.996901
-     - 0.000434
-     - 0.996901
+     - 0.003533
+     - 0.993748
+     - 0.003566
+     - 0.993749
    * - ff, 50 C
-     - 0.000804
-     - 0.984448
-     - 0.001442
-     - 0.984432
+     - 0.002253
+     - 0.968959
+     - 0.003759
+     - 0.968883
    * - sf, 0 C
-     - 0.000221
-     - 0.999765
-     - 0.000230
-     - 0.999765
+     - 0.001878
+     - 0.999637
+     - 0.002039
+     - 0.989558
    * - sf, 50 C
-     - 0.000380
-     - 0.998767
-     - 0.000752
-     - 0.998781
+     - 0.001195
+     - 0.998863
+     - 0.001999
+     - 0.998859
    * - fs, 0 C
-     - 0.014728
-     - 0.988782
-     - 0.015103
-     - 0.988774
+     - 0.075694
+     - 0.975031
+     - 0.076343
+     - 0.975000
    * - fs, 50 C
-     - 0.051342
-     - 0.955068
-     - 0.064773
-     - 0.954355
+     - 0.077874
+     - 0.908755
+     - 0.111273
+     - 0.905288
 
 Known problems
 --------------
 
-At the kit's ``fs`` corners these counts leave the gate with little gain.
-Its switching points lie near 0.92 VDD, so a high level of 0.80 VDD, which
-the level rows accept, does not switch the next gate. Two gates in a loop
-then have a third stable state with both nodes near 0.80 VDD, and they lose
-their bit during a hold at 150 mV. The ``not`` bench cannot show this,
-because its chain starts from an ideal rail.
+At the kit's ``fs`` corners the gate has little gain. Its switching points
+lie near 0.82 VDD at 50 C and between 0.83 and 0.87 VDD at 0 C, so a high level that only
+just meets the band would not switch the next gate. The chain's own high
+level stays above them, with about 0.09 VDD to spare at ``fs``, 50 C.
 
 The ``pair`` bench (``benches/pair.sp``) starts two ``st_not`` in a loop
 0.02 V apart near the high rail, lets them resolve for 10 ms, holds them at
 150 mV for 20 ms and reads them again. The project's stretch row
-``pair_resolves_and_holds`` prints its result. In ``signoff run
-signoff/cells.toml`` on 2026-12-22 it was missed at fs, 0 C and fs, 50 C and
-met at the other nine corners. The sizing solver must cure both faults
-before the bitcell is built from this gate.
+``pair_resolves_and_holds`` prints its result. In the sign-off run of the
+results above it was met at ten corners and missed at fs, 50 C. The same
+corner is the one where the solver finds no count that keeps the latch
+(``doc/sizing.rst``).
 
 Schematic and layout netlists differ
 ------------------------------------

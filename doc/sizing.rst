@@ -1,0 +1,497 @@
+Sizing
+======
+
+The finger counts of every gate come from ``wimcells/sizing/``, which fits
+the subthreshold equation of the thesis *Design of SRAM for Sub-100mV
+Operation Using 22 nm FD-SOI* (Section 2.3) to ngspice sweeps of one unit
+finger, solves the middle-node equation of the ST gate (Section 2.4.1) with
+it, and searches the counts. It writes three files, and the cell generators
+read them.
+
+.. list-table:: Files that the solver writes
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``sizing/fit.toml``
+     - the fitted parameters of each finger type at every corner
+   * - ``sizing/fingers.toml``
+     - the counts of ``st_not``, and of the keeper and write driver of the
+       latch
+   * - ``sizing/trim.toml``
+     - the eight trim codes of ``st_not`` and where each puts the switching
+       points
+
+Running it
+----------
+
+Run ``make sizing``. It sweeps the fingers, fits them, searches the counts
+and the trim codes, and writes fresh copies of the three files and a plain
+report, ``report.txt``, into ``build/sizing/``. It takes about 8 minutes on
+2 cores. The build reads the committed files in ``sizing/`` and never writes
+them. ``tests/test_sizing_files.py`` fails when a committed file differs
+from its fresh copy, so after you change the solver you copy the new files
+into ``sizing/`` and commit them with the change.
+
+The device model
+----------------
+
+Each finger type is swept at every corner of ``signoff/cells.limits.toml``
+as one unit finger (W = 0.42 um, L = 0.35 um) with the diffusion of a merged
+row and its body at VDD, as in the layout. Drain and gate step from 0 to
+VDD in 12.5 mV, and the source steps through the same range in 25 mV.
+
+The fitted equation is Equation 3 of the thesis with three additions that
+the kit's models need at 250 mV.
+
+.. code-block:: text
+
+   I = I0 F(x) (1 - exp(-Vds / VT)) (1 + lambda Vds)
+   x = (Vgs - Vth - eta Vds + beta Vbs) / (n VT)
+   F(x) = 4 ln(1 + exp(x / 2))^2
+
+``F`` is the EKV interpolation. It equals ``exp(x)`` in weak inversion, as
+the thesis's equation does, and keeps the on-current of the pfet at ``fs``,
+which nears moderate inversion at 250 mV. ``beta`` carries the body bias,
+because every body sits at VDD and the source does not. ``lambda`` carries
+the pfet's drain dependence, which is close to linear in the kit's models
+(``lambda`` comes out near 16 /V for the pfet and below 5 /V for the nfet).
+The lower terminal of an nfet, and the higher one of a pfet, acts as its
+source.
+
+The nfet's p-well at VDD forward-biases every n+ diffusion below VDD. The
+fit takes that junction's current from the rows without drain-source
+voltage, as ``Ij (exp((VDD - V) / (m VT)) - 1)``, and the solver puts one
+such junction on each side of every nfet finger. A pfet junction is never
+forward-biased and is left out.
+
+.. list-table:: Fit error, rms of the natural logarithm of the current over each sweep (``make sizing`` at the commit that adds this page)
+   :header-rows: 1
+
+   * - Corner
+     - nfet
+     - pfet
+   * - tt, 25 C
+     - 0.019
+     - 0.040
+   * - tt, 0 C
+     - 0.019
+     - 0.035
+   * - tt, 50 C
+     - 0.032
+     - 0.037
+   * - ss, 0 C
+     - 0.027
+     - 0.017
+   * - ss, 50 C
+     - 0.027
+     - 0.021
+   * - ff, 0 C
+     - 0.019
+     - 0.067
+   * - ff, 50 C
+     - 0.021
+     - 0.025
+   * - sf, 0 C
+     - 0.019
+     - 0.017
+   * - sf, 50 C
+     - 0.021
+     - 0.014
+   * - fs, 0 C
+     - 0.019
+     - 0.045
+   * - fs, 50 C
+     - 0.036
+     - 0.020
+
+An error of 0.05 in the logarithm is a current error of about 5 %.
+
+The middle node and the transfer curve
+--------------------------------------
+
+The solver writes each gate as a network of unit fingers and solves
+Kirchhoff's current law at every node, with the fitted current of each
+finger. For the middle node of an ST stack this is Equation 10 of the
+thesis, with every finger's full equation in place of the thesis's
+simplified one. Series fingers get their inner nodes.
+
+The solver moves the free nodes by pseudo-transient continuation. Each case
+starts from a state that you give, so a gate started high stays on its high
+branch while a state exists there, and falls to the low branch where that
+branch ends, as a DC sweep in ngspice does. A case that settles on an
+unstable state is pushed along its growing mode once and settles again. A
+case that has not settled after 1,000 steps is a failure, never a pass.
+
+A transfer curve is an input sweep of 101 points up from 0 with the output
+started high, and back down from VDD. The rising switching point is where
+the output crosses VDD/2 on the way up, and the falling point where it
+crosses on the way down.
+
+``tests/test_sizing_solver.py`` compares both middle nodes of a held gate
+with a hand calculation from the fitted equation, solved with ``brentq``. It
+shows that a factor of 2 in N0 and swapped N0 and N1 move the node by more
+than 100 times the tolerance, as do swapped nfet and pfet models.
+
+The search
+----------
+
+The search picks the counts of ``st_not``. The driver of the latch is an
+``st_not``, and the keeper and the write driver take its counts with the
+changes below.
+
+.. list-table:: Search variables
+   :header-rows: 1
+
+   * - Variable
+     - Values
+   * - N0 = N1, parallel fingers
+     - 2, 3, 4, 6, 8, 12, 16
+   * - N2, parallel fingers
+     - 1, 2
+   * - P0 = P1, series fingers
+     - 1 to 6
+   * - P2, series fingers
+     - 1 to 4
+   * - N2 of the keeper and the write driver
+     - 1, 2
+   * - P2 of the keeper and the write driver, extra series fingers
+     - 0, 2, 4
+
+The keeper and the write driver are ST inverters with cuts. An nfet cut NC,
+as wide as N0, joins N0 to VSS. A shielded pair of two series pfets, PC,
+joins P0 to VDD, with a shunt pfet PS from the pair's middle to VSS. The
+keeper's cuts are gated by the write line's complement and the write line,
+and its shunt by the complement. The write driver's cuts are gated the
+other way round, and its shunt by the stored node S. Their P0 has two series
+fingers fewer than ``st_not``'s, because the pair stands in for them.
+
+The search applies its rules in this order.
+
+#. The levels of a chain of six ``st_not`` from ideal rails must stay at or
+   below 0.25 VDD and at or above 0.75 VDD at all 11 corners. The chain is
+   solved three times, with the fitted models and with each device type
+   weakened 2 times in turn, and every solve must hold. The margin covers
+   the junctions and spares that the solver does not count (see below).
+#. The leakage per bit at tt, 25 C must be at most 5 nA, the
+   specification's limit. The solver counts the supply current of the
+   latch in the worse of its two hold states, and adds 5 times the worse
+   supply current of ``st_not``: one for the read NAND2 of the bitcell and
+   four for the bit's share of the periphery. The periphery of the tile
+   (decoder, row drivers, column buffers and output modules) comes to about
+   210 gates, or 3.3 gates per bit, rounded up to 4.
+#. The latch must hold its levels at as many corners as possible. At each
+   corner it holds a 0 and a 1 while the data line asks for the other
+   value, and writes each value from the opposite hold. S and SB must lie
+   inside 25 % and 75 % of VDD in every state.
+#. The switching points of ``st_not`` must lie as close to VDD/2 as
+   possible, judged by the worst distance at any corner. This centres the
+   counts in the logarithm of the pfet-to-nfet current ratio over the
+   corners.
+#. Fewer fingers win a tie.
+
+``tests/test_sizing_search.py`` holds cases just past each limit (a level
+of 0.251 VDD, leakage just over 5 nA), a case that did not settle, and
+pairs of unequal results given in both orders.
+
+Chosen counts
+-------------
+
+.. list-table:: Counts of ``st_not``, the latch's driver (``sizing/fingers.toml``)
+   :header-rows: 1
+
+   * - Group
+     - Active fingers
+     - Drawn
+   * - N0, N1
+     - 3 in parallel each
+     - 3 and 3 spares each, for the trim codes
+   * - N2
+     - 2 in parallel
+     - 2 and 1 spare
+   * - P0, P1
+     - 6 in series each
+     - 8 in series each, 2 strapped over, and 1 spare
+   * - P2
+     - 3 in series
+     - 3 in series and 1 spare
+
+.. list-table:: Counts of the keeper and the write driver
+   :header-rows: 1
+
+   * - Group
+     - Fingers
+   * - N0, N1
+     - 3 in parallel each
+   * - N2
+     - 1
+   * - P0
+     - 4 in series
+   * - P1
+     - 6 in series
+   * - P2
+     - 3 in series
+   * - NC
+     - 3 in parallel
+   * - PC
+     - 2 in series
+   * - PS
+     - 1
+
+With these counts the solver puts the leakage at 1.9 nA per bit at tt,
+25 C, against the limit of 5 nA. Of the 336 counts of ``st_not``, 108 hold
+the chain's levels with the margin of rule 1, and 82 of their clocked
+variants keep the latch at 10 corners. None keeps it at all 11.
+
+Results by corner
+-----------------
+
+These figures are the solver's, from ``make sizing`` at the commit that
+adds this page. Levels are the worst of the three solves of rule 1.
+
+.. list-table:: ``st_not`` and the latch by corner, shares of VDD
+   :header-rows: 1
+
+   * - Corner
+     - Rising point
+     - Falling point
+     - Chain high
+     - Chain low
+     - Latch, lowest high
+     - Latch, highest low
+     - Latch
+   * - tt, 25 C
+     - 0.624
+     - 0.485
+     - 0.996
+     - 0.000
+     - 0.963
+     - 0.001
+     - holds
+   * - tt, 0 C
+     - 0.634
+     - 0.465
+     - 0.999
+     - 0.000
+     - 0.981
+     - 0.000
+     - holds
+   * - tt, 50 C
+     - 0.614
+     - 0.505
+     - 0.993
+     - 0.002
+     - 0.938
+     - 0.005
+     - holds
+   * - ss, 0 C
+     - 0.535
+     - 0.365
+     - 1.000
+     - 0.000
+     - 0.994
+     - 0.001
+     - holds
+   * - ss, 50 C
+     - 0.545
+     - 0.436
+     - 0.998
+     - 0.005
+     - 0.975
+     - 0.014
+     - holds
+   * - ff, 0 C
+     - 0.694
+     - 0.575
+     - 0.993
+     - 0.000
+     - 0.937
+     - 0.000
+     - holds
+   * - ff, 50 C
+     - 0.653
+     - 0.595
+     - 0.972
+     - 0.001
+     - 0.831
+     - 0.003
+     - holds
+   * - sf, 0 C
+     - 0.295
+     - 0.115
+     - 1.000
+     - 0.000
+     - 0.917
+     - 0.000
+     - holds
+   * - sf, 50 C
+     - 0.305
+     - 0.166
+     - 0.999
+     - 0.001
+     - 0.936
+     - 0.001
+     - holds
+   * - fs, 0 C
+     - 0.871
+     - 0.833
+     - 0.978
+     - 0.007
+     - 0.865
+     - 0.038
+     - holds
+   * - fs, 50 C
+     - 0.822
+     - 0.822
+     - 0.910
+     - 0.117
+     - 0.096
+     - 0.912
+     - fails
+
+Where one set of counts does not work
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The chain of ``st_not`` holds its levels at all 11 corners, and the
+extracted cell meets ``not_low`` and ``not_high`` there (``doc/st_not.rst``).
+These are the corners where one set of counts falls short.
+
+* The latch fails at ``fs``, 50 C, and no count of the search keeps it
+  there. A held 1 flips to 0 while the data line asks for a 0, and a write
+  of 1 leaves S at 0.76 VDD and SB at 0.64 VDD. The pfet passes about 1,440
+  times the nfet's current there, so the driver's switching points sit at
+  0.82 VDD, and the off pfets of the keeper and the write driver drag S
+  below them. The ``pair`` bench of two ``st_not`` in a loop also fails its
+  hold at 150 mV at this corner.
+* At ``fs``, 0 C and 50 C the switching points lie above 0.75 VDD, and at
+  ``sf``, 0 C and 50 C the falling point lies below 0.25 VDD. A level that
+  only just meets the band there is not read correctly by the next gate.
+  The chain's own levels stay clear of these points, but there is little
+  room to spare (0.09 VDD between the high level and the rising point at
+  ``fs``, 50 C).
+* The trim codes put both switching points inside 0.4 to 0.6 VDD at only
+  six corners (``doc/trim.rst``).
+
+The pfet-to-nfet current ratio runs from 0.13 at ``sf``, 0 C to 2,700 at
+``fs``, 25 C (the Devices table of the architecture). The counts are
+centred in its logarithm, so the switching points move from
+0.115 VDD at ``sf``, 0 C to 0.871 VDD at ``fs``, 0 C, as the design review
+(R13) foresaw.
+
+Middle nodes against ngspice
+----------------------------
+
+The ``middle`` bench (``benches/middle.sp``) holds two copies of ``st_not``
+with their inputs low and high, each driven and loaded by ``st_not``. Its
+post script, ``wimcells/measure/middle.py``, solves the gate at the input
+voltage that ngspice found, with the committed fit and counts, and prints
+the largest gap of either middle node as ``middle.error_ratio``. The row
+``middle_node`` asks for at most 0.05 VDD, as a stretch row.
+
+The deck lowers gmin to 1e-16 S. At ``sf`` the pull-up middle node settles
+where currents of about 0.1 fA balance, and the default gmin of 1 pS would
+set it instead.
+
+.. list-table:: Middle nodes in volts, from ``signoff run signoff/cells.toml`` on the extracted ``st_not`` at the commit that adds this page
+   :header-rows: 1
+
+   * - Corner
+     - XN, input low, ngspice
+     - XN, input low, solver
+     - XP, input high, ngspice
+     - XP, input high, solver
+     - ``middle.error_ratio``
+   * - tt, 25 C
+     - 0.1788
+     - 0.1785
+     - 0.0407
+     - 0.0408
+     - 0.002
+   * - tt, 0 C
+     - 0.1783
+     - 0.1783
+     - 0.0415
+     - 0.0403
+     - 0.005
+   * - tt, 50 C
+     - 0.1780
+     - 0.1756
+     - 0.0417
+     - 0.0418
+     - 0.010
+   * - ss, 0 C
+     - 0.1738
+     - 0.1727
+     - 0.0529
+     - 0.0427
+     - 0.040
+   * - ss, 50 C
+     - 0.1796
+     - 0.1765
+     - 0.0446
+     - 0.0433
+     - 0.013
+   * - ff, 0 C
+     - 0.1792
+     - 0.1791
+     - 0.0391
+     - 0.0394
+     - 0.002
+   * - ff, 50 C
+     - 0.1738
+     - 0.1737
+     - 0.0439
+     - 0.0438
+     - 0.003
+   * - sf, 0 C
+     - 0.1816
+     - 0.1816
+     - 0.0755
+     - 0.0437
+     - 0.127
+   * - sf, 50 C
+     - 0.1801
+     - 0.1801
+     - 0.0448
+     - 0.0435
+     - 0.005
+   * - fs, 0 C
+     - 0.1643
+     - 0.1638
+     - 0.0508
+     - 0.0425
+     - 0.034
+   * - fs, 50 C
+     - 0.1662
+     - 0.1616
+     - 0.0591
+     - 0.0557
+     - 0.018
+
+The other two nodes sit near a rail (XP near VDD while the input is low, XN
+near VSS while it is high), and there the two agree within 0.007 V.
+``middle.error_ratio`` is at most 0.05 VDD at 10 of the 11 corners. At
+``sf``, 0 C it is 0.127 VDD, because XP with the input high settles at
+0.076 V in ngspice against 0.044 V in the solver.
+
+The solver leaves out two things that the extracted cell has, and both show
+at 0 C, where the channel currents are smallest.
+
+* The extracted diffusions of a net carry more area and perimeter than one
+  unit junction on each side of each finger, and the left-out spare fingers
+  add their diffusions to XN and XP.
+* The pfet junctions leak into XP from the n-well. At ``sf``, 0 C this
+  reverse current is comparable to the channel currents that set XP.
+
+Limits of the solver
+--------------------
+
+* Neither held input shows an error in the balance between the two finger
+  types, because each middle node at a rail input is set by fingers of one
+  type. Doubling every nfet current moves the middle nodes by far less than
+  0.05 VDD. ``tests/test_middle_bench.py`` keeps this case as a listed miss.
+* The solver's chain at ``fs``, 50 C is more optimistic than the extracted
+  chain, by about 0.06 VDD at the first low level. The 2 times margin of
+  rule 1 covers this.
+* The keeper and write driver are modelled, not drawn. Their cells come
+  with the bitcell.

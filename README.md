@@ -31,7 +31,13 @@ Once the virtual environment exists, run the tests:
 make test
 ```
 
+`make test` first runs `make sizing`, which takes about 8 minutes on 2 cores the first time.
+
 `make` writes everything into `build/`. The schematics that Python writes go to `build/xschem/`, xschem's netlists to `build/spice/`, and Magic's scripts and layouts to `build/tcl/` and `build/mag/`.
+
+## Sizing
+
+The finger counts and trim codes in `sizing/` come from the sizing solver in `wimcells/sizing/`. `make sizing` sweeps one unit finger of each type in ngspice at every corner, fits the subthreshold equation to the sweeps, searches the counts and the trim codes, and writes fresh copies into `build/sizing/`. The build reads the committed files and never writes them, and a test fails when they differ from the fresh copies. `doc/sizing.rst` explains the solver.
 
 ## Sign-off
 
@@ -42,7 +48,7 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means that a 
 | `signoff/cells.toml` | the gates and blocks, each on its own bench |
 | `signoff/array8x8.toml` | the 8x8 tile |
 
-The limits of each configuration are in the file of the same name that ends in `.limits.toml`. CI runs `.ci/run`, which installs what the build needs, runs `make`, the tests and both configurations, and prints `signoff/pending`.
+The limits of each configuration are in the file of the same name that ends in `.limits.toml`. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make sizing`, the tests and both configurations, and prints `signoff/pending`.
 
 ## Cells
 
@@ -56,6 +62,8 @@ The limits of each configuration are in the file of the same name that ends in `
 | page | what it tells you |
 |---|---|
 | `doc/st_not.rst` | the ST NOT, its layout, its bench and its signed-off levels |
+| `doc/sizing.rst` | the sizing solver, the chosen counts and where one set of counts falls short |
+| `doc/trim.rst` | the trim codes and the corners that they cannot cover |
 | `doc/array8x8.rst` | the rules that the 8x8 tile and its benches must keep, before it is drawn |
 | `doc/design_review.rst` | the findings of the reviews of the plan and what covers each |
 | `doc/study_trim_range.rst` | how far the trim range reaches on one ST NOT |
@@ -66,7 +74,7 @@ The limits of each configuration are in the file of the same name that ends in `
 | folder | contents |
 |---|---|
 | `wimcells/` | the Python package, with the primitives and the cell generators |
-| `sizing/` | finger counts and trim codes that the cell generators read |
+| `sizing/` | the fit, finger counts and trim codes that `make sizing` writes and the cell generators read |
 | `benches/` | the benches that `signoff` runs |
 | `signoff/` | sign-off configurations, their limits and the pending list |
 | `tests/` | unit tests for pytest, with their inputs in `tests/cases/` |
