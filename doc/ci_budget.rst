@@ -5,7 +5,7 @@ CI must end within 60 minutes on a machine of 2 cores. ``.ci/run`` prints the
 wall time of each step, and this page keeps the times of one run so that you
 can see how much of the budget is left.
 
-The run below is ``bash .ci/run`` on a clean clone of commit f264fb2, on
+The run below is ``bash .ci/run`` on a clean clone of commit c1ecbfb, on
 2026-12-22, with an empty HOME and CI=true, held to 2 cores with
 ``taskset -c 0,1`` (``nproc`` printed 2). It ended with ``CI PASS``.
 
@@ -27,20 +27,28 @@ The run below is ``bash .ci/run`` on a clean clone of commit f264fb2, on
    * - python
      - creates ``.venv`` and installs the package with numpy, scipy,
        matplotlib and pytest
-     - 19 s
+     - 23 s
    * - build
      - writes, draws and netlists ``st_not`` and ``st_not_nonmerged``
-     - 0 s
+     - 1 s
+   * - sizing
+     - ``make sizing``: 22 finger sweeps, the fit, the search over 336
+       counts and their clocked variants, and the trim codes
+     - 488 s
    * - test
-     - runs the unit tests, 54 of them
-     - 19 s
+     - runs the unit tests, 96 of them and 2 listed misses
+     - 32 s
    * - signoff
-     - runs ``signoff/cells.toml`` (DRC, LVS and extraction of 2 cells, the two ``not``
-       benches and the ``pair`` bench at 11 corners) and ``signoff/array8x8.toml`` (nothing built)
-     - 53 s
+     - runs ``signoff/cells.toml`` (DRC, LVS and extraction of 2 cells, the
+       two ``not`` benches, the ``middle`` bench and the ``pair`` bench at
+       11 corners) and ``signoff/array8x8.toml`` (nothing built)
+     - 96 s
    * - total
      -
-     - 91 s
+     - 640 s
+
+The sizing step takes most of the time so far. Its search runs on both
+cores, and about a third of it goes to the latch at every corner.
 
 The tile is not drawn yet, so the largest parts of the budget, its 61 pattern
 transients and its faults, are not measured. The run time of one pattern

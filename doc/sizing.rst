@@ -55,7 +55,8 @@ the thesis's equation does, and keeps the on-current of the pfet at ``fs``,
 which nears moderate inversion at 250 mV. ``beta`` carries the body bias,
 because every body sits at VDD and the source does not. ``lambda`` carries
 the pfet's drain dependence, which is close to linear in the kit's models
-(``lambda`` comes out near 16 /V for the pfet and below 5 /V for the nfet).
+(``lambda`` comes out between 14 and 23 /V for the pfet and below 3.3 /V
+for the nfet).
 The lower terminal of an nfet, and the higher one of a pfet, acts as its
 source.
 
@@ -385,7 +386,10 @@ The ``middle`` bench (``benches/middle.sp``) holds two copies of ``st_not``
 with their inputs low and high, each driven and loaded by ``st_not``. Its
 post script, ``wimcells/measure/middle.py``, solves the gate at the input
 voltage that ngspice found, with the committed fit and counts, and prints
-the largest gap of either middle node as ``middle.error_ratio``. The row
+the largest gap of either middle node as ``middle.error_ratio``. It settles
+the gate as the search does, then solves the node equations again with
+``scipy.optimize.root`` from that state, and fails if the two differ by
+more than 0.1 mV. The row
 ``middle_node`` asks for at most 0.05 VDD, as a stretch row.
 
 The deck lowers gmin to 1e-16 S. At ``sf`` the pull-up middle node settles

@@ -43,6 +43,7 @@ def main(argv=None):
     else:
         fit_path = Path(args.fit)
     corners, fits, unit = models.load(fit_path)
+    models.require(corners, corner_table.load(args.limits), fit_path)
 
     # Search the counts
     results = search.evaluate_all(search.candidates(), corners, fits)

@@ -1,12 +1,17 @@
 """Middle nodes of st_not"""
 
 import numpy as np
+from scipy.optimize import root
 
 from wimcells import fingers
 from wimcells.sizing import gates, models
 
 NFET_GROUPS = ("N0", "N1", "N2")
 PFET_GROUPS = ("P0", "P1", "P2")
+
+
+# Largest gap between the settled state and scipy's root, in volts
+AGREEMENT = 1e-4
 
 
 class MiddleError(ValueError):
@@ -58,4 +63,23 @@ def solve(fit_path, fingers_path, corner_name, input_voltage, supply):
     voltages = gates.initial(circuit, supply, {"VDD": 1, "VSS": 0, "Y": output}, default=output)
     voltages[:, circuit.index["A"]] = input_voltage
     voltages = circuit.settle(voltages, table, thermal, supply)
+
+    # Solve the node equations with scipy from the settled state
+    # Each node's residual is scaled by the currents that meet there, so
+    # that femtoampere nodes weigh as much as nanoampere ones.
+    start = circuit.first_free
+
+    def residual(free):
+        trial = voltages.copy()
+        trial[0, start:] = free
+        into, scale = circuit.currents(trial, table, thermal)
+        return into[0, start:] / (scale[0, start:] + 1e-30)
+
+    found = root(residual, voltages[0, start:], method="hybr", options={"xtol": 1e-12})
+    if not found.success:
+        raise MiddleError(f"scipy found no root of st_not at {corner_name}: {found.message}")
+    gap = float(np.max(np.abs(found.x - voltages[0, start:])))
+    if gap > AGREEMENT:
+        raise MiddleError(f"scipy's root of st_not at {corner_name} lies {gap:.2e} V from the settled state")
+    voltages[0, start:] = found.x
     return {name: float(voltages[0, circuit.index[name]]) for name in ("Y", "XN", "XP")}
