@@ -1,8 +1,8 @@
 """Finger counts"""
 
-import tomllib
 from pathlib import Path
 
+from wimcells import tables
 from wimcells.network import Group, NetworkError, check_group
 
 FIELDS = ("parallel", "series", "spare", "bypassed")
@@ -15,14 +15,7 @@ class FingersError(ValueError):
 def load(path):
     """Read a finger file and return its unit sizes and cell tables."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise FingersError(f"{path}: cannot read finger counts ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise FingersError(f"{path}: garbled finger counts: {error}") from None
+    table = tables.read(path, FingersError, "finger counts", "finger counts")
 
     # Check the unit sizes
     unit = table.get("unit")

@@ -55,6 +55,14 @@ class Circuit:
         self.index = {name: position for position, name in enumerate(self.names)}
         self.first_free = len(self.fixed)
 
+    def add_node(self, name):
+        """Add a free node unless the circuit has it; return its name."""
+        if name not in self.index:
+            self.free.append(name)
+            self.index[name] = len(self.names)
+            self.names.append(name)
+        return name
+
     def add(self, kind, drain, gate, source, count=1):
         for node in (drain, gate, source):
             if node not in self.index:
@@ -71,12 +79,7 @@ class Circuit:
         slots = int(np.max(series)) if slots is None else slots
         if np.any(series > slots) or np.any(series < 1):
             raise ValueError(f"stack {name}: series counts outside 1 to {slots}")
-        nodes = [drain] + [f"{name}.{step}" for step in range(1, slots)] + [source]
-        for node in nodes[1:-1]:
-            if node not in self.index:
-                self.free.append(node)
-                self.index[node] = len(self.names)
-                self.names.append(node)
+        nodes = [drain] + [self.add_node(f"{name}.{step}") for step in range(1, slots)] + [source]
         for step in range(slots):
             self.devices.append(Device(kind, nodes[step], gate, nodes[step + 1], parallel))
             if step >= 1:

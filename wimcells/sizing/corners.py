@@ -1,8 +1,9 @@
 """Corners of the specification"""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from wimcells import tables
 
 LIMITS = Path("signoff/cells.limits.toml")
 
@@ -23,23 +24,21 @@ class Corner:
         return 8.617333262e-5 * (self.temperature + 273.15)
 
 
+def from_entry(entry, error, path):
+    """Return the Corner of one [[corner]] entry, or raise `error` naming the file."""
+    try:
+        return Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]))
+    except (KeyError, TypeError, ValueError) as problem:
+        raise error(f"{path}: corner {entry.get('name', '?')} lacks or garbles {problem}") from None
+
+
 def load(path=LIMITS):
     """Return the corners of a limits file, in its order."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise CornerError(f"{path}: cannot read the corners ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: garbled corner table: {error}") from None
+    table = tables.read(path, CornerError, "the corners", "corner table")
 
     # Read each corner
-    corners = []
-    for entry in table.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"])))
-        except (KeyError, TypeError, ValueError) as error:
-            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
+    corners = [from_entry(entry, CornerError, path) for entry in table.get("corner", [])]
     if not corners:
         raise CornerError(f"{path}: no [[corner]] entries")
     return corners

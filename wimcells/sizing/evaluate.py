@@ -14,6 +14,17 @@ def tile(values, corners):
     return np.repeat(np.asarray(values), corners)
 
 
+def per_case(corners, *arrays):
+    """Split arrays over candidates x corners into one tuple of slices per candidate."""
+    cases = len(arrays[0]) // corners
+    return [tuple(array[number * corners:(number + 1) * corners] for array in arrays) for number in range(cases)]
+
+
+def levels_hold(high, low):
+    """Return whether every high and low level lies on its side of the band."""
+    return bool(np.all(high >= BAND[1]) and np.all(low <= BAND[0]))
+
+
 def corner_batch(corners, fits, candidates):
     """Return models, thermal voltages and supplies for candidates x corners, corner fastest."""
     models, thermal, supply = batch(corners, fits)

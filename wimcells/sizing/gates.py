@@ -4,21 +4,6 @@ import numpy as np
 
 from wimcells.sizing.circuit import SWEEP_INERTIA, Circuit
 
-ST_GROUPS = ("N0", "N1", "N2", "P0", "P1", "P2")
-
-
-def new_circuit(fixed, free):
-    return Circuit(fixed=list(fixed), free=list(free))
-
-
-def add_node(circuit, name):
-    if name not in circuit.index:
-        circuit.free.append(name)
-        circuit.index[name] = len(circuit.names)
-        circuit.names.append(name)
-    return name
-
-
 def st_inverter(circuit, counts, slots, input_node, output, prefix, ground="VSS", supply="VDD"):
     """Add an ST inverter (thesis Section 2.4.1) from `input_node` to `output`.
 
@@ -28,9 +13,9 @@ def st_inverter(circuit, counts, slots, input_node, output, prefix, ground="VSS"
     `ground` and the pull-up at `supply`, so that cut devices can sit
     between a stack and its rail.
     """
-    xn = add_node(circuit, f"{prefix}XN")
-    xp = add_node(circuit, f"{prefix}XP")
-    add_node(circuit, output)
+    xn = circuit.add_node(f"{prefix}XN")
+    xp = circuit.add_node(f"{prefix}XP")
+    circuit.add_node(output)
     circuit.add("nfet", xn, input_node, ground, counts["N0"])
     circuit.add("nfet", output, input_node, xn, counts["N1"])
     circuit.add("nfet", "VDD", output, xn, counts["N2"])
@@ -42,7 +27,7 @@ def st_inverter(circuit, counts, slots, input_node, output, prefix, ground="VSS"
 
 def st_not(counts, slots):
     """Return the network of st_not with input A and output Y."""
-    circuit = new_circuit(["VDD", "VSS", "A"], [])
+    circuit = Circuit(fixed=["VDD", "VSS", "A"], free=[])
     return st_inverter(circuit, counts, slots, "A", "Y", "")
 
 
@@ -54,9 +39,9 @@ def clocked_inverter(circuit, counts, slots, input_node, output, prefix, enable,
     with a shunt pfet (PS) from the pair's middle to VSS gated by
     `shunt_gate` (architecture, Devices and Memory).
     """
-    cut_low = add_node(circuit, f"{prefix}CN")
-    cut_high = add_node(circuit, f"{prefix}CP")
-    middle = add_node(circuit, f"{prefix}CM")
+    cut_low = circuit.add_node(f"{prefix}CN")
+    cut_high = circuit.add_node(f"{prefix}CP")
+    middle = circuit.add_node(f"{prefix}CM")
     st_inverter(circuit, counts, slots, input_node, output, prefix, ground=cut_low, supply=cut_high)
     circuit.add("nfet", cut_low, enable, "VSS", counts["NC"])
     circuit.add("pfet", middle, enable_bar, "VDD", 1)
@@ -73,7 +58,7 @@ def latch(driver, keeper, writer, slots, clocked_slots=None):
     high, and its shunt is gated by S, the node that it protects.
     """
     clocked_slots = clocked_slots or slots
-    circuit = new_circuit(["VDD", "VSS", "W", "WB", "D"], ["S", "SB"])
+    circuit = Circuit(fixed=["VDD", "VSS", "W", "WB", "D"], free=["S", "SB"])
     st_inverter(circuit, driver, slots, "S", "SB", "driver.")
     clocked_inverter(circuit, keeper, clocked_slots, "SB", "S", "keeper.", enable="WB", enable_bar="W",
                      shunt_gate="WB")

@@ -1,12 +1,12 @@
 """Fitted finger models"""
 
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from wimcells import tables
 from wimcells.sizing import fit
-from wimcells.sizing.corners import Corner
+from wimcells.sizing.corners import from_entry
 
 KINDS = ("nfet", "pfet")
 
@@ -40,16 +40,11 @@ def write(path, corners, fits, unit, generator):
 def load(path):
     """Return the corners and their fitted parameters from a fit table."""
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise ModelError(f"{path}: cannot read the fit ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{path}: garbled fit table: {error}") from None
+    table = tables.read(path, ModelError, "the fit", "fit table")
     corners, fits = [], {}
     for entry in table.get("corner", []):
+        corner = from_entry(entry, ModelError, path)
         try:
-            corner = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]))
             for kind in KINDS:
                 fits[(corner.name, kind)] = {name: float(entry[kind][name]) for name in fit.PARAMETERS}
         except (KeyError, TypeError, ValueError) as error:

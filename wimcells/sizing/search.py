@@ -79,7 +79,7 @@ class Result:
     fall: np.ndarray = None
 
     def not_passes(self):
-        return bool(np.all(self.not_high >= evaluate.BAND[1]) and np.all(self.not_low <= evaluate.BAND[0]))
+        return evaluate.levels_hold(self.not_high, self.not_low)
 
     def latch_corners(self):
         return (self.latch_high >= evaluate.BAND[1]) & (self.latch_low <= evaluate.BAND[0])
@@ -142,11 +142,11 @@ def topologies(chosen, key):
     return [groups[name] for name in sorted(groups)]
 
 
-def st_not_key(candidate):
+def st_not_topology(candidate):
     return (candidate.drive_series, candidate.feedback_series)
 
 
-def latch_key(candidate):
+def latch_topology(candidate):
     return (candidate.drive_series, candidate.feedback_series, candidate.clocked_feedback_extra)
 
 
@@ -171,9 +171,7 @@ def evaluate_st_not(chosen, corners, fits):
                                                         thermal, supply)
         high = np.minimum(high, weak_high)
         low = np.maximum(low, weak_low)
-    count = len(corners)
-    return [(high[n * count:(n + 1) * count], low[n * count:(n + 1) * count], current[n * count:(n + 1) * count])
-            for n in range(len(chosen))]
+    return evaluate.per_case(len(corners), high, low, current)
 
 
 def evaluate_latch(chosen, corners, fits):
@@ -183,9 +181,7 @@ def evaluate_latch(chosen, corners, fits):
     low, high, current = evaluate.latch_levels(
         stack_counts(chosen, corners, "st_not"), clocked, clocked, slots_of(chosen), models, thermal, supply,
         clocked_slots=clocked_slots_of(chosen))
-    count = len(corners)
-    return [(high[n * count:(n + 1) * count], low[n * count:(n + 1) * count], current[n * count:(n + 1) * count])
-            for n in range(len(chosen))]
+    return evaluate.per_case(len(corners), high, low, current)
 
 
 def run_groups(function, groups, corners, fits, workers, label, log):
@@ -206,13 +202,12 @@ def evaluate_all(chosen, corners, fits, workers=WORKERS, log=print):
     st_not comes first, at every corner. Only counts whose chain holds its
     levels everywhere go on to the latch, each with every clocked variant.
     """
-    chains = run_groups(evaluate_st_not, topologies(chosen, st_not_key), corners, fits, workers,
+    chains = run_groups(evaluate_st_not, topologies(chosen, st_not_topology), corners, fits, workers,
                         "st_not topology", log)
-    holding = [candidate for candidate in chosen
-               if np.all(chains[candidate][0] >= evaluate.BAND[1]) and np.all(chains[candidate][1] <= evaluate.BAND[0])]
+    holding = [candidate for candidate in chosen if evaluate.levels_hold(*chains[candidate][:2])]
     log(f"search: {len(holding)} of {len(chosen)} st_not candidates hold their levels at every corner", flush=True)
     latch_candidates = [variant for candidate in holding for variant in variants(candidate)]
-    latches = run_groups(evaluate_latch, topologies(latch_candidates, latch_key), corners, fits, workers,
+    latches = run_groups(evaluate_latch, topologies(latch_candidates, latch_topology), corners, fits, workers,
                          "latch topology", log)
     leakage_column = [corner.name for corner in corners].index(LEAKAGE_CORNER)
     results = []
@@ -229,8 +224,7 @@ def switching_group(chosen, corners, fits, points=101):
     models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
     rise, fall = evaluate.switching_points(stack_counts(chosen, corners, "st_not"), slots_of(chosen),
                                            models, thermal, supply, points=points)
-    count = len(corners)
-    return [(rise[n * count:(n + 1) * count], fall[n * count:(n + 1) * count]) for n in range(len(chosen))]
+    return evaluate.per_case(len(corners), rise, fall)
 
 
 def add_switching_points(results, corners, fits, workers=WORKERS, log=print):
@@ -238,7 +232,7 @@ def add_switching_points(results, corners, fits, workers=WORKERS, log=print):
     bases = sorted({result.candidate.base() for result in results})
     if not bases:
         return results
-    points = run_groups(switching_group, topologies(bases, st_not_key), corners, fits, workers,
+    points = run_groups(switching_group, topologies(bases, st_not_topology), corners, fits, workers,
                         "switching points of topology", log)
     for result in results:
         result.rise, result.fall = points[result.candidate.base()]

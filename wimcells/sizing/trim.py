@@ -29,10 +29,6 @@ class Code:
     parallel: int
     ratio: float
 
-    def st_not(self, base):
-        return {"N0": self.parallel, "N1": self.parallel, "N2": base.feedback_parallel,
-                "P0": self.series, "P1": self.series, "P2": base.feedback_series}
-
 
 def parallel_choices(base):
     """Return the N0 and N1 counts that codes may strap: the base, half as many again, and twice."""
@@ -43,7 +39,7 @@ def stack_current(kind, series, parallel, models, thermal, supply):
     """Return the on-current of `parallel` branches of `series` fingers from VDD to VSS."""
     gate = "VSS" if kind == "pfet" else "VDD"
     circuit = Circuit(fixed=["VDD", "VSS"], free=[])
-    nodes = circuit.add_stack("stack", kind, "VDD", gate, "VSS", np.full(len(supply), series), parallel, series)
+    circuit.add_stack("stack", kind, "VDD", gate, "VSS", np.full(len(supply), series), parallel, series)
     voltages = gates.initial(circuit, supply, {"VDD": 1, "VSS": 0})
     voltages = circuit.settle(voltages, models, thermal, supply)
     return -circuit.currents(voltages, models, thermal)[0][:, circuit.index["VDD"]]
@@ -91,9 +87,7 @@ def series_points(series, parallel_choices, base, corners, fits):
               "P0": series, "P1": series, "P2": base.feedback_series}
     slots = {"P0": series, "P1": series, "P2": base.feedback_series}
     rise, fall = evaluate.switching_points(counts, slots, models, thermal, supply)
-    rows = len(corners)
-    return {(series, count): (rise[n * rows:(n + 1) * rows], fall[n * rows:(n + 1) * rows])
-            for n, count in enumerate(parallel_choices)}
+    return dict(zip([(series, count) for count in parallel_choices], evaluate.per_case(len(corners), rise, fall)))
 
 
 def combination_table(base, corners, fits, parallel_choices, workers=2, log=print):
@@ -126,8 +120,8 @@ def choose(base, corners, ratios, points):
 
     Codes are combinations in falling strength ratio. Ties go to the widest
     span of the ratio, then to the evenest steps in its logarithm, then to
-    the fewest fingers. The
-    base counts are always one of the codes, because st_not is drawn at them.
+    the fewest fingers. The base counts are always one of the codes, because
+    st_not is drawn at them.
     """
     combos = sorted(ratios, key=lambda combo: (-ratios[combo], combo))
     base_combo = (base.drive_series, base.drive_parallel)
