@@ -189,15 +189,20 @@ class Circuit:
         inertia = np.full(cases, START_INERTIA if inertia is None else inertia)
         active = np.arange(cases)
         kicked = np.zeros(cases, dtype=bool)
+        carried = None
 
         for _ in range(limit):
             # Work on the cases that have not settled yet
+            # Their currents carry over from the last step unless a kick moved them.
             rows = active
             part = voltages[rows]
             part_models = {kind: {name: value[rows] for name, value in table.items()} for kind, table in models.items()}
             part_thermal = thermal_voltage[rows]
             part_supply = supply[rows][:, None]
-            into, scale = self.currents(part, part_models, part_thermal, rows)
+            if carried is None:
+                into, scale = self.currents(part, part_models, part_thermal, rows)
+            else:
+                into, scale = carried
             residual = into[:, start:] * free_mask
             matrix = self.jacobian(part, part_models, part_thermal, rows)
 
@@ -225,6 +230,7 @@ class Circuit:
             new_norm = np.linalg.norm(new_residual / diagonal, axis=1) + 1e-30
             rejected = new_norm > REJECT_RATIO * old_norm
             trial[rejected] = part[rejected]
+            new_into[rejected] = into[rejected]
             new_residual[rejected] = residual[rejected]
             new_scale[rejected] = scale[rejected]
             step[rejected] = np.inf
@@ -240,6 +246,7 @@ class Circuit:
             shrink = 0.8 * np.clip(new_norm / old_norm, 0.1, 4.0)
             inertia[rows] = np.clip(inertia[rows] * np.where(clipped | rejected, 4.0, shrink), 1e-12, 1e6)
             active = rows[~settled]
+            carried = (new_into[~settled], new_scale[~settled])
             if len(active):
                 continue
 
@@ -255,8 +262,9 @@ class Circuit:
             mode = vectors[np.arange(cases), :, values.real.argmax(axis=1)].real
             mode /= np.abs(mode).max(axis=1, keepdims=True) + 1e-30
             voltages[:, start:] += np.where(growing[:, None], KICK_RATIO * supply[:, None] * mode, 0.0)
-            inertia[growing] = 10.0
+            inertia[growing] = START_INERTIA
             active = np.flatnonzero(growing)
+            carried = None
 
         if not strict:
             voltages[active] = np.nan
