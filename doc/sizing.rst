@@ -27,7 +27,7 @@ Running it
 
 Run ``make sizing``. It sweeps the fingers, fits them, searches the counts
 and the trim codes, and writes fresh copies of the three files and a plain
-report, ``report.txt``, into ``build/sizing/``. It takes about 8 minutes on
+report, ``report.txt``, into ``build/sizing/``. It takes about 6 minutes on
 2 cores. The build reads the committed files in ``sizing/`` and never writes
 them. ``tests/test_sizing_files.py`` fails when a committed file differs
 from its fresh copy, so after you change the solver you copy the new files
