@@ -181,6 +181,26 @@ Findings
        The ``latch`` bench of ``bitcell`` is not built yet.
      - open: the latch fails at fs, 50 C by the solver, and the ``latch``
        bench comes with ``bitcell``
+   * - R14. A pair that collapses during a hold reads back as held
+     - serious
+     - Two ``st_not`` in a loop resolve at 250 mV and are held 20 ms at
+       150 mV. At fs, 0 C, fs, 50 C and sf, 50 C both outputs settle to the
+       same voltage during the hold, yet the old value comes back when the
+       supply returns, because a deterministic transient keeps a residual far
+       below a microvolt. On a die the bit is lost. A bench that judges
+       retention by the read-back alone passes this case.
+     - A hold counts only if, at its end, the low stored node lies below
+       0.25 and the high stored node above 0.75 of the hold supply, and the
+       read-back after it is correct.
+     - ``wimcells.measure.levels.hold_kept`` is the one band test. The
+       ``pair`` bench's post line judges the end of its hold with it
+       (``--hold``), and ``tests/test_pair_hold.py`` feeds that post line a
+       saved collapsed hold with a correct read-back, which must fail, and
+       holds that end just inside and just outside the band. The latch study
+       of ``doc/latch.rst`` uses the same test. The ``pattern`` bench of
+       ``array8x8`` is not built yet.
+     - closed for the cells: the ``pattern`` bench's ``hold_mv`` comes with
+       ``array8x8``
 
 Second review of the plan
 -------------------------

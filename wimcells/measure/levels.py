@@ -9,6 +9,9 @@ from pathlib import Path
 # Largest drift between the two samples of a settled point, as a share of the supply
 SETTLE_LIMIT = 0.01
 
+# Logic band as shares of the supply
+BAND = (0.25, 0.75)
+
 
 class LevelsError(ValueError):
     """A waveform or expectation that the measurement cannot use."""
@@ -90,6 +93,18 @@ def sample(columns, node, time):
     return values[-1]
 
 
+def hold_kept(low, high, supply):
+    """Return whether a stored pair ends a hold inside the band of the hold supply.
+
+    A pair that collapses to one voltage during a hold regenerates its old
+    value in a deterministic simulation, so the read-back after the hold
+    never decides retention alone (finding R14 of the design review).
+    """
+    if not supply > 0:
+        raise LevelsError(f"hold supply is {supply:g} V")
+    return low / supply < BAND[0] and high / supply > BAND[1]
+
+
 def measure(columns, supply_node, times, expect, settle):
     """Return the highest expected low and lowest expected high, as shares of the supply.
 
@@ -116,6 +131,23 @@ def measure(columns, supply_node, times, expect, settle):
     return low_max, high_min, correct
 
 
+def holds(columns, supply_node, times, expect):
+    """Return whether every stored pair ends each hold inside the band of its supply.
+
+    `expect` names the value of each stored node at the end of each hold;
+    it must name at least one low and one high node for every hold.
+    """
+    kept = True
+    for index, time in enumerate(times):
+        supply = sample(columns, supply_node, time)
+        lows = [sample(columns, node, time) for node, bits in expect.items() if not bits[index]]
+        highs = [sample(columns, node, time) for node, bits in expect.items() if bits[index]]
+        if not lows or not highs:
+            raise LevelsError(f"hold at {time:g} s needs a low and a high stored node")
+        kept &= hold_kept(max(lows), min(highs), supply)
+    return kept
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the settled low and high levels of a bench.")
     parser.add_argument("--waveform", default="levels.txt", help="wrdata file, relative to SIGNOFF_DIR")
@@ -124,6 +156,8 @@ def main(argv=None):
     parser.add_argument("--settle", default="20u", help="gap between the two samples of a point")
     parser.add_argument("--expect", required=True, help="node=bit,bit,... for every gate output")
     parser.add_argument("--pass", dest="show_pass", action="store_true", help="also print pass")
+    parser.add_argument("--hold", help="ends of holds, comma-separated times; a hold that ends outside the band fails pass")
+    parser.add_argument("--hold-expect", help="node=bit,bit,... for the stored nodes at the end of each hold")
     args = parser.parse_args(argv)
     try:
         times = [parse_time(t) for t in args.at.split(",")]
@@ -131,6 +165,14 @@ def main(argv=None):
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
         columns = read_waveform(folder / args.waveform)
         low_max, high_min, correct = measure(columns, args.supply.lower(), times, expect, parse_time(args.settle))
+
+        # Judge each hold by its stored nodes, never by the read-back alone
+        kept = None
+        if args.hold or args.hold_expect:
+            if not (args.hold and args.hold_expect):
+                raise LevelsError("--hold and --hold-expect go together")
+            hold_times = [parse_time(t) for t in args.hold.split(",")]
+            kept = holds(columns, args.supply.lower(), hold_times, parse_expect(args.hold_expect, len(hold_times)))
     except LevelsError as error:
         print(f"levels: {error}", file=sys.stderr)
         return 1
@@ -141,8 +183,10 @@ def main(argv=None):
     # Print the figures
     print(f"low_max = {low_max:.6f}")
     print(f"high_min = {high_min:.6f}")
+    if kept is not None:
+        print(f"hold = {int(kept)}")
     if args.show_pass:
-        print(f"pass = {int(correct)}")
+        print(f"pass = {int(correct and kept is not False)}")
     return 0
 
 
