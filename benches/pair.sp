@@ -4,8 +4,11 @@
 * has a third stable state. It must resolve within 10 ms at the corner's
 * supply, keep its value through 20 ms at 150 mV, and still hold it 10 ms
 * after the supply returns. The post script samples both nodes at 10 ms and
-* at 41 ms. Every corner of the specification runs at 0.25 V, which the
-* start voltages assume.
+* at 41 ms, and fails the hold unless both nodes lie inside the band of the
+* 150 mV supply at 30.4 ms, the end of the hold, because a pair that
+* collapses there still reads back its old value in a deterministic run.
+* Every corner of the specification runs at 0.25 V, which the start
+* voltages assume.
 
 * Supplies
 vdd VDD 0 pwl(0 {vdd} 10m {vdd} 10.5m 0.15 30.5m 0.15 31m {vdd})
