@@ -56,14 +56,20 @@ Run the study from the repository's root with the standard library only:
 
    python3 studies/trim_range/run.py
 
-It runs one ngspice per job, each on one thread, on a pool of 6 workers, and
-each worker keeps its deck and log in its own folder under
-``build/studies/trim_range/``. A figure that ngspice does not print stops the
-run with an error. A sweep in which Y never crosses VDD/2 prints ``none`` and
-fails its set.
+It runs its decks on the project's shared ngspice runner,
+``wimcells/ngspice.py``, with 2 workers. Each worker runs one ngspice at a
+time on one thread and keeps its deck and log in its own folder under
+``build/studies/trim_range/``. The search takes 6 counts per corner in each
+round whatever the worker count, so the number of runs does not depend on it.
+An ngspice run that exits with an error, a sweep that passes the runner's
+point limit or a figure that ngspice does not print stops the study. A sweep in which Y
+never crosses VDD/2 prints ``none`` and fails its set.
 
-The run on 2026-12-22 took 56 ngspice runs and 54 s. Every figure below comes
-from that run.
+The figures below come from a run on 2026-12-23 on head ``da7c191`` with the
+study moved onto the shared runner. It took 56 ngspice runs and 125 s on 2
+workers, on a machine that other jobs shared. A run on 2026-12-22 with 6
+workers of the study's own pool took 56 runs and 54 s and printed the same
+figures.
 
 Two settings matter for these sweeps.
 

@@ -1,12 +1,8 @@
-"""ST NOT trim range study."""
+"""ST NOT trim range study"""
 
-import concurrent.futures
 import itertools
-import multiprocessing
-import os
 import re
 import string
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
@@ -14,12 +10,23 @@ from pathlib import Path
 
 STUDY = Path(__file__).resolve().parent
 ROOT = STUDY.parents[1]
+
+# Import the shared runner from the checkout
+sys.path.insert(0, str(ROOT))
+from wimcells import ngspice  # noqa: E402
+
 BUILD = ROOT / "build" / "studies" / "trim_range"
 TEMPLATE = STUDY / "st_not_trim.sp"
 
 CORNERS = (("fs", 25), ("fs", 50), ("sf", 0), ("tt", 25))
 WINDOW = (0.4, 0.6)
-WORKERS = 6
+WORKERS = 2
+
+# Try 6 counts per corner in each search round
+# Keep the batch apart from the worker count, so that the number of runs and
+# each corner's tried count do not change with the number of workers.
+BATCH = 6
+
 FINGER_WIDTH = 0.42
 FINGER_LENGTH = 0.35
 FINGER_AREA = FINGER_WIDTH * FINGER_LENGTH
@@ -105,31 +112,15 @@ def parse(text, label):
     return figures
 
 
-def start_worker(slots):
-    global FOLDER
-    FOLDER = BUILD / f"worker_{slots.get()}"
-    FOLDER.mkdir(parents=True, exist_ok=True)
-
-    # Keep ngspice to one thread; its default is two
-    (FOLDER / ".spiceinit").write_text("set num_threads=1\n")
-
-
-def simulate(job):
-    corner, temperature, counts = job
-    label = (f"{corner} {temperature} C, N0=N1={counts.nfet_parallel} N2={counts.nfet_feedback} "
-             f"P0=P1={counts.pfet_series} P2={counts.pfet_feedback}")
-
-    # Write the deck into this worker's folder
-    (FOLDER / "st_not_trim.sp").write_text(deck(corner, temperature, counts))
-
-    # Run ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "st_not_trim.sp"], cwd=FOLDER, env=environment,
-                            capture_output=True, text=True)
-    (FOLDER / "st_not_trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{label}: ngspice exited with {result.returncode}")
-    return parse(result.stdout, label)
+def simulate(runner, jobs):
+    """Run (corner, temperature, counts) jobs on the runner; return their figures in order."""
+    spice_jobs = []
+    for corner, temperature, counts in jobs:
+        label = (f"{corner} {temperature} C, N0=N1={counts.nfet_parallel} N2={counts.nfet_feedback} "
+                 f"P0=P1={counts.pfet_series} P2={counts.pfet_feedback}")
+        spice_jobs.append(ngspice.Job(label, deck(corner, temperature, counts)))
+    results = runner.run(spice_jobs)
+    return [parse(result.stdout, result.name) for result in results]
 
 
 def passes(figures):
@@ -149,7 +140,7 @@ def ratio(value):
     return "none" if value is None else f"{value:.3f}"
 
 
-def search(executor):
+def search(runner):
     """Search the counts of every corner in rounds of one batch per corner."""
     queue = {corner: candidates() for corner in CORNERS}
     tried = {corner: [] for corner in CORNERS}
@@ -160,10 +151,10 @@ def search(executor):
         # Take the next batch of every open corner
         batch = []
         for corner, remaining in queue.items():
-            batch += [(corner, counts) for counts in remaining[:WORKERS]]
-            queue[corner] = remaining[WORKERS:]
+            batch += [(corner, counts) for counts in remaining[:BATCH]]
+            queue[corner] = remaining[BATCH:]
         jobs = [(name, temperature, counts) for (name, temperature), counts in batch]
-        results = list(executor.map(simulate, jobs))
+        results = simulate(runner, jobs)
         runs += len(results)
 
         # Stop a corner at its first passing counts in search order
@@ -184,7 +175,7 @@ def search(executor):
     return found, tried, runs
 
 
-def check_nfet_width(executor, found):
+def check_nfet_width(runner, found):
     """Rerun the fs counts with 16 nfet fingers to see how much the nfets move the points."""
     jobs = []
     for corner in CORNERS:
@@ -193,7 +184,7 @@ def check_nfet_width(executor, found):
             wide = Counts(CHECK_NFET_PARALLEL, counts.pfet_series,
                           counts.nfet_feedback, counts.pfet_feedback)
             jobs.append((corner[0], corner[1], wide))
-    return jobs, list(executor.map(simulate, jobs))
+    return jobs, simulate(runner, jobs)
 
 
 def main():
@@ -202,17 +193,11 @@ def main():
     print(f"ST NOT trim range study, window {WINDOW[0]} to {WINDOW[1]} VDD, "
           f"{len(candidates())} counts per corner", flush=True)
 
-    # Start the pool with one run folder per worker
-    context = multiprocessing.get_context()
-    slots = context.Queue()
-    for slot in range(WORKERS):
-        slots.put(slot)
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=context,
-                                                initializer=start_worker,
-                                                initargs=(slots,)) as executor:
-        found, tried, runs = search(executor)
-        check_jobs, check_results = check_nfet_width(executor, found)
-        runs += len(check_jobs)
+    # Search the counts, then check the nfet width
+    runner = ngspice.Runner(BUILD, WORKERS)
+    found, tried, runs = search(runner)
+    check_jobs, check_results = check_nfet_width(runner, found)
+    runs += len(check_jobs)
 
     # Print the counts per corner
     print()

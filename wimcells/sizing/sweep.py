@@ -1,13 +1,11 @@
 """Unit finger sweeps"""
 
-import concurrent.futures
-import multiprocessing
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from wimcells import ngspice
 from wimcells.kit import check_kind, kit
 from wimcells.primitives.finger_row import contact_gap
 
@@ -16,6 +14,7 @@ LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 WORKERS = 2
 STEP = 0.0125
 SOURCE_STEPS = 10
+TABLE = "sweep.txt"
 COLUMNS = ("v-sweep", "v(d)", "v(g)", "v(s)", "i(vd)")
 
 
@@ -61,7 +60,7 @@ set appendwrite
 foreach source {sources}
   alter vs dc = $source
   dc vd 0 {vdd:g} {STEP:g} vg 0 {vdd:g} {STEP:g}
-  wrdata sweep.txt v(d) v(g) v(s) i(vd)
+  wrdata {TABLE} v(d) v(g) v(s) i(vd)
 end
 .endc
 .end
@@ -100,50 +99,21 @@ def expected_rows(vdd):
     return points * points * (SOURCE_STEPS + 1)
 
 
-def start_worker(slots, folder):
-    global WORKER_FOLDER
-    WORKER_FOLDER = Path(folder) / f"worker_{slots.get()}"
-    WORKER_FOLDER.mkdir(parents=True, exist_ok=True)
-
-    # Keep ngspice to one thread
-    (WORKER_FOLDER / ".spiceinit").write_text("set num_threads=1\n")
-
-
-def run_one(job):
-    corner, kind, unit = job
-    label = f"{kind} sweep at {corner.name}"
-    print(f"sweep: {label}", flush=True)
-
-    # Write the deck and clear the last table
-    (WORKER_FOLDER / "sweep.sp").write_text(deck(corner, kind, unit))
-    table = WORKER_FOLDER / "sweep.txt"
-    table.unlink(missing_ok=True)
-
-    # Run ngspice on one thread
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=WORKER_FOLDER, env=environment,
-                                capture_output=True, text=True)
-    except FileNotFoundError:
-        raise SweepError(f"{label}: ngspice is not on PATH") from None
-    (WORKER_FOLDER / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"{label}: ngspice exited with {result.returncode}; see {WORKER_FOLDER / 'sweep.log'}")
-    if not table.exists():
-        raise SweepError(f"{label}: ngspice wrote no sweep.txt")
-    rows = parse(table.read_text(), label)
-    if len(rows) != expected_rows(corner.vdd):
-        raise SweepError(f"{label}: {len(rows)} rows, expected {expected_rows(corner.vdd)}")
-    return rows
-
-
 def run(corners, unit, folder):
     """Sweep both finger types at every corner; return {(corner, kind): rows}."""
-    jobs = [(corner, kind, unit) for corner in corners for kind in ("nfet", "pfet")]
-    slots = multiprocessing.Queue()
-    for slot in range(WORKERS):
-        slots.put(slot)
-    with concurrent.futures.ProcessPoolExecutor(WORKERS, initializer=start_worker,
-                                                initargs=(slots, folder)) as executor:
-        results = list(executor.map(run_one, jobs))
-    return {(corner.name, kind): rows for (corner, kind, _), rows in zip(jobs, results)}
+    # Make one job per corner and finger type
+    pairs = [(corner, kind) for corner in corners for kind in ("nfet", "pfet")]
+    jobs = [ngspice.Job(f"{kind} sweep at {corner.name}", deck(corner, kind, unit), (TABLE,))
+            for corner, kind in pairs]
+
+    # Run the sweeps on the shared runner
+    results = ngspice.Runner(folder, WORKERS).run(jobs)
+
+    # Read each table and check its row count
+    tables = {}
+    for (corner, kind), job, result in zip(pairs, jobs, results):
+        rows = parse(result.outputs[TABLE], job.name)
+        if len(rows) != expected_rows(corner.vdd):
+            raise SweepError(f"{job.name}: {len(rows)} rows, expected {expected_rows(corner.vdd)}")
+        tables[(corner.name, kind)] = rows
+    return tables
