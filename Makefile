@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS := st_not st_not_nonmerged
+CELLS := st_not st_not_nonmerged st_nand2 st_nand2_nonmerged keeper write_driver
 SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml
 
 MAG := $(CELLS:%=build/mag/%.mag)

@@ -5,12 +5,16 @@ import sys
 from pathlib import Path
 
 from wimcells import fingers
-from wimcells.cells import st_not
+from wimcells.cells import clocked, st_nand2, st_not
 
-# Cells that the build draws, with their styles
+# Cells that the build draws: builder, style and cell name (None for the style's own)
 CELLS = [
-    (st_not, "merged"),
-    (st_not, "non-merged"),
+    (st_not.build, "merged", None),
+    (st_not.build, "non-merged", None),
+    (st_nand2.build, "merged", None),
+    (st_nand2.build, "non-merged", None),
+    (clocked.build, "merged", "keeper"),
+    (clocked.build, "merged", "write_driver"),
 ]
 
 
@@ -34,8 +38,12 @@ def main(argv=None):
     out = Path(args.out)
     (out / "xschem").mkdir(parents=True, exist_ok=True)
     (out / "tcl").mkdir(parents=True, exist_ok=True)
-    for module, style in CELLS:
-        drawn = module.build(table, style)
+    for builder, style, name in CELLS:
+        try:
+            drawn = builder(table, style, name)
+        except fingers.FingersError as error:
+            print(f"wimcells.build: {error}", file=sys.stderr)
+            return 2
         (out / "xschem" / f"{drawn.name}.sch").write_text(drawn.schematic)
         (out / "tcl" / f"{drawn.name}.tcl").write_text(drawn.tcl)
         print(f"wrote {drawn.name}: {len(drawn.fingers)} fingers, {len(drawn.layout.rects)} shapes")

@@ -96,13 +96,23 @@ def expand(group, supply="VDD", ground="VSS"):
     return fingers
 
 
-def check_series_parallel(fingers, terminals):
+def check_series_parallel(fingers, terminals, sinks=()):
     """Stop unless the network reduces by series and parallel steps to a forest.
 
     Nets in `terminals` are never merged away. Shorted fingers carry no
-    current and are ignored.
+    current and are ignored. Nets in `sinks` are the opposite rail of the
+    row, on which only side devices end (ST feedback and cut shunts), and
+    each finger reaches its own copy of them. Two side devices from one
+    chain to that rail therefore form a ladder and not a loop.
     """
-    edges = [(f.left, f.right) for f in fingers if not f.shorted]
+    edges = []
+    for index, f in enumerate(fingers):
+        if f.shorted:
+            continue
+
+        # Give each end on a sink its own copy
+        ends = [f"{net}#{index}" if net in sinks else net for net in (f.left, f.right)]
+        edges.append(tuple(ends))
     changed = True
     while changed:
         changed = False

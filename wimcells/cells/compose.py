@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from wimcells.fingers import groups as read_groups
-from wimcells.geometry import Label, Layout, magic_tcl
+from wimcells.geometry import Label, Layout, Rect, magic_tcl
 from wimcells.network import check_series_parallel, non_merged, place
 from wimcells.primitives.deep_nwell import draw_deep_nwell
 from wimcells.primitives.finger_row import draw_row
@@ -23,6 +23,7 @@ COLUMN_WIDTH = 260       # metal 2 column, via.1a plus 2 x m2.4
 COLUMN_PITCH = 400
 COLUMN_START = 300
 TIE_PAD = (320, 260)     # metal 1 pad of a ring tie, holding mcon and via 1
+LATCHUP_REACH = 14000    # tap contact to diffusion, under the 14.9 um that Magic grows for LU.2.1 and LU.3
 
 
 @dataclass
@@ -89,38 +90,44 @@ def _tie(layout, x, y):
     _via(layout, x, y)
 
 
-def compose(cell, table, style):
-    """Draw a cell of one nfet row and one pfet row under a deep n-well."""
-    if style not in STYLES:
-        raise ValueError(f"{cell.name}: unknown style {style!r}, expected one of {', '.join(STYLES)}")
-    groups = read_groups(table, cell.counts, cell.groups)
-    unit = table["unit"]
-    widths = {"nfet": unit["nfet_width_nm"], "pfet": unit["pfet_width_nm"]}
-    length = unit["length_nm"]
-    port_names = [p for p, _ in cell.ports]
+def _subtract(rect, cut):
+    """Return the parts of rect (x1, y1, x2, y2) that lie outside cut."""
+    x1, y1, x2, y2 = rect
+    cx1, cy1, cx2, cy2 = cut
+    if cx1 >= x2 or cx2 <= x1 or cy1 >= y2 or cy2 <= y1:
+        return [rect]
+    parts = []
+    if cy1 > y1:
+        parts.append((x1, y1, x2, cy1))
+    if cy2 < y2:
+        parts.append((x1, cy2, x2, y2))
+    top, bottom = min(y2, cy2), max(y1, cy1)
+    if cx1 > x1:
+        parts.append((x1, bottom, cx1, top))
+    if cx2 < x2:
+        parts.append((cx2, bottom, x2, top))
+    return parts
+
+
+def _latchup_gaps(layout, diffusion, taps, reach=LATCHUP_REACH):
+    """Return the parts of a diffusion layer that no tap contact reaches."""
+    gaps = [(r.x1, r.y1, r.x2, r.y2) for r in layout.rects if r.layer == diffusion]
+    if not gaps:
+        raise ValueError(f"no {diffusion} shapes to check for tap reach")
+    for tap in taps:
+        cut = (tap.x1 - reach, tap.y1 - reach, tap.x2 + reach, tap.y2 + reach)
+        gaps = [part for gap in gaps for part in _subtract(gap, cut)]
+    return gaps
+
+
+def _enclose(cell, drawn, bar):
+    """Place both rows in their rings and return the layout and the rings.
+
+    With `bar`, an n+ tap bar at the supply runs across the n-well between
+    the p-well tap ring and the pfet row, from one side of the n-well ring
+    to the other.
+    """
     layout = Layout()
-
-    # Order fingers of each row; both styles share the merged anchors
-    rows = {}
-    fingers = []
-    for kind in ("nfet", "pfet"):
-        kind_groups = [g for g in groups if g.kind == kind]
-        islands, kind_fingers = place(kind_groups, cell.supply, cell.ground)
-        check_series_parallel(kind_fingers, set(port_names))
-        ordered = [f for island in islands for f in island.fingers]
-        if style == "non-merged":
-            islands = non_merged(ordered)
-        rows[kind] = islands
-        fingers.extend(ordered)
-
-    # Draw both rows with their tracks
-    tracks = {}
-    drawn = {}
-    for kind in ("nfet", "pfet"):
-        gate_nets = sorted({f.gate for island in rows[kind] for f in island.fingers})
-        diffusion, gates = _tracks(rows[kind], gate_nets, cell.ports)
-        tracks[kind] = (diffusion, gates)
-        drawn[kind] = draw_row(rows[kind], kind, widths[kind], length, diffusion, gates)
 
     # Enclose the nfet row in its p-well tap ring at the supply
     nfet = drawn["nfet"]
@@ -136,7 +143,10 @@ def compose(cell, table, style):
     well_bottom = ptap_outer[3] + TAP_TO_WELL
     pfet = drawn["pfet"]
     px1, py1, px2, py2 = pfet.bbox()
-    shift = well_bottom + WELL_TO_ROW + py2
+    row_bottom = well_bottom + WELL_TO_ROW
+    if bar:
+        row_bottom = well_bottom + rule("difftap.10") + RING_WIDTH + ROW_TO_RING
+    shift = row_bottom + py2
     layout.merge(pfet, 0, shift, flip_y=True)
     pfet_top = shift - py1
 
@@ -151,6 +161,76 @@ def compose(cell, table, style):
     # Guard the block with substrate taps at ground
     guard = draw_tap_ring(cell.ground, "p", wx1 - GUARD_GAP, wy1 - GUARD_GAP, wx2 + GUARD_GAP, wy2 + GUARD_GAP)
     layout.merge(guard)
+
+    # Keep the n-well ring's contacts that reach into the pfet n-well
+    # Magic grows a tap's reach only inside n-well, so a contact under the
+    # p-well side of the ring reaches the pfet row only by way of the sides.
+    rings = {"ptap": ptap, "well": well, "guard": guard}
+    ntaps = [Rect(r.layer, r.x1, max(r.y1, well_bottom), r.x2, r.y2) for r in well.rects
+             if r.layer == "nsubdiffcont" and r.y2 > well_bottom]
+
+    # Run the tap bar across the n-well, over both sides of its tap ring
+    if bar:
+        sides = [r for r in well.rects if r.layer == "nsubdiff" and r.height > r.width]
+        left, right = min(r.x1 for r in sides), max(r.x2 for r in sides)
+        bottom = well_bottom + rule("difftap.10")
+        top = bottom + RING_WIDTH
+        half = rule("licon.1") // 2
+        middle = (bottom + top) // 2
+        inner_left, inner_right = region[0] - rule("difftap.10"), region[2] + rule("difftap.10")
+        layout.add("nsubdiff", left, bottom, right, top)
+        layout.add("li", left + RING_WIDTH // 2 - half, middle - half, right - RING_WIDTH // 2 + half, middle + half)
+        contact = (inner_left + rule("licon.2"), middle - half, inner_right - rule("licon.2"), middle + half)
+        layout.add("nsubdiffcont", *contact)
+        ntaps.append(Rect("nsubdiffcont", *contact))
+    rings["ntaps"] = ntaps
+    rings["ptaps"] = [r for r in ptap.rects if r.layer == "psubdiffcont"]
+    return layout, rings
+
+
+def compose(cell, table, style):
+    """Draw a cell of one nfet row and one pfet row under a deep n-well."""
+    if style not in STYLES:
+        raise ValueError(f"{cell.name}: unknown style {style!r}, expected one of {', '.join(STYLES)}")
+    groups = read_groups(table, cell.counts, cell.groups)
+    unit = table["unit"]
+    widths = {"nfet": unit["nfet_width_nm"], "pfet": unit["pfet_width_nm"]}
+    length = unit["length_nm"]
+    port_names = [p for p, _ in cell.ports]
+
+    # Order fingers of each row; both styles share the merged anchors
+    rows = {}
+    fingers = []
+    for kind in ("nfet", "pfet"):
+        kind_groups = [g for g in groups if g.kind == kind]
+        islands, kind_fingers = place(kind_groups, cell.supply, cell.ground)
+        opposite = cell.ground if kind == "pfet" else cell.supply
+        check_series_parallel(kind_fingers, set(port_names), {opposite})
+        ordered = [f for island in islands for f in island.fingers]
+        if style == "non-merged":
+            islands = non_merged(ordered)
+        rows[kind] = islands
+        fingers.extend(ordered)
+
+    # Draw both rows with their tracks
+    tracks = {}
+    drawn = {}
+    for kind in ("nfet", "pfet"):
+        gate_nets = sorted({f.gate for island in rows[kind] for f in island.fingers})
+        diffusion, gates = _tracks(rows[kind], gate_nets, cell.ports)
+        tracks[kind] = (diffusion, gates)
+        drawn[kind] = draw_row(rows[kind], kind, widths[kind], length, diffusion, gates)
+
+    # Enclose the rows, with a tap bar where the rings leave a pfet out of latch-up reach
+    layout, rings = _enclose(cell, drawn, bar=False)
+    if _latchup_gaps(layout, "pdiff", rings["ntaps"]):
+        layout, rings = _enclose(cell, drawn, bar=True)
+    for diffusion, taps, rule_name in (("pdiff", rings["ntaps"], "LU.3"), ("ndiff", rings["ptaps"], "LU.2.1")):
+        gaps = _latchup_gaps(layout, diffusion, taps)
+        if gaps:
+            x1, y1, x2, y2 = gaps[0]
+            raise ValueError(f"{cell.name}: {diffusion} at ({x1}, {y1}, {x2}, {y2}) nm is out of tap reach ({rule_name})")
+    ptap, well, guard = rings["ptap"], rings["well"], rings["guard"]
 
     # Collect track heights and ring sides of each net
     stops = {}
@@ -210,7 +290,14 @@ def compose(cell, table, style):
         layout.labels.append(Label(net, "li", x - 5, y - 5, x + 5, y + 5))
 
     # Write the views
+    # Create the cell in memory before Magic loads it. Otherwise Magic finds a
+    # kit cell of the same name on its search path (the SRAM macros have a
+    # write_driver) and keeps that cell's GDS properties through the erase.
     tcl = magic_tcl(layout, cell.name, f"{cell.title}, {style} style")
+    load = f"load {cell.name} -silent\n"
+    if tcl.count(load) != 1:
+        raise ValueError(f"{cell.name}: the Magic script does not load the cell once")
+    tcl = tcl.replace(load, f"cellname create {cell.name}\n{load}")
     body = {"nfet": cell.supply, "pfet": cell.supply}
     sch = schematic(fingers, cell.ports, widths, length, body, title=f"{cell.title}")
     return Drawn(cell.name, layout, tcl, sch, fingers, cell.ports)

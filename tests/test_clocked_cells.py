@@ -1,0 +1,304 @@
+"""Keeper and write driver"""
+
+import re
+
+import pytest
+
+from conftest import ROOT
+from wimcells import fingers
+from wimcells.cells import clocked
+from wimcells.cells.netlist import NetlistError, parse, read
+from wimcells.network import Group, NetworkError, check_series_parallel, expand
+
+NETLISTS = ROOT / "build" / "spice"
+LAYOUTS = ROOT / "build" / "mag"
+CASES = ROOT / "tests" / "cases"
+RAILS = {"VDD": 1, "VSS": 0}
+
+# Cut groups and the lines that gate them, as the architecture gives them
+CUTS = ("NC", "PC1", "PC2")
+CUT_GATES = {
+    "keeper": {"NC": "WB", "PC1": "W", "PC2": "W", "PS": "WB"},
+    "write_driver": {"NC": "W", "PC1": "WB", "PC2": "WB", "PS": "Y"},
+}
+
+
+def netlist_text(cell):
+    """Return the netlist that the build wrote for one cell."""
+    path = NETLISTS / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing: run make before the tests")
+    return path.read_text()
+
+
+def patched(text, case, folder=CASES):
+    """Apply one fault patch of tests/cases to a copy of a netlist.
+
+    Each rule line reads PATTERN => REPLACEMENT, a Python regular expression
+    applied to every line. A rule that matches nothing stops the test, so a
+    fault can never be planted silently into nothing.
+    """
+    lines = (folder / case).read_text().splitlines()
+    assert lines[0].startswith("# Deliberate test bug:"), f"{case} does not say that it is a deliberate test bug"
+    for line in lines:
+        if not line.strip() or line.startswith("#"):
+            continue
+        pattern, replacement = line.split(" =>", 1)
+        text, count = re.subn(pattern, replacement.strip().replace("\\n", "\n"), text, flags=re.M)
+        assert count, f"{case}: {pattern!r} matches nothing"
+    return text
+
+
+def is_off(device, levels):
+    """Say whether a device's gate holds it off at these levels."""
+    level = levels.get(device.gate)
+    if level is None:
+        return False
+    return level == (0 if device.kind == "nfet" else 1)
+
+
+def leak_path(devices, levels, held="Y"):
+    """Return a channel path from the held node to a rail, or None.
+
+    Every device may conduct, whatever its gate, except a cut that its line
+    holds off and a device gated by the held node itself (the ST feedback and
+    the write driver's shunt). Shorted fingers carry no current.
+    """
+    edges = {}
+    for device in devices:
+        if device.shorted or device.gate == held:
+            continue
+        if device.group in CUTS and is_off(device, levels):
+            continue
+        edges.setdefault(device.drain, []).append((device.source, device.name))
+        edges.setdefault(device.source, []).append((device.drain, device.name))
+
+    # Walk out from the held node
+    seen = {held: []}
+    queue = [held]
+    while queue:
+        net = queue.pop(0)
+        if net in RAILS:
+            return seen[net]
+        for other, name in edges.get(net, []):
+            if other not in seen:
+                seen[other] = seen[net] + [name]
+                queue.append(other)
+    return None
+
+
+def diffusion_nets(devices, net):
+    """Return the devices whose channel touches a net."""
+    return [d for d in devices if not d.shorted and net in d.ends]
+
+
+def pair_faults(devices, cell):
+    """Return what is wrong with the shielded pfet cut and the nfet cut of a cell."""
+    gates = CUT_GATES[cell]
+    active = [d for d in devices if not d.spare]
+    faults = []
+    by_group = {g: [d for d in active if d.group == g] for g in gates}
+    for group, found in by_group.items():
+        if not found:
+            faults.append(f"no {group} device")
+        for device in found:
+            expected_kind = "nfet" if group == "NC" else "pfet"
+            if device.kind != expected_kind or device.gate != gates[group]:
+                faults.append(f"{device.name} is {device.kind} gated by {device.gate}, "
+                              f"expected {expected_kind} gated by {gates[group]}")
+    if faults:
+        return faults
+
+    # Reach VDD through PC1 only, and VSS through pfets only by the shunt and the feedback
+    for device in diffusion_nets([d for d in active if d.kind == "pfet"], "VDD"):
+        if device.group != "PC1":
+            faults.append(f"{device.name} joins VDD past the pfet cut")
+    for device in diffusion_nets([d for d in active if d.kind == "nfet"], "VSS"):
+        if device.group != "NC":
+            faults.append(f"{device.name} joins VSS past the nfet cut")
+
+    # Find one middle net between PC1 and PC2, shared only with the shunt
+    middles = {net for d in by_group["PC1"] for net in d.ends if net != "VDD"}
+    if len(middles) != 1 or any("VDD" not in d.ends for d in by_group["PC1"]):
+        return faults + [f"PC1 runs from VDD to {sorted(middles)}, expected one middle net"]
+    middle = middles.pop()
+    touching = {d.group for d in diffusion_nets(active, middle)}
+    if touching != {"PC1", "PC2", "PS"}:
+        faults.append(f"middle net {middle} touches {sorted(touching)}, expected PC1, PC2 and PS")
+    for device in by_group["PS"]:
+        if device.ends != {middle, "VSS"}:
+            faults.append(f"shunt {device.name} runs between {sorted(device.ends)}, expected {middle} and VSS")
+    for device in by_group["PC2"]:
+        if middle not in device.ends or device.ends & set(RAILS):
+            faults.append(f"{device.name} runs between {sorted(device.ends)}, expected {middle} and the stack")
+    return faults
+
+
+@pytest.mark.parametrize("cell", ["keeper", "write_driver"])
+def test_netlist_matches_description(cell):
+    table = fingers.load(ROOT / "sizing" / "fingers.toml")
+    drawn = clocked.build(table, "merged", cell)
+    devices = read(NETLISTS / f"{cell}.spice", cell)
+    print(f"{cell}: {len(devices)} devices in the netlist, {len(drawn.fingers)} fingers in the description")
+    assert sorted((d.name, d.kind, d.gate, d.ends) for d in devices) == \
+        sorted((f.name, f.kind, f.gate, frozenset((f.left, f.right))) for f in drawn.fingers)
+
+
+def test_groups_follow_the_architecture():
+    # Each cell differs from the other only in the lines of its cuts and shunt
+    for cell, groups in (("keeper", clocked.KEEPER_GROUPS), ("write_driver", clocked.WRITE_DRIVER_GROUPS)):
+        for group, gate in CUT_GATES[cell].items():
+            assert groups[group][1] == gate, f"{cell}.{group}"
+    assert clocked.KEEPER_GROUPS["NC"][2:] == ("CN", "VSS")
+    assert clocked.KEEPER_GROUPS["PC1"][2:] == ("CM", "VDD")
+    assert clocked.KEEPER_GROUPS["PC2"][2:] == ("CP", "CM")
+    assert clocked.KEEPER_GROUPS["PS"][2:] == ("VSS", "CM")
+
+
+def test_write_driver_leaves_stored_node_alone_while_write_line_low():
+    devices = parse(netlist_text("write_driver"), "write_driver")
+    levels = {**RAILS, "W": 0, "WB": 1}
+    print("write driver at W = 0: looking for a path from Y to a rail")
+    assert [d.name for d in devices if "A" in d.ends] == []
+    assert leak_path(devices, levels) is None
+
+
+def test_keeper_is_cut_on_both_sides_while_write_line_high():
+    devices = parse(netlist_text("keeper"), "keeper")
+    levels = {**RAILS, "W": 1, "WB": 0}
+    print("keeper at W = 1: looking for a path from Y to a rail")
+    assert leak_path(devices, levels) is None
+
+
+def test_keeper_drives_while_write_line_low():
+    # Keep the path check honest: with its cuts on, the keeper reaches both rails
+    devices = parse(netlist_text("keeper"), "keeper")
+    levels = {**RAILS, "W": 0, "WB": 1}
+    path = leak_path(devices, levels)
+    print(f"keeper at W = 0 reaches a rail through {path}")
+    assert path is not None
+
+
+@pytest.mark.parametrize("cell", ["keeper", "write_driver"])
+def test_cuts_are_shielded_pair_and_single_nfet(cell):
+    devices = parse(netlist_text(cell), cell)
+    print(f"{cell}: checking the pfet pair, its shunt and the nfet cut")
+    assert pair_faults(devices, cell) == []
+
+
+@pytest.mark.parametrize("cell, case, levels", [
+    ("write_driver", "write_driver_nc_wrong_line.patch", {"W": 0, "WB": 1}),
+    ("keeper", "keeper_nc_wrong_line.patch", {"W": 1, "WB": 0}),
+    ("keeper", "keeper_pull_down_past_cut.patch", {"W": 1, "WB": 0}),
+    ("keeper", "keeper_pull_up_past_cut.patch", {"W": 1, "WB": 0}),
+])
+def test_path_check_finds_planted_leak(cell, case, levels):
+    devices = parse(patched(netlist_text(cell), case), cell)
+    path = leak_path(devices, {**RAILS, **levels})
+    print(f"{case}: leak through {path}")
+    assert path is not None
+
+
+def test_data_line_check_finds_planted_diffusion():
+    devices = parse(patched(netlist_text("write_driver"), "write_driver_data_on_diffusion.patch"), "write_driver")
+    assert [d.name for d in devices if "A" in d.ends] == ["N1_0_0"]
+
+
+@pytest.mark.parametrize("cell, case, message", [
+    ("write_driver", "write_driver_no_pc2.patch", "no PC2 device"),
+    ("write_driver", "write_driver_nc_wrong_line.patch", "gated by WB, expected nfet gated by W"),
+    ("write_driver", "write_driver_pc_pair_shorted.patch", "PC1 runs from VDD"),
+    ("keeper", "keeper_ps_wrong_line.patch", "gated by W, expected pfet gated by WB"),
+    ("keeper", "keeper_pull_down_past_cut.patch", "joins VSS past the nfet cut"),
+    ("keeper", "keeper_pull_up_past_cut.patch", "joins VDD past the pfet cut"),
+])
+def test_pair_check_finds_planted_fault(cell, case, message):
+    devices = parse(patched(netlist_text(cell), case), cell)
+    faults = pair_faults(devices, cell)
+    print(f"{case}: {faults}")
+    assert any(message in fault for fault in faults)
+
+
+def test_patch_that_matches_nothing_stops(tmp_path):
+    case = tmp_path / "empty.patch"
+    case.write_text("# Deliberate test bug: a rule for a device that is not there.\n^XNOTHERE_0_0 => X\n")
+    with pytest.raises(AssertionError, match="matches nothing"):
+        patched(netlist_text("keeper"), "empty.patch", tmp_path)
+
+
+def test_layouts_carry_no_kit_cell():
+    # Magic once loaded the SRAM macros' write_driver and kept its GDS pointer
+    for cell in ("keeper", "write_driver"):
+        path = LAYOUTS / f"{cell}.mag"
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run make before the tests")
+        print(f"{cell}: looking for kit properties in {path.name}")
+        assert "GDS_FILE" not in path.read_text()
+
+
+def test_script_creates_cell_before_loading():
+    table = fingers.load(ROOT / "sizing" / "fingers.toml")
+    lines = clocked.build(table, "merged", "write_driver").tcl.splitlines()
+    assert lines.index("cellname create write_driver") < lines.index("load write_driver -silent")
+
+
+def test_clocked_cells_refuse_other_names_and_styles():
+    table = fingers.load(ROOT / "sizing" / "fingers.toml")
+    with pytest.raises(ValueError, match="unknown clocked cell"):
+        clocked.build(table, "merged", "latch")
+    with pytest.raises(ValueError, match="only the merged style"):
+        clocked.build(table, "non-merged", "keeper")
+
+
+def test_missing_table_stops(tmp_path):
+    path = tmp_path / "fingers.toml"
+    text = (ROOT / "sizing" / "fingers.toml").read_text()
+    text, count = re.subn(r"(?ms)^\[write_driver\].*?(?=^\[)", "", text)
+    assert count == 1
+    path.write_text(text)
+    with pytest.raises(fingers.FingersError, match=r"no table \[write_driver\]"):
+        clocked.build(fingers.load(path), "merged", "write_driver")
+
+
+def test_side_devices_to_opposite_rail_form_a_ladder():
+    # The keeper's pull-up: a chain from Y to VDD with the feedback and the shunt to VSS
+    ladder = [f for g in (Group("P1", "pfet", "A", "Y", "XP"), Group("P0", "pfet", "A", "XP", "CP"),
+                          Group("PC2", "pfet", "W", "CP", "CM"), Group("PC1", "pfet", "W", "CM", "VDD"),
+                          Group("P2", "pfet", "Y", "VSS", "XP"), Group("PS", "pfet", "WB", "VSS", "CM"))
+              for f in expand(g)]
+    check_series_parallel(ladder, {"A", "Y", "W", "WB", "VDD", "VSS"}, {"VSS"})
+    with pytest.raises(NetworkError, match="not series-parallel"):
+        check_series_parallel(ladder, {"A", "Y", "W", "WB", "VDD", "VSS"})
+
+
+def test_bridge_through_own_rail_still_stops():
+    # A sink copies only the opposite rail, so a bridge onto the row's own rail is kept
+    bridge = [f for g in (Group("AB", "nfet", "G", "Y", "B"), Group("AC", "nfet", "G", "Y", "C"),
+                          Group("BC", "nfet", "G", "B", "C"), Group("BD", "nfet", "G", "B", "VSS"),
+                          Group("CD", "nfet", "G", "C", "VSS"))
+              for f in expand(g)]
+    with pytest.raises(NetworkError, match="not series-parallel"):
+        check_series_parallel(bridge, {"Y", "VDD", "VSS"}, {"VDD"})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no subcircuit\n", "0 subcircuits named keeper"),
+    (".subckt keeper A Y\nXN0_0_0 Y A VSS VDD sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42\n", "no .ends"),
+    (".subckt keeper A Y\n.ends\n", "no devices"),
+    (".subckt keeper A Y\nXN0_0_0 Y A VSS\n.ends\n", "cannot read"),
+    (".subckt keeper A Y\nR1 Y A 1k\n.ends\n", "cannot read"),
+    (".subckt keeper A Y\nXN0_0_0 Y A VSS VDD sky130_fd_pr__nfet_01v8\n.ends\n", "not a transistor of the kit"),
+])
+def test_garbled_netlist_stops(text, message):
+    with pytest.raises(NetlistError, match=re.escape(message)):
+        parse(text, "keeper")
+
+
+def test_missing_netlist_stops(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        read(tmp_path / "absent.spice", "keeper")
+
+
+def test_continuation_lines_are_joined():
+    devices = parse(".subckt keeper A Y\nXN0_0_0 Y A\n+ VSS VDD sky130_fd_pr__nfet_01v8_lvt\n.ends\n", "keeper")
+    assert devices[0].source == "VSS" and devices[0].group == "N0"

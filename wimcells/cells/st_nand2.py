@@ -1,0 +1,32 @@
+"""Schmitt-trigger NAND2"""
+
+from wimcells.cells.compose import Cell, compose
+
+PORTS = [("A", "input"), ("B", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
+
+# Group nets: type, gate, drain, source (thesis Section 2.4.3)
+GROUPS = {
+    "N0A": ("nfet", "A", "MN0", "VSS"),
+    "N0B": ("nfet", "B", "XN", "MN0"),
+    "N1A": ("nfet", "A", "Y", "MN1"),
+    "N1B": ("nfet", "B", "MN1", "XN"),
+    "N2": ("nfet", "Y", "VDD", "XN"),
+    "P0A": ("pfet", "A", "XP", "VDD"),
+    "P0B": ("pfet", "B", "XP", "VDD"),
+    "P1A": ("pfet", "A", "Y", "XP"),
+    "P1B": ("pfet", "B", "Y", "XP"),
+    "P2": ("pfet", "Y", "VSS", "XP"),
+}
+
+
+def build(table, style, name=None):
+    """Return the ST NAND2 in the merged or non-merged style."""
+    cell = Cell(
+        name=name or ("st_nand2" if style == "merged" else f"st_nand2_{style.replace('-', '')}"),
+        title="Schmitt-trigger NAND2",
+        ports=PORTS,
+        groups=GROUPS,
+        counts="st_nand2",
+        probes=("XN", "XP"),
+    )
+    return compose(cell, table, style)
