@@ -124,9 +124,13 @@ def _um(value):
 
 def magic_tcl(layout, cell, title):
     """Return a Magic Tcl script that draws the layout and saves it."""
+    # Create the cell in memory before Magic loads it. Otherwise Magic finds a
+    # kit cell of the same name on its search path (the SRAM macros have a
+    # write_driver) and keeps that cell's GDS properties through the erase.
     lines = [
         f"# {title}",
         "drc off",
+        f"cellname create {cell}",
         f"load {cell} -silent",
         "snap internal",
         "select top cell",

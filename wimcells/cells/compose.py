@@ -290,14 +290,7 @@ def compose(cell, table, style):
         layout.labels.append(Label(net, "li", x - 5, y - 5, x + 5, y + 5))
 
     # Write the views
-    # Create the cell in memory before Magic loads it. Otherwise Magic finds a
-    # kit cell of the same name on its search path (the SRAM macros have a
-    # write_driver) and keeps that cell's GDS properties through the erase.
     tcl = magic_tcl(layout, cell.name, f"{cell.title}, {style} style")
-    load = f"load {cell.name} -silent\n"
-    if tcl.count(load) != 1:
-        raise ValueError(f"{cell.name}: the Magic script does not load the cell once")
-    tcl = tcl.replace(load, f"cellname create {cell.name}\n{load}")
     body = {"nfet": cell.supply, "pfet": cell.supply}
     sch = schematic(fingers, cell.ports, widths, length, body, title=f"{cell.title}")
     return Drawn(cell.name, layout, tcl, sch, fingers, cell.ports)
