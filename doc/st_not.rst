@@ -228,10 +228,31 @@ level stays above them, with about 0.09 VDD to spare at ``fs``, 50 C.
 The ``pair`` bench (``benches/pair.sp``) starts two ``st_not`` in a loop
 0.02 V apart near the high rail, lets them resolve for 10 ms, holds them at
 150 mV for 20 ms and reads them again. The project's stretch row
-``pair_resolves_and_holds`` prints its result. In the sign-off run of the
-results above it was met at ten corners and missed at fs, 50 C. The same
-corner is the one where the solver finds no count that keeps the latch
-(``doc/sizing.rst``).
+``pair_resolves_and_holds`` prints its result. A hold counts only if both
+nodes end it inside the band of the 150 mV supply and the read-back is
+correct, because a pair that collapses to one voltage still reads back its
+old value in a deterministic run (finding R14 in ``doc/design_review.rst``).
+
+Judged that way, the sign-off run of ``signoff/cells.toml`` on the extracted
+netlists at commit 11e5c11 met the row at eight corners and missed it at
+three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - What the pair does
+   * - ss, 0 C
+     - It resolves and reads back, but its low node ends the hold at
+       0.042 V, which is 0.28 of the 150 mV supply.
+   * - fs, 0 C
+     - Both nodes end the hold at 0.101 V. The read-back is high only
+       because the run is deterministic.
+   * - fs, 50 C
+     - It does not resolve. Both nodes sit at 0.71 VDD after 10 ms.
+
+The latch study in ``doc/latch.rst`` asks the same question of the bitcell's
+driver and keeper at every trim code.
 
 Schematic and layout netlists differ
 ------------------------------------

@@ -56,12 +56,20 @@ The limits of each configuration are in the file of the same name that ends in `
 |---|---|
 | `st_not` | ST NOT, merged style, in which neighbouring fingers share a diffusion |
 | `st_not_nonmerged` | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
+| `st_nand2` | ST NAND2, merged style |
+| `st_nand2_nonmerged` | the same netlist as `st_nand2` in the non-merged style |
+| `keeper` | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high |
+| `write_driver` | the bitcell's write inverter, which drives its output from the data line only while the write line is high |
 
 ## Documents
 
 | page | what it tells you |
 |---|---|
 | `doc/st_not.rst` | the ST NOT, its layout, its bench and its signed-off levels |
+| `doc/st_nand2.rst` | the ST NAND2 and its layout |
+| `doc/clocked.rst` | the keeper and the write driver, and how their cuts are shielded |
+| `doc/benches.rst` | the `nand2` and `clocked` benches and their results |
+| `doc/latch.rst` | whether one trim code keeps the bitcell's latch working at every corner |
 | `doc/sizing.rst` | the sizing solver, the chosen counts and where one set of counts falls short |
 | `doc/trim.rst` | the trim codes and the corners that they cannot cover |
 | `doc/array8x8.rst` | the rules that the 8x8 tile and its benches must keep, before it is drawn |
