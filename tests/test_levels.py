@@ -98,3 +98,44 @@ def test_all_high_expectation_fails(capsys):
     code, _, err = run("levels_order_ab.txt", capsys, expect="v(c)=1,1")
     assert code == 1
     assert "no low" in err
+
+
+def test_prefix_names_every_figure(capsys):
+    # Print the same figures under the group's name
+    code = levels.main(["--waveform", str(CASES / "levels_order_ab.txt"), "--at", "1m,2m", "--settle", "0.1m",
+                        "--expect", EXPECT, "--pass", "--prefix", "keeper_fought"])
+    out = capsys.readouterr().out
+    print(out)
+    assert code == 0
+    assert figures(out) == {"keeper_fought_low_max": pytest.approx(0.2), "keeper_fought_high_min": pytest.approx(0.8),
+                            "keeper_fought_pass": 1}
+
+
+@pytest.mark.parametrize("prefix", ["keeper fought", "keeper=1", "Keeper", "_keeper", ""])
+def test_garbled_prefix_fails(prefix, capsys):
+    code = levels.main(["--waveform", str(CASES / "levels_order_ab.txt"), "--at", "1m,2m", "--settle", "0.1m",
+                        "--expect", EXPECT, "--prefix", prefix])
+    out = capsys.readouterr()
+    assert code == 1
+    assert "prefix" in out.err
+    assert out.out == ""
+
+
+def test_prefix_without_word_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        levels.main(["--waveform", str(CASES / "levels_order_ab.txt"), "--at", "1m,2m", "--expect", EXPECT,
+                     "--prefix"])
+    assert stop.value.code == 2
+
+
+def test_sample_at_the_last_point_despite_rounding():
+    # 27.1m parses a few units in the last place past 0.0271
+    columns = {"time": [0.0, 0.0271], "v(a)": [0.0, 0.2]}
+    assert levels.parse_time("27.1m") > 0.0271
+    assert levels.sample(columns, "v(a)", levels.parse_time("27.1m")) == pytest.approx(0.2)
+
+
+def test_sample_just_past_the_last_point_fails():
+    columns = {"time": [0.0, 0.0271], "v(a)": [0.0, 0.2]}
+    with pytest.raises(levels.LevelsError):
+        levels.sample(columns, "v(a)", 0.02711)

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -80,6 +81,12 @@ def sample(columns, node, time):
     times = columns["time"]
     if node not in columns:
         raise LevelsError(f"waveform has no vector {node}")
+    # Take a time that misses an end by rounding alone as that end; 27.1m reads as 0.0271000...03
+    slack = 1e-9 * max(abs(times[0]), abs(times[-1]))
+    if times[-1] < time <= times[-1] + slack:
+        time = times[-1]
+    if times[0] - slack <= time < times[0]:
+        time = times[0]
     if not times[0] <= time <= times[-1]:
         raise LevelsError(f"sample time {time:g} s lies outside the waveform ({times[0]:g} to {times[-1]:g} s)")
     values = columns[node]
@@ -158,8 +165,16 @@ def main(argv=None):
     parser.add_argument("--pass", dest="show_pass", action="store_true", help="also print pass")
     parser.add_argument("--hold", help="ends of holds, comma-separated times; a hold that ends outside the band fails pass")
     parser.add_argument("--hold-expect", help="node=bit,bit,... for the stored nodes at the end of each hold")
+    parser.add_argument("--prefix", help="word put with an underscore before every printed figure name")
     args = parser.parse_args(argv)
     try:
+        # Refuse a prefix that would garble the printed names
+        prefix = ""
+        if args.prefix is not None:
+            if not re.fullmatch(r"[a-z][a-z0-9_]*", args.prefix):
+                raise LevelsError(f"prefix {args.prefix!r} must be lower-case letters, digits and underscores")
+            prefix = args.prefix + "_"
+
         times = [parse_time(t) for t in args.at.split(",")]
         expect = parse_expect(args.expect, len(times))
         folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -181,12 +196,12 @@ def main(argv=None):
         return 1
 
     # Print the figures
-    print(f"low_max = {low_max:.6f}")
-    print(f"high_min = {high_min:.6f}")
+    print(f"{prefix}low_max = {low_max:.6f}")
+    print(f"{prefix}high_min = {high_min:.6f}")
     if kept is not None:
-        print(f"hold = {int(kept)}")
+        print(f"{prefix}hold = {int(kept)}")
     if args.show_pass:
-        print(f"pass = {int(correct and kept is not False)}")
+        print(f"{prefix}pass = {int(correct and kept is not False)}")
     return 0
 
 
