@@ -11,7 +11,7 @@ SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml
 MAG := $(CELLS:%=build/mag/%.mag)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
-SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/tables.py wimcells/ngspice.py \
+SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/tables.py wimcells/ngspice.py wimcells/codes.py \
 	wimcells/primitives/finger_row.py \
 	signoff/cells.limits.toml
 

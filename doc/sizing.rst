@@ -16,19 +16,21 @@ read them.
    * - ``sizing/fit.toml``
      - the fitted parameters of each finger type at every corner
    * - ``sizing/fingers.toml``
-     - the counts of ``st_not``, and of the keeper and write driver of the
-       latch
+     - the counts of ``st_not``, ``st_nand2``, and the keeper and write
+       driver of the latch, as drawn at the default trim code
    * - ``sizing/trim.toml``
-     - the eight trim codes of ``st_not`` and where each puts the switching
-       points
+     - the eight trim codes, with the fingers that each code bypasses and
+       straps in every group of every cell, and where each puts the
+       switching points of ``st_not``
 
 Running it
 ----------
 
 Run ``make sizing``. It sweeps the fingers, fits them, searches the counts
 and the trim codes, and writes fresh copies of the three files and a plain
-report, ``report.txt``, into ``build/sizing/``. It takes about 6 minutes on
-2 cores. The build reads the committed files in ``sizing/`` and never writes
+report, ``report.txt``, into ``build/sizing/``. It takes about 9 minutes on
+2 cores (8 min 51 s for the run of the commit that adds ``st_nand2`` to the
+solver, on a machine that other jobs shared). The build reads the committed files in ``sizing/`` and never writes
 them. ``tests/test_sizing_files.py`` fails when a committed file differs
 from its fresh copy, so after you change the solver you copy the new files
 into ``sizing/`` and commit them with the change.
@@ -160,12 +162,16 @@ changes below.
      - 0, 2, 4
 
 The keeper and the write driver are ST inverters with cuts. An nfet cut NC,
-as wide as N0, joins N0 to VSS. A shielded pair of two series pfets, PC,
-joins P0 to VDD, with a shunt pfet PS from the pair's middle to VSS. The
-keeper's cuts are gated by the write line's complement and the write line,
-and its shunt by the complement. The write driver's cuts are gated the
-other way round, and its shunt by the stored node S. Their P0 has two series
-fingers fewer than ``st_not``'s, because the pair stands in for them.
+as wide as N0, joins N0 to VSS. A shielded pair of two single pfets, PC1
+from VDD and PC2 to P0, joins P0 to VDD, with a shunt pfet PS from the
+pair's middle to VSS. The keeper's cuts are gated by the write line's
+complement and the write line, and its shunt by the complement. The write
+driver's cuts are gated the other way round, and its shunt by the stored
+node S. Their P0 has two series fingers fewer than ``st_not``'s, but never
+fewer than one, because the pair stands in for them. The solver models
+exactly these devices: one PC1 finger, one PC2 finger and PS's count, and
+``write.check_model`` stops ``make sizing`` if the drawn counts of any cell
+differ from the counts that the solver modelled.
 
 The search applies its rules in this order.
 
@@ -195,6 +201,79 @@ The search applies its rules in this order.
 of 0.251 VDD, leakage just over 5 nA), a case that did not settle, and
 pairs of unequal results given in both orders.
 
+The NAND2 search
+----------------
+
+``st_nand2`` follows the thesis (Section 2.4.3). Each nfet of ``st_not``
+becomes two in series, N0A with N0B through MN0 and N1A with N1B through
+MN1, and each pfet two in parallel, P0A with P0B and P1A with P1B. The
+feedback devices N2 and P2 stay single groups. The search runs after the
+``st_not`` search and never changes its counts.
+
+.. list-table:: Search variables of ``st_nand2``
+   :header-rows: 1
+
+   * - Variable
+     - Values
+   * - N0A = N0B, parallel fingers
+     - 6, 8, 12
+   * - N1A = N1B, parallel fingers
+     - 4, 6, 8, 12, at most N0A
+   * - N2, parallel fingers
+     - 1, 2
+   * - P0A = P0B, series fingers
+     - 6, 8, 10, 12
+   * - P1A = P1B, series fingers
+     - 8, 12, 16, at least P0A
+   * - P2, series fingers
+     - 3, 4
+
+The thesis's start, ``st_not``'s counts with each nfet pair doubled in
+parallel and each pfet pair doubled in series (6, 6, 2, 12, 12, 3), lies in
+this grid. The limits on N1A and P1A follow the thesis's advice to weaken
+N1 and strengthen P0 when A and B differ. That leaves 360 counts.
+
+The levels come from a chain of ``st_nand2`` and ``st_not`` (at the picked
+counts) that starts from ideal rails. At each stage both inputs of
+``st_nand2`` sit at the worst levels that either gate gave at the stage
+before, in all four input combinations. The solver settles each
+combination from a cold start and then each of the six transitions that
+change the output (00, 01 and 10 to 11 and back), each from the settled
+state of the combination before. A transition keeps the gate on its branch,
+as a transient does, so a NAND2 whose output cannot fall from 01 to 11 is
+caught even when a cold start at 11 finds a low state. ``st_not`` takes the
+same levels across both of its edges. A chain stops at the first stage
+whose levels leave the band, and when its levels move by less than 0.0001
+VDD from one stage to the next, or after six stages.
+
+The search applies its rules in this order.
+
+#. The leakage per bit at tt, 25 C must be at most 5 nA. It is that of
+   rule 2 above with ``st_nand2``'s worst supply current in place of the
+   ``st_not`` that stood for the read NAND2.
+#. The chain must hold its levels, with the fitted models and with each
+   device type weakened 2 times, at as many corners as possible.
+#. It must hold them with the fitted models at as many corners as
+   possible.
+#. The switching points with A swept and with B swept, the other input at
+   VDD, must lie as close to VDD/2 as possible, judged by the worst
+   distance at any corner.
+#. Fewer fingers win a tie.
+
+To keep ``make sizing`` short, every count is first solved with the fitted
+models at ``fs``, 50 C and ``sf``, 0 C, where ``st_nand2`` fails first.
+Only counts that hold there are solved at the other corners, and only
+those that hold at every corner are solved with the weakened models. A
+figure that was not solved holds nothing.
+
+``tests/test_sizing_nand2.py`` checks the review's case: with ``st_not``'s
+counts on every input, the chain's low level at ``fs``, 50 C is 0.511 VDD,
+and the solver rejects them. It checks that two tied inputs at the
+thesis's start give ``st_not``'s output within 0.004 VDD at 0.6 VDD and
+tt, 25 C, where half the nfet pairs or twice the pfet series move it by
+more than 0.02 VDD, and that each input drives its own fingers. It also
+holds the pick's cases just past each limit and in both orders.
+
 Chosen counts
 -------------
 
@@ -221,28 +300,67 @@ Chosen counts
    :header-rows: 1
 
    * - Group
-     - Fingers
+     - Active fingers
+     - Drawn
    * - N0, N1
      - 3 in parallel each
+     - 3 and 3 spares each
    * - N2
      - 1
+     - 1 and 1 spare
    * - P0
      - 4 in series
+     - 6 in series, 2 strapped over, and 1 spare
    * - P1
      - 6 in series
+     - 8 in series, 2 strapped over, and 1 spare
    * - P2
      - 3 in series
+     - 3 in series and 1 spare
    * - NC
      - 3 in parallel
-   * - PC
-     - 2 in series
+     - 3 and 3 spares
+   * - PC1, PC2
+     - 1 each
+     - 1 and 1 spare each
    * - PS
      - 1
+     - 1 and 1 spare
+
+.. list-table:: Counts of ``st_nand2``
+   :header-rows: 1
+
+   * - Group
+     - Active fingers
+     - Drawn
+   * - N0A, N0B
+     - 6 in parallel each
+     - 6 and 6 spares each
+   * - N1A, N1B
+     - 4 in parallel each
+     - 4 and 4 spares each
+   * - N2
+     - 2 in parallel
+     - 2 and 1 spare
+   * - P0A, P0B
+     - 10 in series each
+     - 12 in series each, 2 strapped over, and 1 spare
+   * - P1A, P1B
+     - 16 in series each
+     - 18 in series each, 2 strapped over, and 1 spare
+   * - P2
+     - 4 in series
+     - 4 in series and 1 spare
 
 With these counts the solver puts the leakage at 1.9 nA per bit at tt,
-25 C, against the limit of 5 nA. Of the 336 counts of ``st_not``, 108 hold
-the chain's levels with the margin of rule 1, and 82 of their clocked
-variants keep the latch at 10 corners. None keeps it at all 11.
+25 C with an ``st_not`` standing for the read NAND2, and at 1.855 nA with
+``st_nand2`` itself, against the limit of 5 nA. Of the 336 counts of
+``st_not``, 108 hold the chain's levels with the margin of rule 1, and 82
+of their clocked variants keep the latch at 10 corners. None keeps it at
+all 11. Of the 360 counts of ``st_nand2``, 55 hold at ``fs``, 50 C and
+``sf``, 0 C with the fitted models, all 55 hold at every corner with them,
+and 3 hold with the margin at 10 corners. None holds with the margin at
+``fs``, 50 C.
 
 Results by corner
 -----------------
@@ -350,6 +468,124 @@ adds this page. Levels are the worst of the three solves of rule 1.
      - 0.912
      - fails
 
+The chain of ``st_nand2`` and ``st_not`` gives these levels, from ``make
+sizing`` at the commit that adds ``st_nand2`` to the solver. They are the
+worst of both gates at the chain's last stage. The margin columns are the
+worst of the fitted and the two weakened solves, and the switching points
+are those of ``st_nand2`` with the fitted models.
+
+.. list-table:: ``st_nand2`` by corner, shares of VDD
+   :header-rows: 1
+
+   * - Corner
+     - High
+     - Low
+     - High, margin
+     - Low, margin
+     - Rising, A
+     - Rising, B
+     - Falling, A
+     - Falling, B
+   * - tt, 25 C
+     - 0.996
+     - 0.001
+     - 0.996
+     - 0.001
+     - 0.545
+     - 0.554
+     - 0.405
+     - 0.405
+   * - tt, 0 C
+     - 0.998
+     - 0.000
+     - 0.998
+     - 0.000
+     - 0.564
+     - 0.565
+     - 0.385
+     - 0.385
+   * - tt, 50 C
+     - 0.992
+     - 0.003
+     - 0.992
+     - 0.006
+     - 0.534
+     - 0.534
+     - 0.426
+     - 0.425
+   * - ss, 0 C
+     - 1.000
+     - 0.000
+     - 1.000
+     - 0.001
+     - 0.465
+     - 0.465
+     - 0.296
+     - 0.295
+   * - ss, 50 C
+     - 0.997
+     - 0.008
+     - 0.997
+     - 0.016
+     - 0.465
+     - 0.465
+     - 0.387
+     - 0.377
+   * - ff, 0 C
+     - 0.992
+     - 0.000
+     - 0.992
+     - 0.000
+     - 0.624
+     - 0.624
+     - 0.485
+     - 0.485
+   * - ff, 50 C
+     - 0.969
+     - 0.001
+     - 0.969
+     - 0.003
+     - 0.574
+     - 0.574
+     - 0.495
+     - 0.495
+   * - sf, 0 C
+     - 1.000
+     - 0.000
+     - 0.999
+     - 0.000
+     - 0.215
+     - 0.215
+     - 0.036
+     - 0.036
+   * - sf, 50 C
+     - 0.998
+     - 0.001
+     - 0.997
+     - 0.001
+     - 0.215
+     - 0.215
+     - 0.086
+     - 0.086
+   * - fs, 0 C
+     - 0.976
+     - 0.006
+     - 0.976
+     - 0.012
+     - 0.863
+     - 0.863
+     - 0.784
+     - 0.784
+   * - fs, 50 C
+     - 0.910
+     - 0.111
+     - 0.910
+     - 0.590
+     - 0.831
+     - 0.830
+     - 0.831
+     - 0.822
+
 Where one set of counts does not work
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -372,12 +608,64 @@ These are the corners where one set of counts falls short.
   ``fs``, 50 C).
 * The trim codes put both switching points inside 0.4 to 0.6 VDD at only
   six corners (``doc/trim.rst``).
+* ``st_nand2`` holds its chain with the fitted models at all 11 corners but
+  not with the weakened nfet at ``fs``, 50 C, where the low level reaches
+  0.590 VDD. No count of the search holds there with the margin, and a
+  trial of the solver beyond the grid (P1A up to 24 and P2 up to 6 series
+  fingers, 324 counts, solved at ``fs``, 50 C and ``sf``, 0 C by a script
+  outside the repository) found none either. With both inputs rising the
+  pull-up has two branches on against one when a single input falls, so
+  ``st_nand2`` needs twice the current range of ``st_not`` between its
+  rising point at ``fs`` and its falling point at ``sf``. The bench rows
+  ``nand2_low`` and ``nand2_high`` decide with the kit's models.
+* The falling points of ``st_nand2`` lie at 0.036 VDD at ``sf``, 0 C and
+  0.086 VDD at ``sf``, 50 C, closer to the low level than those of
+  ``st_not``.
 
 The pfet-to-nfet current ratio runs from 0.13 at ``sf``, 0 C to 2,700 at
 ``fs``, 25 C (the Devices table of the architecture). The counts are
 centred in its logarithm, so the switching points move from
 0.115 VDD at ``sf``, 0 C to 0.871 VDD at ``fs``, 0 C, as the design review
 (R13) foresaw.
+
+Trim codes of every cell
+------------------------
+
+The tile carries one trim code for all its gates, and ``sizing/trim.toml``
+gives what each code does to every group of every cell under
+``[code.bypassed]`` and ``[code.strapped]``. The cells in
+``sizing/fingers.toml`` are drawn at the default code. The rule is the same
+for every cell.
+
+* A code bypasses the same number of series fingers in every pull-up drive
+  group (P0 and P1; P0A, P0B, P1A and P1B of ``st_nand2``) as in ``st_not``'s,
+  but never the last finger of a group. The keeper's and the write driver's
+  P0, drawn with 6 series fingers, keeps 1 at codes 0 and 1, where
+  ``st_not``'s keeps 1 of 8.
+* A code straps spares into every pull-down drive group (N0 and N1; NC of
+  the clocked gates; N0A, N0B, N1A and N1B of ``st_nand2``) in the share that
+  it straps into ``st_not``'s N0, rounded up. With ``st_not``'s 3 fingers
+  and 2 strapped, a group of 4 gets 3 (2.67 rounded up) and a group of 6
+  gets 4. Each group is drawn with the spares of the code that straps the
+  most.
+* No other group changes.
+
+``wimcells.codes.at_code(fingers_table, trim_table, number)`` returns the
+finger table at a code, with the strapped spares as active parallel
+fingers. It stops on an unknown code, a code that would bypass every series
+finger of a group or strap more spares than the group has, a trim table
+that leaves out a cell, and a finger table that is not drawn at the default
+code. ``tests/test_codes.py`` checks it on a small table worked out by hand
+and on the committed files.
+
+The rule moves ``st_nand2`` less than ``st_not`` in its pull-up, because its
+groups are longer: at code 0 its P0A keeps 5 of 12 series fingers where
+``st_not``'s P0 keeps 1 of 8. ``report.txt`` gives ``st_nand2`` at every
+code. At codes 6 and 7 its chain with ``st_not`` fails at ``sf``, 0 C even
+with the fitted models, and code 6 is the one that the calibration picks
+at tt, 25 C. At codes 0 to 2 it fails at ``fs``, 0 C and ``fs``, 50 C, and at
+codes 3 and 4 at ``fs``, 50 C. Only the default code 5 holds at all 11
+corners with the fitted models.
 
 Middle nodes against ngspice
 ----------------------------
@@ -497,5 +785,24 @@ Limits of the solver
 * The solver's chain at ``fs``, 50 C is more optimistic than the extracted
   chain, by about 0.06 VDD at the first low level. The 2 times margin of
   rule 1 covers this.
-* The keeper and write driver are modelled, not drawn. Their cells come
-  with the bitcell.
+* The spares of N0B and N1B sit with both diffusions on MN0 and MN1, and
+  the solver leaves their junctions out, as it does for every spare.
+
+Solver speed
+------------
+
+The solver evaluates all fingers of one type at once, as arrays over cases
+and devices, and adds their currents into the nodes in steps that never
+add two devices into one node at once. The figures of ``st_not``, its trim
+codes and the latch came out the same as with one device at a time, and
+the search of ``st_not`` and its trim codes took 197 s instead of 309 s,
+in one run each on the same machine.
+
+The ngspice runner
+------------------
+
+The finger sweeps run on the project's shared ngspice runner,
+``wimcells/ngspice.py``, with 2 workers, each running ngspice on one thread
+in its own folder under ``build/sizing/sweeps/``. The runner fails a sweep
+when ngspice exits with an error, when an analysis passes 200,000 points or
+when ngspice writes no table. The solver then checks each table's row count.

@@ -8,16 +8,19 @@ from conftest import ROOT
 from wimcells.sizing import trim
 
 TABLE = tomllib.loads((ROOT / "sizing" / "trim.toml").read_text())
+FINGERS = tomllib.loads((ROOT / "sizing" / "fingers.toml").read_text())
 
 
 def test_committed_codes_follow_the_rules():
-    # Rebuild the codes from the table and check them
+    # Rebuild st_not's codes from the table and check them
     codes = []
     for entry in TABLE["code"]:
-        series = trim.LARGEST_SERIES - entry["bypassed"]["P0"]
-        assert entry["bypassed"]["P0"] == entry["bypassed"]["P1"]
-        assert entry["strapped"]["N0"] == entry["strapped"]["N1"]
-        codes.append(trim.Code(entry["number"], series, entry["strapped"]["N0"], entry["strength_ratio"]))
+        bypassed, strapped = entry["bypassed"]["st_not"], entry["strapped"]["st_not"]
+        series = trim.LARGEST_SERIES - bypassed["P0"]
+        assert bypassed["P0"] == bypassed["P1"]
+        assert strapped["N0"] == strapped["N1"]
+        parallel = FINGERS["st_not"]["N0"]["parallel"] + strapped["N0"]
+        codes.append(trim.Code(entry["number"], series, parallel, entry["strength_ratio"]))
     print(f"checking {len(codes)} committed codes")
     trim.check(codes)
 

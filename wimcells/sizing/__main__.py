@@ -52,18 +52,30 @@ def main(argv=None):
     chosen = search.pick(results)
     print(f"search: picked {chosen.candidate}", flush=True)
 
+    # Search st_nand2 in a chain with the picked st_not
+    nand_results = search.evaluate_nand2_all(search.nand2_candidates(), chosen, corners, fits)
+    nand_finalists = search.nand2_finalists(nand_results)
+    search.add_nand2_switching_points(nand_finalists, corners, fits)
+    nand = search.pick_nand2(nand_finalists)
+    print(f"search: picked {nand.candidate}, which holds with the margin at {int(nand.margin_corners().sum())} "
+          f"of {len(corners)} corners", flush=True)
+
     # Find the trim codes around the chosen counts
     base = chosen.candidate
     parallel_choices = trim.parallel_choices(base)
     ratios, points = trim.combination_table(base, corners, fits, parallel_choices)
     codes, covered = trim.choose(base, corners, ratios, points)
 
+    # Solve st_nand2 at every code, for the report
+    nand_codes = trim.nand2_codes(nand.candidate, base, codes, corners, fits)
+
     # Write the tables
-    write.fingers(out / "fingers.toml", chosen, codes, unit, GENERATOR)
-    write.trim(out / "trim.toml", chosen, codes, points, corners, GENERATOR)
-    write.report(out / "report.txt", chosen, results, codes, points, corners)
+    write.fingers(out / "fingers.toml", chosen, nand, codes, unit, GENERATOR)
+    write.trim(out / "trim.toml", chosen, nand, codes, points, corners, GENERATOR)
+    elapsed = time.monotonic() - started
+    write.report(out / "report.txt", chosen, results, nand, nand_finalists, nand_codes, codes, points, corners)
     print(f"sizing: wrote {out}/fit.toml, fingers.toml, trim.toml and report.txt "
-          f"in {time.monotonic() - started:.0f} s", flush=True)
+          f"in {elapsed:.0f} s", flush=True)
     return 0
 
 

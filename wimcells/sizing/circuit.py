@@ -87,6 +87,38 @@ class Circuit:
                 self.shorts.append((nodes[step], nodes[step + 1], series <= step))
         return nodes
 
+    def compiled(self):
+        """Return the devices grouped by type as index arrays, made again when devices are added.
+
+        Each type has the drain, gate and source index of every device, their
+        counts as an array of cases x devices (one row where no count varies),
+        and scatter plans that add one value per device into a node or a
+        matrix entry without two devices meeting in one step.
+        """
+        key = (len(self.devices), len(self.names))
+        if getattr(self, "_compiled_key", None) == key:
+            return self._compiled
+        size = len(self.names)
+        compiled = {}
+        for kind in ("nfet", "pfet"):
+            devices = [device for device in self.devices if device.kind == kind]
+            if not devices:
+                continue
+            terminals = np.array([[self.index[node] for node in (device.drain, device.gate, device.source)]
+                                  for device in devices])
+            counts = [np.asarray(device.count, dtype=float) for device in devices]
+            cases = max(count.size for count in counts)
+            compiled[kind] = {
+                "terminals": terminals,
+                "counts": np.column_stack([np.broadcast_to(count, (cases,)) for count in counts]),
+                "nodes": {side: scatter(terminals[:, side]) for side in (0, 2)},
+                "entries": {(side, position): scatter(terminals[:, side] * size + terminals[:, position])
+                            for side in (0, 2) for position in range(3)},
+                "diagonal": {side: scatter(terminals[:, side] * (size + 1)) for side in (0, 2)},
+            }
+        self._compiled, self._compiled_key = compiled, key
+        return compiled
+
     def currents(self, voltages, models, thermal_voltage, rows=None):
         """Return the current into every node and the sum of magnitudes there.
 
@@ -95,21 +127,21 @@ class Circuit:
         """
         into = np.zeros_like(voltages)
         scale = np.zeros_like(voltages)
-        body = voltages[:, self.index[self.body]]
-        for device in self.devices:
-            drain, gate, source = (self.index[node] for node in (device.drain, device.gate, device.source))
-            params = models[device.kind]
-            vd, vg, vs = voltages[:, drain], voltages[:, gate], voltages[:, source]
-            count = pick_rows(device.count, rows)
-            channel = count * fit.channel(params, device.kind, vd, vg, vs, body, thermal_voltage)
-            into[:, drain] -= channel
-            into[:, source] += channel
-            scale[:, drain] += np.abs(channel)
-            scale[:, source] += np.abs(channel)
-            for node, voltage in ((drain, vd), (source, vs)):
-                diode = count * fit.junction(params, device.kind, voltage, body, thermal_voltage)
-                into[:, node] -= diode
-                scale[:, node] += np.abs(diode)
+        body = voltages[:, self.index[self.body]][:, None]
+        thermal = np.asarray(thermal_voltage, dtype=float)[..., None]
+        for kind, group in self.compiled().items():
+            params = columns(models[kind])
+            count = pick_rows(group["counts"], rows if len(group["counts"]) > 1 else None)
+            vd, vg, vs = (voltages[:, group["terminals"][:, position]] for position in range(3))
+            channel = count * fit.channel(params, kind, vd, vg, vs, body, thermal)
+            add(into, group["nodes"][0], -channel)
+            add(into, group["nodes"][2], channel)
+            add(scale, group["nodes"][0], np.abs(channel))
+            add(scale, group["nodes"][2], np.abs(channel))
+            for side, voltage in ((0, vd), (2, vs)):
+                diode = count * fit.junction(params, kind, voltage, body, thermal)
+                add(into, group["nodes"][side], -diode)
+                add(scale, group["nodes"][side], np.abs(diode))
         for first, second, mask in self.shorts:
             a, b = self.index[first], self.index[second]
             flow = SHORT_CONDUCTANCE * pick_rows(mask, rows) * (voltages[:, a] - voltages[:, b])
@@ -122,33 +154,32 @@ class Circuit:
     def jacobian(self, voltages, models, thermal_voltage, rows=None):
         """Return d(current into free node)/d(free node voltage), by device."""
         size = len(self.names)
-        matrix = np.zeros((voltages.shape[0], size, size))
-        body = voltages[:, self.index[self.body]]
-        for device in self.devices:
-            terminals = [self.index[node] for node in (device.drain, device.gate, device.source)]
-            params = models[device.kind]
-            count = pick_rows(device.count, rows)
-            base = [voltages[:, node] for node in terminals]
-            current = fit.channel(params, device.kind, *base, body, thermal_voltage)
+        cases = voltages.shape[0]
+        matrix = np.zeros((cases, size * size))
+        body = voltages[:, self.index[self.body]][:, None]
+        thermal = np.asarray(thermal_voltage, dtype=float)[..., None]
+        for kind, group in self.compiled().items():
+            params = columns(models[kind])
+            count = pick_rows(group["counts"], rows if len(group["counts"]) > 1 else None)
+            base = [voltages[:, group["terminals"][:, position]] for position in range(3)]
+            current = fit.channel(params, kind, *base, body, thermal)
 
             # Differentiate the channel by each terminal
-            for position, column in enumerate(terminals):
-                if column < self.first_free:
-                    continue
+            # Fixed terminals get slopes too, in columns that are cut off at the end.
+            for position in range(3):
                 moved = list(base)
                 moved[position] = base[position] + PERTURBATION
-                slope = count * (fit.channel(params, device.kind, *moved, body, thermal_voltage) - current) / PERTURBATION
-                matrix[:, terminals[0], column] -= slope
-                matrix[:, terminals[2], column] += slope
+                slope = count * (fit.channel(params, kind, *moved, body, thermal) - current) / PERTURBATION
+                add(matrix, group["entries"][(0, position)], -slope)
+                add(matrix, group["entries"][(2, position)], slope)
 
             # Differentiate the junctions of drain and source
-            for node in (terminals[0], terminals[2]):
-                if node < self.first_free:
-                    continue
-                voltage = voltages[:, node]
-                slope = count * (fit.junction(params, device.kind, voltage + PERTURBATION, body, thermal_voltage)
-                                 - fit.junction(params, device.kind, voltage, body, thermal_voltage)) / PERTURBATION
-                matrix[:, node, node] -= slope
+            for side in (0, 2):
+                voltage = base[side]
+                slope = count * (fit.junction(params, kind, voltage + PERTURBATION, body, thermal)
+                                 - fit.junction(params, kind, voltage, body, thermal)) / PERTURBATION
+                add(matrix, group["diagonal"][side], -slope)
+        matrix = matrix.reshape(cases, size, size)
         for first, second, mask in self.shorts:
             a, b = self.index[first], self.index[second]
             conductance = SHORT_CONDUCTANCE * pick_rows(mask, rows)
@@ -284,3 +315,29 @@ def pick_rows(value, rows):
     if rows is None or array.ndim == 0:
         return array
     return array[rows]
+
+
+def columns(table):
+    """Return model parameters shaped to broadcast over cases x devices."""
+    return {name: np.asarray(value, dtype=float)[..., None] for name, value in table.items()}
+
+
+def scatter(targets):
+    """Return a plan to add one value per device at `targets` in steps without repeated targets.
+
+    Each step is (targets, devices): the devices whose value goes in, each
+    at its own target, so that a fancy-indexed add counts every one.
+    """
+    steps = []
+    remaining = np.arange(len(targets))
+    while len(remaining):
+        _, first = np.unique(targets[remaining], return_index=True)
+        steps.append((targets[remaining[first]], remaining[first]))
+        remaining = np.delete(remaining, first)
+    return steps
+
+
+def add(array, plan, values):
+    """Add the columns of `values` (cases x devices) into the columns of `array` by a scatter plan."""
+    for targets, devices in plan:
+        array[:, targets] += values[:, devices]

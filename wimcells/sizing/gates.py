@@ -4,6 +4,11 @@ import numpy as np
 
 from wimcells.sizing.circuit import SWEEP_INERTIA, Circuit
 
+# Pull-up drive groups of st_nand2: name, gate, drain and source
+NAND2_PULL_UP = (("P0A", "A", "XP", "VDD"), ("P0B", "B", "XP", "VDD"),
+                 ("P1A", "A", "Y", "XP"), ("P1B", "B", "Y", "XP"))
+
+
 def st_inverter(circuit, counts, slots, input_node, output, prefix, ground="VSS", supply="VDD"):
     """Add an ST inverter (thesis Section 2.4.1) from `input_node` to `output`.
 
@@ -31,21 +36,45 @@ def st_not(counts, slots):
     return st_inverter(circuit, counts, slots, "A", "Y", "")
 
 
+def st_nand2(counts, slots):
+    """Return the network of st_nand2 with inputs A and B and output Y (thesis Section 2.4.3).
+
+    Each nfet of st_not becomes two in series, N0A and N0B through MN0 and
+    N1A and N1B through MN1, and each pfet two in parallel, P0A with P0B and
+    P1A with P1B. The feedback devices N2 and P2 stay single groups.
+    `counts` maps the nfet groups to parallel counts and the pfet groups to
+    series counts; `slots` gives the largest series count of each pfet group.
+    """
+    circuit = Circuit(fixed=["VDD", "VSS", "A", "B"], free=[])
+    for node in ("Y", "XN", "XP", "MN0", "MN1"):
+        circuit.add_node(node)
+    circuit.add("nfet", "MN0", "A", "VSS", counts["N0A"])
+    circuit.add("nfet", "XN", "B", "MN0", counts["N0B"])
+    circuit.add("nfet", "Y", "A", "MN1", counts["N1A"])
+    circuit.add("nfet", "MN1", "B", "XN", counts["N1B"])
+    circuit.add("nfet", "VDD", "Y", "XN", counts["N2"])
+    for name, gate, drain, source in NAND2_PULL_UP:
+        circuit.add_stack(name, "pfet", drain, gate, source, counts[name], 1, slots[name])
+    circuit.add_stack("P2", "pfet", "VSS", "Y", "XP", counts["P2"], 1, slots["P2"])
+    return circuit
+
+
 def clocked_inverter(circuit, counts, slots, input_node, output, prefix, enable, enable_bar, shunt_gate):
     """Add an ST inverter whose stacks are cut from the rails unless `enable` is high.
 
     The nfet cut (NC) sits between N0 and VSS, gated by `enable`. The pfet
     cut is a shielded pair (PC1 from VDD, PC2 to P0) gated by `enable_bar`,
     with a shunt pfet (PS) from the pair's middle to VSS gated by
-    `shunt_gate` (architecture, Devices and Memory).
+    `shunt_gate` (architecture, Devices and Memory). NC, PC1, PC2 and PS are
+    parallel counts of single fingers, as the cells draw them.
     """
     cut_low = circuit.add_node(f"{prefix}CN")
     cut_high = circuit.add_node(f"{prefix}CP")
     middle = circuit.add_node(f"{prefix}CM")
     st_inverter(circuit, counts, slots, input_node, output, prefix, ground=cut_low, supply=cut_high)
     circuit.add("nfet", cut_low, enable, "VSS", counts["NC"])
-    circuit.add("pfet", middle, enable_bar, "VDD", 1)
-    circuit.add("pfet", cut_high, enable_bar, middle, 1)
+    circuit.add("pfet", middle, enable_bar, "VDD", counts["PC1"])
+    circuit.add("pfet", cut_high, enable_bar, middle, counts["PC2"])
     circuit.add("pfet", "VSS", shunt_gate, middle, counts["PS"])
     return circuit
 
@@ -75,20 +104,25 @@ def initial(circuit, supply, guesses, default=0.5):
     return voltages
 
 
-def transfer(circuit, models, thermal, supply, points=101, input_node="A", output="Y"):
+def transfer(circuit, models, thermal, supply, points=101, input_node="A", output="Y", swept=None):
     """Sweep the input up from 0 and back down from VDD; return input ratios and output ratios.
 
     Each point starts from the last one, so the sweep keeps the gate's
-    hysteresis as a DC sweep in ngspice does.
+    hysteresis as a DC sweep in ngspice does. A gate of several inputs
+    passes `swept`, a boolean array over the cases for each input: each case
+    sweeps the inputs that are true there and holds the others at VDD.
     """
     ratios = np.linspace(0, 1, points)
+    if swept is None:
+        swept = {input_node: np.ones(len(supply), dtype=bool)}
+    inputs = tuple(swept)
     results = {}
     for direction, order, start in (("up", ratios, 1.0), ("down", ratios[::-1], 0.0)):
-        voltages = initial(circuit, supply, {"VDD": 1.0, "VSS": 0.0, input_node: order[0], output: start},
-                           default=start)
+        voltages = initial(circuit, supply, {"VDD": 1.0, "VSS": 0.0, output: start}, default=start)
         outputs = []
         for ratio in order:
-            voltages[:, circuit.index[input_node]] = ratio * supply
+            for name in inputs:
+                voltages[:, circuit.index[name]] = np.where(swept[name], ratio, 1.0) * supply
             voltages = circuit.settle(voltages, models, thermal, supply, inertia=SWEEP_INERTIA)
             outputs.append(voltages[:, circuit.index[output]] / supply)
         outputs = np.array(outputs).T

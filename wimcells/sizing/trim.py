@@ -7,7 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from wimcells.sizing import evaluate, gates
+from wimcells import codes as code_rules
+from wimcells.sizing import evaluate, gates, search
 from wimcells.sizing.circuit import Circuit
 
 BITS = 3
@@ -147,3 +148,58 @@ def choose(base, corners, ratios, points):
     if best is None:
         raise TrimError("no code table is monotonic without repeats")
     return best[1], best[2]
+
+
+def counts_at(nand, base, code, codes):
+    """Return the st_not and st_nand2 counts that one code gives, by the rule of wimcells.codes.
+
+    The code bypasses as many series fingers of st_nand2's pull-up drive
+    groups as of st_not's, never the last, and straps spares into its
+    pull-down drive groups in the share of st_not's N0.
+    """
+    largest = max(other.series for other in codes)
+    default_bypass = largest - base.drive_series
+    bypass = largest - code.series
+    strap = code.parallel - base.drive_parallel
+    counts = {}
+    for name, value in nand.counts().items():
+        if name in code_rules.PULL_UP["st_nand2"]:
+            drawn = value + default_bypass
+            counts[name] = drawn - code_rules.bypassed(drawn, bypass)
+        elif name in code_rules.PULL_DOWN["st_nand2"]:
+            counts[name] = value + code_rules.strapped(value, base.drive_parallel, strap)
+        else:
+            counts[name] = value
+    not_counts = dict(base.st_not(), N0=code.parallel, N1=code.parallel, P0=code.series, P1=code.series)
+    return not_counts, counts
+
+
+def nand2_code_figures(not_counts, counts, corners, fits, margin=search.MODEL_MARGIN):
+    """Return the levels with the fitted models and with each type weakened, and the switching points."""
+    slots = {name: counts[name] for name in ("P0A", "P0B", "P1A", "P1B", "P2")}
+    not_slots = {name: not_counts[name] for name in ("P0", "P1", "P2")}
+    figures = {}
+    for kind in (None, "nfet", "pfet"):
+        models, thermal, supply = evaluate.corner_batch(corners, fits, 1)
+        if kind is not None:
+            models = search.weakened(models, kind, margin)
+        found = evaluate.st_nand2_levels(counts, slots, not_counts, not_slots, models, thermal, supply)
+        figures[kind or "fitted"] = (found["chain_high"], found["chain_low"])
+    models, thermal, supply = evaluate.corner_batch(corners, fits, 1)
+    figures["rise"], figures["fall"] = evaluate.st_nand2_switching_points(counts, slots, models, thermal, supply)
+    return figures
+
+
+def nand2_codes(nand, base, codes, corners, fits, margin=search.MODEL_MARGIN, workers=search.WORKERS, log=print):
+    """Return, for every code, st_nand2's counts, chain levels and switching points at every corner."""
+    table = {}
+    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
+        futures = {}
+        for code in codes:
+            not_counts, counts = counts_at(nand, base, code, codes)
+            futures[code.number] = (counts, executor.submit(nand2_code_figures, not_counts, counts, corners, fits,
+                                                            margin))
+        for number, (counts, future) in futures.items():
+            table[number] = dict(future.result(), counts=counts)
+            log(f"trim: st_nand2 at code {number} done", flush=True)
+    return table

@@ -2,9 +2,11 @@
 
 import numpy as np
 
-from wimcells.sizing import search, trim as trim_rules
+from wimcells import codes as code_rules
+from wimcells.sizing import evaluate, search, trim as trim_rules
 
 ST_GROUPS = ("N0", "N1", "N2", "P0", "P1", "P2")
+CELLS = ("st_not", "keeper", "write_driver", "st_nand2")
 
 
 def inline(entry):
@@ -30,19 +32,120 @@ def drawn_groups(candidate, codes):
     }
 
 
-def clocked_groups(candidate):
+def largest_strap(candidate, codes):
+    """Return the most spares that any code straps into st_not's N0."""
+    return max(code.parallel for code in codes) - candidate.drive_parallel
+
+
+def default_bypass(candidate, codes):
+    """Return the series fingers that the default code bypasses in every pull-up drive group."""
+    return max(code.series for code in codes) - candidate.drive_series
+
+
+def pull_down(parallel, candidate, codes):
+    """Return a pull-down drive group of `parallel` fingers with the spares of every code."""
+    spare = code_rules.strapped(parallel, candidate.drive_parallel, largest_strap(candidate, codes))
+    return {"parallel": parallel, "series": 1, "spare": max(1, spare)}
+
+
+def pull_up(series, drawn, candidate, codes):
+    """Return a pull-up drive group of `drawn` series fingers with `series` active at the default code."""
+    group = {"parallel": 1, "series": drawn, "spare": 1}
+    bypassed = drawn - series
+    if bypassed != code_rules.bypassed(drawn, default_bypass(candidate, codes)):
+        raise ValueError(f"a group of {drawn} series fingers cannot keep {series} active at the default code")
+    if bypassed:
+        group["bypassed"] = bypassed
+    return group
+
+
+def single(parallel=1, series=1):
+    return {"parallel": parallel, "series": series, "spare": 1}
+
+
+def clocked_groups(candidate, codes):
+    """Return the keeper or the write driver as drawn.
+
+    P0 is drawn with two series fingers fewer than st_not's, because the
+    shielded pair PC1 and PC2 stands in for them, and the default code
+    bypasses as many of them as of st_not's. N0, N1 and NC carry the spares
+    of st_not's N0.
+    """
     counts = candidate.clocked()
+    largest_series = max(code.series for code in codes)
     return {
-        "N0": {"parallel": counts["N0"], "series": 1, "spare": 1},
-        "N1": {"parallel": counts["N1"], "series": 1, "spare": 1},
-        "N2": {"parallel": counts["N2"], "series": 1, "spare": 1},
-        "P0": {"parallel": 1, "series": counts["P0"], "spare": 1},
-        "P1": {"parallel": 1, "series": counts["P1"], "spare": 1},
-        "P2": {"parallel": 1, "series": counts["P2"], "spare": 1},
-        "NC": {"parallel": counts["NC"], "series": 1, "spare": 1},
-        "PC": {"parallel": 1, "series": search.CUT_SERIES, "spare": 1},
-        "PS": {"parallel": counts["PS"], "series": 1, "spare": 1},
+        "N0": pull_down(counts["N0"], candidate, codes),
+        "N1": pull_down(counts["N1"], candidate, codes),
+        "N2": single(counts["N2"]),
+        "P0": pull_up(counts["P0"], largest_series - search.CUT_SERIES, candidate, codes),
+        "P1": pull_up(counts["P1"], largest_series, candidate, codes),
+        "P2": single(series=counts["P2"]),
+        "NC": pull_down(counts["NC"], candidate, codes),
+        "PC1": single(counts["PC1"]),
+        "PC2": single(counts["PC2"]),
+        "PS": single(counts["PS"]),
     }
+
+
+def nand2_groups(nand, candidate, codes):
+    """Return st_nand2 as drawn: each drive group with the default code's bypass and every code's spares."""
+    counts = nand.counts()
+    bypass = default_bypass(candidate, codes)
+    groups = {}
+    for name in ("N0A", "N0B", "N1A", "N1B"):
+        groups[name] = pull_down(counts[name], candidate, codes)
+    groups["N2"] = single(counts["N2"])
+    for name in ("P0A", "P0B", "P1A", "P1B"):
+        groups[name] = pull_up(counts[name], counts[name] + bypass, candidate, codes)
+    groups["P2"] = single(series=counts["P2"])
+    return groups
+
+
+def cell_tables(chosen, nand, codes):
+    """Return every cell's groups as drawn, in the order of the finger file."""
+    candidate = chosen.candidate
+    clocked = clocked_groups(candidate, codes)
+    return {"st_not": drawn_groups(candidate, codes), "keeper": clocked, "write_driver": dict(clocked),
+            "st_nand2": nand2_groups(nand.candidate, candidate, codes)}
+
+
+def code_changes(tables, candidate, code, codes):
+    """Return the bypassed and strapped fingers of every group of every cell at one code."""
+    bypass = max(c.series for c in codes) - code.series
+    strap = code.parallel - candidate.drive_parallel
+    bypassed, strapped = {}, {}
+    for cell, groups in tables.items():
+        bypassed[cell] = {name: code_rules.bypassed(group["series"], bypass)
+                          if name in code_rules.PULL_UP[cell] else 0 for name, group in groups.items()}
+        strapped[cell] = {name: code_rules.strapped(group["parallel"], candidate.drive_parallel, strap)
+                          if name in code_rules.PULL_DOWN[cell] else 0 for name, group in groups.items()}
+    return bypassed, strapped
+
+
+def active_counts(groups):
+    """Return the solver's count of each drawn group at its drawn code.
+
+    A group of single fingers gives its parallel count, and a single branch
+    its active series fingers; the solver models no other shape.
+    """
+    counts = {}
+    for name, group in groups.items():
+        series = group.get("series", 1) - group.get("bypassed", 0)
+        parallel = group.get("parallel", 1)
+        if series > 1 and parallel > 1:
+            raise ValueError(f"group {name} has {parallel} branches of {series} fingers; the solver models one")
+        counts[name] = parallel if series == 1 else series
+    return counts
+
+
+def check_model(tables, chosen, nand):
+    """Stop unless the drawn cells have the counts that the solver modelled."""
+    modelled = {"st_not": chosen.candidate.st_not(), "keeper": chosen.candidate.clocked(),
+                "write_driver": chosen.candidate.clocked(), "st_nand2": nand.candidate.counts()}
+    for cell, counts in modelled.items():
+        drawn = active_counts(tables[cell])
+        if drawn != counts:
+            raise ValueError(f"{cell} is drawn with {drawn} but the solver modelled {counts}")
 
 
 def default_code(candidate, codes):
@@ -52,56 +155,62 @@ def default_code(candidate, codes):
     raise ValueError("the chosen counts are not a code of the trim table")
 
 
-def fingers(path, chosen, codes, unit, generator):
-    """Write sizing/fingers.toml: the drawn st_not, and the keeper and write driver of the latch."""
+def fingers(path, chosen, nand, codes, unit, generator):
+    """Write sizing/fingers.toml: every cell as drawn at the default code."""
     candidate = chosen.candidate
     lines = [f"# Generated by {generator}; do not edit",
              "#",
              "# Each group is `parallel` branches of `series` unit fingers, with `spare`",
              "# parallel spares left out and `bypassed` series fingers strapped over.",
-             f"# st_not is drawn at trim code {default_code(candidate, codes)} of sizing/trim.toml.",
-             "# keeper and write_driver are the clocked gates that the search held to the",
-             "# levels of the latch; NC is the nfet cut, PC the shielded pfet pair and PS",
-             "# its shunt. doc/sizing.rst explains the search.",
+             f"# Every cell is drawn at trim code {default_code(candidate, codes)} of sizing/trim.toml, which",
+             "# gives the fingers of every code; wimcells.codes.at_code applies them.",
+             "# keeper and write_driver are the clocked gates of the latch; NC is the",
+             "# nfet cut, PC1 and PC2 the shielded pfet pair and PS its shunt.",
+             "# doc/sizing.rst explains the search.",
              "",
              "[unit]"]
     lines += [f"{key} = {value}" for key, value in unit.items()]
-    lines += ["", "[st_not]"]
-    lines += [f"{name} = {inline(entry)}" for name, entry in drawn_groups(candidate, codes).items()]
-    for cell in ("keeper", "write_driver"):
+    tables = cell_tables(chosen, nand, codes)
+    check_model(tables, chosen, nand)
+    for cell, groups in tables.items():
         lines += ["", f"[{cell}]"]
-        lines += [f"{name} = {inline(entry)}" for name, entry in clocked_groups(candidate).items()]
+        lines += [f"{name} = {inline(entry)}" for name, entry in groups.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
-def trim(path, chosen, codes, points, corners, generator):
-    """Write sizing/trim.toml: the fingers of every code and where the solver puts its switching points."""
+def trim(path, chosen, nand, codes, points, corners, generator):
+    """Write sizing/trim.toml: the fingers of every code and where the solver puts st_not's switching points."""
     candidate = chosen.candidate
-    largest_series = max(code.series for code in codes)
+    tables = cell_tables(chosen, nand, codes)
     names = [corner.name for corner in corners]
     picks = calibration_picks(codes, points, corners)
     lines = [f"# Generated by {generator}; do not edit",
              "#",
-             "# Trim codes of st_not. Each code bypasses series fingers of P0 and P1 and",
-             "# straps parallel spares of N0 and N1; no other group changes. Strength is",
-             f"# the on-current of P0 and P1 over that of N0 and N1 at {trim_rules.STRENGTH_CORNER}.",
-             "# rise and fall are the solver's switching points as shares of VDD.",
+             "# Trim codes. Each code bypasses the same series fingers of every pull-up",
+             "# drive group (P0 and P1; P0A, P0B, P1A and P1B of st_nand2) but never the",
+             "# last one, and straps spares into every pull-down drive group (N0 and N1;",
+             "# NC of the clocked gates; N0A, N0B, N1A and N1B of st_nand2) in the share",
+             "# of st_not's N0, rounded up. No other group changes. [code.bypassed] and",
+             "# [code.strapped] give the fingers of every group of every cell.",
+             f"# Strength is the on-current of st_not's P0 and P1 over that of N0 and N1 at {trim_rules.STRENGTH_CORNER}.",
+             "# rise and fall are the solver's switching points of st_not as shares of VDD.",
              "",
              f"default = {default_code(candidate, codes)}",
              f"calibration_{trim_rules.STRENGTH_CORNER} = {picks[trim_rules.STRENGTH_CORNER]}"]
     for code in codes:
         rise, fall = points[(code.series, code.parallel)]
         inside = [name for name, hit in zip(names, trim_rules.inside(rise, fall)) if hit]
-        bypassed = largest_series - code.series
-        strapped = code.parallel - candidate.drive_parallel
+        bypassed, strapped = code_changes(tables, candidate, code, codes)
         lines += ["", "[[code]]",
                   f"number = {code.number}",
-                  f"bypassed = {inline({name: bypassed if name in ('P0', 'P1') else 0 for name in ST_GROUPS})}",
-                  f"strapped = {inline({name: strapped if name in ('N0', 'N1') else 0 for name in ST_GROUPS})}",
                   f"strength_ratio = {code.ratio:.4g}",
                   "inside = [" + ", ".join(f'"{name}"' for name in inside) + "]",
                   f"rise = {inline({name: f'{value:.3f}' for name, value in zip(names, rise)})}",
-                  f"fall = {inline({name: f'{value:.3f}' for name, value in zip(names, fall)})}"]
+                  f"fall = {inline({name: f'{value:.3f}' for name, value in zip(names, fall)})}",
+                  "", "[code.bypassed]"]
+        lines += [f"{cell} = {inline(groups)}" for cell, groups in bypassed.items()]
+        lines += ["", "[code.strapped]"]
+        lines += [f"{cell} = {inline(groups)}" for cell, groups in strapped.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -121,18 +230,50 @@ def calibration_picks(codes, points, corners):
     return picks
 
 
-def report(path, chosen, finalists, codes, points, corners):
-    """Write a plain report of the chosen counts at every corner and the trim coverage."""
+def report(path, chosen, finalists, nand, nand_finalists, nand_codes, codes, points, corners):
+    """Write a plain report of the chosen counts at every corner, st_nand2 at every code and the trim coverage."""
     names = [corner.name for corner in corners]
     lines = [f"chosen: {chosen.candidate}",
              f"finalists: {len(finalists)}",
-             f"leakage per bit at {search.LEAKAGE_CORNER}: {chosen.leakage * 1e9:.3f} nA",
+             f"leakage per bit at {search.LEAKAGE_CORNER}, st_not counted for the read NAND2: "
+             f"{chosen.leakage * 1e9:.3f} nA",
              "",
              f"{'corner':8} {'not_high':>8} {'not_low':>8} {'rise':>6} {'fall':>6} {'latch_hi':>8} {'latch_lo':>8}"]
     for column, name in enumerate(names):
         lines.append(f"{name:8} {chosen.not_high[column]:8.3f} {chosen.not_low[column]:8.3f} "
                      f"{chosen.rise[column]:6.3f} {chosen.fall[column]:6.3f} "
                      f"{chosen.latch_high[column]:8.3f} {chosen.latch_low[column]:8.3f}")
+
+    # Report st_nand2 in its chain with st_not
+    lines += ["",
+              f"st_nand2: {nand.candidate}",
+              f"st_nand2 finalists: {len(nand_finalists)}",
+              f"st_nand2 holds with the fitted models at {int(nand.nominal_corners().sum())} of {len(names)} corners, "
+              f"and with each type weakened {search.MODEL_MARGIN:g} times at {int(nand.margin_corners().sum())}",
+              f"leakage per bit at {search.LEAKAGE_CORNER} with st_nand2 as the read NAND2: {nand.leakage * 1e9:.3f} nA",
+              "chain levels are the worst of st_nand2 and st_not at the last stage; margin is the worst of all three",
+              "model sets; rise and fall are the switching points with A or B swept and the other input at VDD",
+              "",
+              f"{'corner':8} {'high':>6} {'low':>6} {'m_high':>6} {'m_low':>6} {'rise_A':>6} {'rise_B':>6} "
+              f"{'fall_A':>6} {'fall_B':>6}"]
+    for column, name in enumerate(names):
+        lines.append(f"{name:8} {nand.high[column]:6.3f} {nand.low[column]:6.3f} {nand.margin_high[column]:6.3f} "
+                     f"{nand.margin_low[column]:6.3f} {nand.rise['A'][column]:6.3f} {nand.rise['B'][column]:6.3f} "
+                     f"{nand.fall['A'][column]:6.3f} {nand.fall['B'][column]:6.3f}")
+    lines += ["", "st_nand2 at every code: active P0x, P1x series and N0x, N1x parallel; corners where the chain holds",
+              "with the fitted models and with the margin, and where both inputs switch inside the window"]
+    for code in codes:
+        figures = nand_codes[code.number]
+        counts = figures["counts"]
+        fitted = holding(*figures["fitted"])
+        margin = fitted & holding(*figures["nfet"]) & holding(*figures["pfet"])
+        inside = (trim_rules.inside(figures["rise"]["A"], figures["fall"]["A"])
+                  & trim_rules.inside(figures["rise"]["B"], figures["fall"]["B"]))
+        lines.append(f"code {code.number}: P {counts['P0A']:2} {counts['P1A']:2} N {counts['N0A']:2} {counts['N1A']:2}  "
+                     f"fitted {' '.join(n for n, hit in zip(names, fitted) if hit) or '-'}; "
+                     f"margin {' '.join(n for n, hit in zip(names, margin) if hit) or '-'}; "
+                     f"window {' '.join(n for n, hit in zip(names, inside) if hit) or '-'}")
+
     lines += ["", "code series parallel strength inside"]
     for code in codes:
         rise, fall = points[(code.series, code.parallel)]
@@ -141,3 +282,8 @@ def report(path, chosen, finalists, codes, points, corners):
     picks = calibration_picks(codes, points, corners)
     lines += ["", "calibration pick: " + " ".join(f"{name}={code}" for name, code in picks.items())]
     path.write_text("\n".join(lines) + "\n")
+
+
+def holding(high, low):
+    """Return per corner whether the chain's levels hold."""
+    return (high >= evaluate.BAND[1]) & (low <= evaluate.BAND[0])

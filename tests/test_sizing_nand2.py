@@ -1,0 +1,189 @@
+"""st_nand2 in the sizing solver"""
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from wimcells import fingers
+from wimcells.sizing import evaluate, gates, middle, models, search, write
+
+FIT = ROOT / "sizing" / "fit.toml"
+FINGERS = fingers.load(ROOT / "sizing" / "fingers.toml")
+CORNERS, FITS, _ = models.load(FIT)
+ST_NOT = search.Candidate(*(middle.active_counts(FINGERS)[name] for name in ("N0", "N2", "P0", "P2")))
+PFET_GROUPS = ("P0A", "P0B", "P1A", "P1B", "P2")
+
+
+def corners(*names):
+    return [corner for corner in CORNERS if corner.name in names] if names else CORNERS
+
+
+def chain_levels(counts, at, kinds=(None, "nfet", "pfet")):
+    """Return the worst chain levels of one st_nand2 over the model sets at the corners `at`."""
+    high, low, _ = search.evaluate_nand2([counts], at, FITS, ST_NOT, kinds)[0]
+    return high, low
+
+
+def solve(circuit, corner, held, start):
+    """Settle one network at one corner with its fixed nodes held at shares of VDD."""
+    table, thermal, supply = models.batch(corners(corner), FITS)
+    voltages = gates.initial(circuit, supply, dict(held, VDD=1, VSS=0), default=start)
+    voltages[:, circuit.index["Y"]] = start * supply
+    voltages = circuit.settle(voltages, table, thermal, supply)
+    return {name: voltages[0, circuit.index[name]] / supply[0] for name in circuit.names}
+
+
+def test_not_counts_per_input_are_rejected_at_fs_50():
+    # Give every input st_not's own counts, as the review's NAND2 had
+    counts = search.Nand2.from_st_not(ST_NOT)
+    print(f"solving {counts} at fs_50")
+    high, low = chain_levels(counts, corners("fs_50"), kinds=(None,))
+    print(f"fs_50: high {high[0]:.3f}, low {low[0]:.3f} of VDD")
+    assert not evaluate.levels_hold(high, low)
+    assert low[0] > evaluate.BAND[0]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: no st_nand2 count of the search holds its chain with each "
+                                       "device type weakened 2 times at fs, 50 C and sf, 0 C (doc/sizing.rst)")
+def test_solver_counts_hold_with_the_margin_at_every_corner():
+    counts = search.Nand2(*(write.active_counts(FINGERS["st_nand2"])[name]
+                            for name in ("N0A", "N1A", "N2", "P0A", "P1A", "P2")))
+    print(f"solving {counts} at every corner with each type weakened")
+    high, low = chain_levels(counts, CORNERS)
+    assert evaluate.levels_hold(high, low)
+
+
+def test_solver_counts_hold_with_the_fitted_models_at_every_corner():
+    counts = search.Nand2(*(write.active_counts(FINGERS["st_nand2"])[name]
+                            for name in ("N0A", "N1A", "N2", "P0A", "P1A", "P2")))
+    assert counts.counts() == write.active_counts(FINGERS["st_nand2"])
+    print(f"solving {counts} at every corner with the fitted models")
+    high, low = chain_levels(counts, CORNERS, kinds=(None,))
+    for corner, value_high, value_low in zip(CORNERS, high, low):
+        print(f"{corner.name}: high {value_high:.3f}, low {value_low:.3f}")
+    assert evaluate.levels_hold(high, low)
+
+
+def tied_output(counts, corner, level, start):
+    """Solve st_nand2 with both inputs at `level` of VDD."""
+    circuit = gates.st_nand2(counts, {name: counts[name] for name in PFET_GROUPS})
+    return solve(circuit, corner, {"A": level, "B": level}, start)["Y"]
+
+
+def not_output(counts, corner, level, start):
+    circuit = gates.st_not(counts, {name: counts[name] for name in ("P0", "P1", "P2")})
+    return solve(circuit, corner, {"A": level}, start)["Y"]
+
+
+# Input point of the tied check: tt, 25 C, on the high branch just short of the rising point
+# There the output already sags, so a change of strength moves it.
+TIED = ("tt_25", 0.6, 1.0)
+TOLERANCE = 0.004
+
+
+def test_tied_inputs_at_doubled_counts_match_st_not():
+    # Tie A to B at the thesis's start, which has st_not's strength (thesis Section 2.4.3)
+    doubled = search.Nand2.from_st_not(ST_NOT, factor=2).counts()
+    tied = tied_output(doubled, *TIED)
+    alone = not_output(ST_NOT.st_not(), *TIED)
+    print(f"{TIED[0]} at {TIED[1]} VDD: st_nand2 with tied inputs {tied:.4f}, st_not {alone:.4f} of VDD")
+    assert tied == pytest.approx(alone, abs=TOLERANCE)
+
+    # Show that a factor of 2 in the pull-down or the pull-up moves the output past the tolerance
+    halved = dict(doubled, N0A=doubled["N0A"] // 2, N0B=doubled["N0B"] // 2, N1A=doubled["N1A"] // 2,
+                  N1B=doubled["N1B"] // 2)
+    longer = {name: 2 * value if name in ("P0A", "P0B", "P1A", "P1B") else value for name, value in doubled.items()}
+    for label, changed in (("nfet pairs at half", halved), ("pfet pairs twice as long", longer)):
+        moved = tied_output(changed, *TIED)
+        print(f"{label}: {moved:.4f} of VDD")
+        assert abs(moved - alone) > 5 * TOLERANCE
+
+
+@pytest.mark.parametrize("a, b, on, off", [
+    (1, 0, "MN1", "MN0"),
+    (0, 1, "MN0", "MN1"),
+])
+def test_each_input_reaches_its_own_fingers(a, b, on, off):
+    # With one input high the output stays high; the inner node of its series pair follows Y or VSS
+    counts = search.Nand2.from_st_not(ST_NOT, factor=2).counts()
+    circuit = gates.st_nand2(counts, {name: counts[name] for name in PFET_GROUPS})
+    state = solve(circuit, "tt_25", {"A": a, "B": b}, 1.0)
+    print(f"A={a} B={b}: " + " ".join(f"{name} {state[name]:.3f}" for name in ("Y", "XN", "MN0", "MN1")))
+    assert state["Y"] > 0.9
+    if a:
+        # N0A holds MN0 at VSS and N1A joins MN1 to Y
+        assert state["MN0"] < 0.05 and abs(state["MN1"] - state["Y"]) < 0.05
+    else:
+        # N0B joins MN0 to XN and N1B joins MN1 to XN
+        assert abs(state["MN0"] - state["XN"]) < 0.1 and abs(state["MN1"] - state["XN"]) < 0.05
+
+
+def test_nand2_truth_table_with_ideal_inputs():
+    counts = search.Nand2.from_st_not(ST_NOT, factor=2).counts()
+    circuit = gates.st_nand2(counts, {name: counts[name] for name in PFET_GROUPS})
+    for a, b in evaluate.NAND2_COMBINATIONS:
+        output = solve(circuit, "tt_25", {"A": a, "B": b}, 1.0 - a * b)["Y"]
+        print(f"A={a} B={b}: Y {output:.3f} of VDD")
+        assert (output > 0.9) if a * b == 0 else (output < 0.1)
+
+
+def nand2_result(candidate, nominal=0.1, margin=0.1, leakage=2e-9, centring=0.2, corners_count=3):
+    made = search.Nand2Result(candidate, np.full(corners_count, 1 - nominal), np.full(corners_count, nominal),
+                              np.full(corners_count, 1 - margin), np.full(corners_count, margin), leakage)
+    points = np.full(corners_count, 0.5 + centring)
+    made.rise = {"A": points, "B": points}
+    made.fall = {"A": points, "B": points}
+    return made
+
+
+def test_nand2_levels_just_past_the_band_fail():
+    small = search.Nand2(6, 4, 1, 6, 8, 3)
+    assert nand2_result(small, nominal=0.25, margin=0.25).passes()
+    assert not nand2_result(small, margin=0.251).passes()
+    assert nand2_result(small, margin=0.251).nominal_corners().all()
+    assert not nand2_result(small, nominal=np.nan, margin=np.nan).nominal_corners().any()
+
+
+def test_nand2_pick_is_the_same_in_both_orders():
+    small = search.Nand2(6, 4, 1, 6, 8, 3)
+    large = search.Nand2(12, 12, 2, 12, 16, 4)
+
+    # Prefer more corners held with the margin over better centring
+    held = nand2_result(large, centring=0.3)
+    missed = nand2_result(small, centring=0.0)
+    missed.margin_low[0] = 0.3
+    assert search.pick_nand2([held, missed]) is held
+    assert search.pick_nand2([missed, held]) is held
+
+    # Prefer more corners held nominally when the margin holds nowhere
+    nominal = nand2_result(large, margin=0.3, centring=0.3)
+    worse = nand2_result(small, margin=0.3, centring=0.0)
+    worse.low[1] = 0.3
+    assert search.pick_nand2([nominal, worse]) is nominal
+    assert search.pick_nand2([worse, nominal]) is nominal
+
+    # Prefer better centring, then fewer fingers
+    centred = nand2_result(large, centring=0.1)
+    skewed = nand2_result(small, centring=0.2)
+    assert search.pick_nand2([centred, skewed]) is centred
+    assert search.pick_nand2([skewed, centred]) is centred
+    assert search.pick_nand2([nand2_result(large), nand2_result(small)]).candidate == small
+    assert search.pick_nand2([nand2_result(small), nand2_result(large)]).candidate == small
+
+    # Reject leakage just over the limit before anything else
+    leaky = nand2_result(small, leakage=search.LEAKAGE_LIMIT * 1.001, centring=0.0)
+    assert search.pick_nand2([leaky, skewed]) is skewed
+    assert search.pick_nand2([skewed, leaky]) is skewed
+
+
+def test_unsettled_nand2_switching_point_never_wins():
+    broken = nand2_result(search.Nand2(6, 4, 1, 6, 8, 3), centring=0.0)
+    broken.fall = {"A": broken.fall["A"], "B": np.array([0.5, np.nan, 0.5])}
+    skewed = nand2_result(search.Nand2(12, 12, 2, 12, 16, 4), centring=0.3)
+    assert search.pick_nand2([broken, skewed]) is skewed
+    assert search.pick_nand2([skewed, broken]) is skewed
+
+
+def test_nand2_pick_of_nothing_fails():
+    with pytest.raises(ValueError):
+        search.pick_nand2([])
