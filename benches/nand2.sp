@@ -7,17 +7,17 @@
 * rail. The output drives an st_not and an st_nand2. The inputs AB step
 * through 00 01 00 10 00 11 01 10 01 11 10 11 00, which holds each of the
 * four states and takes each of the 12 transitions between them once. Each
-* state holds 10 ms, which leaves a margin over the slowest corner, sf at
+* state holds 15 ms, which leaves a margin over the slowest corner, sf at
 * 0 C, that doc/benches.rst gives. The post script samples every gate output
-* at the end of each hold (10, 20, ... 130 ms) and again 1 ms earlier.
+* at the end of each hold (15, 30, ... 195 ms) and again 1 ms earlier.
 
 * Supplies and edge stimulus
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vedge_a edge_a 0 pwl(0 0 30m 0 30.05m {vdd} 40m {vdd} 40.05m 0 50m 0 50.05m {vdd} 60m {vdd} 60.05m 0
-+ 70m 0 70.05m {vdd} 80m {vdd} 80.05m 0 90m 0 90.05m {vdd} 120m {vdd} 120.05m 0)
-vedge_b edge_b 0 pwl(0 0 10m 0 10.05m {vdd} 20m {vdd} 20.05m 0 50m 0 50.05m {vdd} 70m {vdd} 70.05m 0
-+ 80m 0 80.05m {vdd} 100m {vdd} 100.05m 0 110m 0 110.05m {vdd} 120m {vdd} 120.05m 0)
+vedge_a edge_a 0 pwl(0 0 45m 0 45.075m {vdd} 60m {vdd} 60.075m 0 75m 0 75.075m {vdd} 90m {vdd} 90.075m 0
++ 105m 0 105.075m {vdd} 120m {vdd} 120.075m 0 135m 0 135.075m {vdd} 180m {vdd} 180.075m 0)
+vedge_b edge_b 0 pwl(0 0 15m 0 15.075m {vdd} 30m {vdd} 30.075m 0 75m 0 75.075m {vdd} 105m {vdd} 105.075m 0
++ 120m 0 120.075m {vdd} 150m {vdd} 150.075m 0 165m 0 165.075m {vdd} 180m {vdd} 180.075m 0)
 
 * Tie-high
 xtie VSS high VDD VSS st_not
@@ -34,9 +34,9 @@ xload1 y z1 VDD VSS st_not
 xload2 y high z2 VDD VSS st_nand2
 
 * Run 0.1 ms past the last sample. The post script reads a time such as
-* 27.1m as 27.1 x 1e-3, which can land just past a run that ends there.
+* 40.65m as 27.1 x 1e-3, which can land just past a run that ends there.
 .control
-tran 20u 130.1m
+tran 20u 195.1m
 set wr_vecnames
 set wr_singlescale
 wrdata levels.txt v(VDD) v(high) v(a1) v(a) v(b1) v(b) v(y) v(z1) v(z2)

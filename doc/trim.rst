@@ -129,6 +129,19 @@ code 6 at tt, 25 C.
      - none
      - code 7, rise 0.721, fall 0.721
 
+The codes on the other gates
+----------------------------
+
+A code acts on every gate of the tile, not only on ``st_not``. It bypasses
+the same number of series fingers in every pull-up drive group and straps
+spares into every pull-down drive group in the proportion of ``st_not``'s
+N0. ``sizing/trim.toml`` lists the fingers of every group of ``st_nand2``,
+``keeper`` and ``write_driver`` at each code, and
+``wimcells.codes.at_code`` applies them. The rule and what it does to
+``st_nand2`` are in the section on the trim codes of every cell in
+``doc/sizing.rst``. ``doc/latch.rst`` gives the latch of ``st_not`` and
+``keeper`` at each code and corner.
+
 What the codes cannot cover
 ---------------------------
 
