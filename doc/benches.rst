@@ -96,7 +96,7 @@ Sequence
 
 The inputs step through 13 states, which hold each of the four input states
 and take each of the 12 transitions between them once. Each state holds
-10 ms, and each edge takes 50 us. The post script samples at the end of each
+15 ms, and each edge takes 75 us. The post script samples at the end of each
 state, just before the next edge starts.
 
 .. list-table:: States of the nand2 bench
@@ -108,67 +108,67 @@ state, just before the next edge starts.
      - B
      - Y
    * - 1
-     - 10 ms
+     - 15 ms
      - 0
      - 0
      - 1
    * - 2
-     - 20 ms
+     - 30 ms
      - 0
      - 1
      - 1
    * - 3
-     - 30 ms
+     - 45 ms
      - 0
      - 0
      - 1
    * - 4
-     - 40 ms
+     - 60 ms
      - 1
      - 0
      - 1
    * - 5
-     - 50 ms
+     - 75 ms
      - 0
      - 0
      - 1
    * - 6
-     - 60 ms
+     - 90 ms
      - 1
      - 1
      - 0
    * - 7
-     - 70 ms
+     - 105 ms
      - 0
      - 1
      - 1
    * - 8
-     - 80 ms
+     - 120 ms
      - 1
      - 0
      - 1
    * - 9
-     - 90 ms
+     - 135 ms
      - 0
      - 1
      - 1
    * - 10
-     - 100 ms
+     - 150 ms
      - 1
      - 1
      - 0
    * - 11
-     - 110 ms
+     - 165 ms
      - 1
      - 0
      - 1
    * - 12
-     - 120 ms
+     - 180 ms
      - 1
      - 1
      - 0
    * - 13
-     - 130 ms
+     - 195 ms
      - 0
      - 0
      - 1
@@ -342,18 +342,18 @@ You run one bench at one or more corners with
 two at a time on a shared machine. In the runs below, one corner of a
 bench took 20 to 35 s of wall time on the extracted netlists, including
 the extraction. The ``nand2`` and ``nand2_nonmerged`` benches simulate
-130 ms in steps of at most 20 us, and the ``clocked`` bench simulates 33.2 ms
+195 ms in steps of at most 20 us, and the ``clocked`` bench simulates 33.2 ms
 in steps of at most 10 us.
 
 Results
 -------
 
-These figures come from ``signoff sim signoff/cells.toml BENCH --corner``
-with the corners two at a time, on the extracted netlists of the cells of
-commit aea0998 and the benches as this page describes them. The
-``st_nand2`` counts of that commit are the provisional ones in
-``sizing/fingers.toml`` (12 series pfet fingers in each pull-up group, none
-bypassed), so the figures change when the sizing solver replaces them.
+The nand2 figures come from ``signoff sim signoff/cells.toml BENCH
+--corner`` at commit f065331, on the extracted netlists of the solver's
+``st_nand2`` counts (N0A = N0B = 6 and N1A = N1B = 4 in parallel, P0A = P0B
+= 10 and P1A = P1B = 16 in series, N2 = 2, P2 = 4 series) with 15 ms states.
+The clocked figures come from the same kind of run at commit aea0998. The
+clocked cells have not changed since.
 
 .. list-table:: nand2 benches, shares of VDD
    :header-rows: 1
@@ -364,60 +364,60 @@ bypassed), so the figures change when the sizing solver replaces them.
      - non-merged low
      - non-merged high
    * - tt, 25 C
-     - 0.015622
-     - 0.9939
-     - 0.018021
-     - 0.99385
+     - 0.01291
+     - 0.99658
+     - 0.014915
+     - 0.99656
    * - tt, 0 C
-     - 0.054634
-     - 0.99704
-     - 0.054946
-     - 0.99704
+     - 0.045688
+     - 0.99842
+     - 0.045962
+     - 0.99841
    * - tt, 50 C
-     - 0.016476
-     - 0.98654
-     - 0.028408
-     - 0.98605
+     - 0.013859
+     - 0.99234
+     - 0.023787
+     - 0.99212
    * - ss, 0 C
-     - 0.15709
-     - 0.99857
-     - 0.15788
-     - 0.99855
+     - 0.1369
+     - 0.99931
+     - 0.13765
+     - 0.99931
    * - ss, 50 C
-     - 0.043436
-     - 0.99546
-     - 0.072946
-     - 0.99484
+     - 0.037307
+     - 0.9975
+     - 0.062807
+     - 0.99721
    * - ff, 0 C
-     - 0.018537
-     - 0.98719
-     - 0.018605
-     - 0.98718
+     - 0.015001
+     - 0.99275
+     - 0.015094
+     - 0.99275
    * - ff, 50 C
-     - 0.007677
-     - 0.9418
-     - 0.013232
-     - 0.9413
+     - 0.006195
+     - 0.96585
+     - 0.010512
+     - 0.96562
    * - sf, 0 C
-     - 0.009715
-     - 0.99975
-     - 0.009958
-     - 0.99406
+     - 0.007915
+     - 0.99987
+     - 0.007983
+     - 0.99926
    * - sf, 50 C
-     - 0.00379
-     - 0.9972
-     - 0.006569
-     - 0.99718
+     - 0.003219
+     - 0.99833
+     - 0.005513
+     - 0.99833
    * - fs, 0 C
-     - **0.46778**
-     - 0.89909
-     - **0.46928**
-     - 0.89858
+     - **0.72931**
+     - 0.83847
+     - **0.72958**
+     - 0.8378
    * - fs, 50 C
-     - **0.57795**
-     - 0.78491
-     - **0.6129**
-     - 0.75229
+     - **0.70836**
+     - 0.76773
+     - **0.7211**
+     - **0.74235**
 
 .. list-table:: clocked bench, enabled gates, shares of VDD
    :header-rows: 1
@@ -566,15 +566,15 @@ the 1 that an ``st_not`` holds down to 0.71 VDD, and its worst data value is
 the one that agrees with the held 1 (A = 0), not the one that drives against
 it. The disabled write driver holds 0.78 VDD in the same case.
 
-At sf, 0 C the non-merged bench needs 8.8 ms of the 10 ms hold after the
-change from AB = 11 to 01, and the merged one 6.2 ms. The rise of ``a`` and
-then of ``y`` each go through one 12-finger pfet stack. If new counts slow
-that edge, the 1 ms settle check fails the run rather than printing an
-unsettled level.
+At sf, 0 C the non-merged bench needed 8.8 ms of a 10 ms state after the
+change from AB = 11 to 01 with the first counts. With the solver's counts,
+whose pull-up groups are longer, the sign-off run at commit 970eede found
+its output still moving at the end of that state, so the states now hold
+15 ms. The 1 ms settle check fails a run whose output still moves rather
+than printing an unsettled level.
 
-The post script reads a time such as ``27.1m`` as 27.1 x 1e-3, which lands
-just past a transient that ends at 27.1 ms and fails the sample. Each bench
-therefore runs 0.1 ms past its last sample.
+Each bench runs 0.1 ms past its last sample. The post script now takes a
+sample time that misses the waveform's end by rounding alone as that end.
 
 How the figures were checked
 ----------------------------

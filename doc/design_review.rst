@@ -3,9 +3,10 @@ Design review
 
 This page keeps the findings of the review of the plan, one row for each,
 with the test or run that covers it. So far the project builds the
-primitives, ``st_not`` in the merged and non-merged styles, its ``not``,
-``middle`` and ``pair`` benches, the sizing solver and
-``signoff/cells.toml``, so most of these tests are still to come.
+primitives, ``st_not`` and ``st_nand2`` in the merged and non-merged styles,
+the bitcell's ``keeper`` and ``write_driver``, the ``not``, ``middle``,
+``pair``, ``nand2`` and ``clocked`` benches, the sizing solver, the latch
+study and ``signoff/cells.toml``, so most of these tests are still to come.
 When a finding's test comes with a later block, you find that block named in
 the row, and the finding stays open until the block lands.
 
@@ -178,6 +179,9 @@ Findings
        corner in its search, and ``doc/sizing.rst`` gives the switching
        points and the latch levels per corner. The chosen counts keep the
        latch at 10 of the 11 corners by the solver and fail at fs, 50 C.
+       The latch study of ``doc/latch.rst`` runs the driver and the keeper
+       in ngspice at every trim code and corner. No code works at all 11
+       corners, and at fs, 0 C and fs, 50 C the latch never resolves.
        The ``latch`` bench of ``bitcell`` is not built yet.
      - open: the latch fails at fs, 50 C by the solver, and the ``latch``
        bench comes with ``bitcell``
@@ -273,8 +277,14 @@ bitcell), the row says so.
    * - 3. A NAND2 with the NOT's counts per input does not pull low at fs,
        50 C (reviewer's own NAND2).
      - serious
-     - not built yet: ``st_nand2`` is sized on its own when it is drawn
-     - rows ``nand2_low`` and ``nand2_high``, pending
+     - ``st_nand2`` is drawn and sized by the solver on its own. The
+       solver rejects the NOT's counts at fs, 50 C and accepts its own on
+       the fitted models, but no count of its grid holds at fs, 50 C with
+       the 2 times margin. On the extracted netlists the low level still
+       misses at fs, 0 C and fs, 50 C.
+     - ``tests/test_sizing_nand2.py`` (one listed miss: the margin at fs,
+       50 C), and rows ``nand2_low`` and ``nand2_high`` of the ``nand2``
+       bench, pending
    * - 4. The 150 mV and 100 mV operation rows cannot pass with these counts.
      - minor
      - not built yet: follows from case 1
@@ -370,8 +380,10 @@ extracted cell, the other seven corners or any mismatch.
        is 0.355 VDD at ``fs``, 50 C with gate-driven inputs.
      - serious
      - a NAND2 deck with two parallel ST pull-ups, driven by ``st_not``
-     - not built yet: the NAND2 comes with its own issue
-     - rows ``nand2_low`` and ``nand2_high``, pending
+     - open: the solver's counts are drawn, and the ``nand2`` bench misses
+       its low level at fs, 0 C and fs, 50 C (``doc/benches.rst``)
+     - ``tests/test_sizing_nand2.py`` and rows ``nand2_low`` and
+       ``nand2_high``, pending
    * - 4. The ``middle`` bench cannot see an error in the balance between
        the two device types.
      - serious

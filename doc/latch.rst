@@ -51,7 +51,7 @@ the cell descriptions, at the solver's counts in ``sizing/fingers.toml``.
 
 The study runs three cases. The first is the latch alone. The other two add
 a disabled write driver on S, as in the bitcell, with its data input tied
-to a rail. In the hard case of the brief, ``data_opposite``, the data input
+to a rail. In the hard case that the architecture names, ``data_opposite``, the data input
 sits on the rail opposite the stored value of S. In ``data_same`` it sits
 on the rail of S, so the write driver, an inverter, would write the
 opposite value if it were enabled. A column's data line can hold either

@@ -31,7 +31,7 @@ Once the virtual environment exists, run the tests:
 make test
 ```
 
-`make test` first runs `make sizing`, which takes about 6 minutes on 2 cores the first time.
+`make test` first runs `make sizing`, which takes about 9 minutes on 2 cores the first time.
 
 `make` writes everything into `build/`. The schematics that Python writes go to `build/xschem/`, xschem's netlists to `build/spice/`, and Magic's scripts and layouts to `build/tcl/` and `build/mag/`.
 
