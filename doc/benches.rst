@@ -554,10 +554,17 @@ Known problems
 --------------
 
 At fs the pull-down of ``st_nand2``, two nfets in series, does not win
-against the off pfets. Every ``st_nand2`` output that should be low sits
-high in the band, up to 0.36 VDD on ``y`` at fs, 50 C, and the next gate then
-misses its own low level. This is case 3 of the review of the plan change in
-``doc/design_review.rst``.
+against the off pfets. In the nand2 run at fs, 0 C of the results above,
+the driving ``st_nand2`` with both inputs at 0.978 VDD holds its output at
+0.617 VDD, and the loading one at up to 0.73 VDD. The solver gives a low
+level near 0.1 VDD or below for the same counts at that corner. One model
+gap that may explain this is that the solver leaves out the spares, whose
+n+ diffusions on the inner nets MN0, MN1 and XN are forward biased by the
+p-well at VDD. That has not been checked. The first, hand-set counts
+(N0A to N1B of 6, pull-up groups of 12 series, P2 of 3 series) gave lows of
+0.468 and 0.578 VDD at fs, 0 C and fs, 50 C in the runs at commit aea0998,
+the best figures so far. This is case 3 of the review of
+the plan change in ``doc/design_review.rst``.
 
 At fs, 50 C the enabled clocked gates reach only 0.82 and 0.84 VDD on their
 high output. That meets the band but lies below the switching point of the

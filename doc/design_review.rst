@@ -430,3 +430,97 @@ extracted cell, the other seven corners or any mismatch.
      - not built yet: the fault comes with the tile, which must check the
        row before the patch
      - ``fault:trim_short``, pending
+
+Review of the code rule and the clocked gates
+---------------------------------------------
+
+The rule that carries one trim code to every gate, the counts of
+``st_nand2``, ``keeper`` and ``write_driver``, and the plan of the latch
+study went to one more reviewer, who had only the specification and the
+plan and was asked to break it with concrete cases. The reviewer ran the
+project's solver on the committed files with each code applied by
+``wimcells.codes.at_code``, and ngspice decks of its own of the whole latch
+(driver, keeper and write driver at unit fingers with diffusion areas,
+ideal write and data lines). The reviewer did not run the project's
+benches, the extracted cells, the full grid of holds at 150 mV or any
+mismatch. The findings below were recorded after the CI run of this change
+and are not yet acted on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 22 18
+
+   * - Finding
+     - Severity
+     - Case
+     - Outcome
+     - Covered by
+   * - 1. The cells are signed off at code 5, not at the calibration's
+       pick.
+     - serious
+     - At tt, 25 C code 5 puts the rising point of ``st_not`` at 0.624 VDD,
+       outside 0.4 to 0.6, while code 6, which ``sizing/trim.toml`` names
+       as the calibration's pick, puts both points inside.
+     - open, the same as finding 1 of the review of the sizing solver
+     - ``tests/test_sizing_trim_file.py``, a listed miss
+   * - 2. One bypass count for every pull-up group does not move
+       ``st_nand2`` with ``st_not``.
+     - serious
+     - At code 6, ``sf``, 0 C the ``st_not`` chain holds while the
+       ``st_nand2`` chain reaches only 0.088 VDD high on the fitted models.
+       One bypassed finger changes a stack of 6 by a sixth but stacks of 10
+       and 16 by a tenth or less.
+     - open: bypass in proportion to each group's active count, then size
+       ``st_nand2`` at the signed-off code
+     - the ``st_nand2`` rows of ``doc/sizing.rst`` per code
+   * - 3. Strapping spares into the nfet cut NC with the code breaks the
+       latch at ``sf``.
+     - serious
+     - At code 6 the keeper's NC has 6 fingers, and a write of 1 ends at
+       0.044 VDD at ``sf``, 0 C in ngspice. With NC of one finger it writes
+       to 0.997 VDD. A stored 1 with the data line at 1 sags to 0.741 VDD
+       through the write driver's off NC of 6 fingers.
+     - open: take NC out of the code, draw the keeper's NC as one finger and
+       the write driver's as a series pair
+     - the latch study's ``data_same`` case in ``doc/latch.rst``, which
+       fails at ``sf``, 0 C at codes 0 to 5
+   * - 4. No code stores a 1 at ``fs``, 50 C, and the shunts add to it.
+     - serious
+     - At code 5 a write of 1 reaches only 0.745 VDD, below the driver's
+       rising point of 0.82 VDD, so SB never flips. Removing either shunt
+       raises it to about 0.81 VDD, which still does not flip SB. The codes
+       span a strength ratio of 22, against about 20,800 over the corners.
+     - open: the same miss as the ``clocked`` bench and the latch study
+       at ``fs``, 50 C
+     - rows ``keeper_*`` and ``write_driver_*``, pending, and
+       ``doc/latch.rst``
+   * - 5. The keeper's shunt leaks in every held bit.
+     - minor
+     - With the keeper enabled, PS sits at zero gate drive across the whole
+       supply. Without it the latch's hold current at code 5 falls from
+       1.351 to 0.721 nA at tt, 25 C.
+     - open: draw PS as two series fingers, and keep it in the leakage
+       count of the search
+     - the search's leakage per bit in ``build/sizing/report.txt``
+   * - 6. The latch study of the plan leaves out the write driver and
+       the writes.
+     - serious
+     - A study of the driver and the keeper alone cannot see findings 3
+       and 4.
+     - partly answered: the study also runs the latch with a disabled write
+       driver on S, with its data input on either rail. Writes through the
+       write driver are not run.
+     - ``doc/latch.rst``
+   * - 7. The solver and ngspice disagree on the write of 1 at ``sf``.
+     - serious
+     - At code 6, ``sf``, 0 C with the keeper's NC of 3 fingers, the solver
+       writes S to 0.997 VDD and ngspice to 0.100 VDD.
+     - open: every latch fix is to be run in ngspice before it is adopted
+     - none yet
+   * - 8. The keeper's pull-up does not follow the code at the strong end.
+     - minor
+     - The bypass stops at 5 of the keeper's 6 drawn fingers, so at codes 0
+       to 2 its pull-up is one finger and the pair, about 3 series, against
+       1 or 2 in ``st_not``.
+     - open: count the pair in the bypass rule, or draw two more fingers
+     - none yet
