@@ -1,17 +1,15 @@
 """The clocked bench against a second simulation"""
 
-import os
 import shlex
-import subprocess
 import tomllib
 
 import pytest
 
 from conftest import ROOT
+from second_simulation import ngspice, printed
+from second_simulation import header as deck_header
 from wimcells.measure import levels
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 NETLISTS = [ROOT / "build" / "spice" / f"{cell}.spice" for cell in ("st_not", "keeper", "write_driver")]
 BENCH = ROOT / "benches" / "clocked.sp"
 CONFIG = ROOT / "signoff" / "cells.toml"
@@ -50,34 +48,6 @@ def post_arguments():
     return groups
 
 
-def header(corner="tt", temp=25):
-    """Return the model and netlist lines that the bench itself leaves out."""
-    for netlist in NETLISTS:
-        if not netlist.is_file():
-            pytest.fail(f"{netlist} is missing: run make before the tests")
-    return ([f"* second simulation at {corner}, {temp} C", f".lib {MODELS} {corner}", f".temp {temp}",
-             f".param vdd={SUPPLY}"] + [f".include {netlist}" for netlist in NETLISTS])
-
-
-def ngspice(folder, lines):
-    """Run one deck in its own folder and return its output."""
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return result.stdout
-
-
-def printed(out, node):
-    """Read one node voltage from ngspice's print output."""
-    line = next((l for l in out.splitlines() if l.strip().startswith(f"{node} = ")), None)
-    if line is None:
-        pytest.fail(f"no {node} in the operating point output")
-    return float(line.split("=")[1])
-
-
 def test_every_group_is_printed():
     assert list(post_arguments()) == GROUPS
 
@@ -110,7 +80,7 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     transient.mkdir()
     body = BENCH.read_text().splitlines()[1:]
     print("running the clocked bench at tt, 25 C")
-    ngspice(transient, header() + [line for line in body if line.strip().lower() != ".end"] + [".end"])
+    ngspice(transient, deck_header(NETLISTS, SUPPLY) + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
     figures = {}
     for group, (at, settle, expect) in post_arguments().items():
@@ -132,7 +102,7 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
         folder.mkdir()
         print(f"solving the operating point with the edge at {edge * SUPPLY} V")
         nodes = set().union(*(logic(group, edge) for group in GROUPS))
-        out = ngspice(folder, header() + gates + [f"vedge edge 0 {edge * SUPPLY}", ".control", "op",
+        out = ngspice(folder, deck_header(NETLISTS, SUPPLY) + gates + [f"vedge edge 0 {edge * SUPPLY}", ".control", "op",
                                                   f"print {' '.join(sorted(nodes))}", ".endc", ".end"])
         points[edge] = {node: printed(out, node) / SUPPLY for node in nodes}
 

@@ -1,17 +1,15 @@
 """The nand2 bench against a second simulation"""
 
-import os
 import shlex
-import subprocess
 import tomllib
 
 import pytest
 
 from conftest import ROOT
+from second_simulation import ngspice, printed
+from second_simulation import header as deck_header
 from wimcells.measure import levels
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 NETLISTS = [ROOT / "build" / "spice" / f"{cell}.spice" for cell in ("st_not", "st_nand2")]
 BENCH = ROOT / "benches" / "nand2.sp"
 TWIN = ROOT / "benches" / "nand2_nonmerged.sp"
@@ -38,34 +36,6 @@ def post_arguments(bench):
     post = next(b["post"] for b in benches if b["name"] == bench)
     words = shlex.split(post)
     return [words[words.index(option) + 1] for option in ("--at", "--settle", "--expect")]
-
-
-def header(corner="tt", temp=25):
-    """Return the model and netlist lines that the bench itself leaves out."""
-    for netlist in NETLISTS:
-        if not netlist.is_file():
-            pytest.fail(f"{netlist} is missing: run make before the tests")
-    return ([f"* second simulation at {corner}, {temp} C", f".lib {MODELS} {corner}", f".temp {temp}",
-             f".param vdd={SUPPLY}"] + [f".include {netlist}" for netlist in NETLISTS])
-
-
-def ngspice(folder, lines):
-    """Run one deck in its own folder and return its output."""
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return result.stdout
-
-
-def printed(out, node):
-    """Read one node voltage from ngspice's print output."""
-    line = next((l for l in out.splitlines() if l.strip().startswith(f"{node} = ")), None)
-    if line is None:
-        pytest.fail(f"no {node} in the operating point output")
-    return float(line.split("=")[1])
 
 
 def test_sequence_takes_every_transition_once():
@@ -98,7 +68,7 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     transient.mkdir()
     body = BENCH.read_text().splitlines()[1:]
     print("running the nand2 bench at tt, 25 C")
-    ngspice(transient, header() + [line for line in body if line.strip().lower() != ".end"] + [".end"])
+    ngspice(transient, deck_header(NETLISTS, SUPPLY) + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
     at, settle, expect = post_arguments("nand2")
     assert levels.main(["--at", at, "--settle", settle, "--expect", expect]) == 0
@@ -121,7 +91,7 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
         folder.mkdir()
         print(f"solving the operating point at AB = {state}")
         values = logic(a, b)
-        out = ngspice(folder, header() + gates + [f"vedge_a edge_a 0 {a * SUPPLY}", f"vedge_b edge_b 0 {b * SUPPLY}",
+        out = ngspice(folder, deck_header(NETLISTS, SUPPLY) + gates + [f"vedge_a edge_a 0 {a * SUPPLY}", f"vedge_b edge_b 0 {b * SUPPLY}",
                                                   ".control", "op", f"print {' '.join(values)}", ".endc", ".end"])
         for node, value in values.items():
             (highs if value else lows).append(printed(out, node) / SUPPLY)

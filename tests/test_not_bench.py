@@ -1,17 +1,15 @@
 """The not bench against a second simulation"""
 
-import os
 import shlex
-import subprocess
 import tomllib
 
 import pytest
 
 from conftest import ROOT
+from second_simulation import ngspice
+from second_simulation import header as deck_header
 from wimcells.measure import levels
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 NETLIST = ROOT / "build" / "spice" / "st_not.spice"
 BENCH = ROOT / "benches" / "not.sp"
 CONFIG = ROOT / "signoff" / "cells.toml"
@@ -30,32 +28,13 @@ def post_arguments():
     return words[words.index("--at") + 1], words[words.index("--expect") + 1]
 
 
-def header(corner="tt", temp=25):
-    """Return the model and netlist lines that the bench itself leaves out."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing: run make before the tests")
-    return [f"* second simulation at {corner}, {temp} C", f".lib {MODELS} {corner}", f".temp {temp}",
-            ".param vdd=0.25", f".include {NETLIST}"]
-
-
-def ngspice(folder, lines):
-    """Run one deck in its own folder and return its output."""
-    deck = folder / "deck.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or "error" in result.stdout.lower():
-        pytest.fail(f"ngspice failed in {folder}:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-    return result.stdout
-
-
 def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     # Run the bench's transient and its post script
     transient = tmp_path / "transient"
     transient.mkdir()
     body = BENCH.read_text().splitlines()[1:]
     print("running the not bench at tt, 25 C")
-    ngspice(transient, header() + [line for line in body if line.strip().lower() != ".end"] + [".end"])
+    ngspice(transient, deck_header([NETLIST], 0.25) + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
     at, expect = post_arguments()
     assert levels.main(["--at", at, "--expect", expect]) == 0
@@ -70,7 +49,7 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
         folder.mkdir()
         print(f"solving the operating point with the input at {rail} V")
         nodes = HIGH_AT_ZERO + LOW_AT_ZERO
-        out = ngspice(folder, header() + chain + [f"vin in 0 {rail}", ".control", "op",
+        out = ngspice(folder, deck_header([NETLIST], 0.25) + chain + [f"vin in 0 {rail}", ".control", "op",
                                                   f"print {' '.join(nodes)}", ".endc", ".end"])
         points[rail] = {}
         for node in nodes:
