@@ -5,8 +5,11 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-CELLS := st_not st_not_nonmerged st_nand2 st_nand2_nonmerged keeper write_driver
-SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml
+# Name every cell at every code that the build draws
+# The list comes from sizing/trim.toml and sizing/codes.toml; an empty list
+# means that the package could not read them, and the build stops.
+CELLS := $(shell $(PYTHON) -m wimcells.build --list 2>/dev/null)
+SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml sizing/trim.toml sizing/codes.toml
 
 MAG := $(CELLS:%=build/mag/%.mag)
 SPICE := $(CELLS:%=build/spice/%.spice)
@@ -15,13 +18,17 @@ SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wim
 	wimcells/primitives/finger_row.py \
 	signoff/cells.limits.toml
 
-.PHONY: all test signoff sizing clean
+.PHONY: all cells test signoff sizing clean
 .SECONDARY:
-all: $(MAG) $(SPICE)
+all: cells $(MAG) $(SPICE)
+
+# Stop when the cell list could not be read
+cells:
+	@test -n "$(CELLS)" || { $(PYTHON) -m wimcells.build --list; echo "no cells to build"; exit 1; }
 
 # Write schematics and Magic scripts from the cell descriptions
 build/views.stamp: $(SOURCES)
-	$(PYTHON) -m wimcells.build --fingers sizing/fingers.toml --out build
+	$(PYTHON) -m wimcells.build --fingers sizing/fingers.toml --trim sizing/trim.toml --codes sizing/codes.toml --out build
 	touch $@
 
 build/xschem/%.sch build/tcl/%.tcl: build/views.stamp

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from wimcells import fingers
+from wimcells import codes, fingers
 from wimcells.cells import clocked
 from wimcells.cells.netlist import NetlistError, parse, read
 from wimcells.network import Group, NetworkError, check_series_parallel, expand
@@ -14,6 +14,14 @@ NETLISTS = ROOT / "build" / "spice"
 LAYOUTS = ROOT / "build" / "mag"
 CASES = ROOT / "tests" / "cases"
 RAILS = {"VDD": 1, "VSS": 0}
+
+# Check the cells that the tt process carries
+TT_CODE = codes.carried(ROOT / "sizing" / "codes.toml")["tt"]
+
+
+def drawn_name(cell):
+    """Return the name under which the build draws a cell at the tt code."""
+    return f"{cell}_code{TT_CODE}"
 
 # Cut groups and the lines that gate them, as the architecture gives them
 CUTS = ("NC", "PC1", "PC2")
@@ -25,7 +33,7 @@ CUT_GATES = {
 
 def netlist_text(cell):
     """Return the netlist that the build wrote for one cell."""
-    path = NETLISTS / f"{cell}.spice"
+    path = NETLISTS / f"{drawn_name(cell)}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make before the tests")
     return path.read_text()
@@ -137,8 +145,9 @@ def pair_faults(devices, cell):
 @pytest.mark.parametrize("cell", ["keeper", "write_driver"])
 def test_netlist_matches_description(cell):
     table = fingers.load(ROOT / "sizing" / "fingers.toml")
-    drawn = clocked.build(table, "merged", cell)
-    devices = read(NETLISTS / f"{cell}.spice", cell)
+    trim = codes.load(ROOT / "sizing" / "trim.toml")
+    drawn = clocked.build(table, "merged", cell, trim, TT_CODE)
+    devices = read(NETLISTS / f"{drawn.name}.spice", drawn.name)
     print(f"{cell}: {len(devices)} devices in the netlist, {len(drawn.fingers)} fingers in the description")
     assert sorted((d.name, d.kind, d.gate, d.ends) for d in devices) == \
         sorted((f.name, f.kind, f.gate, frozenset((f.left, f.right))) for f in drawn.fingers)
@@ -156,7 +165,7 @@ def test_groups_follow_the_architecture():
 
 
 def test_write_driver_leaves_stored_node_alone_while_write_line_low():
-    devices = parse(netlist_text("write_driver"), "write_driver")
+    devices = parse(netlist_text("write_driver"), drawn_name("write_driver"))
     levels = {**RAILS, "W": 0, "WB": 1}
     print("write driver at W = 0: looking for a path from Y to a rail")
     assert [d.name for d in devices if "A" in d.ends] == []
@@ -164,7 +173,7 @@ def test_write_driver_leaves_stored_node_alone_while_write_line_low():
 
 
 def test_keeper_is_cut_on_both_sides_while_write_line_high():
-    devices = parse(netlist_text("keeper"), "keeper")
+    devices = parse(netlist_text("keeper"), drawn_name("keeper"))
     levels = {**RAILS, "W": 1, "WB": 0}
     print("keeper at W = 1: looking for a path from Y to a rail")
     assert leak_path(devices, levels) is None
@@ -172,7 +181,7 @@ def test_keeper_is_cut_on_both_sides_while_write_line_high():
 
 def test_keeper_drives_while_write_line_low():
     # Keep the path check honest: with its cuts on, the keeper reaches both rails
-    devices = parse(netlist_text("keeper"), "keeper")
+    devices = parse(netlist_text("keeper"), drawn_name("keeper"))
     levels = {**RAILS, "W": 0, "WB": 1}
     path = leak_path(devices, levels)
     print(f"keeper at W = 0 reaches a rail through {path}")
@@ -181,7 +190,7 @@ def test_keeper_drives_while_write_line_low():
 
 @pytest.mark.parametrize("cell", ["keeper", "write_driver"])
 def test_cuts_are_shielded_pair_and_single_nfet(cell):
-    devices = parse(netlist_text(cell), cell)
+    devices = parse(netlist_text(cell), drawn_name(cell))
     print(f"{cell}: checking the pfet pair, its shunt and the nfet cut")
     assert pair_faults(devices, cell) == []
 
@@ -193,14 +202,15 @@ def test_cuts_are_shielded_pair_and_single_nfet(cell):
     ("keeper", "keeper_pull_up_past_cut.patch", {"W": 1, "WB": 0}),
 ])
 def test_path_check_finds_planted_leak(cell, case, levels):
-    devices = parse(patched(netlist_text(cell), case), cell)
+    devices = parse(patched(netlist_text(cell), case), drawn_name(cell))
     path = leak_path(devices, {**RAILS, **levels})
     print(f"{case}: leak through {path}")
     assert path is not None
 
 
 def test_data_line_check_finds_planted_diffusion():
-    devices = parse(patched(netlist_text("write_driver"), "write_driver_data_on_diffusion.patch"), "write_driver")
+    text = patched(netlist_text("write_driver"), "write_driver_data_on_diffusion.patch")
+    devices = parse(text, drawn_name("write_driver"))
     assert [d.name for d in devices if "A" in d.ends] == ["N1_0_0"]
 
 
@@ -213,7 +223,7 @@ def test_data_line_check_finds_planted_diffusion():
     ("keeper", "keeper_pull_up_past_cut.patch", "joins VDD past the pfet cut"),
 ])
 def test_pair_check_finds_planted_fault(cell, case, message):
-    devices = parse(patched(netlist_text(cell), case), cell)
+    devices = parse(patched(netlist_text(cell), case), drawn_name(cell))
     faults = pair_faults(devices, cell)
     print(f"{case}: {faults}")
     assert any(message in fault for fault in faults)
@@ -229,7 +239,7 @@ def test_patch_that_matches_nothing_stops(tmp_path):
 def test_layouts_carry_no_kit_cell():
     # Magic once loaded the SRAM macros' write_driver and kept its GDS pointer
     for cell in ("keeper", "write_driver"):
-        path = LAYOUTS / f"{cell}.mag"
+        path = LAYOUTS / f"{drawn_name(cell)}.mag"
         if not path.is_file():
             pytest.fail(f"{path} is missing: run make before the tests")
         print(f"{cell}: looking for kit properties in {path.name}")

@@ -29,7 +29,7 @@ def test_build_never_rewrites_fingers(tmp_path):
     assert build.main(["--fingers", str(copy), "--out", str(tmp_path / "build")]) == 0
     assert (copy.read_bytes(), os.stat(copy).st_mtime_ns) == before
     assert COMMITTED.read_bytes() == before[0]
-    assert (tmp_path / "build" / "tcl" / "st_not.tcl").is_file()
+    assert (tmp_path / "build" / "tcl" / "st_not_code0.tcl").is_file()
 
 
 def test_build_stops_on_nokit(tmp_path, capsys):

@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from wimcells import fingers
+from wimcells import codes, fingers
 from wimcells.cells import compose, st_nand2, st_not
 from wimcells.cells.netlist import parse, read
 from wimcells.geometry import Layout, Rect
@@ -13,7 +13,21 @@ from wimcells.geometry import Layout, Rect
 NETLISTS = ROOT / "build" / "spice"
 FINGERS = ROOT / "sizing" / "fingers.toml"
 CASES = ROOT / "tests" / "cases"
+TRIM = ROOT / "sizing" / "trim.toml"
 CELLS = ("st_nand2", "st_nand2_nonmerged")
+
+# Check the cells that the tt process carries
+TT_CODE = codes.carried(ROOT / "sizing" / "codes.toml")["tt"]
+
+
+def drawn_name(cell):
+    """Return the name under which the build draws a cell at the tt code."""
+    return f"{cell}_code{TT_CODE}"
+
+
+def tt_counts(table):
+    """Return the st_nand2 counts of a finger table at the tt code."""
+    return codes.at_code(table, codes.load(TRIM), TT_CODE)["st_nand2"]
 PORTS = {"A", "B", "Y", "VDD", "VSS"}
 
 # Groups of the thesis's ST NAND2 (Section 2.4.3): kind, gate, drain, source
@@ -37,7 +51,7 @@ PARALLEL = [("P0A", "P0B"), ("P1A", "P1B")]
 
 def netlist_text(cell):
     """Return the netlist that the build wrote for one cell."""
-    path = NETLISTS / f"{cell}.spice"
+    path = NETLISTS / f"{drawn_name(cell)}.spice"
     if not path.is_file():
         pytest.fail(f"{path} is missing: run make before the tests")
     return path.read_text()
@@ -144,18 +158,19 @@ def test_groups_follow_the_thesis_table():
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_matches_description(cell):
     table = fingers.load(FINGERS)
-    drawn = st_nand2.build(table, "merged" if cell == "st_nand2" else "non-merged")
-    devices = read(NETLISTS / f"{cell}.spice", cell)
+    drawn = st_nand2.build(table, "merged" if cell == "st_nand2" else "non-merged", trim=codes.load(TRIM),
+                           code=TT_CODE)
+    devices = read(NETLISTS / f"{drawn_name(cell)}.spice", drawn_name(cell))
     print(f"{cell}: {len(devices)} devices in the netlist, {len(drawn.fingers)} fingers in the description")
-    assert drawn.name == cell
+    assert drawn.name == drawn_name(cell)
     assert sorted((d.name, d.kind, d.gate, d.ends) for d in devices) == \
         sorted((f.name, f.kind, f.gate, frozenset((f.left, f.right))) for f in drawn.fingers)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_netlist_has_structure_and_counts(cell):
-    counts = fingers.load(FINGERS)["st_nand2"]
-    devices = parse(netlist_text(cell), cell)
+    counts = tt_counts(fingers.load(FINGERS))
+    devices = parse(netlist_text(cell), drawn_name(cell))
     print(f"{cell}: checking {len(devices)} devices against the table and the counts")
     assert structure_faults(devices, counts) == []
 
@@ -167,8 +182,8 @@ def test_netlist_has_structure_and_counts(cell):
     ("st_nand2_p1b_in_series.patch", "P1A runs between"),
 ])
 def test_structure_check_finds_planted_netlist_fault(case, message):
-    counts = fingers.load(FINGERS)["st_nand2"]
-    devices = parse(patched(netlist_text("st_nand2"), case), "st_nand2")
+    counts = tt_counts(fingers.load(FINGERS))
+    devices = parse(patched(netlist_text("st_nand2"), case), drawn_name("st_nand2"))
     faults = structure_faults(devices, counts)
     print(f"{case}: {faults}")
     assert any(message in fault for fault in faults)
@@ -177,9 +192,11 @@ def test_structure_check_finds_planted_netlist_fault(case, message):
 def test_structure_check_finds_planted_count_fault(tmp_path):
     path = tmp_path / "fingers.toml"
     path.write_text(patched(FINGERS.read_text(), "st_nand2_counts_n0a.patch"))
-    faults = structure_faults(parse(netlist_text("st_nand2"), "st_nand2"), fingers.load(path)["st_nand2"])
+    counts = tt_counts(fingers.load(path))
+    faults = structure_faults(parse(netlist_text("st_nand2"), drawn_name("st_nand2")), counts)
     print(f"patched counts: {faults}")
-    assert any(fault.startswith("N0A: ") and "expected 99" in fault for fault in faults)
+    assert counts["N0A"]["parallel"] >= 99
+    assert any(fault.startswith("N0A: ") and f"expected {counts['N0A']['parallel']}" in fault for fault in faults)
 
 
 def taps(layout):

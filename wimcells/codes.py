@@ -144,3 +144,42 @@ def at_code(fingers_table, trim_table, number):
                 group["parallel"] = group.get("parallel", 1) + value
                 group["spare"] = spare - value
     return result
+
+
+# Processes of the specification, in the order of the limits files
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CODES_FILE = "sizing/codes.toml"
+
+
+def carried(path=CODES_FILE):
+    """Return {process: code} of a codes file, in the order of PROCESSES.
+
+    Every process must have a [process.P] table with a whole-number `code`,
+    a boolean `inside` and the two switching points `rise_ratio` and
+    `fall_ratio`, and no other process may appear.
+    """
+    table = tables.read(path, CodeError, "the code of each process", "codes table")
+    processes = table.get("process")
+    if not isinstance(processes, dict):
+        raise CodeError(f"{path}: no [process.*] tables")
+    unknown = sorted(set(processes) - set(PROCESSES))
+    if unknown:
+        raise CodeError(f"{path}: unknown processes {', '.join(unknown)}")
+    result = {}
+    for process in PROCESSES:
+        entry = processes.get(process)
+        if not isinstance(entry, dict):
+            raise CodeError(f"{path}: no [process.{process}] table")
+        result[process] = count(entry.get("code"), f"{path}: [process.{process}] code")
+        if not isinstance(entry.get("inside"), bool):
+            raise CodeError(f"{path}: [process.{process}] inside must be true or false")
+        for key in ("rise_ratio", "fall_ratio"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise CodeError(f"{path}: [process.{process}] {key} must be a number, got {value!r}")
+    return result
+
+
+def distinct(codes_by_process):
+    """Return the codes that some process carries, lowest first."""
+    return sorted(set(codes_by_process.values()))

@@ -5,6 +5,10 @@ from dataclasses import dataclass, field
 from wimcells.rules import GRID
 
 
+# Layer of shapes that only hold a place and are never drawn
+FRAME = "frame"
+
+
 class GeometryError(ValueError):
     """A shape off the manufacturing grid or with no area."""
 
@@ -138,7 +142,7 @@ def magic_tcl(layout, cell, title):
     ]
 
     # Paint shapes, one layer at a time
-    for layer in sorted({r.layer for r in layout.rects}):
+    for layer in sorted({r.layer for r in layout.rects} - {FRAME}):
         lines.append(f"# {layer}")
         for r in layout.rects:
             if r.layer == layer:

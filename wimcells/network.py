@@ -265,13 +265,14 @@ def _group_nets(groups):
     return {g.name: (g.drain, g.source) for g in groups}
 
 
-def place(groups, supply="VDD", ground="VSS"):
+def place(groups, supply="VDD", ground="VSS", trimmed=frozenset()):
     """Return the merged-style islands of a network and its resolved fingers.
 
     Active and bypassed fingers follow the fewest trails. Parallel spares go
     to the row ends, each anchored to whichever net of its group the end
     carries, so that a later code changes only metal. A spare that fits no
-    end gets an island of its own.
+    end gets an island of its own. `trimmed` names the groups whose spares
+    a code straps in; each run of spares holds at most one of them.
     """
     fingers = []
     for group in groups:
@@ -287,12 +288,12 @@ def place(groups, supply="VDD", ground="VSS"):
         for senses in itertools.product((False, True), repeat=len(trails)):
             chain = [(_flip_trail(trails[k]) if s else trails[k]) for k, s in zip(order, senses)]
             islands = _join(chain)
-            islands, placed = _attach_spares(islands, spares, nets)
+            islands, placed = _attach_spares(islands, spares, nets, trimmed)
             key = (len(islands), [[f.name for f in i.fingers] for i in islands])
             if best is None or key < best[0]:
                 best = (key, islands, placed)
     if best is None:
-        islands, placed = _attach_spares([], spares, nets)
+        islands, placed = _attach_spares([], spares, nets, trimmed)
         return islands, main + placed
     _, islands, placed = best
     return islands, main + placed
@@ -309,23 +310,35 @@ def _join(chain):
     return islands
 
 
-def _attach_spares(islands, spares, nets):
-    """Anchor each spare to a row end that carries one of its group's nets."""
+def _attach_spares(islands, spares, nets, trimmed=frozenset()):
+    """Anchor each spare to a row end that carries one of its group's nets.
+
+    A run of spares at a row end holds the spares of at most one group in
+    `trimmed`, the groups whose spares some trim code straps in, so that
+    strapping any number of them in rewires only metal. A spare that fits
+    no end gets an island of its own, which later spares may join.
+    """
     islands = [Island(list(i.fingers)) for i in islands]
     placed = []
+    holder = {"left": None, "right": None}
     for spare in spares:
         drain, source = nets[spare.group]
+        group = spare.group if spare.group in trimmed else None
         right = islands[-1].nets[-1] if islands else None
         left = islands[0].nets[0] if islands else None
-        if right in (drain, source):
+        left_main = bool(islands) and any(f.role != "spare" for f in islands[0].fingers)
+        if right in (drain, source) and (group is None or holder["right"] in (None, group)):
             anchored = replace(spare, left=right, right=right)
             islands[-1].fingers.append(anchored)
-        elif left in (drain, source):
+            holder["right"] = holder["right"] or group
+        elif left_main and left in (drain, source) and (group is None or holder["left"] in (None, group)):
             anchored = replace(spare, left=left, right=left)
             islands[0].fingers.insert(0, anchored)
+            holder["left"] = holder["left"] or group
         else:
             anchored = replace(spare, left=source, right=source)
             islands.append(Island([anchored]))
+            holder["right"] = group
         placed.append(anchored)
     return islands, placed
 
@@ -333,3 +346,90 @@ def _attach_spares(islands, spares, nets):
 def non_merged(fingers):
     """Return one island for every finger, in the merged order."""
     return [Island([f]) for f in fingers]
+
+
+def at_code(islands, groups, bypassed, strapped, supply="VDD", ground="VSS"):
+    """Return the islands of a row at a trim code, changing only nets and gates.
+
+    `islands` come from `place` on `groups` drawn with no bypassed finger
+    and every spare left out. A code bypasses the last `bypassed[name]`
+    series fingers of every branch by joining their inner nets to the
+    group's source, and straps the first `strapped[name]` spares of a group
+    in, each between its anchor and the group's other net, with its gate on
+    the group's input and its name changed from `_spareN` to `_strapN`.
+    Every finger keeps its place, so the diffusion and poly of the row stay
+    as drawn and only metal changes between codes.
+    """
+    by_name = {group.name: group for group in groups}
+    for name in list(bypassed) + list(strapped):
+        if name not in by_name:
+            raise NetworkError(f"the code names group {name}, which the row does not have")
+
+    # Join the inner nets of bypassed fingers to their group's source
+    renamed = {}
+    for name, count in bypassed.items():
+        group = by_name[name]
+        if group.bypassed:
+            raise NetworkError(f"group {name}: the row must be placed with no bypassed finger")
+        if count >= group.series:
+            raise NetworkError(f"group {name}: a code bypasses {count} of {group.series} series fingers, "
+                               f"which leaves none")
+        active = group.series - count
+        for branch in range(group.parallel):
+            for step in range(active - 1, group.series - 1):
+                renamed[f"{name.lower()}_{branch}_{step}"] = group.source
+
+    # Choose the spares that the code straps in
+    chosen = set()
+    for name, count in strapped.items():
+        group = by_name[name]
+        if count > group.spare:
+            raise NetworkError(f"group {name}: a code straps {count} spares in, and the group has {group.spare}")
+        chosen.update(f"{name}_spare{index}" for index in range(count))
+
+    def rewire(finger, near):
+        """Return a spare set from its net `near` outward, and the net beyond it."""
+        group = by_name[finger.group]
+        if finger.name not in chosen:
+            return replace(finger, gate=off_rail(group.kind, supply, ground), left=near, right=near,
+                           role="spare"), near
+        if near not in (group.drain, group.source):
+            raise NetworkError(f"spare {finger.name} sits on net {near}, which is neither end of group "
+                               f"{group.name}, so strapping it in would change the diffusion")
+        far = group.source if near == group.drain else group.drain
+        name = finger.name.replace("_spare", "_strap")
+        return replace(finger, name=name, gate=group.gate, left=near, right=far, role="strapped"), far
+
+    result = []
+    for island in islands:
+        fingers = [replace(f, left=renamed.get(f.left, f.left), right=renamed.get(f.right, f.right))
+                   for f in island.fingers]
+        spare = [f.role == "spare" for f in fingers]
+        main = [k for k, is_spare in enumerate(spare) if not is_spare]
+
+        # Walk an island of spares alone from its left end
+        if not main:
+            near = fingers[0].left
+            for k, finger in enumerate(fingers):
+                fingers[k], near = rewire(finger, near)
+            result.append(Island(fingers))
+            continue
+
+        # Walk the spares at the right end outward
+        near = fingers[main[-1]].right
+        for k in range(main[-1] + 1, len(fingers)):
+            fingers[k], near = rewire(fingers[k], near)
+
+        # Walk the spares at the left end outward
+        near = fingers[main[0]].left
+        for k in range(main[0] - 1, -1, -1):
+            finger, near = rewire(fingers[k], near)
+            fingers[k] = finger.flipped()
+        result.append(Island(fingers))
+
+    # Check that every island still chains net to net
+    for island in result:
+        for left, right in zip(island.fingers, island.fingers[1:]):
+            if left.right != right.left:
+                raise NetworkError(f"fingers {left.name} and {right.name} no longer share a net at this code")
+    return result

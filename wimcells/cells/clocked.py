@@ -1,6 +1,6 @@
 """Clocked keeper and write driver"""
 
-from wimcells.cells.compose import Cell, compose
+from wimcells.cells.compose import Cell, cell_name, compose
 
 PORTS = [("A", "input"), ("Y", "output"), ("W", "input"), ("WB", "input"), ("VDD", "inout"), ("VSS", "inout")]
 
@@ -39,12 +39,13 @@ CELLS = {
 }
 
 
-def build(table, style, name):
-    """Return the keeper or the write driver in the merged style."""
-    if name not in CELLS:
-        raise ValueError(f"unknown clocked cell {name!r}, expected one of {', '.join(CELLS)}")
+def build(table, style, kind, trim=None, code=None):
+    """Return the keeper or the write driver in the merged style, at a trim code if given."""
+    if kind not in CELLS:
+        raise ValueError(f"unknown clocked cell {kind!r}, expected one of {', '.join(CELLS)}")
     if style != "merged":
-        raise ValueError(f"{name}: only the merged style is drawn, got {style!r}")
-    title, groups = CELLS[name]
-    cell = Cell(name=name, title=title, ports=PORTS, groups=groups, counts=name, probes=("XN", "XP"))
-    return compose(cell, table, style)
+        raise ValueError(f"{kind}: only the merged style is drawn, got {style!r}")
+    title, groups = CELLS[kind]
+    cell = Cell(name=cell_name(kind, style, code), title=title, ports=PORTS, groups=groups, counts=kind,
+                probes=("XN", "XP"))
+    return compose(cell, table, style, trim, code)

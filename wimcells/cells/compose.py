@@ -1,9 +1,11 @@
 """Single-stage cell assembly"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
+from wimcells import codes
 from wimcells.fingers import groups as read_groups
 from wimcells.geometry import Label, Layout, Rect, magic_tcl
+from wimcells.network import at_code as network_at_code
 from wimcells.network import check_series_parallel, non_merged, place
 from wimcells.primitives.deep_nwell import draw_deep_nwell
 from wimcells.primitives.finger_row import draw_row
@@ -50,6 +52,12 @@ class Drawn:
     schematic: str
     fingers: list
     ports: list
+
+
+def cell_name(base, style, code=None):
+    """Return a cell's name: its base, the style where it is not merged, and the code where one is given."""
+    name = base if style == "merged" else f"{base}_{style.replace('-', '')}"
+    return name if code is None else f"{name}_code{code}"
 
 
 def _tracks(islands, gate_nets, ports):
@@ -188,10 +196,56 @@ def _enclose(cell, drawn, bar):
     return layout, rings
 
 
-def compose(cell, table, style):
-    """Draw a cell of one nfet row and one pfet row under a deep n-well."""
+def _code_rows(cell, groups, style, trim, code):
+    """Return the rows of a cell at every code of a trim table, from one placement.
+
+    Every row is placed once with no bypassed finger and every spare left
+    out, and each code only rewires that placement, so that every code has
+    the same diffusion and poly. Returns {code: {kind: islands}}.
+    """
+    reference = [replace(g, bypassed=0) for g in groups]
+    numbers = sorted(codes.count(entry.get("number"), "a code's number") for entry in trim.get("code", []))
+    if code not in numbers:
+        raise codes.CodeError(f"{cell.name}: no code {code!r} in the trim table, which has codes {numbers}")
+    rows = {number: {} for number in numbers}
+    table = {g.name: {} for g in groups}
+    trimmed = {name for number in numbers
+               for name, value in codes.changes(codes.find(trim, number), "strapped", cell.counts, table).items()
+               if value}
+    for kind in ("nfet", "pfet"):
+        kind_groups = [g for g in reference if g.kind == kind]
+        placed, _ = place(kind_groups, cell.supply, cell.ground, frozenset(trimmed))
+        names = {g.name: g for g in kind_groups}
+        for number in numbers:
+            entry = codes.find(trim, number)
+            bypassed = {k: v for k, v in codes.changes(entry, "bypassed", cell.counts, table).items() if k in names}
+            strapped = {k: v for k, v in codes.changes(entry, "strapped", cell.counts, table).items() if k in names}
+            islands = network_at_code(placed, kind_groups, bypassed, strapped, cell.supply, cell.ground)
+            if style == "non-merged":
+                islands = non_merged([f for island in islands for f in island.fingers])
+            rows[number][kind] = islands
+    return rows
+
+
+def _slots(needed, ports):
+    """Return one track list for every code: each net that some code needs, in a fixed order."""
+    port_names = [p for p, _ in ports]
+    union = set().union(*needed)
+    order = [n for n in port_names if n in union] + sorted(n for n in union if n not in port_names)
+    return order
+
+
+def compose(cell, table, style, trim=None, code=None):
+    """Draw a cell of one nfet row and one pfet row under a deep n-well.
+
+    With a trim table and a code, the cell is drawn at that code, with the
+    diffusion and poly of every other code of the table and its own metal.
+    Without them, it is drawn as the finger table gives it.
+    """
     if style not in STYLES:
         raise ValueError(f"{cell.name}: unknown style {style!r}, expected one of {', '.join(STYLES)}")
+    if (trim is None) != (code is None):
+        raise ValueError(f"{cell.name}: give both a trim table and a code, or neither")
     groups = read_groups(table, cell.counts, cell.groups)
     unit = table["unit"]
     widths = {"nfet": unit["nfet_width_nm"], "pfet": unit["pfet_width_nm"]}
@@ -199,26 +253,37 @@ def compose(cell, table, style):
     port_names = [p for p, _ in cell.ports]
 
     # Order fingers of each row; both styles share the merged anchors
-    rows = {}
+    if trim is None:
+        rows_at = {None: {}}
+        for kind in ("nfet", "pfet"):
+            islands, _ = place([g for g in groups if g.kind == kind], cell.supply, cell.ground)
+            if style == "non-merged":
+                islands = non_merged([f for island in islands for f in island.fingers])
+            rows_at[None][kind] = islands
+    else:
+        rows_at = _code_rows(cell, groups, style, trim, code)
+    rows = rows_at[code]
     fingers = []
     for kind in ("nfet", "pfet"):
-        kind_groups = [g for g in groups if g.kind == kind]
-        islands, kind_fingers = place(kind_groups, cell.supply, cell.ground)
+        kind_fingers = [f for island in rows[kind] for f in island.fingers]
         opposite = cell.ground if kind == "pfet" else cell.supply
         check_series_parallel(kind_fingers, set(port_names), {opposite})
-        ordered = [f for island in islands for f in island.fingers]
-        if style == "non-merged":
-            islands = non_merged(ordered)
-        rows[kind] = islands
-        fingers.extend(ordered)
+        fingers.extend(kind_fingers)
 
-    # Draw both rows with their tracks
+    # Give every row the tracks that any code needs, empty where this code needs none
     tracks = {}
     drawn = {}
     for kind in ("nfet", "pfet"):
-        gate_nets = sorted({f.gate for island in rows[kind] for f in island.fingers})
-        diffusion, gates = _tracks(rows[kind], gate_nets, cell.ports)
-        tracks[kind] = (diffusion, gates)
+        needed = {}
+        for number, code_rows in rows_at.items():
+            islands = code_rows[kind]
+            gate_nets = sorted({f.gate for island in islands for f in island.fingers})
+            needed[number] = _tracks(islands, gate_nets, cell.ports)
+        slots = [_slots([set(d) for d, _ in needed.values()], cell.ports),
+                 _slots([set(g) for _, g in needed.values()], cell.ports)]
+        diffusion, gates = [[net if net in set(own) else None for net in slot]
+                            for slot, own in zip(slots, needed[code])]
+        tracks[kind] = ([n for n in diffusion if n], [n for n in gates if n])
         drawn[kind] = draw_row(rows[kind], kind, widths[kind], length, diffusion, gates)
 
     # Enclose the rows, with a tap bar where the rings leave a pfet out of latch-up reach

@@ -24,7 +24,7 @@ class Device:
 
     @property
     def group(self):
-        return re.sub(r"_(\d+_\d+|spare\d+)$", "", self.name)
+        return re.sub(r"_(\d+_\d+|spare\d+|strap\d+)$", "", self.name)
 
     @property
     def spare(self):

@@ -1,6 +1,6 @@
 """Schmitt-trigger NAND2"""
 
-from wimcells.cells.compose import Cell, compose
+from wimcells.cells.compose import Cell, cell_name, compose
 
 PORTS = [("A", "input"), ("B", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
 
@@ -19,14 +19,14 @@ GROUPS = {
 }
 
 
-def build(table, style, name=None):
-    """Return the ST NAND2 in the merged or non-merged style."""
+def build(table, style, name=None, trim=None, code=None):
+    """Return the ST NAND2 in the merged or non-merged style, at a trim code if given."""
     cell = Cell(
-        name=name or ("st_nand2" if style == "merged" else f"st_nand2_{style.replace('-', '')}"),
+        name=name or cell_name("st_nand2", style, code),
         title="Schmitt-trigger NAND2",
         ports=PORTS,
         groups=GROUPS,
         counts="st_nand2",
         probes=("XN", "XP"),
     )
-    return compose(cell, table, style)
+    return compose(cell, table, style, trim, code)

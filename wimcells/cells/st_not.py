@@ -1,6 +1,6 @@
 """Schmitt-trigger NOT"""
 
-from wimcells.cells.compose import Cell, compose
+from wimcells.cells.compose import Cell, cell_name, compose
 
 PORTS = [("A", "input"), ("Y", "output"), ("VDD", "inout"), ("VSS", "inout")]
 
@@ -15,14 +15,14 @@ GROUPS = {
 }
 
 
-def build(table, style, name=None):
-    """Return the ST NOT in the merged or non-merged style."""
+def build(table, style, name=None, trim=None, code=None):
+    """Return the ST NOT in the merged or non-merged style, at a trim code if given."""
     cell = Cell(
-        name=name or ("st_not" if style == "merged" else f"st_not_{style.replace('-', '')}"),
+        name=name or cell_name("st_not", style, code),
         title="Schmitt-trigger NOT",
         ports=PORTS,
         groups=GROUPS,
         counts="st_not",
         probes=("XN", "XP"),
     )
-    return compose(cell, table, style)
+    return compose(cell, table, style, trim, code)

@@ -1,6 +1,6 @@
 """Finger row"""
 
-from wimcells.geometry import Layout
+from wimcells.geometry import FRAME, Layout
 from wimcells.kit import check_kind, kit
 from wimcells.rules import rule
 
@@ -32,7 +32,9 @@ def draw_row(islands, kind, width, length, diffusion_tracks, gate_tracks, kit_na
     Diffusion contacts drop in li to metal 1 tracks below the row, in the
     order of `diffusion_tracks`; gate contacts rise in li to the tracks
     above, in the order of `gate_tracks`. Nets that have no track keep a
-    bare contact. The row reports a pin for every track, gate and contact.
+    bare contact. A None in either list keeps an empty slot, so that a row
+    drawn at another trim code keeps its size. The row reports a pin for
+    every track, gate and contact.
     """
     check_kind(kind, where="finger row")
     table = kit(kit_name)
@@ -83,15 +85,21 @@ def draw_row(islands, kind, width, length, diffusion_tracks, gate_tracks, kit_na
         layout.add(contact, cx - half, enclosure, cx + half, width - enclosure)
         layout.pin(net, "li", cx - half, enclosure, cx + half, width - enclosure)
 
-    # Place tracks below and above the row
+    # Place tracks below and above the row, and hold the empty slots
     track_y = {}
+    slots = []
     first_below = -rule("poly.8") - TRACK_WIDTH // 2 - 40
-    for k, net in enumerate(diffusion_tracks):
-        track_y[("below", net)] = first_below - k * TRACK_PITCH
     first_above = poly_top + TRACK_WIDTH // 2 + 40
-    for k, net in enumerate(gate_tracks):
-        track_y[("above", net)] = first_above + k * TRACK_PITCH
+    for side, nets, first, step in (("below", diffusion_tracks, first_below, -TRACK_PITCH),
+                                    ("above", gate_tracks, first_above, TRACK_PITCH)):
+        for k, net in enumerate(nets):
+            if net is None:
+                slots.append(first + k * step)
+            else:
+                track_y[(side, net)] = first + k * step
     left = -TRACK_OVERHANG
+    for y in slots:
+        layout.add(FRAME, left, y - TRACK_WIDTH // 2, row_right + TRACK_OVERHANG, y + TRACK_WIDTH // 2)
     for (side, net), y in sorted(track_y.items(), key=lambda item: item[1]):
         layout.add("metal1", left, y - TRACK_WIDTH // 2, row_right + TRACK_OVERHANG, y + TRACK_WIDTH // 2)
         layout.pin(net, "metal1", left, y - TRACK_WIDTH // 2, row_right + TRACK_OVERHANG, y + TRACK_WIDTH // 2)
