@@ -189,3 +189,114 @@ None reached ``sf`` or ``fs``. The trim rows of ``array8x8`` at these
 corners therefore stay in ``signoff/pending``, with the figures above, and
 the tile still carries one code at every corner, as the architecture's
 Trim and calibration section asks.
+
+Calibrating a die
+-----------------
+
+Every die carries one replica ``st_not`` for each trim code, with a common
+input ``RIN``, one output ``ROUT[k]`` for code k and their own supply
+``VDDR``. At wafer test you sweep the replicas of a die at 25 C, and
+``wimcells.calibrate`` picks the code that the die's metal option must carry.
+The trim bench runs the same command on simulated sweeps.
+
+Measuring the sweeps
+~~~~~~~~~~~~~~~~~~~~
+
+Hold ``VDDR`` at the tile's supply. Sweep ``RIN`` from 0 up to ``VDDR``, then
+from ``VDDR`` back down to 0 without resetting the replicas, so that they
+keep their hysteresis, and record every ``ROUT`` at every step. Write the
+set values of ``RIN`` and ``VDDR``, not read-back values, because the command
+requires one ``VDDR`` in every row and every ``RIN`` inside 0 to ``VDDR``. It
+accepts a step up to a millionth of ``VDDR`` past either end of the range,
+which a simulator's rounding can give.
+
+Write the sweeps of one die into one CSV file that begins with the header
+``code,sweep,vddr_v,rin_v,rout_v``, after any comment lines.
+
+.. list-table:: Columns of the sweep file
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+   * - ``code``
+     -
+     - trim code of the replica, a whole number from 0
+   * - ``sweep``
+     -
+     - ``rise`` for the sweep from 0 up to ``VDDR``, ``fall`` for the sweep
+       from ``VDDR`` down to 0
+   * - ``vddr_v``
+     - V
+     - replica supply, the same in every row
+   * - ``rin_v``
+     - V
+     - replica input at this step
+   * - ``rout_v``
+     - V
+     - output of the replica of this code at this step
+
+Each code needs one rising and one falling sweep, and the codes must run
+from 0 without a gap. The rows of one sweep stay together in sweep order,
+so ``rin_v`` rises strictly through a rising sweep and falls strictly
+through a falling one, from one end of the range to the other. Codes and
+sweeps may come in any order. Lines that begin with ``#`` and blank lines
+are skipped, so you can note the die and the tester at the top.
+
+Running the command
+~~~~~~~~~~~~~~~~~~~
+
+Run the command from the repository's root on the file of one die, with
+the number of codes of ``sizing/trim.toml``, so that a die file that lacks a
+replica fails::
+
+    .venv/bin/python -m wimcells.calibrate die.csv --codes 8
+
+A switching point is the input at which the output crosses ``VDDR``/2, found
+by linear interpolation between the two steps on either side. On a rising
+sweep it is the first step at which the output falls through ``VDDR``/2, and
+on a falling sweep the first at which it rises through it. The command gives
+both points as shares of ``VDDR``. Among the codes whose two points both lie
+in 0.4 to 0.6, it picks the one whose larger distance from 0.5 is least.
+Equal distances go to the smaller sum of both distances, and then to the
+lower code. Shares are compared and printed to 6 decimal places.
+
+The command prints the pick on standard output.
+
+.. list-table:: Output lines
+   :header-rows: 1
+
+   * - Line
+     - Meaning
+   * - ``code = K``
+     - the code that the die carries
+   * - ``rise_ratio = X``
+     - switching point of code K on the rising sweep, as a share of ``VDDR``
+   * - ``fall_ratio = Y``
+     - switching point of code K on the falling sweep, as a share of ``VDDR``
+
+On standard error it prints a table of every code with its two points and
+whether both lie in the window, so that the log of a run shows the whole
+calibration. A code whose output never crosses ``VDDR``/2 in one of its
+sweeps has no point there and cannot be picked. The command names each such
+code on standard error and shows ``none`` for its missing point.
+
+.. list-table:: Exit codes
+   :header-rows: 1
+
+   * - Exit code
+     - Meaning
+   * - 0
+     - A code lies inside the window, and the three lines give it.
+   * - 1
+     - No code lies inside the window. The command says so on standard
+       error, and the three lines give the nearest code by the same order.
+   * - 2
+     - The file cannot be read or used, or no code switches on both sweeps.
+       Standard error names the file, the line and what is wrong, and
+       nothing is printed on standard output.
+
+A die that exits with 1 carries the nearest code, and its switching points
+lie outside the specification. A run that exits with 2 gives the die no code.
+Its message usually points to a file written with the wrong columns, a sweep
+cut short or a replica that does not switch.
