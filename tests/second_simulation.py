@@ -5,8 +5,25 @@ import subprocess
 
 import pytest
 
+from conftest import ROOT
+from wimcells import codes, configs
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# Process whose cells the second simulations run, and its code
+PROCESS = "tt"
+CODE = codes.carried(ROOT / "sizing" / "codes.toml")[PROCESS]
+
+
+def netlists(*cells):
+    """Return xschem's netlists of plain cells as drawn at the process's code."""
+    return [ROOT / "build" / "spice" / f"{configs.coded(cell, CODE)}.spice" for cell in cells]
+
+
+def bench_body(template):
+    """Return a bench template's lines after its title, with the process's cells."""
+    return configs.deck(template, configs.cells_at(CODE), "second simulation").splitlines()[2:]
 
 
 def header(netlists, supply, corner="tt", temp=25):

@@ -6,11 +6,11 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from second_simulation import ngspice, printed
+from second_simulation import PROCESS, bench_body, netlists, ngspice, printed
 from second_simulation import header as deck_header
 from wimcells.measure import levels
 
-NETLISTS = [ROOT / "build" / "spice" / f"{cell}.spice" for cell in ("st_not", "keeper", "write_driver")]
+NETLISTS = netlists("st_not", "keeper", "write_driver")
 BENCH = ROOT / "benches" / "clocked.sp"
 CONFIG = ROOT / "signoff" / "cells.toml"
 SUPPLY = 0.25
@@ -38,7 +38,7 @@ def logic(group, edge):
 def post_arguments():
     """Return the prefix, --at, --settle and --expect arguments of each group in the clocked bench's post."""
     benches = tomllib.loads(CONFIG.read_text())["bench"]
-    post = next(b["post"] for b in benches if b["name"] == "clocked")
+    post = next(b["post"] for b in benches if b["name"] == f"clocked_{PROCESS}")
     groups = {}
     for command in post.split("&&"):
         words = shlex.split(command)
@@ -78,8 +78,8 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     # Run the bench's transient and each group's post script
     transient = tmp_path / "transient"
     transient.mkdir()
-    body = BENCH.read_text().splitlines()[1:]
-    print("running the clocked bench at tt, 25 C")
+    body = bench_body(BENCH)
+    print(f"running the clocked bench on {', '.join(netlist.name for netlist in NETLISTS)} at tt, 25 C")
     ngspice(transient, deck_header(NETLISTS, SUPPLY) + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
     figures = {}

@@ -5,6 +5,7 @@ import shutil
 import pytest
 
 from conftest import ROOT
+from wimcells import codes
 from wimcells.measure import middle
 from wimcells.sizing import middle as middle_solver
 
@@ -67,15 +68,25 @@ def test_missing_vector_fails(tmp_path):
 def test_no_corner_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert middle.main([]) == 1
+    assert middle.main(["--code", "6"]) == 1
+
+
+def committed(code):
+    """Return the arguments that solve the committed st_not at one code."""
+    return ["--fit", str(ROOT / "sizing" / "fit.toml"), "--fingers", str(ROOT / "sizing" / "fingers.toml"),
+            "--trim", str(ROOT / "sizing" / "trim.toml"), "--code", str(code)]
+
+
+def solved(printed):
+    """Return the solved values that the post script printed."""
+    return {k.strip(): float(v) for k, v in (line.split(" = ") for line in printed.splitlines() if "_solved_v = " in line)}
 
 
 def test_unknown_corner_fails(monkeypatch, tmp_path):
     shutil.copy(CASES / "middle_point.txt", tmp_path / "middle.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit_25")
-    assert middle.main(["--fit", str(ROOT / "sizing" / "fit.toml"),
-                        "--fingers", str(ROOT / "sizing" / "fingers.toml")]) == 1
+    assert middle.main(committed(6)) == 1
 
 
 def test_committed_counts_give_a_figure(monkeypatch, tmp_path, capsys):
@@ -83,10 +94,60 @@ def test_committed_counts_give_a_figure(monkeypatch, tmp_path, capsys):
     shutil.copy(CASES / "middle_point.txt", tmp_path / "middle.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_25")
-    assert middle.main(["--fit", str(ROOT / "sizing" / "fit.toml"),
-                        "--fingers", str(ROOT / "sizing" / "fingers.toml")]) == 0
+    assert middle.main(committed(6)) == 0
     printed = capsys.readouterr().out
+    assert "code = 6" in printed
     assert "error_ratio = " in printed
+
+
+def test_solved_middle_nodes_move_with_the_code(monkeypatch, tmp_path, capsys):
+    # Solve the committed st_not at tt, 25 C at the two ends of the trim range and at tt's neighbours
+    shutil.copy(CASES / "middle_point.txt", tmp_path / "middle.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_25")
+    values = {}
+    for code in (0, 6, 7):
+        assert middle.main(committed(code)) == 0
+        values[code] = solved(capsys.readouterr().out)
+        print(f"code {code}: {values[code]}")
+
+    # Require the pull-up middle node at a high input to fall as the code bypasses more pfets
+    key = "xp_input_high_solved_v"
+    assert values[0][key] - values[7][key] > 0.05
+    assert values[6][key] - values[7][key] > 0.005
+    assert values[6]["xn_input_low_solved_v"] != values[0]["xn_input_low_solved_v"]
+
+
+def test_default_code_solves_the_drawn_counts(tmp_path):
+    # Code 5 is the drawn one, so its counts give the solver's own answer
+    trim = codes.load(ROOT / "sizing" / "trim.toml")
+    for voltage in (0.0, 0.25):
+        drawn = middle_solver.solve(ROOT / "sizing" / "fit.toml", ROOT / "sizing" / "fingers.toml", "tt_25",
+                                    voltage, 0.25)
+        coded = middle.solver_at_code(ROOT / "sizing" / "fit.toml", ROOT / "sizing" / "fingers.toml",
+                                      ROOT / "sizing" / "trim.toml", trim["default"], "tt_25", tmp_path)
+        assert coded(voltage, 0.25) == drawn
+
+
+def test_unknown_code_fails(monkeypatch, tmp_path, capsys):
+    shutil.copy(CASES / "middle_point.txt", tmp_path / "middle.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_25")
+    assert middle.main(committed(99)) == 1
+    assert "no code 99" in capsys.readouterr().err
+
+
+def test_missing_code_fails(monkeypatch, tmp_path):
+    shutil.copy(CASES / "middle_point.txt", tmp_path / "middle.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_25")
+    with pytest.raises(SystemExit):
+        middle.main(committed(6)[:-2])
+
+
+def test_garbled_count_fails():
+    with pytest.raises(middle.MiddleBenchError, match="whole number"):
+        middle.finger_text({"st_not": {"N0": {"parallel": True}}})
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with held rail inputs the middle nodes cannot see a 2x error "

@@ -6,11 +6,11 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from second_simulation import ngspice, printed
+from second_simulation import PROCESS, bench_body, netlists, ngspice, printed
 from second_simulation import header as deck_header
 from wimcells.measure import levels
 
-NETLISTS = [ROOT / "build" / "spice" / f"{cell}.spice" for cell in ("st_not", "st_nand2")]
+NETLISTS = netlists("st_not", "st_nand2")
 BENCH = ROOT / "benches" / "nand2.sp"
 TWIN = ROOT / "benches" / "nand2_nonmerged.sp"
 CONFIG = ROOT / "signoff" / "cells.toml"
@@ -33,7 +33,7 @@ def logic(a, b):
 def post_arguments(bench):
     """Return the --at, --settle and --expect arguments that the sign-off configuration gives a bench."""
     benches = tomllib.loads(CONFIG.read_text())["bench"]
-    post = next(b["post"] for b in benches if b["name"] == bench)
+    post = next(b["post"] for b in benches if b["name"] == f"{bench}_{PROCESS}")
     words = shlex.split(post)
     return [words[words.index(option) + 1] for option in ("--at", "--settle", "--expect")]
 
@@ -66,8 +66,8 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     # Run the bench's transient and its post script
     transient = tmp_path / "transient"
     transient.mkdir()
-    body = BENCH.read_text().splitlines()[1:]
-    print("running the nand2 bench at tt, 25 C")
+    body = bench_body(BENCH)
+    print(f"running the nand2 bench on {', '.join(netlist.name for netlist in NETLISTS)} at tt, 25 C")
     ngspice(transient, deck_header(NETLISTS, SUPPLY) + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
     at, settle, expect = post_arguments("nand2")

@@ -6,11 +6,11 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from second_simulation import ngspice
+from second_simulation import PROCESS, bench_body, netlists, ngspice
 from second_simulation import header as deck_header
 from wimcells.measure import levels
 
-NETLIST = ROOT / "build" / "spice" / "st_not.spice"
+NETLIST = netlists("st_not")[0]
 BENCH = ROOT / "benches" / "not.sp"
 CONFIG = ROOT / "signoff" / "cells.toml"
 LOW_AT_ZERO = ["v(a)", "v(z1)", "v(z2)"]
@@ -23,7 +23,7 @@ TOLERANCE = 0.005
 def post_arguments():
     """Return the --at and --expect arguments that the sign-off configuration gives the not bench."""
     benches = tomllib.loads(CONFIG.read_text())["bench"]
-    post = next(b["post"] for b in benches if b["name"] == "not")
+    post = next(b["post"] for b in benches if b["name"] == f"not_{PROCESS}")
     words = shlex.split(post)
     return words[words.index("--at") + 1], words[words.index("--expect") + 1]
 
@@ -32,8 +32,8 @@ def test_bench_levels_match_operating_points(tmp_path, capsys, monkeypatch):
     # Run the bench's transient and its post script
     transient = tmp_path / "transient"
     transient.mkdir()
-    body = BENCH.read_text().splitlines()[1:]
-    print("running the not bench at tt, 25 C")
+    body = bench_body(BENCH)
+    print(f"running the not bench on {NETLIST.name} at tt, 25 C")
     ngspice(transient, deck_header([NETLIST], 0.25) + [line for line in body if line.strip().lower() != ".end"] + [".end"])
     monkeypatch.setenv("SIGNOFF_DIR", str(transient))
     at, expect = post_arguments()

@@ -12,9 +12,9 @@ CASES = ROOT / "tests" / "cases"
 
 
 def pair_post():
-    """Return the arguments of the pair bench's post line in signoff/cells.toml."""
+    """Return the arguments of the tt pair bench's post line in signoff/cells.toml."""
     config = tomllib.loads((ROOT / "signoff" / "cells.toml").read_text())
-    bench = next(b for b in config["bench"] if b["name"] == "pair")
+    bench = next(b for b in config["bench"] if b["name"] == "pair_tt")
     words = shlex.split(bench["post"])
     return words[words.index("wimcells.measure.levels") + 1:]
 

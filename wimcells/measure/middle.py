@@ -4,8 +4,10 @@ import argparse
 import math
 import os
 import sys
+import tempfile
 from pathlib import Path
 
+from wimcells import codes, fingers
 from wimcells.fingers import FingersError
 from wimcells.sizing.circuit import SolveError
 from wimcells.sizing.middle import MiddleError, solve
@@ -66,11 +68,43 @@ def compare(point, solver):
     return rows, gap
 
 
+def finger_text(table):
+    """Return a finger table as the TOML text of a finger file."""
+    lines = []
+    for name, entries in table.items():
+        lines.append(f"[{name}]")
+        for key, value in entries.items():
+            counts = value if isinstance(value, dict) else {key: value}
+            for field, count in counts.items():
+                if not isinstance(count, int) or isinstance(count, bool):
+                    raise MiddleBenchError(f"[{name}] {key}: {field} = {count!r} is not a whole number")
+            if isinstance(value, dict):
+                lines.append(f"{key} = {{{', '.join(f'{field} = {count}' for field, count in value.items())}}}")
+            else:
+                lines.append(f"{key} = {value}")
+        lines.append("")
+    return "\n".join(lines)
+
+
+def solver_at_code(fit_path, fingers_path, trim_path, code, corner, folder):
+    """Return a solver of st_not at one trim code, as `compare` takes it.
+
+    The sizing solver reads its counts from a finger file, so the counts at
+    the code are written into a file in `folder` first.
+    """
+    table = codes.at_code(fingers.load(fingers_path), codes.load(trim_path), code)
+    path = Path(folder) / f"fingers_code{code}.toml"
+    path.write_text(finger_text(table))
+    return lambda voltage, supply: solve(fit_path, path, corner, voltage, supply)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the gap between simulated and solved middle nodes.")
     parser.add_argument("--point", default="middle.txt", help="wrdata file, relative to SIGNOFF_DIR")
     parser.add_argument("--fit", default="sizing/fit.toml", help="fitted finger models")
     parser.add_argument("--fingers", default="sizing/fingers.toml", help="finger counts of st_not")
+    parser.add_argument("--trim", default="sizing/trim.toml", help="trim codes")
+    parser.add_argument("--code", type=int, required=True, help="trim code of the st_not under test")
     parser.add_argument("--corner", default=None, help="corner name; SIGNOFF_CORNER by default")
     args = parser.parse_args(argv)
     corner = args.corner or os.environ.get("SIGNOFF_CORNER")
@@ -79,12 +113,15 @@ def main(argv=None):
         return 1
     try:
         point = read_point(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.point)
-        rows, gap = compare(point, lambda voltage, supply: solve(args.fit, args.fingers, corner, voltage, supply))
-    except (MiddleBenchError, MiddleError, ModelError, FingersError, SolveError) as error:
+        with tempfile.TemporaryDirectory(prefix="middle_") as folder:
+            solver = solver_at_code(args.fit, args.fingers, args.trim, args.code, corner, folder)
+            rows, gap = compare(point, solver)
+    except (MiddleBenchError, MiddleError, ModelError, FingersError, SolveError, codes.CodeError) as error:
         print(f"middle: {error}", file=sys.stderr)
         return 1
 
-    # Print both values of each middle node, then the figure
+    # Print the code, both values of each middle node, then the figure
+    print(f"code = {args.code}")
     for case, node, simulated, solved in rows:
         print(f"{node}_input_{case}_simulated_v = {simulated:.6f}")
         print(f"{node}_input_{case}_solved_v = {solved:.6f}")

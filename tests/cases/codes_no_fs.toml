@@ -1,0 +1,24 @@
+# Codes file without the fs process
+[process.tt]
+code = 6
+inside = true
+rise_ratio = 0.584
+fall_ratio = 0.475
+
+[process.ss]
+code = 3
+inside = true
+rise_ratio = 0.595
+fall_ratio = 0.506
+
+[process.ff]
+code = 7
+inside = true
+rise_ratio = 0.553
+fall_ratio = 0.505
+
+[process.sf]
+code = 0
+inside = false
+rise_ratio = 0.385
+fall_ratio = 0.266
