@@ -1,11 +1,18 @@
 Trim codes
 ==========
 
-Every ST gate of the tile carries one 3-bit trim code. A code changes only
-metal: it bypasses series fingers of the pull-up drivers P0 and P1, and it
-straps parallel spares of the pull-down drivers N0 and N1. No other group
-changes. ``make sizing`` chooses the codes and writes them to
-``sizing/trim.toml``, and this page explains that table and what it covers.
+A trim code is a metal option. It bypasses series fingers of the pull-up
+drivers and straps parallel spares into the pull-down drivers, and nothing
+below local interconnect changes from one code to the next. Every die
+carries one code on all of its gates, the one that the calibration picks
+from the die's own replicas at wafer test. The project therefore signs off
+each process (tt, ss, ff, sf and fs) at the code that the calibration picks
+there, at that process's corners only.
+
+Two commands make the tables of this page. ``make sizing`` chooses the codes
+and writes them to ``sizing/trim.toml``, and ``make codes`` picks the code of
+each process from sweeps of the extracted replicas and writes it to
+``sizing/codes.toml``. The build reads both files and never writes them.
 
 How a code is built
 -------------------
@@ -27,14 +34,15 @@ The solver sweeps each of the 24 combinations at every corner, and picks
 the eight codes that put both switching points inside 0.4 to 0.6 VDD at the
 most corners. Among those, it takes the widest span of the ratio, then the
 evenest steps in its logarithm, then the fewest fingers. The counts of the
-search (``doc/sizing.rst``) are always a code, because ``st_not`` is drawn
-at them.
+search (``doc/sizing.rst``) are always a code, the default code of
+``sizing/trim.toml``.
 
 The codes
 ---------
 
 These figures are the solver's, from ``make sizing`` at the commit that
-adds this page.
+first added this page. The rise and fall figures of every code at every
+corner are in ``sizing/trim.toml``.
 
 .. list-table:: Codes (``sizing/trim.toml``)
    :header-rows: 1
@@ -85,9 +93,86 @@ adds this page.
      - 0.667
      - tt, 25 C, tt, 0 C, tt, 50 C, ff, 50 C
 
-``st_not`` is drawn at code 5. The calibration rule, which picks the
-code whose two switching points lie inside the window nearest VDD/2, picks
-code 6 at tt, 25 C.
+A code acts on every gate of the tile, not only on ``st_not``. It bypasses
+the same number of series fingers in every pull-up drive group and straps
+spares into every pull-down drive group in the proportion of ``st_not``'s
+N0. ``sizing/trim.toml`` lists the fingers of every group of ``st_nand2``,
+``keeper`` and ``write_driver`` at each code, and
+``wimcells.codes.at_code`` applies them. The rule and what it does to
+``st_nand2`` are in the section on the trim codes of every cell in
+``doc/sizing.rst``.
+
+The code of each process
+------------------------
+
+``make codes`` draws ``st_not`` at every code (these are the tile's
+replicas), extracts them with ``signoff extract``, and sweeps each one at
+every process at 25 C and 0.25 V. The input of a replica comes from an ideal
+source, because ``RIN`` is a port of the tile, and one more ``st_not`` of the
+same code loads its output. The input rises from 0 to ``VDDR`` and falls back
+in steps of 2 mV within one DC sweep, so the fall starts from the rise's last
+point and keeps the hysteresis. ``wimcells.calibrate`` then picks each
+process's code from these sweeps, as it would on a die. The sweeps are
+committed in ``sizing/replicas/``, one file for each process in the format
+of the section on calibrating a die below.
+
+The table gives ``sizing/codes.toml`` as ``make codes`` wrote it, committed
+in 5400e3c.
+
+.. list-table:: Code of each process (``sizing/codes.toml``)
+   :header-rows: 1
+
+   * - Process
+     - Code
+     - Rising point, share of VDD
+     - Falling point, share of VDD
+     - Codes inside 0.4 to 0.6 VDD at 25 C
+   * - tt
+     - 7
+     - 0.547
+     - 0.420
+     - 6, 7
+   * - ss
+     - 5
+     - 0.548
+     - 0.462
+     - 3, 4, 5
+   * - ff
+     - 7
+     - 0.587
+     - 0.508
+     - 7
+   * - sf
+     - 0 (nearest)
+     - 0.404
+     - 0.309
+     - none
+   * - fs
+     - 7 (nearest)
+     - 0.776
+     - 0.769
+     - none
+
+At sf and fs no code puts both points inside the window. Those processes
+carry the nearest code, the file marks them ``inside = false``, and
+``make codes`` warns about them. At fs, codes 0 to 2 do not switch at all
+within 0 to 0.25 V. At tt the pick is close: code 7's larger distance from
+VDD/2 is 0.080 VDD against 0.087 VDD for code 6, a difference of 1.85 mV,
+less than one step of the sweep. The same sweeps in steps of 1 mV picked the
+same codes at every process. The solver, which sees no extracted wiring and
+no junction of the drawn diffusions, puts code 6 nearest VDD/2 at tt,
+25 C, and ``sizing/trim.toml`` records that as ``calibration_tt_25``.
+
+Processes with the same code share one drawn cell. With the codes above the
+build draws every cell at codes 0, 5 and 7, and ``st_not`` also at codes 1 to
+4 and 6, as the tile's replicas.
+
+What the codes cannot cover
+---------------------------
+
+By the solver, no code puts both switching points inside 0.4 to 0.6 VDD at
+five corners: ``sf`` at 0 C and 50 C, ``fs`` at 0 C and 50 C, and ``ff`` at
+0 C. The table gives the best figure at each.
 
 .. list-table:: Codes inside 0.4 to 0.6 VDD by corner, and the code nearest the window
    :header-rows: 1
@@ -128,26 +213,7 @@ code 6 at tt, 25 C.
    * - fs, 50 C
      - none
      - code 7, rise 0.721, fall 0.721
-
-The codes on the other gates
-----------------------------
-
-A code acts on every gate of the tile, not only on ``st_not``. It bypasses
-the same number of series fingers in every pull-up drive group and straps
-spares into every pull-down drive group in the proportion of ``st_not``'s
-N0. ``sizing/trim.toml`` lists the fingers of every group of ``st_nand2``,
-``keeper`` and ``write_driver`` at each code, and
-``wimcells.codes.at_code`` applies them. The rule and what it does to
-``st_nand2`` are in the section on the trim codes of every cell in
-``doc/sizing.rst``. ``doc/latch.rst`` gives the latch of ``st_not`` and
-``keeper`` at each code and corner.
-
-What the codes cannot cover
----------------------------
-
-No code puts both switching points inside 0.4 to 0.6 VDD at five corners:
-``sf`` at 0 C and 50 C, ``fs`` at 0 C and 50 C, and ``ff`` at 0 C. The table
-above gives the best figure at each. At ``sf`` even code 0, the strongest
+ At ``sf`` even code 0, the strongest
 pull-up, leaves the falling point at 0.266 VDD (0 C). At ``fs`` even code 7,
 the weakest, leaves both points at 0.721 VDD or above. At ``ff``, 0 C code 7
 misses by 0.014 VDD.
@@ -185,10 +251,45 @@ page was written, on the counts that the search picked at that time
      - 22 times
      - 6
 
-None reached ``sf`` or ``fs``. The trim rows of ``array8x8`` at these
-corners therefore stay in ``signoff/pending``, with the figures above, and
-the tile still carries one code at every corner, as the architecture's
-Trim and calibration section asks.
+None reached ``sf`` or ``fs``. The extracted replicas at 25 C agree (the
+section on the code of each process above). The trim rows of ``array8x8``
+at these corners therefore stay in ``signoff/pending``, with the figures
+above, until a longer ladder of codes reaches ``sf`` and ``fs``.
+
+Cells at a code
+---------------
+
+The build draws every cell at a code under a name that ends in the code,
+such as ``st_nand2_code7``, and ``signoff/cells.toml`` names the cell of each
+process in its ``[vars]`` (``st_nand2_at_tt = "st_nand2_code7"``).
+
+.. list-table:: Cells that the build draws
+   :header-rows: 1
+
+   * - Cell
+     - Codes
+   * - ``st_not_code{K}``
+     - every code of ``sizing/trim.toml``
+   * - ``st_not_nonmerged_code{K}``, ``st_nand2_code{K}``,
+       ``st_nand2_nonmerged_code{K}``, ``keeper_code{K}``,
+       ``write_driver_code{K}``
+     - every code that some process carries in ``sizing/codes.toml``
+
+Every code of a cell comes from one placement. The rows are placed with no
+bypassed finger and every spare left out, and each code only rewires that
+placement. A bypassed finger has its inner nets joined to its group's
+source, and a strapped spare has its outer diffusion tied to the other net
+of its group and its gate to the group's input. A strapped spare is named
+``_strapN`` in the netlist, where a spare that is left out keeps
+``_spareN``. Each run of spares at a row end holds the spares of at most one
+group that a code straps, because two such groups in one run would need a
+diffusion break after an odd number of straps. Every metal 1 track that any
+code needs keeps its place at every code, empty where that code needs none,
+so that the rings around the rows stay where they are.
+
+``tests/test_cells_at_code.py`` draws every cell at every code and checks
+that the wells, diffusions, implants, poly and their contacts are the same
+at every code, and that each cell at a code has the devices of that code.
 
 Calibrating a die
 -----------------
