@@ -4,9 +4,11 @@ Design review
 This page keeps the findings of the review of the plan, one row for each,
 with the test or run that covers it. So far the project builds the
 primitives, ``st_not`` and ``st_nand2`` in the merged and non-merged styles,
-the bitcell's ``keeper`` and ``write_driver``, the ``not``, ``middle``,
-``pair``, ``nand2`` and ``clocked`` benches, the sizing solver, the latch
-study and ``signoff/cells.toml``, so most of these tests are still to come.
+the bitcell's ``keeper`` and ``write_driver``, each at the trim code of every
+process, the ``not``, ``middle``, ``pair``, ``nand2`` and ``clocked`` benches
+of every process, the sizing solver, the calibration and the replica sweeps,
+the latch study and ``signoff/cells.toml``, so most of these tests are still
+to come.
 When a finding's test comes with a later block, you find that block named in
 the row, and the finding stays open until the block lands.
 
@@ -443,8 +445,9 @@ project's solver on the committed files with each code applied by
 (driver, keeper and write driver at unit fingers with diffusion areas,
 ideal write and data lines). The reviewer did not run the project's
 benches, the extracted cells, the full grid of holds at 150 mV or any
-mismatch. The findings below were recorded after the CI run of this change
-and are not yet acted on.
+mismatch. The findings below were recorded after the CI run of that change.
+Finding 1 is closed by the sign-off at each process's code, and the others
+are not yet acted on.
 
 .. list-table::
    :header-rows: 1
@@ -461,8 +464,9 @@ and are not yet acted on.
      - At tt, 25 C code 5 puts the rising point of ``st_not`` at 0.624 VDD,
        outside 0.4 to 0.6, while code 6, which ``sizing/trim.toml`` names
        as the calibration's pick, puts both points inside.
-     - open, the same as finding 1 of the review of the sizing solver
-     - ``tests/test_sizing_trim_file.py``, a listed miss
+     - closed: every process is now signed off at the code that
+       ``make codes`` picks from its extracted replicas (code 7 at tt)
+     - ``tests/test_configs.py`` and ``tests/test_replicas.py``
    * - 2. One bypass count for every pull-up group does not move
        ``st_nand2`` with ``st_not``.
      - serious
@@ -524,3 +528,100 @@ and are not yet acted on.
        1 or 2 in ``st_not``.
      - open: count the pair in the bypass rule, or draw two more fingers
      - none yet
+
+Review of the change to per-process trim codes
+----------------------------------------------
+
+The change that signs off every process at the code that the calibration
+picks there was reviewed once before it was built, by one fresh reviewer
+who had only the requirements and the changed plan, and who worked the
+cases by reading and short calculations. The specification keeps these
+findings as R15 to R19. Each row below says what of the project covers the
+finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R15. A keeper's shunt gated by S joins VDD to VSS while the tile
+       holds data
+     - serious
+     - The keeper is enabled in hold, so a shunt gated by the stored node
+       turns on in every bit that stores 0, and a checkerboard then draws
+       at least 17 nA per bit at tt, 25 C against the specification's
+       5 nA.
+     - The keeper's shunt stays gated by the write line's complement and is
+       drawn as a series chain whose off-current stays well below the
+       keeper's pull-up at fs. Only the write driver gates its shunt by the
+       node.
+     - ``tests/test_clocked_cells.py`` checks that the keeper's PS is gated
+       by WB and the write driver's by Y. The ``clocked_fs`` bench gives
+       the enabled keeper's high output at fs, 50 C (0.816 VDD at code 7,
+       met). PS is still one finger, and the ``leakage`` row comes with
+       ``array8x8``.
+     - open: the series chain of PS is not drawn yet
+   * - R16. CI is over its hour with one tile, and per-process codes need
+       three
+     - serious
+     - The budget adds up to 66 minutes on 2 cores with one tile, and the
+       ratios at 25 C force at least three tile codes.
+     - ``make sizing`` in CI refits and searches from committed unit-finger
+       sweeps and re-simulates one corner's sweep, and the budget is
+       re-planned from measured figures before the tile is drawn.
+     - ``make sizing`` reads ``sizing/sweeps/`` and re-simulates the sweeps
+       of tt, 25 C (``doc/sizing.rst``). ``doc/ci_budget.rst`` gives the
+       measured steps of a clean-clone run on 2 cores.
+     - closed for the cells: the tile's steps are not measured yet
+   * - R17. Dies between two corners carry codes that are never signed off
+     - serious
+     - A die whose ratio lies between two processes picks a code that no
+       process picks, and nothing shows that this code works.
+     - The latch study runs every code at the corners of the two processes
+       whose picks bracket it, and the datasheet lists the codes that it
+       has not shown to work.
+     - ``doc/trim.rst`` gives every replica's switching points at each
+       process at 25 C. The latch study by code and the datasheet are not
+       run or written yet.
+     - open
+   * - R18. Nothing in sign-off ties a tile to the code that its dies carry
+     - serious
+     - A change to the replicas or to one step of the trim table moves a
+       pick by one code, and every row of that process still passes on the
+       old code.
+     - The trim bench also sweeps the replicas at the corner's process at
+       25 C, lets ``calibrate.py`` pick, and prints
+       ``trim_P.carried_pick``, which the locked row ``trim_carried_P``
+       holds.
+     - For the cells, CI runs ``make codes``, and
+       ``tests/test_replicas.py`` fails when a fresh pick differs from
+       ``sizing/codes.toml``. ``tests/test_configs.py`` fails when the
+       configurations do not carry those codes, and
+       ``tests/test_cells_at_code.py`` when a built cell does not. The rows
+       ``trim_carried_tt`` to ``trim_carried_fs`` come with ``array8x8``.
+     - open for the tile, pending under ``array8x8:spec:*``
+   * - R19. Mismatch is signed off only on the tt tile
+     - serious
+     - The sf and fs tiles have fewer fingers in some groups than the tt
+       tile, so their mismatch spread is wider, and the locked mismatch row
+       samples only the tt tile.
+     - The locked row stays on the tt tile at tt, 25 C. The latch study
+       runs 40 samples of the sf and fs tiles at their own corners.
+     - not run yet
+     - open
+
+The same review made two minor findings. With fine steps several codes lie
+inside the window, so a patch that weakens the picked code cannot fail
+``trim_rise``. R18's row catches it, because the pick then moves. With the
+extracted replicas at 25 C, ff has one code inside the window and sf and fs
+none (``doc/trim.rst``), and the fault ``trim_short`` stays pending with
+the tile. The second minor finding was that the example counts of the
+architecture collapse in a 150 mV hold at sf, 50 C, so the sf code must do
+better there. The project's counts at code 0, the sf pick, keep the
+``pair_sf`` bench's hold at both sf corners, while ``pair_ss`` misses at
+ss, 0 C and ``pair_fs`` at both fs corners.
