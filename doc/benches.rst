@@ -1,29 +1,185 @@
-NAND2 and clocked benches
-=========================
+Cell benches
+============
 
-This page describes the ``nand2``, ``nand2_nonmerged`` and ``clocked``
-benches of ``signoff/cells.toml``. They hold ``st_nand2``, its non-merged
-twin, the ``write_driver`` and the ``keeper`` to the logic band of the
+This page describes the benches of ``signoff/cells.toml``, how their decks
+are made for each process and how you run them, and gives the results of
+the sign-off. The benches hold the gates to the logic band of the
 specification. Every low level must stay at or below 0.25 VDD and every high
-level at or above 0.75 VDD, at all 11 corners and at 250 mV. As in the
-``not`` bench (``doc/st_not.rst``), the project's own ST gates drive and
+level at or above 0.75 VDD, at 250 mV. The project's own ST gates drive and
 load each cell under test, and only the supplies and the edge sources are
 ideal.
+
+Every die carries one trim code, the one that the calibration picks from its
+replicas (``doc/trim.rst``). Each process is therefore signed off on its own
+cells, drawn at its code, at its own corners only.
+
+Benches and processes
+---------------------
+
+.. list-table:: Benches of ``signoff/cells.toml``
+   :header-rows: 1
+
+   * - Bench
+     - Template
+     - Cell under test
+     - Rows
+     - Described in
+   * - ``not``
+     - ``benches/not.sp``
+     - ``st_not``
+     - ``not_low``, ``not_high``
+     - ``doc/st_not.rst``
+   * - ``not_nonmerged``
+     - ``benches/not_nonmerged.sp``
+     - ``st_not_nonmerged``
+     - ``not_nonmerged_low``, ``not_nonmerged_high``
+     - ``doc/st_not.rst``
+   * - ``middle``
+     - ``benches/middle.sp``
+     - ``st_not``
+     - ``middle_node`` (stretch)
+     - ``doc/st_not.rst``
+   * - ``pair``
+     - ``benches/pair.sp``
+     - ``st_not``
+     - ``pair_resolves_and_holds`` (stretch)
+     - ``doc/st_not.rst``
+   * - ``nand2``
+     - ``benches/nand2.sp``
+     - ``st_nand2``
+     - ``nand2_low``, ``nand2_high``
+     - this page
+   * - ``nand2_nonmerged``
+     - ``benches/nand2_nonmerged.sp``
+     - ``st_nand2_nonmerged``
+     - ``nand2_nonmerged_low``, ``nand2_nonmerged_high``
+     - this page
+   * - ``clocked``
+     - ``benches/clocked.sp``
+     - ``write_driver``, ``keeper``
+     - ``write_driver_low``, ``write_driver_high``, ``keeper_low``,
+       ``keeper_high`` and the four ``_fought_`` rows of both gates
+     - this page
+
+Each bench runs once for each process, under its name with the process
+added, on the cells of that process and at that process's corners only.
+
+.. list-table:: Processes of the sign-off (``sizing/codes.toml``)
+   :header-rows: 1
+
+   * - Process
+     - Code
+     - Corners
+     - Benches
+   * - tt
+     - 7
+     - ``tt_25``, ``tt_0``, ``tt_50``
+     - ``not_tt``, ``not_nonmerged_tt``, ``middle_tt``, ``pair_tt``,
+       ``nand2_tt``, ``nand2_nonmerged_tt``, ``clocked_tt``
+   * - ss
+     - 5
+     - ``ss_0``, ``ss_50``
+     - the same names ending in ``_ss``
+   * - ff
+     - 7
+     - ``ff_0``, ``ff_50``
+     - the same names ending in ``_ff``
+   * - sf
+     - 0, the nearest code
+     - ``sf_0``, ``sf_50``
+     - the same names ending in ``_sf``
+   * - fs
+     - 7, the nearest code
+     - ``fs_0``, ``fs_50``
+     - the same names ending in ``_fs``
+
+The rows carry the process in the same way. The row ``nand2_low_fs`` judges
+the figure ``nand2_fs.low_max``, and the project's row
+``keeper_fought_low_fs`` judges ``clocked_fs.keeper_fought_low_max``. Each
+row names its cell through the ``[vars]`` of the configuration, so
+``$st_nand2_at_fs`` stands for ``st_nand2_code7``. The rows ``not_low``,
+``not_high``, ``nand2_low``, ``nand2_high`` and ``middle_node`` of every
+process are in the locked limits file, ``signoff/cells.limits.toml``, and
+the project adds the others.
+
+Processes with the same code share one drawn cell. The benches ``nand2_tt``,
+``nand2_ff`` and ``nand2_fs`` therefore run the same ``st_nand2_code7`` at
+the corners of three processes.
+
+Decks and configurations
+------------------------
+
+The templates in ``benches/`` name the plain cells, such as ``st_not`` and
+``st_nand2``. ``make`` runs ``python -m wimcells.configs --decks``, which
+writes one deck for each bench and process into ``build/benches/``, such as
+``build/benches/nand2_fs.sp``. A deck is its template with the cell of every
+instance line renamed to the process's cell (``st_nand2`` becomes
+``st_nand2_code7`` in ``nand2_fs.sp``), and its first line says so. Nothing
+else in the template changes.
+
+The command stops, naming the template and the line, when an instance names
+a cell that it does not know, when an instance line goes on over a ``+``
+line, and when a template has no instance at all. Edit the template, never a
+deck. ``make`` writes the decks again whenever a template,
+``sizing/codes.toml``, ``sizing/trim.toml``, a limits file or the command
+itself changes.
+
+Both configurations, ``signoff/cells.toml`` and ``signoff/array8x8.toml``,
+are generated too. ``python -m wimcells.configs`` without ``--decks`` writes
+them from the table of benches and rows in ``wimcells/configs.py``, the codes
+in ``sizing/codes.toml`` and the trim codes in ``sizing/trim.toml``, and it
+writes the decks as well. To add or change a bench, you edit its template
+and its entry in that table, run the command and commit the configurations
+that it wrote. ``tests/test_configs.py`` fails when a committed configuration
+differs from what the command writes.
+
+Running a bench
+---------------
+
+You run one bench at one corner with
+
+.. code-block:: sh
+
+   signoff sim signoff/cells.toml nand2_fs --corner fs_50
+
+You can name several benches, and several corners with commas between them,
+such as ``--corner fs_0,fs_50``. ``-j N`` sets the number of cores, and
+``--schematic`` runs the schematic netlists in place of the extracted ones.
+``signoff help spec`` describes the other options.
+
+``--corner`` takes the place of the corners of every row. You can run
+``nand2_fs --corner tt_25`` while designing, which puts the fs cells at a tt
+corner, but only a process's own corners are signed off.
+
+``signoff sim`` empties its output folder first, and by default that is
+``build/signoff/cells/``, which also holds the last ``signoff run``. Give
+``--out`` another folder when you want to keep that run. Each corner of a
+bench leaves its deck, its ngspice log, the waveform ``levels.txt`` and the
+post script's output in a folder of its own.
+
+The ``nand2`` and ``nand2_nonmerged`` benches simulate 195.1 ms in steps of
+at most 20 us, and the ``clocked`` bench simulates 33.2 ms in steps of at
+most 10 us. In the sign-off run of commit 7772608 one corner took 33 to 65 s
+for ``nand2``, 44 to 109 s for ``nand2_nonmerged`` and 32 to 46 s for
+``clocked``, and under 9 s for each of the other benches, including the post
+script. These times are read from the times of the files in the run's
+folders, on a machine that ran other jobs at the same time.
 
 The post script
 ---------------
 
-Both benches write every gate output with ``wrdata`` and leave the judgement
-to ``wimcells/measure/levels.py``. The script samples each node at the end of
-each hold and again ``--settle`` earlier, and fails the run if the node moved
-by more than 1 % of VDD between the two samples. It then prints the highest
-level of any output that should be low (``low_max``) and the lowest level of
-any output that should be high (``high_min``), as shares of VDD.
+The level benches write every gate output with ``wrdata`` and leave the
+judgement to ``wimcells/measure/levels.py``. The script samples each node at
+the end of each hold and again ``--settle`` earlier, and fails the run if
+the node moved by more than 1 % of VDD between the two samples. It then
+prints the highest level of any output that should be low (``low_max``) and
+the lowest level of any output that should be high (``high_min``), as shares
+of VDD.
 
-These benches sample twice 1 ms apart (``--settle 1m``), not 20 us apart as
-the ``not`` bench does. A slow rise through a pfet stack moves by less than
-1 % in 20 us long before it has settled, so only the wider gap catches a hold
-that is too short.
+The ``nand2`` and ``clocked`` benches sample twice 1 ms apart
+(``--settle 1m``), not 20 us apart as the ``not`` bench does. A slow rise
+through a pfet stack moves by less than 1 % in 20 us long before it has
+settled, so only the wider gap catches a hold that is too short.
 
 The option ``--prefix NAME`` puts ``NAME_`` before every printed figure, so
 that one bench can print several groups. The script refuses a prefix that is
@@ -36,7 +192,8 @@ Circuit
 ~~~~~~~
 
 ``benches/nand2.sp`` drives each input of the cell under test through two
-gates, so that each kind of gate drives one input.
+gates, so that each kind of gate drives one input. The table names the
+cells of the template, and each deck takes them at its process's code.
 
 .. list-table:: Gates of the nand2 bench
    :header-rows: 1
@@ -89,7 +246,7 @@ gates, so that each kind of gate drives one input.
 
 ``benches/nand2_nonmerged.sp`` is the same bench with every gate in the
 non-merged style, as ``not_nonmerged`` is for ``st_not``. A test keeps the
-two decks equal apart from the cell names.
+two templates equal apart from the cell names.
 
 Sequence
 ~~~~~~~~
@@ -183,6 +340,8 @@ are the inverse of ``y``.
 Figures
 ~~~~~~~
 
+Each figure and row ends in the process, written ``P`` in the table.
+
 .. list-table:: Figures of the nand2 benches
    :header-rows: 1
 
@@ -190,25 +349,22 @@ Figures
      - Row
      - Limit
      - What it is
-   * - ``nand2.low_max``
-     - ``nand2_low``
+   * - ``nand2_P.low_max``
+     - ``nand2_low_P``
      - at most 0.25 VDD
      - highest settled low level of any gate output
-   * - ``nand2.high_min``
-     - ``nand2_high``
+   * - ``nand2_P.high_min``
+     - ``nand2_high_P``
      - at least 0.75 VDD
      - lowest settled high level of any gate output
-   * - ``nand2_nonmerged.low_max``
-     - ``nand2_nonmerged_low``
+   * - ``nand2_nonmerged_P.low_max``
+     - ``nand2_nonmerged_low_P``
      - at most 0.25 VDD
      - the same for the non-merged bench
-   * - ``nand2_nonmerged.high_min``
-     - ``nand2_nonmerged_high``
+   * - ``nand2_nonmerged_P.high_min``
+     - ``nand2_nonmerged_high_P``
      - at least 0.75 VDD
      - the same for the non-merged bench
-
-The rows ``nand2_low`` and ``nand2_high`` are in the locked limits file. The
-project adds the two rows of the twin.
 
 Clocked bench
 -------------
@@ -277,17 +433,19 @@ Sequence
 
 The edge holds low for 3 ms, rises, holds high for 15 ms, falls and holds
 low for 15 ms. The post script samples at 3, 18.05 and 33.1 ms, at the end of
-each hold, and again 1 ms earlier. The data drivers settle within 4.4 ms of
-an edge at every corner (sf, 0 C is the slowest), so each disabled copy meets
-the data value 1 for at least 13 ms and the data value 0 for at least 10 ms.
-One of the two values drives against the held value.
+each hold, and again 1 ms earlier. In the waveforms of the sign-off run of
+commit 7772608, every data driver came within 1 % of VDD of its settled
+level within 0.77 ms of an edge, at every corner (ss, 0 C and sf, 0 C are
+the slowest). Each disabled copy therefore meets each data value for at
+least 14 ms, and one of the two values drives against the held value.
 
 Figures
 ~~~~~~~
 
 The post script runs once for each group with its own prefix. The enabled
 groups include ``data``, ``high`` and ``low``. Each fought group includes the
-held outputs, their loads and the data drivers of the disabled copies.
+held outputs, their loads and the data drivers of the disabled copies. Each
+figure and row ends in the process, written ``P`` in the table.
 
 .. list-table:: Figures of the clocked bench
    :header-rows: 1
@@ -296,303 +454,166 @@ held outputs, their loads and the data drivers of the disabled copies.
      - Row
      - Limit
      - Outputs in the group
-   * - ``clocked.write_driver_low_max``
-     - ``write_driver_low``
+   * - ``clocked_P.write_driver_low_max``
+     - ``write_driver_low_P``
      - at most 0.25 VDD
      - enabled write driver, its drivers, loads and write lines
-   * - ``clocked.write_driver_high_min``
-     - ``write_driver_high``
+   * - ``clocked_P.write_driver_high_min``
+     - ``write_driver_high_P``
      - at least 0.75 VDD
      - the same
-   * - ``clocked.keeper_low_max``
-     - ``keeper_low``
+   * - ``clocked_P.keeper_low_max``
+     - ``keeper_low_P``
      - at most 0.25 VDD
      - enabled keeper, its drivers, loads and write lines
-   * - ``clocked.keeper_high_min``
-     - ``keeper_high``
+   * - ``clocked_P.keeper_high_min``
+     - ``keeper_high_P``
      - at least 0.75 VDD
      - the same
-   * - ``clocked.write_driver_fought_low_max``
-     - ``write_driver_fought_low``
+   * - ``clocked_P.write_driver_fought_low_max``
+     - ``write_driver_fought_low_P``
      - at most 0.25 VDD
      - both disabled write drivers, their held outputs, loads and data drivers
-   * - ``clocked.write_driver_fought_high_min``
-     - ``write_driver_fought_high``
+   * - ``clocked_P.write_driver_fought_high_min``
+     - ``write_driver_fought_high_P``
      - at least 0.75 VDD
      - the same
-   * - ``clocked.keeper_fought_low_max``
-     - ``keeper_fought_low``
+   * - ``clocked_P.keeper_fought_low_max``
+     - ``keeper_fought_low_P``
      - at most 0.25 VDD
      - both disabled keepers, their held outputs, loads and data drivers
-   * - ``clocked.keeper_fought_high_min``
-     - ``keeper_fought_high``
+   * - ``clocked_P.keeper_fought_high_min``
+     - ``keeper_fought_high_P``
      - at least 0.75 VDD
      - the same
-
-Running the benches
--------------------
-
-You run one bench at one or more corners with
-
-.. code-block:: sh
-
-   signoff sim signoff/cells.toml nand2 --corner sf_0,ss_0
-
-``signoff sim`` runs the listed corners side by side, one core each, so list
-two at a time on a shared machine. In the runs below, one corner of a
-bench took 20 to 35 s of wall time on the extracted netlists, including
-the extraction. The ``nand2`` and ``nand2_nonmerged`` benches simulate
-195 ms in steps of at most 20 us, and the ``clocked`` bench simulates 33.2 ms
-in steps of at most 10 us.
 
 Results
 -------
 
-The nand2 figures come from ``signoff sim signoff/cells.toml BENCH
---corner`` at commit f065331, on the extracted netlists of the solver's
-``st_nand2`` counts (N0A = N0B = 6 and N1A = N1B = 4 in parallel, P0A = P0B
-= 10 and P1A = P1B = 16 in series, N2 = 2, P2 = 4 series) with 15 ms states.
-The clocked figures come from the same kind of run at commit aea0998. The
-clocked cells have not changed since.
+The results come from the sign-off run of commit 7772608, ``signoff run
+signoff/cells.toml`` on the files of that commit, on the extracted netlists.
+It took 8 min 37 s on 4 cores. The levels of each cell are on its own page
+(``doc/st_not.rst``, ``doc/st_nand2.rst`` and ``doc/clocked.rst``).
 
-.. list-table:: nand2 benches, shares of VDD
+.. list-table:: Rows of the drawn cells by process
    :header-rows: 1
 
-   * - Corner
-     - st_nand2 low
-     - st_nand2 high
-     - non-merged low
-     - non-merged high
-   * - tt, 25 C
-     - 0.01291
-     - 0.99658
-     - 0.014915
-     - 0.99656
-   * - tt, 0 C
-     - 0.045688
-     - 0.99842
-     - 0.045962
-     - 0.99841
-   * - tt, 50 C
-     - 0.013859
-     - 0.99234
-     - 0.023787
-     - 0.99212
-   * - ss, 0 C
-     - 0.1369
-     - 0.99931
-     - 0.13765
-     - 0.99931
-   * - ss, 50 C
-     - 0.037307
-     - 0.9975
-     - 0.062807
-     - 0.99721
-   * - ff, 0 C
-     - 0.015001
-     - 0.99275
-     - 0.015094
-     - 0.99275
-   * - ff, 50 C
-     - 0.006195
-     - 0.96585
-     - 0.010512
-     - 0.96562
-   * - sf, 0 C
-     - 0.007915
-     - 0.99987
-     - 0.007983
-     - 0.99926
-   * - sf, 50 C
-     - 0.003219
-     - 0.99833
-     - 0.005513
-     - 0.99833
-   * - fs, 0 C
-     - **0.72931**
-     - 0.83847
-     - **0.72958**
-     - 0.8378
-   * - fs, 50 C
-     - **0.70836**
-     - 0.76773
-     - **0.7211**
-     - **0.74235**
+   * - Process
+     - Rows met
+     - Rows that fail
+   * - tt
+     - all 16
+     - none
+   * - ss
+     - all 16
+     - none
+   * - ff
+     - all 16
+     - none
+   * - sf
+     - all 16
+     - none
+   * - fs
+     - 12 of 16
+     - ``write_driver_fought_low_fs``, ``write_driver_fought_high_fs``,
+       ``keeper_fought_low_fs`` and ``keeper_fought_high_fs``, all at
+       fs, 50 C
 
-.. list-table:: clocked bench, enabled gates, shares of VDD
+The 16 rows of each process are the low and high rows of the ``not``,
+``not_nonmerged``, ``nand2`` and ``nand2_nonmerged`` benches and the eight
+rows of the ``clocked`` bench. Every ``not``, ``nand2``, non-merged and
+enabled clocked row is met at every process. The four failing rows are
+listed in ``signoff/pending``.
+
+.. list-table:: Stretch rows by process
    :header-rows: 1
 
-   * - Corner
-     - write_driver low
-     - write_driver high
-     - keeper low
-     - keeper high
-   * - tt, 25 C
-     - 0.008442
-     - 0.99387
-     - 0.008446
-     - 0.99393
-   * - tt, 0 C
-     - 0.030326
-     - 0.99731
-     - 0.030328
-     - 0.99733
-   * - tt, 50 C
-     - 0.008518
-     - 0.98676
-     - 0.008528
-     - 0.98698
-   * - ss, 0 C
-     - 0.087853
-     - 0.99912
-     - 0.087853
-     - 0.99912
-   * - ss, 50 C
-     - 0.022967
-     - 0.99591
-     - 0.022969
-     - 0.99594
-   * - ff, 0 C
-     - 0.009961
-     - 0.98706
-     - 0.009973
-     - 0.9873
-   * - ff, 50 C
-     - 0.003764
-     - 0.94077
-     - 0.003939
-     - 0.94349
-   * - sf, 0 C
-     - 0.005355
-     - 0.99962
-     - 0.005355
-     - 0.99962
-   * - sf, 50 C
-     - 0.002034
-     - 0.99762
-     - 0.002034
-     - 0.99763
-   * - fs, 0 C
-     - 0.15537
-     - 0.95138
-     - 0.18686
-     - 0.95377
-   * - fs, 50 C
-     - **0.53266**
-     - 0.82439
-     - **0.47018**
-     - 0.84189
+   * - Process
+     - ``middle_node``, largest gap (at most 0.05 VDD)
+     - ``pair_resolves_and_holds``
+   * - tt
+     - 0.01161 VDD at 50 C
+     - met at all three corners
+   * - ss
+     - 0.040486 VDD at 0 C
+     - missed at 0 C, met at 50 C
+   * - ff
+     - 0.003373 VDD at 0 C
+     - met at both corners
+   * - sf
+     - 0.040671 VDD at 0 C
+     - met at both corners
+   * - fs
+     - 0.033637 VDD at 50 C
+     - missed at both corners
 
-.. list-table:: clocked bench, disabled gates against an st_not, shares of VDD
-   :header-rows: 1
+``doc/st_not.rst`` describes what the pair does where it misses.
 
-   * - Corner
-     - write_driver low
-     - write_driver high
-     - keeper low
-     - keeper high
-   * - tt, 25 C
-     - 0.011386
-     - 0.98488
-     - 0.011386
-     - 0.97089
-   * - tt, 0 C
-     - 0.036149
-     - 0.99328
-     - 0.036149
-     - 0.98536
-   * - tt, 50 C
-     - 0.012903
-     - 0.96908
-     - 0.012903
-     - 0.94741
-   * - ss, 0 C
-     - 0.086695
-     - 0.99791
-     - 0.086695
-     - 0.99482
-   * - ss, 50 C
-     - 0.033173
-     - 0.98944
-     - 0.033173
-     - 0.97894
-   * - ff, 0 C
-     - 0.012841
-     - 0.97042
-     - 0.012841
-     - 0.94917
-   * - ff, 50 C
-     - 0.005882
-     - 0.89491
-     - 0.005882
-     - 0.85257
-   * - sf, 0 C
-     - 0.007042
-     - 0.96135
-     - 0.007042
-     - 0.96135
-   * - sf, 50 C
-     - 0.003207
-     - 0.94429
-     - 0.003207
-     - 0.94425
-   * - fs, 0 C
-     - 0.13091
-     - 0.91113
-     - 0.22224
-     - 0.87453
-   * - fs, 50 C
-     - **0.62798**
-     - 0.7769
-     - **0.70261**
-     - **0.71237**
+The same run reports these items as well.
 
-Figures in bold miss their row. The rows stay as they are and fail until
-the counts change.
+* The ``latch``, ``decoder`` and ``outmux`` rows of every process fail,
+  because the bitcell, ``decoder3to8`` and ``outmux8`` are not drawn yet and
+  their benches do not exist. ``signoff/pending`` lists them. The stretch
+  rows ``hold_margin``, ``write_margin`` and ``bitcell_area`` are not
+  measured for the same reason.
+* ``st_not_code1`` to ``st_not_code4`` and ``st_not_code6`` pass DRC, LVS and
+  extraction, but no bench runs them, because no process carries their
+  codes. ``make codes`` sweeps them as the tile's replicas
+  (``doc/trim.rst``).
+* Mismatch was not simulated.
+* The run ended ``SIGNOFF FAIL`` because the pending list of commit 7772608
+  still held the row ``cells:spec:nand2_*``, under which nothing failed any
+  more. Commit cebbfa6 removed that row.
 
 Known problems
 --------------
 
-At fs the pull-down of ``st_nand2``, two nfets in series, does not win
-against the off pfets. In the nand2 run at fs, 0 C of the results above,
-the driving ``st_nand2`` with both inputs at 0.978 VDD holds its output at
-0.617 VDD, and the loading one at up to 0.73 VDD. The solver gives a low
-level near 0.1 VDD or below for the same counts at that corner. One model
-gap that may explain this is that the solver leaves out the spares, whose
-n+ diffusions on the inner nets MN0, MN1 and XN are forward biased by the
-p-well at VDD. That has not been checked. The first, hand-set counts
-(N0A to N1B of 6, pull-up groups of 12 series, P2 of 3 series) gave lows of
-0.468 and 0.578 VDD at fs, 0 C and fs, 50 C in the runs at commit aea0998,
-the best figures so far. This is case 3 of the review of
-the plan change in ``doc/design_review.rst``.
+At fs the four fought rows fail at 50 C and are met at 0 C. In the waveforms
+of the run above, the failures come from the copies whose output an
+``st_not`` holds at 1. The held node itself gives the lowest high level of
+each fought group, and its ``st_not`` load gives the highest low level,
+because a held 1 that sags this close to code 7's switching points at fs
+(``doc/trim.rst``) leaves the load's output between the rails. The held 1
+sags most while the data input is 0, the value that agrees with it, and
+less while the data input drives against it. The copies held at 0 stay at
+0.069 VDD or below. Why the agreeing data value is the worse one has not
+been analysed yet.
 
-At fs, 50 C the enabled clocked gates reach only 0.82 and 0.84 VDD on their
-high output. That meets the band but lies below the switching point of the
-``st_not`` loads, so their outputs stop near 0.5 VDD. A disabled keeper pulls
-the 1 that an ``st_not`` holds down to 0.71 VDD, and its worst data value is
-the one that agrees with the held 1 (A = 0), not the one that drives against
-it. The disabled write driver holds 0.78 VDD in the same case.
+At fs the low level of ``st_nand2`` no longer fails. In the earlier
+single-code runs of the ``nand2`` bench at commit f065331, with every cell
+at code 5, the two series nfets of its pull-down lost to the off pfets, and
+the low level reached 0.729 VDD at fs, 0 C. Code 7, which fs carries,
+keeps every series finger of the pull-up groups and straps the spares into
+the pull-down groups (``doc/st_nand2.rst``), and every ``nand2`` and
+``nand2_nonmerged`` row at fs is met.
 
-At sf, 0 C the non-merged bench needed 8.8 ms of a 10 ms state after the
-change from AB = 11 to 01 with the first counts. With the solver's counts,
-whose pull-up groups are longer, the sign-off run at commit 970eede found
-its output still moving at the end of that state, so the states now hold
-15 ms. The 1 ms settle check fails a run whose output still moves rather
-than printing an unsettled level.
+The states of the ``nand2`` benches hold 15 ms, since the earlier
+single-code sign-off run at commit 970eede found the non-merged bench's
+output still moving at the end of a 10 ms state at sf, 0 C. In the waveforms of the run above, the slowest
+output is ``y`` of the non-merged bench at sf, 0 C, which came within 1 % of
+VDD of its settled level 6.9 ms after the change from AB = 11 to 01. The
+1 ms settle check fails a run whose output still moves rather than printing
+an unsettled level.
 
-Each bench runs 0.1 ms past its last sample. The post script now takes a
-sample time that misses the waveform's end by rounding alone as that end.
+Each bench runs 0.1 ms past its last sample. The post script takes a sample
+time that misses the waveform's end by rounding alone as that end.
 
 How the figures were checked
 ----------------------------
 
-``tests/test_nand2_bench.py`` runs the ``nand2`` bench on the schematic
-netlists at tt, 25 C, checks that ``a`` and ``b`` follow the 13 states, and
-compares its figures with the operating points of the same gates at each of
-the four input states. ``tests/test_clocked_bench.py`` does the same for the
-four groups of the ``clocked`` bench with the edge held at each rail. Both
-compare the figures within 0.005 VDD, so a swapped expectation, a swapped
-edge or a factor of two in a level would show. Each takes about a minute.
-Both files also check the post expectations of ``signoff/cells.toml``
-against a hand model of the gates, and that every gate output of the
-clocked bench is expected.
+``tests/test_nand2_bench.py`` runs the ``nand2`` template with the tt cells
+at code 7 on their schematic netlists at tt, 25 C, checks that ``a`` and
+``b`` follow the 13 states, and compares its figures with the operating
+points of the same gates at each of the four input states.
+``tests/test_clocked_bench.py`` does the same for the four groups of the
+``clocked`` bench with the edge held at each rail. Both compare the figures
+within 0.005 VDD, so a swapped expectation, a swapped edge or a factor of two
+in a level would show. Each takes about a minute. Both files also check the
+post expectations of ``signoff/cells.toml`` against a hand model of the
+gates, and that every gate output of the clocked bench is expected.
+
+``tests/test_configs.py`` checks that every process has every bench, that
+each deck names only the cells of its process's code and differs from its
+template only in those names, that processes with one code share a cell, and
+that a template which cannot be renamed fails with a message that names the
+fault.

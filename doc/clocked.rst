@@ -122,13 +122,13 @@ the extracted netlist. CN, CP and CM carry none.
      - A
      - XP
      - CP
-     - 6 in series, 2 strapped over, and 1 spare
+     - 6 in series and 1 spare
    * - P1
      - pfet
      - A
      - Y
      - XP
-     - 8 in series, 2 strapped over, and 1 spare
+     - 8 in series and 1 spare
    * - P2
      - pfet
      - Y
@@ -154,10 +154,10 @@ the extracted netlist. CN, CP and CM carry none.
      - CM
      - 1 and 1 spare
 
-Both tables hold the same counts. The generator reads them from
-``sizing/fingers.toml`` and draws whatever the tables hold. The counts above
-are the provisional ones of the sign-off run below, and the sizing solver
-replaces them. With these counts each cell has 46 fingers.
+Both tables hold the same counts, which come from the sizing solver
+(``doc/sizing.rst``). The generator reads them from ``sizing/fingers.toml``
+and draws whatever the tables hold. With these counts each cell has 46
+fingers, spares included.
 
 ``wimcells/cells/clocked.py`` gives the groups as ``KEEPER_GROUPS`` and
 ``WRITE_DRIVER_GROUPS``, from which the latch study also builds its
@@ -169,9 +169,37 @@ Trim codes
 P0 is drawn with 6 series fingers and P1 with 8, where ``st_not`` has 8 and
 8, because the shielded pair stands in for two of P0's fingers. A trim code
 bypasses the same number of series fingers in P0 and P1 as in ``st_not``,
-never the last finger of a group. At the default code, which bypasses 2, P0
-has 4 active fingers and P1 has 6. A code straps spares into N0, N1 and NC
-in the same proportion as into ``st_not``'s N0.
+never the last finger of a group. It straps spares into N0, N1 and NC in the
+same share as into ``st_not``'s N0, rounded up. The other groups are the same
+at every code. ``sizing/trim.toml`` gives the fingers of every code.
+
+The build draws both cells at each code that some process carries, under
+names that end in the code. Each process is signed off on the cells of its
+own code.
+
+.. list-table:: Cells at a code and their active fingers (``sizing/trim.toml``)
+   :header-rows: 1
+
+   * - Cells
+     - Processes
+     - P0, series
+     - P1, series
+     - N0, N1 and NC, parallel each
+   * - ``keeper_code0``, ``write_driver_code0``
+     - sf
+     - 1
+     - 1
+     - 3
+   * - ``keeper_code5``, ``write_driver_code5``
+     - ss
+     - 4
+     - 6
+     - 3
+   * - ``keeper_code7``, ``write_driver_code7``
+     - tt, ff and fs
+     - 6
+     - 8
+     - 6
 
 Layout
 ------
@@ -179,16 +207,18 @@ Layout
 Both cells are drawn in the merged style only, as ``st_not`` is, from one
 nfet row and one pfet row under a deep n-well, with the p-well tap ring at
 VDD, the n-well ring and the VSS guard ring. ``doc/st_not.rst`` describes
-the rows, the tracks and the metal 2 columns.
+the rows, the tracks and the metal 2 columns. Every code of a cell comes
+from one placement, and a code only rewires it (``doc/trim.rst``). All codes
+of a cell therefore have the same area.
 
-.. list-table:: Cells
+.. list-table:: Cells (areas from the sign-off run of commit 7772608)
    :header-rows: 1
 
    * - Cell
      - Area
-   * - ``keeper``
+   * - ``keeper_code{K}``
      - 382.27 um2
-   * - ``write_driver``
+   * - ``write_driver_code{K}``
      - 373.02 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
@@ -200,30 +230,32 @@ gives each finger that ends on the row's opposite rail its own copy of that
 rail, so that P2 and PS form a ladder and not a loop.
 
 The kit's SRAM macros hold a cell named ``write_driver`` on Magic's search
-path. The generator creates the cell in Magic's memory before it loads it,
-so that Magic never reads the kit's cell in its place.
+path. The drawn cells end in their code and no longer share that name, but
+the generator still creates every cell in Magic's memory before it loads
+it, so that Magic never reads a kit cell of the same name in its place.
 
 Sign-off
 --------
 
-The drawing checks come from ``signoff run signoff/cells.toml -j 2`` on the
-working tree that adds these cells, with the counts above.
+The drawing checks come from the sign-off run of commit 7772608,
+``signoff run signoff/cells.toml``. Every cell has no DRC violation, and LVS
+matches its 46 devices and 6 ports.
 
-.. list-table:: Drawing checks
+.. list-table:: Wiring capacitance of the extracted cells
    :header-rows: 1
 
-   * - Cell
-     - DRC
-     - LVS
-     - Wiring capacitance
-   * - ``keeper``
-     - no violation
-     - 46 devices and 6 ports match
-     - 97.13 fF
-   * - ``write_driver``
-     - no violation
-     - 46 devices and 6 ports match
-     - 92.97 fF
+   * - Code
+     - ``keeper``
+     - ``write_driver``
+   * - 0
+     - 97.67 fF
+     - 93.52 fF
+   * - 5
+     - 96.87 fF
+     - 92.71 fF
+   * - 7
+     - 93.4 fF
+     - 89.24 fF
 
 ``tests/test_clocked_cells.py`` reads the netlists that the build writes.
 
@@ -251,7 +283,85 @@ the netlist, such as a write driver without PC2 or an nfet cut gated by the
 wrong line. The path check treats every device as conducting unless it is a
 cut that its line holds off or a device gated by Y.
 
-Bench
------
+Signed-off levels
+-----------------
 
-The bench results follow from the bench page.
+The ``clocked`` bench of ``doc/benches.rst`` runs one enabled copy of each
+gate and two disabled copies whose output an ``st_not`` holds at 1 and at 0.
+These figures come from the same sign-off run, on the extracted netlists.
+Each process runs on the cells of its code at its own corners, and each
+entry is the worst level over those corners and the corner where it occurs.
+Figures in bold miss their row.
+
+.. list-table:: Enabled gates, shares of VDD
+   :header-rows: 1
+
+   * - Process
+     - write_driver low
+     - write_driver high
+     - keeper low
+     - keeper high
+   * - tt, code 7
+     - 0.002627 at 50 C
+     - 0.984574 at 50 C
+     - 0.00263 at 50 C
+     - 0.984798 at 50 C
+   * - ss, code 5
+     - 0.094498 at 0 C
+     - 0.995917 at 50 C
+     - 0.094498 at 0 C
+     - 0.995944 at 50 C
+   * - ff, code 7
+     - 0.001233 at 50 C
+     - 0.929259 at 50 C
+     - 0.001276 at 50 C
+     - 0.932206 at 50 C
+   * - sf, code 0
+     - 0.005396 at 0 C
+     - 0.998274 at 50 C
+     - 0.005396 at 0 C
+     - 0.998285 at 50 C
+   * - fs, code 7
+     - 0.099567 at 50 C
+     - 0.798512 at 50 C
+     - 0.072658 at 50 C
+     - 0.816084 at 50 C
+
+.. list-table:: Disabled gates against an st_not, shares of VDD
+   :header-rows: 1
+
+   * - Process
+     - write_driver low
+     - write_driver high
+     - keeper low
+     - keeper high
+   * - tt, code 7
+     - 0.005334 at 50 C
+     - 0.961014 at 50 C
+     - 0.005334 at 50 C
+     - 0.936383 at 50 C
+   * - ss, code 5
+     - 0.092514 at 0 C
+     - 0.989448 at 50 C
+     - 0.092514 at 0 C
+     - 0.978952 at 50 C
+   * - ff, code 7
+     - 0.002523 at 50 C
+     - 0.872214 at 50 C
+     - 0.002523 at 50 C
+     - 0.82557 at 50 C
+   * - sf, code 0
+     - 0.006296 at 0 C
+     - 0.99204 at 50 C
+     - 0.006296 at 0 C
+     - 0.991933 at 50 C
+   * - fs, code 7
+     - **0.47645** at 50 C
+     - **0.74413** at 50 C
+     - **0.6288** at 50 C
+     - **0.669564** at 50 C
+
+Every enabled row is met at every process, and so is every disabled row
+except the four of fs, which fail at 50 C. Those four are listed in
+``signoff/pending``, and the known problems of ``doc/benches.rst`` say which
+nodes give them.

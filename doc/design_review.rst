@@ -282,11 +282,11 @@ bitcell), the row says so.
      - ``st_nand2`` is drawn and sized by the solver on its own. The
        solver rejects the NOT's counts at fs, 50 C and accepts its own on
        the fitted models, but no count of its grid holds at fs, 50 C with
-       the 2 times margin. On the extracted netlists the low level still
-       misses at fs, 0 C and fs, 50 C.
+       the 2 times margin. On the extracted netlists at the code of each
+       process, code 7 at fs, every level row is met (``doc/benches.rst``).
      - ``tests/test_sizing_nand2.py`` (one listed miss: the margin at fs,
-       50 C), and rows ``nand2_low`` and ``nand2_high`` of the ``nand2``
-       bench, pending
+       50 C), and rows ``nand2_low_P`` and ``nand2_high_P`` of the
+       ``nand2_P`` benches
    * - 4. The 150 mV and 100 mV operation rows cannot pass with these counts.
      - minor
      - not built yet: follows from case 1
@@ -382,10 +382,11 @@ extracted cell, the other seven corners or any mismatch.
        is 0.355 VDD at ``fs``, 50 C with gate-driven inputs.
      - serious
      - a NAND2 deck with two parallel ST pull-ups, driven by ``st_not``
-     - open: the solver's counts are drawn, and the ``nand2`` bench misses
-       its low level at fs, 0 C and fs, 50 C (``doc/benches.rst``)
-     - ``tests/test_sizing_nand2.py`` and rows ``nand2_low`` and
-       ``nand2_high``, pending
+     - closed: the solver's counts are drawn, and at the code of each
+       process every ``nand2`` row is met, at fs with code 7
+       (``doc/benches.rst``)
+     - ``tests/test_sizing_nand2.py`` and the rows ``nand2_low_P`` and
+       ``nand2_high_P``
    * - 4. The ``middle`` bench cannot see an error in the balance between
        the two device types.
      - serious

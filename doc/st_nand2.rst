@@ -74,13 +74,13 @@ the extracted netlist. MN0 and MN1 carry none.
      - A
      - Y
      - MN1
-     - 6 in parallel and 6 spares
+     - 4 in parallel and 4 spares
    * - N1B
      - nfet
      - B
      - MN1
      - XN
-     - 6 in parallel and 6 spares
+     - 4 in parallel and 4 spares
    * - N2
      - nfet
      - Y
@@ -104,33 +104,66 @@ the extracted netlist. MN0 and MN1 carry none.
      - A
      - Y
      - XP
-     - 12 in series and 1 spare
+     - 18 in series and 1 spare
    * - P1B
      - pfet
      - B
      - Y
      - XP
-     - 12 in series and 1 spare
+     - 18 in series and 1 spare
    * - P2
      - pfet
      - Y
      - VSS
      - XP
-     - 3 in series and 1 spare
+     - 4 in series and 1 spare
 
-The generator reads the counts from ``sizing/fingers.toml`` and draws
-whatever the table holds. The counts above are the provisional ones of the
-sign-off run below, and the sizing solver replaces them. With these counts
-the cell has 107 fingers.
+The counts come from the sizing solver (``doc/sizing.rst``), which writes
+them into ``sizing/fingers.toml``. The generator reads that table and draws
+whatever it holds. With these counts the cell has 112 fingers, spares
+included.
 
 Trim codes
 ----------
 
 A trim code bypasses the same number of series fingers in each of P0A, P0B,
-P1A and P1B, and never the last finger of a group. It straps spares into
-N0A, N0B, N1A and N1B in the same proportion as into ``st_not``'s N0. A
-group's ``bypassed`` count says how many of its series fingers a metal strap
-shorts at the drawn code. The provisional table bypasses none.
+P1A and P1B as in ``st_not``'s P0, and never the last finger of a group. It
+straps spares into N0A, N0B, N1A and N1B in the same share as into
+``st_not``'s N0, rounded up. N2 and P2 are the same at every code.
+``sizing/trim.toml`` gives the fingers of every code, and the section on the
+trim codes of every cell in ``doc/sizing.rst`` explains the rule.
+
+The build draws ``st_nand2`` and ``st_nand2_nonmerged`` at each code that
+some process carries, under names that end in the code. Each process is
+signed off on the cell of its own code.
+
+.. list-table:: Cells at a code and their active fingers (``sizing/trim.toml``)
+   :header-rows: 1
+
+   * - Cells
+     - Processes
+     - P0A, P0B, series each
+     - P1A, P1B, series each
+     - N0A, N0B, parallel each
+     - N1A, N1B, parallel each
+   * - ``st_nand2_code0``, ``st_nand2_nonmerged_code0``
+     - sf
+     - 5
+     - 11
+     - 6
+     - 4
+   * - ``st_nand2_code5``, ``st_nand2_nonmerged_code5``
+     - ss
+     - 10
+     - 16
+     - 6
+     - 4
+   * - ``st_nand2_code7``, ``st_nand2_nonmerged_code7``
+     - tt, ff and fs
+     - 12
+     - 18
+     - 12
+     - 8
 
 Layout
 ------
@@ -143,34 +176,37 @@ network. Parallel spares sit at the ends of the rows. A spare whose nets
 neither row end carries gets an island after the row's end, which the next
 spares of the same net share.
 
-.. list-table:: Styles
+Every code of a cell comes from one placement, and a code only rewires it
+(``doc/trim.rst``). All codes of a cell therefore have the same area.
+
+.. list-table:: Styles (areas from the sign-off run of commit 7772608)
    :header-rows: 1
 
    * - Cell
      - Style
      - Area
-   * - ``st_nand2``
+   * - ``st_nand2_code{K}``
      - merged: neighbouring fingers share a diffusion along an Euler path
-     - 652.69 um2
-   * - ``st_nand2_nonmerged``
+     - 781.44 um2
+   * - ``st_nand2_nonmerged_code{K}``
      - non-merged: every finger has its own diffusion and contacts
-     - 2437.4 um2
+     - 3399.40 um2
 
 The areas include the deep n-well enclosure and the guard ring.
 
-The non-merged pfet row is about 64 um long. No n-tap of the ring reaches
-the middle of that row within the 15 um of the latch-up rule LU.3, so the
-generator runs an n+ tap bar at VDD across the n-well, between the p-well
-tap ring and the pfet row, from one side of the n-well ring to the other.
-It adds the bar only when the ring alone leaves a pfet out of reach, and it
-stops with the rule's name if a pfet or nfet is still out of reach. The
-merged cell and both ``st_not`` cells need no bar.
+The non-merged pfet row is about 79 um long in the drawn layout. No n-tap
+of the ring reaches the middle of that row within the 15 um of the latch-up
+rule LU.3, so the generator runs an n+ tap bar at VDD across the n-well,
+between the p-well tap ring and the pfet row, from one side of the n-well
+ring to the other. It adds the bar only when the ring alone leaves a pfet
+out of reach, and it stops with the rule's name if a pfet or nfet is still
+out of reach. Of the drawn cells, only ``st_nand2_nonmerged`` has the bar.
 
 Sign-off
 --------
 
-The drawing checks come from ``signoff run signoff/cells.toml -j 2`` on the
-working tree that adds this cell, with the counts above.
+The drawing checks come from the sign-off run of commit 7772608,
+``signoff run signoff/cells.toml``.
 
 .. list-table:: Drawing checks
    :header-rows: 1
@@ -179,14 +215,30 @@ working tree that adds this cell, with the counts above.
      - DRC
      - LVS
      - Wiring capacitance
-   * - ``st_nand2``
+   * - ``st_nand2_code0``
      - no violation
-     - 107 devices and 5 ports match
-     - 176.29 fF
-   * - ``st_nand2_nonmerged``
+     - 112 devices and 5 ports match
+     - 192.4 fF
+   * - ``st_nand2_code5``
      - no violation
-     - 107 devices and 5 ports match
-     - 902.76 fF
+     - 112 devices and 5 ports match
+     - 192 fF
+   * - ``st_nand2_code7``
+     - no violation
+     - 112 devices and 5 ports match
+     - 192 fF
+   * - ``st_nand2_nonmerged_code0``
+     - no violation
+     - 112 devices and 5 ports match
+     - 912 fF
+   * - ``st_nand2_nonmerged_code5``
+     - no violation
+     - 112 devices and 5 ports match
+     - 1157 fF
+   * - ``st_nand2_nonmerged_code7``
+     - no violation
+     - 112 devices and 5 ports match
+     - 1279 fF
 
 DRC runs the kit's KLayout deck and Magic's full rules. LVS compares the
 extracted layout with xschem's netlist in ``build/spice/``, including the
@@ -199,17 +251,58 @@ that MN0 and MN1 join only their series pairs and that P0A and P0B, and
 P1A and P1B, run between the same nets. Each check has a planted fault in
 ``tests/cases/``, applied to a copy of the netlist or of the finger file.
 
-Bench
------
+Signed-off levels
+-----------------
 
-The bench results follow from the bench page.
+The ``nand2`` and ``nand2_nonmerged`` benches of ``doc/benches.rst`` drive
+the cell under test through ``st_not`` and ``st_nand2`` gates, step its inputs
+through every transition and load its output. These figures come from the
+same sign-off run, on the extracted netlists. Each process runs on the cells
+of its code at its own corners, and each entry is the worst level over those
+corners and the corner where it occurs. Every row is met.
+
+.. list-table:: Signed-off levels, shares of VDD
+   :header-rows: 1
+
+   * - Process
+     - st_nand2 low
+     - st_nand2 high
+     - non-merged low
+     - non-merged high
+   * - tt, code 7
+     - 0.004027 at 50 C
+     - 0.991048 at 50 C
+     - 0.008158 at 50 C
+     - 0.990949 at 50 C
+   * - ss, code 5
+     - 0.123266 at 0 C
+     - 0.997528 at 50 C
+     - 0.124034 at 0 C
+     - 0.997256 at 50 C
+   * - ff, code 7
+     - 0.00191 at 50 C
+     - 0.958736 at 50 C
+     - 0.003722 at 50 C
+     - 0.958616 at 50 C
+   * - sf, code 0
+     - 0.006645 at 0 C
+     - 0.999094 at 50 C
+     - 0.006693 at 0 C
+     - 0.999095 at 50 C
+   * - fs, code 7
+     - 0.070821 at 50 C
+     - 0.879983 at 50 C
+     - 0.116866 at 50 C
+     - 0.87254 at 50 C
+
+The low level at fs failed while every cell was drawn at code 5, and
+``doc/benches.rst`` says how the fs code mended it.
 
 Known problems
 --------------
 
-The non-merged cell is 3.7 times the area of the merged one. Every inner
+The non-merged cell is 4.35 times the area of the merged one. Every inner
 net of a series pfet chain then joins two islands, and the row gives each
 such net its own metal 1 track across the whole row, as ``st_not_nonmerged``
-does. The tracks of the 44 inner nets of the four 12-finger pfet groups take
-about 18 um of the cell's height, and the wiring capacitance is five times
-the merged cell's.
+does. The four pfet groups have 56 inner nets, and the wiring capacitance is
+4.7 to 6.7 times the merged cell's, depending on the code.

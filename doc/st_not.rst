@@ -44,51 +44,73 @@ forward body bias.
      - Gate
      - From
      - To
-     - Fingers
+     - Drawn fingers
    * - N0
      - nfet
      - A
      - XN
      - VSS
-     - 3 in parallel
+     - 3 in parallel and 3 spares
    * - N1
      - nfet
      - A
      - Y
      - XN
-     - 3 in parallel
+     - 3 in parallel and 3 spares
    * - N2
      - nfet
      - Y
      - VDD
      - XN
-     - 2 in parallel
+     - 2 in parallel and 1 spare
    * - P0
      - pfet
      - A
      - XP
      - VDD
-     - 6 in series
+     - 8 in series and 1 spare
    * - P1
      - pfet
      - A
      - Y
      - XP
-     - 6 in series
+     - 8 in series and 1 spare
    * - P2
      - pfet
      - Y
      - VSS
      - XP
-     - 3 in series
+     - 3 in series and 1 spare
 
 The counts come from the sizing solver (``doc/sizing.rst``), which writes
-``sizing/fingers.toml``. P0 and P1 are drawn with 8 series fingers each,
-of which a metal strap bypasses 2, and N0 and N1 carry 3 parallel spares
-each, so that every trim code of ``doc/trim.rst`` changes only metal. Each
-other group carries one parallel spare. A spare that is left out has its
-gate on the rail that turns it off and both its sides on one net, so it
-carries no current.
+``sizing/fingers.toml``. A trim code changes only metal. It keeps between 1
+and 8 of the series fingers of P0 and P1, bypassing the others with a metal
+strap, and straps some of the spares of N0 and N1 in parallel.
+``doc/trim.rst`` gives the fingers of every code. N2 and P2 are the same at
+every code. A spare that is left out has its gate on the rail that turns it
+off and both its sides on one net, so it carries no current.
+
+Cells at a code
+---------------
+
+The build draws ``st_not`` at every code, because every die carries one
+replica of each code for its calibration (``doc/trim.rst``). It draws
+``st_not_nonmerged`` at the codes that some process carries. Each process is
+signed off on the cell of its own code.
+
+.. list-table:: Cells at a code
+   :header-rows: 1
+
+   * - Cell
+     - Processes that carry it
+   * - ``st_not_code0``, ``st_not_nonmerged_code0``
+     - sf
+   * - ``st_not_code5``, ``st_not_nonmerged_code5``
+     - ss
+   * - ``st_not_code7``, ``st_not_nonmerged_code7``
+     - tt, ff and fs
+   * - ``st_not_code1`` to ``st_not_code4``, ``st_not_code6``
+     - none, replicas only
 
 Layout
 ------
@@ -107,26 +129,33 @@ its net, and carries the port's label. The middle nodes XN and XP carry
 labels on one of their contacts, so that a bench can probe them on the
 extracted netlist.
 
+Every code of a cell comes from one placement, and a code only rewires it
+(``doc/trim.rst``). All codes of a cell therefore have the same area.
+
 You can build the cell in two styles from one netlist.
 
-.. list-table:: Styles
+.. list-table:: Styles (areas from the sign-off run of commit 7772608)
    :header-rows: 1
 
    * - Cell
      - Style
      - Area
-   * - ``st_not``
+   * - ``st_not_code{K}``
      - merged: neighbouring fingers share a diffusion along an Euler path
      - 291.15 um2
-   * - ``st_not_nonmerged``
+   * - ``st_not_nonmerged_code{K}``
      - non-merged: every finger has its own diffusion and contacts
-     - 586.90 um2
+     - 636.53 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
 tile shares among many gates.
 
-Bench
------
+Benches
+-------
+
+Four benches of ``signoff/cells.toml`` test ``st_not`` and its non-merged
+twin. Each runs once for each process on the cells of its code, and
+``doc/benches.rst`` describes how their decks are made and how you run one.
 
 The ``not`` bench (``benches/not.sp``) drives the cell under test from two
 ``st_not`` stages and loads it with two more. The edge source holds the
@@ -138,118 +167,95 @@ highest level of any output that should be low and the lowest level of any
 output that should be high, as shares of VDD. The ``not_nonmerged`` bench is
 the same with ``st_not_nonmerged``.
 
+The slowest edge is the rise of Y at ss, 0 C. In the waveforms of the
+sign-off run of commit 7772608 it came within 1 % of VDD of its settled
+level 0.62 ms after the input edge, and 0.83 ms in the non-merged bench,
+well inside the 3 ms hold.
+
 The ``middle`` bench (``benches/middle.sp``) holds the cell's input low and
-high and compares both middle nodes with the sizing solver.
-``doc/sizing.rst`` gives its figures.
+high and compares both middle nodes with the sizing solver at the process's
+code. The ``pair`` bench (``benches/pair.sp``) starts two ``st_not`` in a loop
+0.02 V apart near the high rail, lets them resolve for 10 ms, holds them at
+150 mV for 20 ms and reads them again. A hold counts only if both nodes end
+it inside the band of the 150 mV supply and the read-back is correct,
+because a pair that collapses to one voltage still reads back its old value
+in a deterministic run (finding R14 in ``doc/design_review.rst``). Both
+benches feed stretch rows, whose results are in ``doc/benches.rst``.
 
-The slowest edge is the rise through the six-finger pfet stack at sf,
-0 C, which takes several hundred microseconds on the extracted netlist.
+Signed-off levels
+-----------------
 
-Results
--------
+These figures come from the sign-off run of commit 7772608, ``signoff run
+signoff/cells.toml`` on the extracted netlists. Each process runs on the
+cells of its code at its own corners. Each entry is the worst level over
+those corners and the corner where it occurs. The specification asks for
+every low level at or below 0.25 VDD and every high level at or above
+0.75 VDD, and every row is met.
 
-These figures come from ``signoff run signoff/cells.toml`` on the extracted
-netlists, at the commit that adds the sizing solver, on a 2-core machine.
-The specification asks for every low level at or below 0.25 VDD and every
-high level at or above 0.75 VDD.
-
-.. list-table:: Settled levels, shares of VDD
+.. list-table:: Signed-off levels, shares of VDD
    :header-rows: 1
 
-   * - Corner
+   * - Process
      - st_not low
      - st_not high
      - non-merged low
      - non-merged high
-   * - tt, 25 C
-     - 0.003372
-     - 0.997064
-     - 0.004089
-     - 0.997057
-   * - tt, 0 C
-     - 0.011169
-     - 0.998775
-     - 0.011276
-     - 0.998775
-   * - tt, 50 C
-     - 0.004818
-     - 0.993388
-     - 0.008375
-     - 0.993320
-   * - ss, 0 C
-     - 0.036352
-     - 0.999621
-     - 0.036688
-     - 0.999621
-   * - ss, 50 C
-     - 0.013119
-     - 0.997993
-     - 0.022712
-     - 0.997908
-   * - ff, 0 C
-     - 0.003533
-     - 0.993748
-     - 0.003566
-     - 0.993749
-   * - ff, 50 C
-     - 0.002253
-     - 0.968959
-     - 0.003759
-     - 0.968883
-   * - sf, 0 C
-     - 0.001878
-     - 0.999637
-     - 0.002039
-     - 0.989558
-   * - sf, 50 C
-     - 0.001195
-     - 0.998863
-     - 0.001999
-     - 0.998859
-   * - fs, 0 C
-     - 0.075694
-     - 0.975031
-     - 0.076343
-     - 0.975000
-   * - fs, 50 C
-     - 0.077874
-     - 0.908755
-     - 0.111273
-     - 0.905288
+   * - tt, code 7
+     - 0.001897 at 50 C
+     - 0.991251 at 50 C
+     - 0.003398 at 50 C
+     - 0.991214 at 50 C
+   * - ss, code 5
+     - 0.036352 at 0 C
+     - 0.997993 at 50 C
+     - 0.036687 at 0 C
+     - 0.997908 at 50 C
+   * - ff, code 7
+     - 0.000933 at 50 C
+     - 0.958804 at 50 C
+     - 0.001592 at 50 C
+     - 0.95876 at 50 C
+   * - sf, code 0
+     - 0.001872 at 0 C
+     - 0.99981 at 50 C
+     - 0.001986 at 50 C
+     - 0.999809 at 50 C
+   * - fs, code 7
+     - 0.029115 at 50 C
+     - 0.885816 at 50 C
+     - 0.043187 at 50 C
+     - 0.883939 at 50 C
 
 Known problems
 --------------
 
-At the kit's ``fs`` corners the gate has little gain. Its switching points
-lie near 0.82 VDD at 50 C and between 0.83 and 0.87 VDD at 0 C, so a high level that only
-just meets the band would not switch the next gate. The chain's own high
-level stays above them, with about 0.09 VDD to spare at ``fs``, 50 C.
+At fs the gate has little gain. Even code 7, the weakest pull-up, leaves
+both switching points at fs well above VDD/2 (``doc/trim.rst``), so a high
+level that only just meets the band would not switch the next gate. The
+chain's own lowest high level at fs, in the table above, stays at least
+0.16 VDD above the solver's rising point of code 7 at each fs corner. At sf
+code 0 leaves the falling point low in the same way, and the chain's low
+levels there stay far below it.
 
-The ``pair`` bench (``benches/pair.sp``) starts two ``st_not`` in a loop
-0.02 V apart near the high rail, lets them resolve for 10 ms, holds them at
-150 mV for 20 ms and reads them again. The project's stretch row
-``pair_resolves_and_holds`` prints its result. A hold counts only if both
-nodes end it inside the band of the 150 mV supply and the read-back is
-correct, because a pair that collapses to one voltage still reads back its
-old value in a deterministic run (finding R14 in ``doc/design_review.rst``).
+The ``pair`` bench misses its hold at three corners. The table gives what
+the pair does there, read from the waveforms of the sign-off run of commit
+7772608.
 
-Judged that way, the sign-off run of ``signoff/cells.toml`` on the extracted
-netlists at commit 11e5c11 met the row at eight corners and missed it at
-three.
-
-.. list-table::
+.. list-table:: Where the pair misses
    :header-rows: 1
 
    * - Corner
      - What the pair does
-   * - ss, 0 C
+   * - ss, 0 C (code 5)
      - It resolves and reads back, but its low node ends the hold at
        0.042 V, which is 0.28 of the 150 mV supply.
-   * - fs, 0 C
-     - Both nodes end the hold at 0.101 V. The read-back is high only
-       because the run is deterministic.
-   * - fs, 50 C
-     - It does not resolve. Both nodes sit at 0.71 VDD after 10 ms.
+   * - fs, 0 C (code 7)
+     - It resolves, and both nodes end the hold at 0.093 V. The read-back
+       is high only because the run is deterministic.
+   * - fs, 50 C (code 7)
+     - It resolves, with S at 0.221 V and SB at 0.007 V after 10 ms. Both
+       nodes end the hold at 0.078 V, and the pair comes back with the
+       opposite value, S at 0.007 V.
 
 The latch study in ``doc/latch.rst`` asks the same question of the bitcell's
 driver and keeper at every trim code.
@@ -260,16 +266,19 @@ Schematic and layout netlists differ
 The schematic netlist is written for LVS and gives no junction areas, so the
 kit's models fall back on their own defaults. With the p-well at VDD every
 n+ junction at a low node is forward biased by up to 250 mV, and those
-defaults overstate its current. At fs, 0 C a single gate with its input at
-VDD settles at 0.045 V on the schematic netlist and at 0.0032 V on the
+defaults overstate its current. The figures of this section come from the
+page as first written in commit 2448a1b, with the first hand-set counts and
+before the cells had trim codes. At fs, 0 C a single gate with its input at
+VDD settled at 0.045 V on the schematic netlist and at 0.0032 V on the
 extracted one. The same schematic line with the extracted areas added
-settles at 0.0015 V. Only the extracted figures are signed off, so treat
+settled at 0.0015 V. Only the extracted figures are signed off, so treat
 ``--schematic`` runs at fs as pessimistic.
 
 How the bench figure was checked
 --------------------------------
 
-``tests/test_not_bench.py`` runs the bench on the schematic netlist at tt,
-25 C and compares its figures with the operating points of the same chain
-with the input held at each rail. They agree within 0.005 VDD, so a swapped
-expectation, a swapped edge or a factor of two in a level would show.
+``tests/test_not_bench.py`` runs the ``not`` template with ``st_not_code7``,
+the tt cell, on its schematic netlist at tt, 25 C, and compares its figures
+with the operating points of the same chain with the input held at each
+rail. They agree within 0.005 VDD, so a swapped expectation, a swapped edge
+or a factor of two in a level would show.
