@@ -16,11 +16,11 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 
 SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/tables.py wimcells/ngspice.py wimcells/codes.py \
 	wimcells/primitives/finger_row.py \
-	signoff/cells.limits.toml
+	signoff/cells.limits.toml $(wildcard sizing/sweeps/*.txt)
 
 .PHONY: all cells test signoff sizing clean
 .SECONDARY:
-all: cells $(MAG) $(SPICE)
+all: cells $(MAG) $(SPICE) build/benches.stamp
 
 # Stop when the cell list could not be read
 cells:
@@ -49,18 +49,48 @@ build/spice/%.spice: build/xschem/%.sch
 		-o $(CURDIR)/build/spice -N $*.spice $< >build/spice/$*.xschem.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
 
-# Fit, search and trim into build/sizing; the committed sizing/ files stay as they are
+# Write each bench's deck for every process from its template in benches/
+BENCH_SOURCES := $(wildcard benches/*.sp) wimcells/configs.py wimcells/codes.py wimcells/tables.py \
+	sizing/codes.toml sizing/trim.toml signoff/cells.limits.toml signoff/array8x8.limits.toml
+build/benches.stamp: $(BENCH_SOURCES)
+	$(PYTHON) -m wimcells.configs --decks
+	touch $@
+
+# Fit, search and trim into build/sizing from the committed sweeps in sizing/sweeps
+# The committed sizing/ files stay as they are. The solver first re-simulates
+# the two sweeps at tt, 25 C and stops unless they agree with the committed ones.
 # numpy runs on one thread, because the solver runs its own two processes.
 sizing: build/sizing/stamp
 build/sizing/stamp: $(SIZING_SOURCES)
-	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wimcells.sizing --out build/sizing
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wimcells.sizing --sweeps sizing/sweeps --out build/sizing
 	touch $@
 
-test: build/sizing/stamp all
+# Run all 22 sweeps, then fit, search and trim into build/sizing
+# The fresh sweeps go to build/sizing/sweeps, and you copy them into sizing/sweeps
+# by hand. The stamp goes, so that the next make sizing refits the committed ones.
+.PHONY: sizing-full
+sizing-full:
+	rm -f build/sizing/stamp
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) -m wimcells.sizing --full --out build/sizing
+
+# Sweep the extracted replicas at every process and pick each process's code into build/codes
+# The committed sizing/codes.toml stays as it is, and the build reads it.
+REPLICAS := $(filter st_not_code%,$(CELLS))
+CODES_SOURCES := wimcells/replicas.py wimcells/calibrate.py wimcells/ngspice.py wimcells/codes.py wimcells/kit.py \
+	wimcells/tables.py wimcells/sizing/corners.py sizing/trim.toml signoff/cells.toml signoff/cells.limits.toml
+.PHONY: codes
+codes: build/codes/codes.toml
+build/codes/codes.toml: $(REPLICAS:%=build/mag/%.mag) $(REPLICAS:%=build/spice/%.spice) $(CODES_SOURCES) | cells
+	@test -n "$(REPLICAS)" || { echo "the build draws no st_not_code cells"; exit 1; }
+	signoff extract signoff/cells.toml $(REPLICAS)
+	OMP_NUM_THREADS=1 $(PYTHON) -m wimcells.replicas --out build/codes
+
+test: build/sizing/stamp build/codes/codes.toml all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/cells.toml
+	signoff run signoff/array8x8.toml
 
 clean:
 	rm -rf build

@@ -5,14 +5,16 @@ The finger counts of every gate come from ``wimcells/sizing/``, which fits
 the subthreshold equation of the thesis *Design of SRAM for Sub-100mV
 Operation Using 22 nm FD-SOI* (Section 2.3) to ngspice sweeps of one unit
 finger, solves the middle-node equation of the ST gate (Section 2.4.1) with
-it, and searches the counts. It writes three files, and the cell generators
-read them.
+it, and searches the counts. It fits the sweeps that are committed in
+``sizing/sweeps/`` and writes three tables, which the cell generators read.
 
-.. list-table:: Files that the solver writes
+.. list-table:: Files of the solver
    :header-rows: 1
 
    * - File
      - Contents
+   * - ``sizing/sweeps/``
+     - the 22 unit-finger sweeps, one for each corner and finger type
    * - ``sizing/fit.toml``
      - the fitted parameters of each finger type at every corner
    * - ``sizing/fingers.toml``
@@ -26,14 +28,185 @@ read them.
 Running it
 ----------
 
-Run ``make sizing``. It sweeps the fingers, fits them, searches the counts
-and the trim codes, and writes fresh copies of the three files and a plain
-report, ``report.txt``, into ``build/sizing/``. It takes about 9 minutes on
-2 cores (8 min 51 s for the run of the commit that adds ``st_nand2`` to the
-solver, on a machine that other jobs shared). The build reads the committed files in ``sizing/`` and never writes
-them. ``tests/test_sizing_files.py`` fails when a committed file differs
-from its fresh copy, so after you change the solver you copy the new files
-into ``sizing/`` and commit them with the change.
+Run ``make sizing``. It reads the committed sweeps, re-simulates the two
+sweeps at tt, 25 C and stops unless they agree with the committed ones. It
+then fits the committed sweeps, searches the counts and the trim codes, and
+writes fresh copies of the three tables and a plain report, ``report.txt``,
+into ``build/sizing/``. CI and ``make test`` run it.
+
+Run ``make sizing-full`` after you change the kit, the deck of the sweeps or
+the unit finger. It runs all 22 sweeps in ngspice, writes them into
+``build/sizing/sweeps/``, and fits and searches from them as ``make sizing``
+does from the committed ones. Copy the sweeps into ``sizing/sweeps/`` and the
+three tables into ``sizing/``, and commit them with the change.
+
+.. list-table:: Wall times on 2 cores, from ``/usr/bin/time taskset -c 6,7 make sizing-full`` and then ``make sizing`` on the working tree of a4793a0 with the change that adds the committed sweeps
+   :header-rows: 1
+
+   * - Command
+     - Time
+   * - ``make sizing``
+     - 449 s (7 min 29 s)
+   * - ``make sizing-full``
+     - 472 s (7 min 52 s)
+
+The search takes almost all of both times. The 22 sweeps took 50 s on 2
+cores in a separate run, and the fit takes 4 s, so the committed sweeps
+save CI less than a minute.
+
+The build reads the committed files in ``sizing/`` and never writes them.
+``tests/test_sizing_files.py`` fails when a committed table differs from its
+fresh copy by more than the tolerances below, so after you change the solver
+you copy the new tables into ``sizing/`` and commit them with the change.
+
+The committed sweeps
+--------------------
+
+Each sweep is a text file, ``sizing/sweeps/<corner>_<type>.txt``, that begins
+with the command that wrote it. The drain, gate and source voltages lie on
+the fixed grid of the deck, so each line after the ``corner``, ``kind`` and
+``drain`` lines holds a source and a gate voltage and then the drain current
+in pA, to 6 significant digits, at each drain voltage. The 22 files take
+1.03 MB (1,026,073 bytes).
+
+The solver stops on a file that names another corner or type, on a line that
+is not numbers or has the wrong count of them, and on a voltage off the grid.
+It also checks that a fresh sweep from ngspice lies on that grid before it
+writes it.
+
+``make sizing`` re-simulates the corner tt, 25 C, because it is the typical
+corner, where the leakage and mismatch rows run. A change to ngspice, to the
+deck, to the unit finger or to the kit's tt models moves its currents. A
+change that touches only another process's models does not show there, and
+only ``make sizing-full`` finds it.
+
+.. list-table:: Agreement of a re-simulated sweep with the committed one
+   :header-rows: 1
+
+   * - Currents
+     - Allowed gap
+   * - above 1e-12 A
+     - 1e-4 of the larger current
+   * - below
+     - 1e-16 A, the deck's ``abstol``, below which ngspice does not settle
+       a current
+
+The relative part equals the tolerance of the fitted numbers below. Two runs
+of all 22 sweeps on this machine came out equal in all 9 digits that ngspice
+prints, so a re-simulated sweep differs from the committed one only by the
+rounding to 6 digits, at most 5e-6 of a current, or 0.05 of the allowed gap.
+A fit to the rounded currents lies within 0.41 of the allowed gap of the
+fit to the full 9-digit sweeps (``max_log_error`` of the nfet at ``ff``,
+50 C), and within 0.2 of it in every parameter that the solver uses
+(``i_zero`` of the nfet at ``ss``, 50 C, 2.0e-5). With 5 digits ``eta`` of
+the nfet at ``ff``, 50 C moved by 2.7 times its allowed gap.
+``tests/test_sizing_sweeps.py`` holds cases just inside and just outside
+both parts, a missing file and garbled lines.
+
+Comparing the committed tables
+------------------------------
+
+``wimcells/sizing/compare.py`` compares the parsed tables, not their text.
+Keys, array lengths and the type of every value must be the same, and
+integers, strings and booleans must be equal, so every count, code and list
+of corners is exact. A float where the committed table has an integer fails.
+A NaN agrees only with a NaN.
+
+.. list-table:: Tolerances of the floats
+   :header-rows: 1
+
+   * - Values
+     - Allowed gap
+   * - fitted numbers of ``fit.toml``, strength ratios of ``trim.toml``
+     - 1e-4 of the larger value
+   * - ``vth``, ``eta`` and ``beta`` of ``fit.toml``
+     - 1e-4 of the larger value, or 1e-6
+   * - switching points of ``trim.toml``
+     - 0.0015 VDD
+
+``vth``, ``eta`` and ``beta`` enter the exponent through a voltage of at most
+VDD, and some lie near zero (``eta`` is 8e-5 at ``sf``, 50 C), where a
+relative gap means nothing. A gap of 1e-6 moves the current by at most
+1e-6 V / (n VT), or 3.3e-5 of it at 0 C, less than the relative tolerance
+allows.
+
+The switching points are printed to 0.001 VDD. One that moves by far less
+than that still flips its last digit when it lies near a rounding boundary,
+so one printed step passes and two fail. With every nfet current scaled by
+1.001, ten times what the tolerance allows in most fitted numbers, one
+printed point of 176 moved, by one step.
+
+The tolerance of 1e-4 lies far from both of the figures that bound it.
+
+* Fits on four OpenBLAS kernels, printed as ``fit.toml``, differ by at most
+  0.05 of the allowed gap (table below).
+* A fitted number at the edge of the tolerance moves a current by at most
+  about 2.2e-3 (``n``, through an exponent of up to 22 over the sweeps). The
+  search and the trim codes were run again on the fit of ``make
+  sizing-full`` with every nfet current scaled by 1.001, 1.01 and 1.1 and
+  every pfet current by 1.01. Up to 1.01 no count, code or list of corners
+  of the three tables moved, and the printed switching points moved by at
+  most 0.01 VDD. The solver's own pick at tt, 50 C in ``report.txt``, which
+  no table holds, moved from code 7 to 6 at 1.01 of the nfet current. At 1.1
+  no count or code moved either, but the corners inside the window of codes
+  4 and 7 changed.
+* The fit of the commit before this change differs from the present one by
+  up to 3.6e-3 in ``i_zero`` and 4.1e-3 in ``lambda``, and its currents by
+  up to 5.5e-3 (nfet at ``fs``, 50 C). Both give the same counts, codes and
+  printed switching points.
+
+``tests/test_sizing_compare.py`` holds a case just inside and just outside
+each tolerance, an integer 1 away, a missing and an extra key, a float where
+an integer was, and NaN against NaN and against a number.
+
+Which step differs between machines
+-----------------------------------
+
+A CI run on a machine of 8 cores found ``lambda`` at tt, 25 C and ``i_zero``
+of the nfet at ``fs``, 50 C different from the committed fit in the sixth
+digit. These runs on this machine (AMD EPYC, OpenBLAS 0.3.30 of scipy and
+0.3.31 of numpy, Haswell kernel by default) found the step.
+
+.. list-table:: Largest gap of a printed fitted number from the default run (Haswell kernel, 1 thread), as a share of the allowed gap
+   :header-rows: 1
+
+   * - Run
+     - Fit of the commit before
+     - Present fit
+   * - the 22 sweeps run twice
+     - sweeps equal in all 9 digits
+     - sweeps equal in all 9 digits
+   * - ``OPENBLAS_NUM_THREADS=8``, each kernel
+     - 0
+     - 0
+   * - ``OPENBLAS_CORETYPE=Prescott`` (the Katmai kernel)
+     - 39 (``i_zero``, nfet at ``fs``, 50 C, 3.9e-3)
+     - 0.05 (``eta``, nfet at ``ss``, 0 C, 5.7e-6)
+   * - ``OPENBLAS_CORETYPE=Nehalem``
+     - 6.1 (``i_zero``, nfet at ``ss``, 50 C, 6.1e-4)
+     - 0.05
+   * - ``OPENBLAS_CORETYPE=Sandybridge``
+     - 6.2 (``i_zero``, nfet at ``ss``, 50 C, 6.2e-4)
+     - 0.05
+
+The fits ran on the 22 sweeps at the 9 digits of ngspice, with
+``OMP_NUM_THREADS`` and ``OPENBLAS_NUM_THREADS`` at 1, as ``make sizing``
+runs them, and at 8. The commit before this change reproduced its committed
+``fit.toml`` on the default kernel in every digit.
+
+The fit is the step that differs. With scipy's default tolerances (1e-8)
+and a finite-difference Jacobian, ``least_squares`` stopped short of the
+minimum in the flat valley of ``i_zero`` and ``vth``, at a gradient norm of
+5e-2 for the nfet at ``fs``, 50 C, and a different rounding in the kernel's linear algebra stopped it at
+another point of the valley. Tolerances of 1e-10 to 1e-14 alone did not
+help, because the finite differences limited the gradient. The fit now
+passes the exact Jacobian of its residual and stops at tolerances of 1e-12.
+The search's batched DC solver also runs numpy's linear algebra. Run on the
+fit of ``make sizing-full`` with the Katmai and the Sandybridge kernel, it
+wrote ``fingers.toml``, ``trim.toml`` and ``report.txt`` equal in every
+character to those of the default kernel, so it is not the step that
+differs. The kernel that CI's machine picked is not known, and the SkylakeX
+kernel, which needs AVX-512, could not run here.
 
 The device model
 ----------------
@@ -633,9 +806,10 @@ Trim codes of every cell
 
 The tile carries one trim code for all its gates, and ``sizing/trim.toml``
 gives what each code does to every group of every cell under
-``[code.bypassed]`` and ``[code.strapped]``. The cells in
-``sizing/fingers.toml`` are drawn at the default code. The rule is the same
-for every cell.
+``[code.bypassed]`` and ``[code.strapped]``. ``sizing/fingers.toml`` gives
+every cell at the default code, and the build draws each cell at the codes
+that the processes carry (``sizing/codes.toml``). The rule is the same for
+every cell.
 
 * A code bypasses the same number of series fingers in every pull-up drive
   group (P0 and P1; P0A, P0B, P1A and P1B of ``st_nand2``) as in ``st_not``'s,
@@ -803,6 +977,6 @@ The ngspice runner
 
 The finger sweeps run on the project's shared ngspice runner,
 ``wimcells/ngspice.py``, with 2 workers, each running ngspice on one thread
-in its own folder under ``build/sizing/sweeps/``. The runner fails a sweep
+in its own folder under ``build/sizing/runs/``. The runner fails a sweep
 when ngspice exits with an error, when an analysis passes 200,000 points or
 when ngspice writes no table. The solver then checks each table's row count.

@@ -3,19 +3,35 @@
 import pytest
 
 from conftest import ROOT
+from wimcells.sizing import compare
 
 FILES = ("fit.toml", "fingers.toml", "trim.toml")
 
 
 @pytest.mark.parametrize("name", FILES)
 def test_committed_file_matches_make_sizing(name):
-    # Compare the committed file with the copy that make sizing wrote
+    """Compare the parsed tables, with integers exact and floats within the tolerances of wimcells.sizing.compare.
+
+    The fit is the step that differs between machines. Two runs of the 22
+    ngspice sweeps came out equal in all 9 printed digits, and 8 OpenBLAS
+    threads changed nothing. OpenBLAS's kernel did: with scipy's default
+    tolerances and a finite-difference Jacobian, least_squares stopped short
+    of the minimum in the flat valley of i_zero and vth, and the Katmai,
+    Nehalem and Sandybridge kernels moved i_zero of the nfet at fs, 50 C or
+    ss, 50 C by 6.1e-4 to 3.9e-3 against Haswell's. The fit now uses its
+    exact Jacobian and tolerances of 1e-12, and the four kernels' fit tables
+    differ by at most 0.05 of the allowed gap. A fitted number at the edge of
+    the relative tolerance of 1e-4 moves a current by at most 2.2e-3, and
+    scaling every nfet or every pfet current by 1.01 moved no count or code.
+    doc/sizing.rst gives the runs.
+    """
     committed = ROOT / "sizing" / name
     fresh = ROOT / "build" / "sizing" / name
     print(f"comparing {committed.relative_to(ROOT)} with {fresh.relative_to(ROOT)}")
     assert fresh.exists(), f"{fresh} is missing; run make sizing"
     assert committed.exists(), f"{committed} is missing; copy it from {fresh}"
-    assert committed.read_text() == fresh.read_text(), f"{committed} differs from {fresh}"
+    differences = compare.files(committed, fresh)
+    assert not differences, f"{committed} differs from {fresh}:\n" + "\n".join(differences)
 
 
 @pytest.mark.parametrize("name", FILES)

@@ -42,6 +42,31 @@ def test_fit_recovers_known_currents(kind):
         assert fitted == pytest.approx(known, rel=0.02)
 
 
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_jacobian_matches_central_differences(kind):
+    # Differentiate the scaled current by each packed parameter in turn
+    drain, gate, source, _ = synthetic_rows(kind).T
+    params = KNOWN[kind]
+    leak = fit.junction(params, kind, drain, CORNER.vdd, CORNER.thermal_voltage)
+    packed = fit.pack(params)
+    exact = fit.channel_jacobian(params, kind, drain, gate, source, CORNER.vdd, CORNER.thermal_voltage, leak)
+
+    def scaled(x):
+        return fit.scaled(fit.channel(fit.unpack(x), kind, drain, gate, source, CORNER.vdd,
+                                      CORNER.thermal_voltage) + leak)
+
+    for column, name in enumerate(fit.CHANNEL):
+        step = np.zeros(len(packed))
+        step[column] = 1e-6 * max(1.0, abs(packed[column]))
+        numeric = (scaled(packed + step) - scaled(packed - step)) / (2 * step[column])
+        error = np.max(np.abs(numeric - exact[:, column])) / np.max(np.abs(exact[:, column]))
+        print(f"{kind} {name}: largest gap {error:.1e} of the largest derivative")
+        assert error < 1e-5
+
+    # Check that a wrong column would show
+    assert np.max(np.abs(exact[:, 1] - exact[:, 2])) > 0.1 * np.max(np.abs(exact[:, 1]))
+
+
 def test_current_direction_and_factor():
     # Check the drain current's sign and that twice the drive gives twice the current
     params = KNOWN["nfet"]

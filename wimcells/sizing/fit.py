@@ -11,6 +11,13 @@ LOGARITHMIC = ("i_zero",)
 JUNCTION_SMALLEST_BIAS_RATIO = 0.2
 CURRENT_FLOOR = 1e-16
 
+# Stop the channel fit only near a stationary point
+# With scipy's defaults (1e-8) and a finite-difference Jacobian the fit
+# stopped early in the flat valley of i_zero and vth, at a point that moved
+# with OpenBLAS's kernel by up to 4e-3 of a parameter; doc/sizing.rst gives
+# the runs.
+TOLERANCE = 1e-12
+
 
 class FitError(ValueError):
     """A fit that failed or a fit table that cannot be read."""
@@ -109,6 +116,31 @@ def scaled(current_value):
     return np.arcsinh(np.asarray(current_value) / CURRENT_FLOOR)
 
 
+def channel_jacobian(params, kind, drain, gate, source, body, thermal_voltage, leak):
+    """Return the derivatives of the scaled current by the packed channel parameters.
+
+    The columns follow CHANNEL, with log(i_zero) in place of i_zero. `leak`
+    is the junction current, which no channel parameter changes.
+    """
+    vgs, vds, vbs = terminals(kind, drain, gate, source, body)
+    n = params["n"]
+    slope = n * thermal_voltage
+    x = (vgs - params["vth"] - params["eta"] * vds + params["beta"] * vbs) / slope
+
+    # Differentiate the EKV interpolation
+    soft = np.log1p(np.exp(x / 2))
+    rising = 4 * soft / (1 + np.exp(-x / 2))
+    drive = np.sign(drain - source) * params["i_zero"] * -np.expm1(-vds / thermal_voltage)
+    modulation = 1 + params["lambda"] * vds
+    total = drive * inversion(x) * modulation
+    by_x = drive * rising * modulation
+
+    # Chain through the arcsinh scale
+    columns = np.stack([total, -by_x / slope, -by_x * x / n, -by_x * vds / slope, by_x * vbs / slope,
+                        drive * inversion(x) * vds], axis=1)
+    return columns / np.hypot(CURRENT_FLOOR, total + leak)[:, None]
+
+
 def fit(rows, kind, body, thermal_voltage, label="fit"):
     """Fit the equation to sweep rows (drain, gate, source, current into the drain)."""
     rows = np.asarray(rows, dtype=float)
@@ -123,13 +155,19 @@ def fit(rows, kind, body, thermal_voltage, label="fit"):
     diode = fit_junction(drain, source, measured, kind, body, thermal_voltage, label)
 
     # Fit the channel on the arcsinh scale, which is logarithmic in both signs
+    leak = junction(diode, kind, drain, body, thermal_voltage)
+
     def residual(x):
-        return scaled(current({**unpack(x), **diode}, kind, drain, gate, source, body, thermal_voltage)) - target
+        return scaled(channel(unpack(x), kind, drain, gate, source, body, thermal_voltage) + leak) - target
+
+    def jacobian(x):
+        return channel_jacobian(unpack(x), kind, drain, gate, source, body, thermal_voltage, leak)
 
     start = pack({"i_zero": 1e-7, "vth": 0.4, "n": 1.4, "eta": 0.0, "beta": 0.25, "lambda": 1.0})
     lower = pack(LOWER)
     upper = pack(UPPER)
-    result = least_squares(residual, start, bounds=(lower, upper), method="trf", x_scale="jac", max_nfev=2000)
+    result = least_squares(residual, start, jac=jacobian, bounds=(lower, upper), method="trf", x_scale="jac",
+                           ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, max_nfev=2000)
     if not result.success:
         raise FitError(f"{label}: least squares did not converge: {result.message}")
     params = {**unpack(result.x), **diode}

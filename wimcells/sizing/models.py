@@ -31,10 +31,18 @@ def write(path, corners, fits, unit, generator):
                   f"temp = {corner.temperature:g}",
                   f"vdd = {corner.vdd:g}"]
         for kind in KINDS:
-            values = ", ".join(f"{name} = {fits[(corner.name, kind)][name]:.6g}"
+            values = ", ".join(f"{name} = {real(fits[(corner.name, kind)][name])}"
                                for name in fit.PARAMETERS + ("rms_log_error", "max_log_error"))
             lines.append(f"{kind} = {{{values}}}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def real(value, digits=6):
+    """Return a number with `digits` significant digits that TOML reads as a float, never as an integer."""
+    text = f"{value:.{digits}g}"
+    if text.lstrip("-").isdigit():
+        text += ".0"
+    return text
 
 
 def load(path):

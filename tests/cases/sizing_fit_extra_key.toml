@@ -1,0 +1,10 @@
+# Test case: the base with an extra key, beta, in the nfet table
+[unit]
+length_nm = 350
+
+[[corner]]
+name = "tt_25"
+temp = 25
+vdd = 0.25
+nfet = {i_zero = 1.0e-09, vth = 0.402933, eta = 0.0001, lambda = 0.170701, beta = 0.292772}
+pfet = {i_zero = 1.10789e-09, i_junction = 0.0, m_junction = 1.0}

@@ -1,0 +1,12 @@
+# Test case: rise at tt_25 one printed step (0.001) away from the base, inside the tolerance of 0.0015
+default = 5
+
+[[code]]
+number = 0
+strength_ratio = 14.7512
+inside = ["ss_0"]
+rise = {tt_25 = 0.775, fs_0 = nan}
+fall = {tt_25 = 0.725, fs_0 = nan}
+
+[code.bypassed]
+st_not = {N0 = 0, P0 = 7}

@@ -19,7 +19,7 @@ You also need the sky130A kit at `$PDK_ROOT` and Python 3.11 or newer. The packa
 
 ## Setting up
 
-Build the cells and sign off `signoff/cells.toml` from the repository's root:
+Build the cells and sign off both configurations from the repository's root:
 
 ```sh
 python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make && make signoff
@@ -31,13 +31,20 @@ Once the virtual environment exists, run the tests:
 make test
 ```
 
-`make test` first runs `make sizing`, which takes about 9 minutes on 2 cores the first time.
+`make test` first runs `make sizing` and `make codes`. `make codes` extracts the `st_not` replica of every trim code and sweeps each one at every process into `build/codes/`, which takes about 4 minutes, and `tests/test_replicas.py` then fails when its picks differ from `sizing/codes.toml`. `doc/sizing.rst` gives the time of `make sizing`.
 
 `make` writes everything into `build/`. The schematics that Python writes go to `build/xschem/`, xschem's netlists to `build/spice/`, and Magic's scripts and layouts to `build/tcl/` and `build/mag/`.
 
 ## Sizing
 
-The finger counts and trim codes in `sizing/` come from the sizing solver in `wimcells/sizing/`. `make sizing` sweeps one unit finger of each type in ngspice at every corner, fits the subthreshold equation to the sweeps, searches the counts and the trim codes, and writes fresh copies into `build/sizing/`. The build reads the committed files and never writes them, and a test fails when they differ from the fresh copies. `doc/sizing.rst` explains the solver.
+The finger counts and trim codes in `sizing/` come from the sizing solver in `wimcells/sizing/`. It fits the subthreshold equation to ngspice sweeps of one unit finger of each type at every corner, and searches the counts and the trim codes. The 22 sweeps are committed in `sizing/sweeps/`.
+
+| target | what it does |
+|---|---|
+| `make sizing` | re-simulates the two sweeps at tt, 25 C and stops unless they agree with the committed ones, then fits the committed sweeps, searches and writes fresh copies of the tables into `build/sizing/` |
+| `make sizing-full` | runs all 22 sweeps, writes them into `build/sizing/sweeps/`, and fits and searches from them into `build/sizing/` |
+
+The build reads the committed files and never writes them. A test fails when the committed tables and the fresh copies differ by more than the tolerances in `doc/sizing.rst`, which also explains the solver. After a change to the sweeps, you copy `build/sizing/sweeps/*.txt` into `sizing/sweeps/` and the three tables into `sizing/`.
 
 ## Sign-off
 
@@ -45,33 +52,39 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` means that a 
 
 | configuration | what it signs off |
 |---|---|
-| `signoff/cells.toml` | the gates and blocks, each on its own bench |
-| `signoff/array8x8.toml` | the 8x8 tile |
+| `signoff/cells.toml` | the gates and blocks, each on its own bench, with a bench and a cell for each process |
+| `signoff/array8x8.toml` | the 8x8 tile, with a tile for each process |
 
-The limits of each configuration are in the file of the same name that ends in `.limits.toml`. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make sizing`, the tests and both configurations, and prints `signoff/pending`.
+Each process (tt, ss, ff, sf and fs) is signed off at its own corners, on the cells drawn at the trim code that the calibration picks there (`doc/trim.rst`). `doc/benches.rst` describes the benches of each process and how you run one.
+
+Both configurations are generated. `python -m wimcells.configs` writes them from its table of benches and rows, `sizing/codes.toml` and `sizing/trim.toml`, so you change that table and run the command rather than edit the files. `make` writes each bench's deck for every process into `build/benches/` from its template in `benches/`. The limits of each configuration are in the file of the same name that ends in `.limits.toml`.
+
+`make signoff` runs both configurations. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make codes`, `make sizing`, the tests and both configurations, and prints `signoff/pending`.
 
 ## Cells
 
-| cell | what it is |
-|---|---|
-| `st_not` | ST NOT, merged style, in which neighbouring fingers share a diffusion |
-| `st_not_nonmerged` | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
-| `st_nand2` | ST NAND2, merged style |
-| `st_nand2_nonmerged` | the same netlist as `st_nand2` in the non-merged style |
-| `keeper` | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high |
-| `write_driver` | the bitcell's write inverter, which drives its output from the data line only while the write line is high |
+The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 7, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 5 and 7. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
+
+| cell | codes | what it is |
+|---|---|---|
+| `st_not_code{K}` | 0 to 7 | ST NOT, merged style, in which neighbouring fingers share a diffusion |
+| `st_not_nonmerged_code{K}` | 0, 5, 7 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
+| `st_nand2_code{K}` | 0, 5, 7 | ST NAND2, merged style |
+| `st_nand2_nonmerged_code{K}` | 0, 5, 7 | the same netlist as `st_nand2` in the non-merged style |
+| `keeper_code{K}` | 0, 5, 7 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high |
+| `write_driver_code{K}` | 0, 5, 7 | the bitcell's write inverter, which drives its output from the data line only while the write line is high |
 
 ## Documents
 
 | page | what it tells you |
 |---|---|
-| `doc/st_not.rst` | the ST NOT, its layout, its bench and its signed-off levels |
-| `doc/st_nand2.rst` | the ST NAND2 and its layout |
-| `doc/clocked.rst` | the keeper and the write driver, and how their cuts are shielded |
-| `doc/benches.rst` | the `nand2` and `clocked` benches and their results |
+| `doc/st_not.rst` | the ST NOT, its cells at each code, its layout, its benches and its signed-off levels at each process |
+| `doc/st_nand2.rst` | the ST NAND2, its cells at each code, its layout and its signed-off levels at each process |
+| `doc/clocked.rst` | the keeper and the write driver, how their cuts are shielded, their cells at each code and their signed-off levels at each process |
+| `doc/benches.rst` | the benches of each process, how their decks are made and run, the `nand2` and `clocked` benches, and the sign-off results by process |
 | `doc/latch.rst` | whether one trim code keeps the bitcell's latch working at every corner |
 | `doc/sizing.rst` | the sizing solver, the chosen counts and where one set of counts falls short |
-| `doc/trim.rst` | the trim codes and the corners that they cannot cover |
+| `doc/trim.rst` | the trim codes, the code of each process, the cells at a code, the corners that the codes cannot cover and how a die is calibrated |
 | `doc/array8x8.rst` | the rules that the 8x8 tile and its benches must keep, before it is drawn |
 | `doc/design_review.rst` | the findings of the reviews of the plan and what covers each |
 | `doc/study_trim_range.rst` | how far the trim range reaches on one ST NOT |
@@ -82,8 +95,8 @@ The limits of each configuration are in the file of the same name that ends in `
 | folder | contents |
 |---|---|
 | `wimcells/` | the Python package, with the primitives and the cell generators |
-| `sizing/` | the fit, finger counts and trim codes that `make sizing` writes and the cell generators read |
-| `benches/` | the benches that `signoff` runs |
+| `sizing/` | the fit, finger counts and trim codes of the sizing solver, and the code of each process with the replica sweeps it comes from, which the build reads |
+| `benches/` | the bench templates, from which `make` writes each process's decks into `build/benches/` |
 | `signoff/` | sign-off configurations, their limits and the pending list |
 | `tests/` | unit tests for pytest, with their inputs in `tests/cases/` |
 | `studies/` | studies that CI does not run |
