@@ -118,14 +118,14 @@ def test_solved_middle_nodes_move_with_the_code(monkeypatch, tmp_path, capsys):
     assert values[6]["xn_input_low_solved_v"] != values[0]["xn_input_low_solved_v"]
 
 
-def test_default_code_solves_the_drawn_counts(tmp_path):
+def test_default_code_solves_the_drawn_counts():
     # Code 5 is the drawn one, so its counts give the solver's own answer
     trim = codes.load(ROOT / "sizing" / "trim.toml")
     for voltage in (0.0, 0.25):
         drawn = middle_solver.solve(ROOT / "sizing" / "fit.toml", ROOT / "sizing" / "fingers.toml", "tt_25",
                                     voltage, 0.25)
         coded = middle.solver_at_code(ROOT / "sizing" / "fit.toml", ROOT / "sizing" / "fingers.toml",
-                                      ROOT / "sizing" / "trim.toml", trim["default"], "tt_25", tmp_path)
+                                      ROOT / "sizing" / "trim.toml", trim["default"], "tt_25")
         assert coded(voltage, 0.25) == drawn
 
 
@@ -145,9 +145,11 @@ def test_missing_code_fails(monkeypatch, tmp_path):
         middle.main(committed(6)[:-2])
 
 
-def test_garbled_count_fails():
-    with pytest.raises(middle.MiddleBenchError, match="whole number"):
-        middle.finger_text({"st_not": {"N0": {"parallel": True}}})
+def test_garbled_count_fails(tmp_path):
+    path = tmp_path / "fingers.toml"
+    path.write_text((ROOT / "sizing" / "fingers.toml").read_text().replace("N0 = {parallel = 3", "N0 = {parallel = true"))
+    with pytest.raises(codes.CodeError, match="whole number"):
+        middle.solver_at_code(ROOT / "sizing" / "fit.toml", path, ROOT / "sizing" / "trim.toml", 6, "tt_25")
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: with held rail inputs the middle nodes cannot see a 2x error "

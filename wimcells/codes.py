@@ -113,6 +113,13 @@ def at_code(fingers_table, trim_table, number):
         if not isinstance(groups, dict):
             raise CodeError(f"cell {cell} of the finger table is not a table of groups")
 
+        # Check every count of the finger table
+        for name, group in groups.items():
+            if not isinstance(group, dict):
+                raise CodeError(f"{cell}.{name} of the finger table is not a table of counts")
+            for field, value in group.items():
+                count(value, f"{cell}.{name} {field}")
+
         # Check that the finger table is drawn at the default code
         for name, value in changes(default, "bypassed", cell, groups).items():
             drawn = groups[name].get("bypassed", 0)

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 from wimcells import codes, fingers
@@ -68,34 +67,10 @@ def compare(point, solver):
     return rows, gap
 
 
-def finger_text(table):
-    """Return a finger table as the TOML text of a finger file."""
-    lines = []
-    for name, entries in table.items():
-        lines.append(f"[{name}]")
-        for key, value in entries.items():
-            counts = value if isinstance(value, dict) else {key: value}
-            for field, count in counts.items():
-                if not isinstance(count, int) or isinstance(count, bool):
-                    raise MiddleBenchError(f"[{name}] {key}: {field} = {count!r} is not a whole number")
-            if isinstance(value, dict):
-                lines.append(f"{key} = {{{', '.join(f'{field} = {count}' for field, count in value.items())}}}")
-            else:
-                lines.append(f"{key} = {value}")
-        lines.append("")
-    return "\n".join(lines)
-
-
-def solver_at_code(fit_path, fingers_path, trim_path, code, corner, folder):
-    """Return a solver of st_not at one trim code, as `compare` takes it.
-
-    The sizing solver reads its counts from a finger file, so the counts at
-    the code are written into a file in `folder` first.
-    """
+def solver_at_code(fit_path, fingers_path, trim_path, code, corner):
+    """Return a solver of st_not at one trim code, as `compare` takes it."""
     table = codes.at_code(fingers.load(fingers_path), codes.load(trim_path), code)
-    path = Path(folder) / f"fingers_code{code}.toml"
-    path.write_text(finger_text(table))
-    return lambda voltage, supply: solve(fit_path, path, corner, voltage, supply)
+    return lambda voltage, supply: solve(fit_path, table, corner, voltage, supply)
 
 
 def main(argv=None):
@@ -113,9 +88,7 @@ def main(argv=None):
         return 1
     try:
         point = read_point(Path(os.environ.get("SIGNOFF_DIR", ".")) / args.point)
-        with tempfile.TemporaryDirectory(prefix="middle_") as folder:
-            solver = solver_at_code(args.fit, args.fingers, args.trim, args.code, corner, folder)
-            rows, gap = compare(point, solver)
+        rows, gap = compare(point, solver_at_code(args.fit, args.fingers, args.trim, args.code, corner))
     except (MiddleBenchError, MiddleError, ModelError, FingersError, SolveError, codes.CodeError) as error:
         print(f"middle: {error}", file=sys.stderr)
         return 1

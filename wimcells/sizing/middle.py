@@ -46,13 +46,18 @@ def active_counts(table, cell="st_not"):
     return result
 
 
-def solve(fit_path, fingers_path, corner_name, input_voltage, supply):
-    """Return the solved voltages of Y, XN and XP of st_not at a held input."""
+def solve(fit_path, finger_counts, corner_name, input_voltage, supply):
+    """Return the solved voltages of Y, XN and XP of st_not at a held input.
+
+    `finger_counts` is a finger file, or a finger table as
+    ``wimcells.fingers.load`` and ``wimcells.codes.at_code`` return it.
+    """
     corners, fits, _ = models.load(fit_path)
     chosen = [corner for corner in corners if corner.name == corner_name]
     if not chosen:
         raise MiddleError(f"{fit_path}: no fit for corner {corner_name!r}")
-    counts = active_counts(fingers.load(fingers_path))
+    table = finger_counts if isinstance(finger_counts, dict) else fingers.load(finger_counts)
+    counts = active_counts(table)
     table, thermal, _ = models.batch(chosen, fits)
     supply = np.array([supply])
     slots = {name: counts[name] for name in PFET_GROUPS}
