@@ -490,9 +490,12 @@ figure and row ends in the process, written ``P`` in the table.
 Results
 -------
 
-The results come from the sign-off run of commit 7772608, ``signoff run
-signoff/cells.toml`` on the files of that commit, on the extracted netlists.
-It took 8 min 37 s on 4 cores. The levels of each cell are on its own page
+The results come from the sign-off step of the CI run of commit e68d0f5
+(``doc/ci_budget.rst``), ``signoff run signoff/cells.toml`` on the extracted
+netlists, which ended ``SIGNOFF OPEN``. The earlier sign-off run of commit
+7772608, which the cell pages cite, gave the same figure for every level
+row. Only two ``middle_node`` figures moved in their fifth digit, after the
+fit changed in e68d0f5. The levels of each cell are on its own page
 (``doc/st_not.rst``, ``doc/st_nand2.rst`` and ``doc/clocked.rst``).
 
 .. list-table:: Rows of the drawn cells by process
@@ -544,7 +547,7 @@ listed in ``signoff/pending``.
      - 0.040671 VDD at 0 C
      - met at both corners
    * - fs
-     - 0.033637 VDD at 50 C
+     - 0.033654 VDD at 50 C
      - missed at both corners
 
 ``doc/st_not.rst`` describes what the pair does where it misses.
@@ -561,9 +564,6 @@ The same run reports these items as well.
   codes. ``make codes`` sweeps them as the tile's replicas
   (``doc/trim.rst``).
 * Mismatch was not simulated.
-* The run ended ``SIGNOFF FAIL`` because the pending list of commit 7772608
-  still held the row ``cells:spec:nand2_*``, under which nothing failed any
-  more. Commit cebbfa6 removed that row.
 
 Known problems
 --------------
