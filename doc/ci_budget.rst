@@ -63,6 +63,11 @@ machine at the same time.
      - 1813 s
      - 60 min
 
+The same script on all 8 cores of the machine, on a clean clone of commit
+531452e with the machine's environment, ended ``CI PASS`` after 1001 s. Its
+sign-off step took 222 s, and every row, figure, pick and sizing table came
+out the same as in the run on 2 cores.
+
 The sign-off of the cells takes the largest share, and it is 4 minutes over
 its plan. The ``nand2_nonmerged`` bench takes most of it, at up to 2 minutes
 of one core for each corner. The unit-finger sweeps that ``make sizing`` no
