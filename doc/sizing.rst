@@ -828,9 +828,10 @@ every cell.
 finger table at a code, with the strapped spares as active parallel
 fingers. It stops on an unknown code, a code that would bypass every series
 finger of a group or strap more spares than the group has, a trim table
-that leaves out a cell, and a finger table that is not drawn at the default
-code. ``tests/test_codes.py`` checks it on a small table worked out by hand
-and on the committed files.
+that leaves out a cell, a count that is not a whole number, and a finger
+table that is not drawn at the default code. ``tests/test_codes.py`` checks
+it on a small table whose counts at a code the test writes out, and on the
+committed files.
 
 The rule moves ``st_nand2`` less than ``st_not`` in its pull-up, because its
 groups are longer: at code 0 its P0A keeps 5 of 12 series fingers where

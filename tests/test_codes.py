@@ -31,8 +31,8 @@ def active(group):
     return group["series"] - group.get("bypassed", 0)
 
 
-def test_small_table_at_a_code_by_hand():
-    # Check code 0 against counts worked out by hand
+def test_small_table_at_a_code():
+    # Check code 0 against counts written out here
     table, trim = small_tables()
     print("applying code 0 to a small table")
     at = codes.at_code(table, trim, 0)

@@ -155,7 +155,7 @@ def test_deck_renames_only_the_cell():
 def test_deck_keeps_parameters_and_control_lines():
     deck = configs.deck(CASES / "bench_parameters.sp", configs.cells_at(3), "title").splitlines()
     assert "Xst_not_drive in a VDD VSS st_not_code3" in deck
-    assert "xdut a y VDD VSS st_nand2_code3 m=1" in deck
+    assert "xdut a y VDD VSS st_nand2_code3 vdd_level={vdd}" in deck
     assert "xdut_probe not an instance inside the control block" in deck
 
 
