@@ -61,7 +61,7 @@ def channels(devices):
 
 @pytest.mark.parametrize("cell", DRAWN)
 def test_only_metal_changes_between_codes(table, trim, cell):
-    numbers = build.code_numbers(trim)
+    numbers = codes.numbers(trim)
     reference = front_end(DRAWN[cell](table, trim, numbers[0]))
     for number in numbers[1:]:
         print(f"{cell}: code {number} against code {numbers[0]}")
@@ -71,7 +71,7 @@ def test_only_metal_changes_between_codes(table, trim, cell):
 @pytest.mark.parametrize("cell", DRAWN)
 def test_cell_at_code_has_the_devices_of_the_code(table, trim, cell):
     # Compare with the same cell drawn from the finger table of that code
-    for number in build.code_numbers(trim):
+    for number in codes.numbers(trim):
         drawn = DRAWN[cell](table, trim, number)
         plain = PLAIN[cell](codes.at_code(table, trim, number))
         print(f"{cell}: code {number}, {len(drawn.fingers)} fingers")
@@ -110,7 +110,7 @@ def test_plan_draws_replicas_at_every_code(trim):
     carried = {"tt": 6, "ss": 3, "ff": 7, "sf": 0, "fs": 7}
     names = build.names(trim, carried)
     print(f"{len(names)} cells")
-    assert [n for n in names if n.startswith("st_not_code")] == [f"st_not_code{k}" for k in build.code_numbers(trim)]
+    assert [n for n in names if n.startswith("st_not_code")] == [f"st_not_code{k}" for k in codes.numbers(trim)]
     for cell in ("st_not_nonmerged", "st_nand2", "st_nand2_nonmerged", "keeper", "write_driver"):
         assert [n for n in names if n.rsplit("_code", 1)[0] == cell] == [f"{cell}_code{k}" for k in (0, 3, 6, 7)]
 

@@ -173,3 +173,19 @@ def test_committed_trim_without_a_cell_fails():
     del trim["code"][0]["bypassed"]["st_nand2"]
     with pytest.raises(CodeError, match="cell st_nand2"):
         codes.at_code(COMMITTED_FINGERS, trim, 0)
+
+
+@pytest.mark.parametrize("trim, message", [
+    ({}, "has no \\[\\[code\\]\\] entries"),
+    ({"code": []}, "has no \\[\\[code\\]\\] entries"),
+    ({"code": [{"number": 1}, {"number": 1}]}, "appears twice"),
+    ({"code": [{"number": "one"}]}, "whole number"),
+    ({"code": ["one"]}, "whole number"),
+])
+def test_garbled_code_numbers_stop(trim, message):
+    with pytest.raises(codes.CodeError, match=message):
+        codes.numbers(trim)
+
+
+def test_code_numbers_come_lowest_first():
+    assert codes.numbers({"code": [{"number": 2}, {"number": 0}, {"number": 1}]}) == [0, 1, 2]

@@ -21,22 +21,13 @@ CARRIED = [
 REPLICA = CARRIED[0]
 
 
-def code_numbers(trim):
-    """Return every code number of a trim table, lowest first."""
-    entries = trim.get("code") if isinstance(trim, dict) else None
-    if not isinstance(entries, list) or not entries:
-        raise codes.CodeError("the trim table has no [[code]] entries")
-    return sorted(codes.count(entry.get("number") if isinstance(entry, dict) else None, "a code's number")
-                  for entry in entries)
-
-
 def plan(trim, carried):
     """Return (base, builder, code) of every cell to draw, in build order.
 
     The replica cell is drawn at every code of the trim table, and every
     other cell at each code that some process carries.
     """
-    numbers = code_numbers(trim)
+    numbers = codes.numbers(trim)
     missing = sorted(set(carried.values()) - set(numbers))
     if missing:
         raise codes.CodeError(f"the codes file carries codes {missing}, which the trim table lacks")
@@ -72,7 +63,7 @@ def main(argv=None):
         print(f"wimcells.build: {error}", file=sys.stderr)
         return 2
     if args.list:
-        print(" ".join(f"{base}_code{number}" for base, _, number in cells))
+        print(" ".join(names(trim, codes.carried(args.codes))))
         return 0
 
     # Write each cell's views

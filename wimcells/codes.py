@@ -54,6 +54,22 @@ def count(value, where):
     return value
 
 
+def numbers(trim_table, where="the trim table"):
+    """Return the code numbers of a trim table, lowest first.
+
+    The table must have [[code]] entries, each a table with a whole-number
+    `number`, and no number may appear twice.
+    """
+    entries = trim_table.get("code") if isinstance(trim_table, dict) else None
+    if not isinstance(entries, list) or not entries:
+        raise CodeError(f"{where} has no [[code]] entries")
+    found = sorted(count(entry.get("number") if isinstance(entry, dict) else None, f"{where}: a code's number")
+                   for entry in entries)
+    if len(set(found)) != len(found):
+        raise CodeError(f"{where}: a code number appears twice")
+    return found
+
+
 def find(trim_table, number):
     """Return the [[code]] entry of one code number."""
     if not isinstance(trim_table, dict) or not isinstance(trim_table.get("code"), list):

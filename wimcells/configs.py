@@ -254,17 +254,9 @@ def split(name, corners, path):
 def trim_codes(path):
     """Return the code numbers of a trim table, lowest first."""
     try:
-        table = codes.load(path)
-        entries = table.get("code")
-        if not isinstance(entries, list) or not entries:
-            raise ConfigError(f"{path}: no [[code]] entries")
-        numbers = sorted(codes.count(entry.get("number") if isinstance(entry, dict) else None,
-                                     f"{path}: a code's number") for entry in entries)
+        return codes.numbers(codes.load(path), str(path))
     except codes.CodeError as error:
         raise ConfigError(str(error)) from None
-    if len(set(numbers)) != len(numbers):
-        raise ConfigError(f"{path}: a code number appears twice")
-    return numbers
 
 
 def carried(path, lock, numbers):

@@ -43,18 +43,13 @@ def name(code):
 def trim_codes(path):
     """Return the code numbers of a trim table, lowest first."""
     try:
-        table = codes.load(path)
-        entries = table.get("code")
-        if not isinstance(entries, list) or not entries:
-            raise codes.CodeError(f"{path}: the trim table has no [[code]] entries")
-        numbers = sorted(codes.count(entry.get("number"), f"{path}: a code's number")
-                         for entry in entries if isinstance(entry, dict))
+        numbers = codes.numbers(codes.load(path), str(path))
     except codes.CodeError as error:
         raise ReplicaError(str(error)) from None
 
     # Require codes 0 to N-1, which is what the calibration reads
-    if numbers != list(range(len(entries))):
-        raise ReplicaError(f"{path}: the codes must be 0 to {len(entries) - 1}, got {numbers}")
+    if numbers != list(range(len(numbers))):
+        raise ReplicaError(f"{path}: the codes must be 0 to {len(numbers) - 1}, got {numbers}")
     return numbers
 
 

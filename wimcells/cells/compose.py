@@ -204,7 +204,7 @@ def _code_rows(cell, groups, style, trim, code):
     the same diffusion and poly. Returns {code: {kind: islands}}.
     """
     reference = [replace(g, bypassed=0) for g in groups]
-    numbers = sorted(codes.count(entry.get("number"), "a code's number") for entry in trim.get("code", []))
+    numbers = codes.numbers(trim)
     if code not in numbers:
         raise codes.CodeError(f"{cell.name}: no code {code!r} in the trim table, which has codes {numbers}")
     rows = {number: {} for number in numbers}
@@ -231,8 +231,7 @@ def _slots(needed, ports):
     """Return one track list for every code: each net that some code needs, in a fixed order."""
     port_names = [p for p, _ in ports]
     union = set().union(*needed)
-    order = [n for n in port_names if n in union] + sorted(n for n in union if n not in port_names)
-    return order
+    return [n for n in port_names if n in union] + sorted(n for n in union if n not in port_names)
 
 
 def compose(cell, table, style, trim=None, code=None):
