@@ -94,3 +94,19 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# Run the latch study outside CI (doc/latch.rst)
+# Each kind writes studies/latch/KIND.csv and remakes doc/latch_table.rst.
+# latch-study runs the three kinds one after another, because each one
+# already keeps LATCH_WORKERS ngspice runs going.
+LATCH_WORKERS ?= 2
+LATCH_RUN = OMP_NUM_THREADS=1 $(PYTHON) studies/latch/run.py
+.PHONY: latch-study latch-process latch-bracket latch-mismatch latch-table
+latch-study:
+	$(LATCH_RUN) process --workers $(LATCH_WORKERS)
+	$(LATCH_RUN) bracket --workers $(LATCH_WORKERS)
+	$(LATCH_RUN) mismatch --workers $(LATCH_WORKERS)
+latch-process latch-bracket latch-mismatch: latch-%:
+	$(LATCH_RUN) $* --workers $(LATCH_WORKERS)
+latch-table:
+	$(PYTHON) studies/latch/run.py table

@@ -10,7 +10,7 @@ load each cell under test, and only the supplies and the edge sources are
 ideal.
 
 Every die carries one trim code, the one that the calibration picks from its
-replicas (``doc/trim.rst``). Each process is therefore signed off on its own
+replicas (Trim codes, The code of each process). Each process is therefore signed off on its own
 cells, drawn at its code, at its own corners only.
 
 Benches and processes
@@ -28,22 +28,22 @@ Benches and processes
      - ``benches/not.sp``
      - ``st_not``
      - ``not_low``, ``not_high``
-     - ``doc/st_not.rst``
+     - Schmitt-trigger NOT
    * - ``not_nonmerged``
      - ``benches/not_nonmerged.sp``
      - ``st_not_nonmerged``
      - ``not_nonmerged_low``, ``not_nonmerged_high``
-     - ``doc/st_not.rst``
+     - Schmitt-trigger NOT
    * - ``middle``
      - ``benches/middle.sp``
      - ``st_not``
      - ``middle_node`` (stretch)
-     - ``doc/st_not.rst``
+     - Schmitt-trigger NOT
    * - ``pair``
      - ``benches/pair.sp``
      - ``st_not``
      - ``pair_resolves_and_holds`` (stretch)
-     - ``doc/st_not.rst``
+     - Schmitt-trigger NOT
    * - ``nand2``
      - ``benches/nand2.sp``
      - ``st_nand2``
@@ -72,16 +72,16 @@ added, on the cells of that process and at that process's corners only.
      - Corners
      - Benches
    * - tt
-     - 7
+     - 5
      - ``tt_25``, ``tt_0``, ``tt_50``
      - ``not_tt``, ``not_nonmerged_tt``, ``middle_tt``, ``pair_tt``,
        ``nand2_tt``, ``nand2_nonmerged_tt``, ``clocked_tt``
    * - ss
-     - 5
+     - 4
      - ``ss_0``, ``ss_50``
      - the same names ending in ``_ss``
    * - ff
-     - 7
+     - 6
      - ``ff_0``, ``ff_50``
      - the same names ending in ``_ff``
    * - sf
@@ -89,7 +89,7 @@ added, on the cells of that process and at that process's corners only.
      - ``sf_0``, ``sf_50``
      - the same names ending in ``_sf``
    * - fs
-     - 7, the nearest code
+     - 6, the nearest code
      - ``fs_0``, ``fs_50``
      - the same names ending in ``_fs``
 
@@ -97,14 +97,14 @@ The rows carry the process in the same way. The row ``nand2_low_fs`` judges
 the figure ``nand2_fs.low_max``, and the project's row
 ``keeper_fought_low_fs`` judges ``clocked_fs.keeper_fought_low_max``. Each
 row names its cell through the ``[vars]`` of the configuration, so
-``$st_nand2_at_fs`` stands for ``st_nand2_code7``. The rows ``not_low``,
+``$st_nand2_at_fs`` stands for ``st_nand2_code6``. The rows ``not_low``,
 ``not_high``, ``nand2_low``, ``nand2_high`` and ``middle_node`` of every
 process are in the locked limits file, ``signoff/cells.limits.toml``, and
 the project adds the others.
 
-Processes with the same code share one drawn cell. The benches ``nand2_tt``,
-``nand2_ff`` and ``nand2_fs`` therefore run the same ``st_nand2_code7`` at
-the corners of three processes.
+Processes with the same code share one drawn cell. The benches ``nand2_ff``
+and ``nand2_fs`` therefore run the same ``st_nand2_code6`` at the corners of
+two processes.
 
 Decks and configurations
 ------------------------
@@ -114,7 +114,7 @@ The templates in ``benches/`` name the plain cells, such as ``st_not`` and
 writes one deck for each bench and process into ``build/benches/``, such as
 ``build/benches/nand2_fs.sp``. A deck is its template with the cell of every
 instance line renamed to the process's cell (``st_nand2`` becomes
-``st_nand2_code7`` in ``nand2_fs.sp``), and its first line says so. Nothing
+``st_nand2_code6`` in ``nand2_fs.sp``), and its first line says so. Nothing
 else in the template changes.
 
 The command stops, naming the template and the line, when an instance names
@@ -159,11 +159,8 @@ post script's output in a folder of its own.
 
 The ``nand2`` and ``nand2_nonmerged`` benches simulate 195.1 ms in steps of
 at most 20 us, and the ``clocked`` bench simulates 33.2 ms in steps of at
-most 10 us. In the sign-off run of commit 7772608 one corner took 33 to 65 s
-for ``nand2``, 44 to 109 s for ``nand2_nonmerged`` and 32 to 46 s for
-``clocked``, and under 9 s for each of the other benches, including the post
-script. These times are read from the times of the files in the run's
-folders, on a machine that ran other jobs at the same time.
+most 10 us. These two are the longest benches. The time of each bench on
+the present cells has not been recorded.
 
 The post script
 ---------------
@@ -180,6 +177,9 @@ The ``nand2`` and ``clocked`` benches sample twice 1 ms apart
 (``--settle 1m``), not 20 us apart as the ``not`` bench does. A slow rise
 through a pfet stack moves by less than 1 % in 20 us long before it has
 settled, so only the wider gap catches a hold that is too short.
+
+Each bench runs 0.1 ms past its last sample. The post script takes a sample
+time that misses the waveform's end by rounding alone as that end.
 
 The option ``--prefix NAME`` puts ``NAME_`` before every printed figure, so
 that one bench can print several groups. The script refuses a prefix that is
@@ -333,6 +333,12 @@ state, just before the next edge starts.
 At the change from AB = 10 to 01 and back, both inputs move at once and pass
 through a short state in between, because their driver chains differ.
 
+The states hold 15 ms because the single-code sign-off run at commit 970eede
+found the non-merged bench's output still moving at the end of a 10 ms state
+at sf, 0 C. How long the outputs of the present cells take to settle has not
+been read from the waveforms. The 1 ms settle check fails a run whose output
+still moves rather than printing an unsettled level.
+
 Every gate output is in the expectation. ``high`` stays 1, ``a`` and ``b``
 follow A and B, ``a1`` and ``b1`` are their inverses, and ``z1`` and ``z2``
 are the inverse of ``y``.
@@ -433,11 +439,10 @@ Sequence
 
 The edge holds low for 3 ms, rises, holds high for 15 ms, falls and holds
 low for 15 ms. The post script samples at 3, 18.05 and 33.1 ms, at the end of
-each hold, and again 1 ms earlier. In the waveforms of the sign-off run of
-commit 7772608, every data driver came within 1 % of VDD of its settled
-level within 0.77 ms of an edge, at every corner (ss, 0 C and sf, 0 C are
-the slowest). Each disabled copy therefore meets each data value for at
-least 14 ms, and one of the two values drives against the held value.
+each hold, and again 1 ms earlier. Each disabled copy meets each data value
+for one hold, and one of the two values drives against the held value. How
+long the data drivers of the present cells take to settle after an edge has
+not been read from the waveforms.
 
 Figures
 ~~~~~~~
@@ -490,13 +495,11 @@ figure and row ends in the process, written ``P`` in the table.
 Results
 -------
 
-The results come from the sign-off step of the CI run of commit e68d0f5
-(``doc/ci_budget.rst``), ``signoff run signoff/cells.toml`` on the extracted
-netlists, which ended ``SIGNOFF OPEN``. The earlier sign-off run of commit
-7772608, which the cell pages cite, gave the same figure for every level
-row. Only two ``middle_node`` figures moved in their fifth digit, after the
-fit changed in e68d0f5. The levels of each cell are on its own page
-(``doc/st_not.rst``, ``doc/st_nand2.rst`` and ``doc/clocked.rst``).
+The results come from ``signoff run signoff/cells.toml`` on the extracted
+netlists, run on the working tree of the commit that adds them. The run
+ended with the verdict FAIL. The levels of each cell are on its own page
+(Schmitt-trigger NOT, Schmitt-trigger NAND2 and Keeper and write driver,
+each under Signed-off levels).
 
 .. list-table:: Rows of the drawn cells by process
    :header-rows: 1
@@ -504,29 +507,30 @@ fit changed in e68d0f5. The levels of each cell are on its own page
    * - Process
      - Rows met
      - Rows that fail
-   * - tt
+   * - tt, code 5
      - all 16
      - none
-   * - ss
+   * - ss, code 4
+     - 13 of 16
+     - ``nand2_low_ss``, ``nand2_nonmerged_low_ss`` and
+       ``write_driver_low_ss``, all at ss, 0 C
+   * - ff, code 6
      - all 16
      - none
-   * - ff
+   * - sf, code 0
      - all 16
      - none
-   * - sf
-     - all 16
-     - none
-   * - fs
-     - 12 of 16
-     - ``write_driver_fought_low_fs``, ``write_driver_fought_high_fs``,
-       ``keeper_fought_low_fs`` and ``keeper_fought_high_fs``, all at
-       fs, 50 C
+   * - fs, code 6
+     - 15 of 16
+     - ``keeper_fought_low_fs``, at fs, 50 C
 
 The 16 rows of each process are the low and high rows of the ``not``,
 ``not_nonmerged``, ``nand2`` and ``nand2_nonmerged`` benches and the eight
-rows of the ``clocked`` bench. Every ``not``, ``nand2``, non-merged and
-enabled clocked row is met at every process. The four failing rows are
-listed in ``signoff/pending``.
+rows of the ``clocked`` bench. Every ``not`` and ``not_nonmerged`` row and
+every high row is met at every process. The four failing rows are listed in
+``signoff/pending``.
+
+Figures in bold miss their row.
 
 .. list-table:: Stretch rows by process
    :header-rows: 1
@@ -534,23 +538,21 @@ listed in ``signoff/pending``.
    * - Process
      - ``middle_node``, largest gap (at most 0.05 VDD)
      - ``pair_resolves_and_holds``
-   * - tt
-     - 0.01161 VDD at 50 C
+   * - tt, code 5
+     - 0.01935 VDD at 50 C, met at all three corners
      - met at all three corners
-   * - ss
-     - 0.040486 VDD at 0 C
+   * - ss, code 4
+     - **0.314088** VDD at 0 C, missed at both corners
      - missed at 0 C, met at 50 C
-   * - ff
-     - 0.003373 VDD at 0 C
+   * - ff, code 6
+     - 0.00445 VDD at 50 C, met at both corners
      - met at both corners
-   * - sf
-     - 0.040671 VDD at 0 C
+   * - sf, code 0
+     - **0.064817** VDD at 0 C, missed at 0 C, met at 50 C
      - met at both corners
-   * - fs
-     - 0.033654 VDD at 50 C
+   * - fs, code 6
+     - **0.056129** VDD at 50 C, missed at 50 C, met at 0 C
      - missed at both corners
-
-``doc/st_not.rst`` describes what the pair does where it misses.
 
 The same run reports these items as well.
 
@@ -559,56 +561,66 @@ The same run reports these items as well.
   their benches do not exist. ``signoff/pending`` lists them. The stretch
   rows ``hold_margin``, ``write_margin`` and ``bitcell_area`` are not
   measured for the same reason.
-* ``st_not_code1`` to ``st_not_code4`` and ``st_not_code6`` pass DRC, LVS and
-  extraction, but no bench runs them, because no process carries their
-  codes. ``make codes`` sweeps them as the tile's replicas
-  (``doc/trim.rst``).
+* ``st_not_code1`` to ``st_not_code3`` pass DRC, LVS and extraction, but no
+  bench runs them, because no process carries their codes. ``make codes``
+  sweeps them as the tile's replicas (Trim codes, The code of each process).
 * Mismatch was not simulated.
+* The run read a pending list that still held the row
+  ``write_driver_fought_*_fs``, and it failed that row because nothing
+  failed under it. ``signoff/pending`` no longer holds it.
 
 Known problems
 --------------
 
-At fs the four fought rows fail at 50 C and are met at 0 C. In the waveforms
-of the run above, the failures come from the copies whose output an
-``st_not`` holds at 1. The held node itself gives the lowest high level of
-each fought group, and its ``st_not`` load gives the highest low level,
-because a held 1 that sags this close to code 7's switching points at fs
-(``doc/trim.rst``) leaves the load's output between the rails. The held 1
-sags most while the data input is 0, the value that agrees with it, and
-less while the data input drives against it. The copies held at 0 stay at
-0.069 VDD or below. Why the agreeing data value is the worse one has not
-been analysed yet.
+The four rows that fail are listed in ``signoff/pending``. The table gives
+each figure at both corners of its process. Why each row fails has not been
+analysed, and which output of each group gives the failing figure has not
+been read from the waveforms of this run.
 
-At fs the low level of ``st_nand2`` no longer fails. In the earlier
-single-code runs of the ``nand2`` bench at commit f065331, with every cell
-at code 5, the two series nfets of its pull-down lost to the off pfets, and
-the low level reached 0.729 VDD at fs, 0 C. Code 7, which fs carries,
-keeps every series finger of the pull-up groups and straps the spares into
-the pull-down groups (``doc/st_nand2.rst``), and every ``nand2`` and
-``nand2_nonmerged`` row at fs is met.
+.. list-table:: Rows that fail, shares of VDD
+   :header-rows: 1
 
-The states of the ``nand2`` benches hold 15 ms, since the earlier
-single-code sign-off run at commit 970eede found the non-merged bench's
-output still moving at the end of a 10 ms state at sf, 0 C. In the waveforms of the run above, the slowest
-output is ``y`` of the non-merged bench at sf, 0 C, which came within 1 % of
-VDD of its settled level 6.9 ms after the change from AB = 11 to 01. The
-1 ms settle check fails a run whose output still moves rather than printing
-an unsettled level.
+   * - Row
+     - Limit
+     - At 0 C
+     - At 50 C
+   * - ``nand2_low_ss``
+     - at most 0.25
+     - **0.340835**
+     - 0.074017
+   * - ``nand2_nonmerged_low_ss``
+     - at most 0.25
+     - **0.346582**
+     - 0.11593
+   * - ``write_driver_low_ss``
+     - at most 0.25
+     - **0.349251**
+     - 0.084811
+   * - ``keeper_fought_low_fs``
+     - at most 0.25
+     - 0.14127
+     - **0.452761**
 
-Each bench runs 0.1 ms past its last sample. The post script takes a sample
-time that misses the waveform's end by rounding alone as that end.
+At ss all three fail at 0 C and are met at 50 C. At fs the keeper's fought
+low row fails at 50 C and is met at 0 C. Both fought rows of the write driver
+at fs are met on the present cells.
+
+The stretch rows miss in two ways. The ``middle_node`` gap passes 0.05 VDD
+at both ss corners, at sf, 0 C and at fs, 50 C. The ``pair`` bench misses its
+hold at ss, 0 C and at both fs corners. What the pair does at those corners
+has not been read from the waveforms of this run.
 
 How the figures were checked
 ----------------------------
 
-``tests/test_nand2_bench.py`` runs the ``nand2`` template with the tt cells
-at code 7 on their schematic netlists at tt, 25 C, checks that ``a`` and
+``tests/test_nand2_bench.py`` runs the ``nand2`` template with the cells of
+tt's code, 5, on their schematic netlists at tt, 25 C, checks that ``a`` and
 ``b`` follow the 13 states, and compares its figures with the operating
 points of the same gates at each of the four input states.
 ``tests/test_clocked_bench.py`` does the same for the four groups of the
 ``clocked`` bench with the edge held at each rail. Both compare the figures
 within 0.005 VDD, so a swapped expectation, a swapped edge or a factor of two
-in a level would show. Each takes about a minute. Both files also check the
+in a level would show. Both files also check the
 post expectations of ``signoff/cells.toml`` against a hand model of the
 gates, and that every gate output of the clocked bench is expected.
 

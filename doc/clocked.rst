@@ -13,45 +13,64 @@ between devices.
 Circuit
 -------
 
-Both cells have the ST inverter of ``doc/st_not.rst`` from A to Y, with one
-change. Its pull-down ends on the net CN instead of VSS, and its pull-up
-ends on the net CP instead of VDD.
+Both cells have the ST inverter of the Schmitt-trigger NOT page (Circuit)
+from A to Y, with one change. Its pull-down ends on the net CN instead of
+VSS, and its pull-up ends on the net CP instead of VDD. A cut joins CN to
+VSS and another joins CP to VDD.
 
-* The nfet cut NC joins CN to VSS.
-* The pfet cut is a shielded pair. PC1 runs from VDD to the middle net CM,
-  and PC2 from CM to CP.
-* The shunt pfet PS runs from CM to VSS. While the pair is off it pulls CM
-  towards VSS, so that what leaks through PC1 goes to ground and not through
-  PC2 into the stored node. A single off pfet would let a stored 0 leak
-  away at fs.
+The pfet cut of both cells is a shielded pair. PC1 runs from VDD to the
+middle net CM, PC2 runs from CM to CP, and the shunt PS runs from CM to VSS.
+While the pair is off, PS pulls CM towards VSS, so that what leaks through
+PC1 goes to ground and not through PC2 into the stored node. A single off
+pfet would let a stored 0 leak away at fs.
 
-The two cells differ only in the lines that gate the cuts and the shunt.
+The nfet cut of the write driver is the mirror image of that pair. NC1 runs
+from VSS to the middle net CNM, NC2 runs from CNM to CN, and the shunt NS
+runs from CNM to VDD. NS is gated by Y, so while the driver is disabled and
+S holds 1, NS holds CNM high, and no plain off nfet reaches the stored 1. A
+single off nfet would let a stored 1 leak away at sf. The keeper's nfet cut
+is one group NC, because the keeper is disabled only during a write, while
+the write driver drives S.
+
+Each shunt is drawn as one branch of series fingers. A shunt is off
+whenever its cell drives Y through the pair that it shields, and its
+off-current then works against that drive. At fs an off pfet passes about a
+tenth of a finger's on-current, as much as a pull-up of ten series fingers
+(wimcells architecture, Devices), and the chain keeps that current well
+below what the pull-up passes. NS is a chain for the same reason on the
+nfet side.
+
+The cells differ only in the lines that gate the cuts and the shunts.
 
 .. list-table:: Gating
    :header-rows: 1
 
    * - Cell
-     - NC
+     - nfet cut
      - PC1 and PC2
      - PS
+     - NS
      - Enabled while
    * - ``keeper``
-     - WB
+     - NC on WB
      - W
      - WB
+     - none
      - W is low
    * - ``write_driver``
-     - W
+     - NC1 and NC2 on W
      - WB
+     - Y
      - Y
      - W is high
 
 The keeper's shunt conducts only while WB is low, so it shields the cut only
-during a write. The write driver's shunt is gated by its own output, the
-stored node that it protects. A stored 0 then turns the shunt on and is
-shielded all the time the write line is low, and a stored 1 turns it off,
-where the leak through the pair only helps to hold the 1 (finding R13 of
-``doc/design_review.rst``).
+during a write. The write driver's shunts are gated by its own output, the
+stored node that they protect. A stored 0 turns PS on and a stored 1 turns
+NS on, so the pair on the side of the rail that could flip the stored value
+is shielded all the time the write line is low. The shunt on the other side
+is off, and the leak through its pair only helps to hold the stored value
+(finding R13 of Design review).
 
 Every device is a unit finger of ``nfet_01v8_lvt`` or ``pfet_01v8_lvt`` at
 W = 0.42 um and L = 0.35 um, and every body is tied to VDD.
@@ -82,82 +101,119 @@ W = 0.42 um and L = 0.35 um, and every body is tied to VDD.
      - ground and the substrate guard ring
 
 The middle nodes XN and XP carry labels, so that a bench can probe them on
-the extracted netlist. CN, CP and CM carry none.
+the extracted netlist. CN, CP, CM and CNM carry none.
 
-.. list-table:: Device groups (``sizing/fingers.toml``, tables ``[keeper]`` and ``[write_driver]``)
+The finger counts of both cells come from the tables ``[keeper]`` and
+``[write_driver]`` of ``sizing/fingers.toml``, which the sizing solver writes
+(Sizing, Chosen counts). The generator draws whatever the tables hold. The
+last column gives how each group is drawn and the counts of the present
+tables.
+
+.. list-table:: Device groups
    :header-rows: 1
 
    * - Group
+     - Cells
      - Type
      - Gate
      - From
      - To
      - Drawn fingers
    * - N0
+     - both
      - nfet
      - A
      - XN
      - CN
-     - 3 in parallel and 3 spares
+     - parallel with spares, 2 and 14 spares
    * - N1
+     - both
      - nfet
      - A
      - Y
      - XN
-     - 3 in parallel and 3 spares
+     - parallel with spares, 2 and 14 spares
    * - N2
+     - both
      - nfet
      - Y
      - VDD
      - XN
      - 1 and 1 spare
    * - NC
+     - ``keeper``
      - nfet
-     - see Gating
+     - WB
      - CN
      - VSS
-     - 3 in parallel and 3 spares
+     - parallel with spares, 2 and 14 spares
+   * - NC1
+     - ``write_driver``
+     - nfet
+     - W
+     - CNM
+     - VSS
+     - parallel with spares, 2 and 14 spares
+   * - NC2
+     - ``write_driver``
+     - nfet
+     - W
+     - CN
+     - CNM
+     - parallel with spares, 2 and 14 spares
+   * - NS
+     - ``write_driver``
+     - nfet
+     - Y
+     - VDD
+     - CNM
+     - 1 and 1 spare
    * - P0
+     - both
      - pfet
      - A
      - XP
      - CP
-     - 6 in series and 1 spare
+     - one branch in series, 6 and 1 spare
    * - P1
+     - both
      - pfet
      - A
      - Y
      - XP
-     - 8 in series and 1 spare
+     - one branch in series, 8 and 1 spare
    * - P2
+     - both
      - pfet
      - Y
      - VSS
      - XP
-     - 3 in series and 1 spare
+     - one branch in series, 4 and 1 spare
    * - PC1
+     - both
      - pfet
      - see Gating
      - CM
      - VDD
      - 1 and 1 spare
    * - PC2
+     - both
      - pfet
      - see Gating
      - CP
      - CM
      - 1 and 1 spare
    * - PS
+     - both
      - pfet
      - see Gating
      - VSS
      - CM
-     - 1 and 1 spare
+     - keeper: one branch of 8 in series and 1 spare; write driver: 1 and
+       1 spare
 
-Both tables hold the same counts, which come from the sizing solver
-(``doc/sizing.rst``). The generator reads them from ``sizing/fingers.toml``
-and draws whatever the tables hold. With these counts each cell has 46
-fingers, spares included.
+With these counts the keeper has 84 fingers and the write driver 95, spares
+included.
 
 ``wimcells/cells/clocked.py`` gives the groups as ``KEEPER_GROUPS`` and
 ``WRITE_DRIVER_GROUPS``, from which the latch study also builds its
@@ -169,9 +225,11 @@ Trim codes
 P0 is drawn with 6 series fingers and P1 with 8, where ``st_not`` has 8 and
 8, because the shielded pair stands in for two of P0's fingers. A trim code
 bypasses the same number of series fingers in P0 and P1 as in ``st_not``,
-never the last finger of a group. It straps spares into N0, N1 and NC in the
-same share as into ``st_not``'s N0, rounded up. The other groups are the same
-at every code. ``sizing/trim.toml`` gives the fingers of every code.
+never the last finger of a group. It straps spares into N0, N1 and the
+parallel groups of the nfet cut (NC of the keeper, NC1 and NC2 of the write
+driver) in the same share as into ``st_not``'s N0, rounded up. The other
+groups, the shunt chains among them, are the same at every code.
+``sizing/trim.toml`` gives the fingers of every code.
 
 The build draws both cells at each code that some process carries, under
 names that end in the code. Each process is signed off on the cells of its
@@ -184,50 +242,66 @@ own code.
      - Processes
      - P0, series
      - P1, series
-     - N0, N1 and NC, parallel each
+     - N0, N1 and the nfet cut groups, parallel each
    * - ``keeper_code0``, ``write_driver_code0``
      - sf
      - 1
      - 1
-     - 3
-   * - ``keeper_code5``, ``write_driver_code5``
+     - 2
+   * - ``keeper_code4``, ``write_driver_code4``
      - ss
-     - 4
-     - 6
-     - 3
-   * - ``keeper_code7``, ``write_driver_code7``
-     - tt, ff and fs
      - 6
      - 8
+     - 4
+   * - ``keeper_code5``, ``write_driver_code5``
+     - tt
+     - 1
+     - 3
+     - 16
+   * - ``keeper_code6``, ``write_driver_code6``
+     - ff and fs
+     - 4
      - 6
+     - 16
 
 Layout
 ------
 
 Both cells are drawn in the merged style only, as ``st_not`` is, from one
 nfet row and one pfet row under a deep n-well, with the p-well tap ring at
-VDD, the n-well ring and the VSS guard ring. ``doc/st_not.rst`` describes
-the rows, the tracks and the metal 2 columns. Every code of a cell comes
-from one placement, and a code only rewires it (``doc/trim.rst``). All codes
-of a cell therefore have the same area.
+VDD, the n-well ring and the VSS guard ring. The Schmitt-trigger NOT page
+(Layout) describes the rows, the tracks and the metal 2 columns. Every code
+of a cell comes from one placement, and a code only rewires it (Trim codes,
+Cells at a code). All codes of a cell therefore have the same area.
 
-.. list-table:: Cells (areas from the sign-off run of commit 7772608)
+.. list-table:: Cells (areas from ``signoff run signoff/cells.toml`` on the working tree of the commit that adds this page)
    :header-rows: 1
 
    * - Cell
      - Area
    * - ``keeper_code{K}``
-     - 382.27 um2
+     - 651.55 um2
    * - ``write_driver_code{K}``
-     - 373.02 um2
+     - 838.89 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
 tile shares among many gates.
 
 The pfet row holds the ST pull-up, its feedback P2 and the shunt PS, which
-both end on VSS. The generator's series-parallel check of a row therefore
-gives each finger that ends on the row's opposite rail its own copy of that
-rail, so that P2 and PS form a ladder and not a loop.
+both end on VSS. In the write driver the nfet row likewise holds the
+feedback N2 and the shunt NS, which both end on VDD. The generator's
+series-parallel check of a row therefore gives each finger that ends on the
+row's opposite rail its own copy of that rail, so that the feedback and the
+shunt form a ladder and not a loop.
+
+The generator places each row from the groups and counts of the finger
+table, with no count written into the code. A finger table with N0, N1, NC,
+NC1 and NC2 of 24 parallel fingers and 21 spares each, P0 and P1 of 10
+series fingers and PS and NS of 8 series fingers was drawn at eight codes
+into a scratch folder. Its keeper (176 fingers) and write driver (230
+fingers) at three codes had no DRC violation and matched in LVS, in
+``signoff run`` with the drawing checks only, on a scratch configuration of
+those cells.
 
 The kit's SRAM macros hold a cell named ``write_driver`` on Magic's search
 path. The drawn cells end in their code and no longer share that name, but
@@ -237,25 +311,10 @@ it, so that Magic never reads a kit cell of the same name in its place.
 Sign-off
 --------
 
-The drawing checks come from the sign-off run of commit 7772608,
-``signoff run signoff/cells.toml``. Every cell has no DRC violation, and LVS
-matches its 46 devices and 6 ports.
-
-.. list-table:: Wiring capacitance of the extracted cells
-   :header-rows: 1
-
-   * - Code
-     - ``keeper``
-     - ``write_driver``
-   * - 0
-     - 97.67 fF
-     - 93.52 fF
-   * - 5
-     - 96.87 fF
-     - 92.71 fF
-   * - 7
-     - 93.4 fF
-     - 89.24 fF
+The drawing checks come from the same ``signoff run
+signoff/cells.toml`` as the levels below. Every cell at every code has no
+DRC violation, LVS matches every device and the 6 ports of each cell, and
+every cell extracts.
 
 ``tests/test_clocked_cells.py`` reads the netlists that the build writes.
 
@@ -270,25 +329,35 @@ matches its 46 devices and 6 ports.
    * - With W high, every path from Y to a rail passes an off cut device or a
        device gated by Y
      - ``keeper``
-   * - The pfet cut is PC1 from VDD and PC2 to the stack, with PS from their
-       middle net to VSS and no other device on that net, gated as the
-       Gating table says. Among the pfets only PC1 touches VDD, and among the
-       nfets only NC touches VSS
+   * - The pfet cut is PC1 from VDD and PC2 to the stack, with the chain PS
+       from their middle net to VSS, gated as the Gating table says. No
+       other device touches the middle net or a net inside the chain, and
+       among the pfets only PC1 touches VDD
+     - both
+   * - The nfet cut is NC1 from VSS and NC2 to the stack, with the chain NS
+       from their middle net to VDD, in the same way, and among the nfets
+       only NC1 touches VSS
+     - ``write_driver``
+   * - Among the nfets only NC touches VSS
+     - ``keeper``
+   * - Every shunt in the finger table is one branch with no bypassed finger
      - both
    * - The netlist holds the fingers of the cell description
      - both
 
 Each check has a planted fault in ``tests/cases/``, applied to a copy of
-the netlist, such as a write driver without PC2 or an nfet cut gated by the
-wrong line. The path check treats every device as conducting unless it is a
+the netlist, such as a write driver without PC2, an nfet pair gated by the
+wrong line or a shunt chain that is open. The path check treats every device as conducting unless it is a
 cut that its line holds off or a device gated by Y.
 
 Signed-off levels
 -----------------
 
-The ``clocked`` bench of ``doc/benches.rst`` runs one enabled copy of each
-gate and two disabled copies whose output an ``st_not`` holds at 1 and at 0.
-These figures come from the same sign-off run, on the extracted netlists.
+The ``clocked`` bench (Cell benches, Clocked bench) runs one enabled copy
+of each gate and two disabled copies whose output an ``st_not`` holds at 1
+and at 0. These figures come from ``signoff run signoff/cells.toml`` on the
+extracted netlists of the cells, run on the working tree of the commit that
+adds this page.
 Each process runs on the cells of its code at its own corners, and each
 entry is the worst level over those corners and the corner where it occurs.
 Figures in bold miss their row.
@@ -301,31 +370,31 @@ Figures in bold miss their row.
      - write_driver high
      - keeper low
      - keeper high
-   * - tt, code 7
-     - 0.002627 at 50 C
-     - 0.984574 at 50 C
-     - 0.00263 at 50 C
-     - 0.984798 at 50 C
-   * - ss, code 5
-     - 0.094498 at 0 C
-     - 0.995917 at 50 C
-     - 0.094498 at 0 C
-     - 0.995944 at 50 C
-   * - ff, code 7
-     - 0.001233 at 50 C
-     - 0.929259 at 50 C
-     - 0.001276 at 50 C
-     - 0.932206 at 50 C
+   * - tt, code 5
+     - 0.005408 at 50 C
+     - 0.991358 at 50 C
+     - 0.00294 at 50 C
+     - 0.997402 at 50 C
+   * - ss, code 4
+     - **0.349251** at 0 C
+     - 0.995923 at 50 C
+     - 0.178421 at 0 C
+     - 0.997906 at 50 C
+   * - ff, code 6
+     - 0.002256 at 50 C
+     - 0.950961 at 50 C
+     - 0.001253 at 50 C
+     - 0.976347 at 50 C
    * - sf, code 0
-     - 0.005396 at 0 C
-     - 0.998274 at 50 C
-     - 0.005396 at 0 C
-     - 0.998285 at 50 C
-   * - fs, code 7
-     - 0.099567 at 50 C
-     - 0.798512 at 50 C
-     - 0.072658 at 50 C
-     - 0.816084 at 50 C
+     - 0.062545 at 0 C
+     - 0.998476 at 50 C
+     - 0.032663 at 0 C
+     - 0.999577 at 50 C
+   * - fs, code 6
+     - 0.037747 at 50 C
+     - 0.866592 at 50 C
+     - 0.033008 at 50 C
+     - 0.933366 at 50 C
 
 .. list-table:: Disabled gates against an st_not, shares of VDD
    :header-rows: 1
@@ -335,33 +404,34 @@ Figures in bold miss their row.
      - write_driver high
      - keeper low
      - keeper high
-   * - tt, code 7
-     - 0.005334 at 50 C
-     - 0.961014 at 50 C
-     - 0.005334 at 50 C
-     - 0.936383 at 50 C
-   * - ss, code 5
-     - 0.092514 at 0 C
-     - 0.989448 at 50 C
-     - 0.092514 at 0 C
-     - 0.978952 at 50 C
-   * - ff, code 7
-     - 0.002523 at 50 C
-     - 0.872214 at 50 C
-     - 0.002523 at 50 C
-     - 0.82557 at 50 C
+   * - tt, code 5
+     - 0.004657 at 50 C
+     - 0.986082 at 50 C
+     - 0.004348 at 50 C
+     - 0.978007 at 50 C
+   * - ss, code 4
+     - 0.187898 at 0 C
+     - 0.988142 at 50 C
+     - 0.187796 at 0 C
+     - 0.979788 at 50 C
+   * - ff, code 6
+     - 0.002083 at 50 C
+     - 0.91365 at 50 C
+     - 0.003554 at 50 C
+     - 0.897361 at 50 C
    * - sf, code 0
-     - 0.006296 at 0 C
-     - 0.99204 at 50 C
-     - 0.006296 at 0 C
-     - 0.991933 at 50 C
-   * - fs, code 7
-     - **0.47645** at 50 C
-     - **0.74413** at 50 C
-     - **0.6288** at 50 C
-     - **0.669564** at 50 C
+     - 0.044551 at 0 C
+     - 0.999168 at 50 C
+     - 0.044437 at 0 C
+     - 0.995395 at 50 C
+   * - fs, code 6
+     - 0.062294 at 50 C
+     - 0.825934 at 50 C
+     - **0.452761** at 50 C
+     - 0.832176 at 50 C
 
-Every enabled row is met at every process, and so is every disabled row
-except the four of fs, which fail at 50 C. Those four are listed in
-``signoff/pending``, and the known problems of ``doc/benches.rst`` say which
-nodes give them.
+Every enabled row is met at every process except the write driver's low
+output at ss, 0 C, and every disabled row except the keeper's low output at
+fs, 50 C. Both are listed in ``signoff/pending``. The held 1 of the disabled
+gates at fs, which failed on the earlier topology (R20), is now met for
+both gates.

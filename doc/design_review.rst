@@ -281,12 +281,14 @@ bitcell), the row says so.
      - serious
      - ``st_nand2`` is drawn and sized by the solver on its own. The
        solver rejects the NOT's counts at fs, 50 C and accepts its own on
-       the fitted models, but no count of its grid holds at fs, 50 C with
-       the 2 times margin. On the extracted netlists at the code of each
-       process, code 7 at fs, every level row is met (``doc/benches.rst``).
-     - ``tests/test_sizing_nand2.py`` (one listed miss: the margin at fs,
-       50 C), and rows ``nand2_low_P`` and ``nand2_high_P`` of the
-       ``nand2_P`` benches
+       the fitted models. The search of each process now picks the count
+       that holds with the 2 times margin at the most processes. On the
+       extracted netlists at the code of each process every level row is
+       met except the low outputs of both ``st_nand2`` styles at ss, 0 C
+       (Cell benches, Known problems).
+     - ``tests/test_sizing_nand2.py``, which holds the chain with the margin
+       at each process's code, and rows ``nand2_low_P`` and ``nand2_high_P``
+       of the ``nand2_P`` benches
    * - 4. The 150 mV and 100 mV operation rows cannot pass with these counts.
      - minor
      - not built yet: follows from case 1
@@ -382,9 +384,10 @@ extracted cell, the other seven corners or any mismatch.
        is 0.355 VDD at ``fs``, 50 C with gate-driven inputs.
      - serious
      - a NAND2 deck with two parallel ST pull-ups, driven by ``st_not``
-     - closed: the solver's counts are drawn, and at the code of each
-       process every ``nand2`` row is met, at fs with code 7
-       (``doc/benches.rst``)
+     - open: the solver's counts are drawn, and at the code of each
+       process every ``nand2`` row is met except the low outputs of both
+       styles at ss, 0 C (Cell benches, Known problems, and
+       ``signoff/pending``)
      - ``tests/test_sizing_nand2.py`` and the rows ``nand2_low_P`` and
        ``nand2_high_P``
    * - 4. The ``middle`` bench cannot see an error in the balance between
@@ -466,7 +469,7 @@ are not yet acted on.
        outside 0.4 to 0.6, while code 6, which ``sizing/trim.toml`` names
        as the calibration's pick, puts both points inside.
      - closed: every process is now signed off at the code that
-       ``make codes`` picks from its extracted replicas (code 7 at tt)
+       ``make codes`` picks from its extracted replicas (code 5 at tt)
      - ``tests/test_configs.py`` and ``tests/test_replicas.py``
    * - 2. One bypass count for every pull-up group does not move
        ``st_nand2`` with ``st_not``.
@@ -485,8 +488,9 @@ are not yet acted on.
        0.044 VDD at ``sf``, 0 C in ngspice. With NC of one finger it writes
        to 0.997 VDD. A stored 1 with the data line at 1 sags to 0.741 VDD
        through the write driver's off NC of 6 fingers.
-     - open: take NC out of the code, draw the keeper's NC as one finger and
-       the write driver's as a series pair
+     - open: the write driver's nfet cut is now the shielded series pair
+       NC1 and NC2 with the shunt NS, but the keeper's NC and the pair still
+       take spares with the code
      - the latch study's ``data_same`` case in ``doc/latch.rst``, which
        fails at ``sf``, 0 C at codes 0 to 5
    * - 4. No code stores a 1 at ``fs``, 50 C, and the shunts add to it.
@@ -504,8 +508,8 @@ are not yet acted on.
      - With the keeper enabled, PS sits at zero gate drive across the whole
        supply. Without it the latch's hold current at code 5 falls from
        1.351 to 0.721 nA at tt, 25 C.
-     - open: draw PS as two series fingers, and keep it in the leakage
-       count of the search
+     - closed: the keeper's PS is a chain of 8 series fingers, and the
+       search counts the latch's hold current in the leakage per bit
      - the search's leakage per bit in ``build/sizing/report.txt``
    * - 6. The latch study of the plan leaves out the write driver and
        the writes.
@@ -562,11 +566,13 @@ finding now.
        keeper's pull-up at fs. Only the write driver gates its shunt by the
        node.
      - ``tests/test_clocked_cells.py`` checks that the keeper's PS is gated
-       by WB and the write driver's by Y. The ``clocked_fs`` bench gives
-       the enabled keeper's high output at fs, 50 C (0.816 VDD at code 7,
-       met). PS is still one finger, and the ``leakage`` row comes with
+       by WB and the write driver's by Y, and that a shunt is one branch of
+       series fingers. The keeper's PS is drawn as a chain of 8 series
+       fingers. ``tests/test_sizing_clocked.py`` compares the chain's
+       off-current at fs, 50 C from the solver with an ngspice operating
+       point of the drawn keeper. The ``leakage`` row comes with
        ``array8x8``.
-     - open: the series chain of PS is not drawn yet
+     - closed for the cells: the ``leakage`` row is open with the tile
    * - R16. CI is over its hour with one tile, and per-process codes need
        three
      - serious
@@ -587,9 +593,10 @@ finding now.
        whose picks bracket it, and the datasheet lists the codes that it
        has not shown to work.
      - ``doc/trim.rst`` gives every replica's switching points at each
-       process at 25 C. The latch study by code and the datasheet are not
-       run or written yet.
-     - open
+       process at 25 C. The latch study's bracket runs
+       (``doc/latch.rst``) run every code at the corners of the processes
+       whose picks bracket it. The datasheet is not written yet.
+     - open: the datasheet's list comes with the tile
    * - R18. Nothing in sign-off ties a tile to the code that its dies carry
      - serious
      - A change to the replicas or to one step of the trim table moves a
@@ -613,8 +620,9 @@ finding now.
        samples only the tt tile.
      - The locked row stays on the tt tile at tt, 25 C. The latch study
        runs 40 samples of the sf and fs tiles at their own corners.
-     - not run yet
-     - open
+     - The latch study's mismatch runs (``doc/latch.rst``), which say how
+       many samples were run at each corner.
+     - open: the locked row comes with the tile
 
 The same review made two minor findings. With fine steps several codes lie
 inside the window, so a patch that weakens the picked code cannot fail
@@ -626,3 +634,98 @@ architecture collapse in a 150 mV hold at sf, 50 C, so the sf code must do
 better there. The project's counts at code 0, the sf pick, keep the
 ``pair_sf`` bench's hold at both sf corners, while ``pair_ss`` misses at
 ss, 0 C and ``pair_fs`` at both fs corners.
+
+R20 and the review of the per-process search
+--------------------------------------------
+
+The specification's R20 came from the fought rows of the ``clocked`` bench.
+At fs, 50 C a held 1 loses current to every off pfet stack that leaves its
+node, so the counts are centred on a third contest, a high node's on pfet
+stack against the off stacks beside it. The project's answer is the search
+of each process and the new clocked topology of issue 13. The keeper's
+shunt is a chain of 8 series fingers, the write driver's nfet cut is the
+mirror pair NC1 and NC2 with the shunt NS, and P2 is shared by every code
+and chosen with the drive counts.
+
+That plan was reviewed once before it was built, by one fresh reviewer who
+had only the architecture, the locked limits and the plan. The reviewer ran
+schematic-level ngspice decks of its own on three stand-in sets of counts,
+because the searched counts did not exist yet. The table gives the findings
+and what of the project answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R20. A held 1 at fs loses to off pfets that leave its own node
+     - serious
+     - At fs, 50 C a disabled write driver at code 7 that an ``st_not``
+       holds at 1 sagged to 0.744 VDD, and a disabled keeper to 0.670 VDD.
+     - Centre the counts on the pfet-against-pfet contest as well, make P2
+       about as long as the pull-up stack that it faces, and draw the
+       shunts as chains.
+     - The fought rows of the ``clocked`` bench at fs, 0 C and 50 C, and
+       the latch cases of the search (``doc/sizing.rst``).
+     - open: see ``signoff/pending``
+   * - 1. A shunt chain in the write driver loses a held 0 at fs
+     - serious
+     - A pfet shunt gated by a low S cannot pull the middle of the cut pair
+       low. With 4 or more fingers S rose to 0.47 VDD at fs, 50 C in the
+       reviewer's deck, and to 0.68 VDD with 8.
+     - Keep the write driver's shunt at one finger and take the R20 length
+       from its P2.
+     - The write driver's PS and NS are single fingers
+       (``search.WRITER_SHUNT_SERIES``). The solver gave the same case
+       before this was changed (a stored 0 at fs, 50 C at 0.38 VDD).
+     - closed
+   * - 2. The search margin cannot see a contest between two devices of
+       the same type
+     - serious
+     - Dividing every pfet's current by 2 leaves each pfet-against-pfet node
+       where it was, so the search reports margin for a shunt or a P2 whose
+       window is under a factor of 2.
+     - Apply the margin to one device group at a time.
+     - Nothing yet. The search still weakens one device type at a time.
+     - open
+   * - 3. Nothing in the plan drives a code toward the 150 mV retention
+       rows
+     - serious
+     - Five sets of counts that pass every 250 mV latch case at ss, 0 C and
+       ff lost a 150 mV hold there in the reviewer's decks.
+     - Make the 150 mV hold a constraint of the search, and keep the rows
+       pending with the best figure where nothing passes.
+     - The latch study's process runs report the 150 mV hold and the lowest
+       hold supply (``doc/latch.rst``). The search has no 150 mV case yet,
+       and the retention rows come with the tile.
+     - open
+   * - 4. The write driver's nfet pair pushes a write of 0 past 20 us
+     - minor
+     - A fourth series nfet group in the write path took the write of 0
+       from 18.5 to 24.9 us at tt, 0 C and from 17.0 to 26.6 us at fs, 0 C.
+     - Give the pair three times the N0 share, or keep a single cut.
+     - Nothing yet. The pair has the N0 share, and the write time comes
+       with the ``latch`` bench of the bitcell.
+     - open
+   * - 5. The search accepts counts whose written node never reaches
+       95 % of VDD
+     - minor
+     - At fs, 50 C S stayed at 0.72 to 0.88 VDD during a write of 1 in
+       every set that the reviewer ran.
+     - Add the write's level and time to the search.
+     - The search's latch cases hold a write inside 0.25 and 0.75 VDD
+       only. The latch study checks each write against 0.75 VDD.
+     - open
+   * - 6. Latch decks without diffusion areas give the wrong verdict
+     - minor
+     - Without areas the kit model passes 19 to 37 pA per terminal from
+       the p-well, enough to decide a hold at fs, 0 C.
+     - Give every finger its diffusion areas.
+     - The latch study's netlists give every finger the areas of the
+       sizing sweeps, and the benches run on extracted cells.
+     - closed

@@ -1,25 +1,24 @@
 Latch study
 ===========
 
-This page answers with simulations the question that decides the bitcell:
-does one trim code keep a latch of the project's gates working at every
-corner? You find the study in ``studies/latch/``, its results in
-``studies/latch/results.csv`` and the table that it makes in
-``doc/latch_table.rst``.
-
-The short answer is no. No code keeps the latch working at all 11 corners.
-At ``fs``, 0 C and 50 C the latch does not even settle into a stored value
-at 250 mV, at any code. The best single code, code 6, keeps the latch and
-both cases with a disabled write driver working at 6 corners, and the latch
-alone at 9.
+This study runs the bitcell's latch at schematic level on the kit's models,
+at the trim code that each process carries. It answers three questions that
+sign-off does not cover. Does the latch write, settle and hold at the code
+and corners of each process? Does every other code of the ladder work at
+the corners of the processes whose picks bracket it (finding R17 of Design
+review)? How many mismatch samples of the sf and fs latches write, settle
+and hold (finding R19)? CI does not run the study. You run it with ``make``,
+and it writes its results files into ``studies/latch/`` and its tables into
+the page that ends this one.
 
 The latch
 ---------
 
-The latch is the storage loop of the bitcell. A driver ``st_not`` runs from
-the stored node S to SB, and a keeper runs from SB back to S with its write
-line low. Both are schematic-level subcircuits that the study writes from
-the cell descriptions, at the solver's counts in ``sizing/fingers.toml``.
+The latch is the storage loop of the bitcell with its write driver. A
+driver ``st_not`` runs from the stored node S to SB, the keeper runs from SB
+back to S, and the write driver runs from the data line D to S. Every run
+has all three gates. The write line and the data line are tied to the
+rails, so each run is either a write or a hold.
 
 .. list-table:: Instances of the latch
    :header-rows: 1
@@ -28,8 +27,8 @@ the cell descriptions, at the solver's counts in ``sizing/fingers.toml``.
      - Gate
      - A
      - Y
-     - W
-     - WB
+     - W and WB in a write
+     - W and WB in a hold
    * - ``xdriver``
      - ``st_not``
      - S
@@ -40,128 +39,121 @@ the cell descriptions, at the solver's counts in ``sizing/fingers.toml``.
      - keeper
      - SB
      - S
-     - VSS
-     - VDD
-   * - ``xwrite``, second and third cases only
+     - VDD and VSS, so the keeper is cut
+     - VSS and VDD, so the keeper drives S
+   * - ``xwrite``
      - write driver
-     - VSS or VDD
+     - D
      - S
-     - VSS
-     - VDD
-
-The study runs three cases. The first is the latch alone. The other two add
-a disabled write driver on S, as in the bitcell, with its data input tied
-to a rail. In the hard case that the architecture names, ``data_opposite``, the data input
-sits on the rail opposite the stored value of S. In ``data_same`` it sits
-on the rail of S, so the write driver, an inverter, would write the
-opposite value if it were enabled. A column's data line can hold either
-value while a row holds its data, so the bitcell must survive both.
+     - VDD and VSS, so the write driver drives S
+     - VSS and VDD, so the write driver is cut
 
 How the study writes the gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``studies/latch/netlist.py`` takes the groups of each gate from
-``wimcells.cells.st_not.GROUPS`` and from ``KEEPER_GROUPS`` and
-``WRITE_DRIVER_GROUPS`` of ``wimcells.cells.clocked``. It reads their
-counts with ``wimcells.fingers.groups`` and expands them with
-``wimcells.network.place``, which calls ``expand`` and anchors each spare
-where the drawn row puts it. It writes one device line for every unit
-finger, active, bypassed or spare. Every finger is 0.42 um by 0.35 um, and
-every body, the nfet p-well and the pfet n-well, is at VDD.
-``tests/test_latch_study.py`` checks that its ``st_not``, keeper and write
-driver at the default code have the same devices on the same nets as
-xschem's netlists in ``build/spice/`` (``make all``).
+``studies/latch/netlist.py`` writes each gate as a subcircuit with one
+device line for every unit finger, active, bypassed or spare. It takes the
+counts of every group from the finger table ``sizing/fingers.toml`` at the
+code, applied with the trim table ``sizing/trim.toml``, and the nets of each
+group from the cell descriptions of ``st_not``, the keeper and the write
+driver (Keeper and write driver, Circuit). It builds whichever groups the
+tables give, so series chains in the shunts PS and NS need no change to the
+study. The write driver may have the single nfet cut NC of the earlier
+tables or the mirror shielded pair of the present ones, and the study knows
+the nets of both.
 
-Every finger carries the diffusion area and perimeter that the sizing
-sweeps give a unit finger (``ad`` and ``as`` of 0.1176 um2, ``pd`` and
-``ps`` of 0.56 um). xschem's netlist carries none, and you should not run
-it at schematic level as it is. The kit's models are BSIM4 version 4.5,
-and ngspice gives a junction without area or perimeter a fixed saturation
-current of 10 fA in that version. With the p-well at VDD every n+ junction
-is forward-biased by up to 0.25 V, so each one injects about 0.4 nA at
-0 C, more than an nfet finger passes at ``ss``. A lone ``st_not`` with its
-input at VDD at ``ss``, 0 C gives a low output of 42.7 mV without
-diffusions and 0.06 mV with them (an ``op`` run of the study's subcircuit
-at code 5). The extracted cell gives 8.5 mV. ``--no-junctions`` runs the
-study without diffusions, and "The first run" below gives what it found.
-
-The trim codes in the keeper and the write driver
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-``sizing/trim.toml`` gives the fingers of every group of every cell at
-each code, and the study applies a code with ``wimcells.codes.at_code``. A
-code bypasses the same series fingers in every pull-up drive group, but
-never the last one of a group, and straps spares into every pull-down
-drive group, the nfet cut NC included, in the share of ``st_not``'s N0.
-
-.. list-table:: Active fingers at each code
+.. list-table:: The write driver's nfet cut
    :header-rows: 1
 
-   * - Code
-     - ``st_not`` P0, P1 (series)
-     - ``st_not`` N0, N1 (parallel)
-     - Keeper and write driver P0 (series)
-     - Keeper and write driver P1 (series)
-     - Keeper and write driver N0, N1, NC (parallel)
-   * - 0
-     - 1
-     - 3
-     - 1
-     - 1
-     - 3
+   * - Group
+     - Type
+     - Gate
+     - From
+     - To
+   * - NC1
+     - nfet
+     - W
+     - CNM
+     - VSS
+   * - NC2
+     - nfet
+     - W
+     - CN
+     - CNM
+   * - NS
+     - nfet
+     - Y
+     - VDD
+     - CNM
+   * - NC, earlier tables only
+     - nfet
+     - W
+     - CN
+     - VSS
+
+A table that has both kinds of cut, or only part of the pair, stops the
+study, and so does a group whose nets the study does not know.
+``tests/test_latch_study.py`` compares the study's three gates at the tt
+code with xschem's netlists of the drawn cells in ``build/spice/``, so you
+run ``make`` before the tests.
+
+Every finger is 0.42 um by 0.35 um, and every body, the nfet p-well and the
+pfet n-well, is at VDD. Each finger carries the diffusion area and
+perimeter that the sizing sweeps give a unit finger, ``ad`` and ``as`` of
+0.1176 um2 and ``pd`` and ``ps`` of 0.56 um. xschem's netlist carries none,
+and you should not run it at schematic level as it is. The kit's models are
+BSIM4 version 4.5, and ngspice then gives every junction a fixed saturation
+current of 10 fA. With the p-well at VDD each n+ junction is forward-biased,
+and at ss, 0 C that current is larger than what an nfet finger passes.
+
+The codes
+~~~~~~~~~
+
+The study takes the list of codes from the trim table, so a ladder of any
+length runs without a change. The code of each process comes from
+``sizing/codes.toml`` (Trim codes, The code of each process).
+
+The runs
+--------
+
+Each run is one ngspice transient of the whole latch at one corner. The
+deck loads the kit's models with ``.lib`` at the corner's process, sets
+``.temp``, lowers ``gmin`` to 1e-16 S and never sets ``ngbehavior=hsa``.
+The default gmin of 1 pS would set nodes that carry sub-femtoamp currents.
+
+Writes
+~~~~~~
+
+A write starts from the latch holding the other value at the rails, with
+the keeper cut and the write driver enabled. The supply stays at 250 mV,
+and the run samples S after 10 ms.
+
+.. list-table:: Writes
+   :header-rows: 1
+
+   * - Write
+     - Start of S and SB
+     - Data line
+     - Passes when S after 10 ms is
    * - 1
-     - 1
-     - 5
-     - 1
-     - 1
-     - 5
-   * - 2
-     - 2
-     - 3
-     - 1
-     - 2
-     - 3
-   * - 3
-     - 3
-     - 3
-     - 1
-     - 3
-     - 3
-   * - 4
-     - 4
-     - 3
-     - 2
-     - 4
-     - 3
-   * - 5
-     - 6
-     - 3
-     - 4
-     - 6
-     - 3
-   * - 6
-     - 5
-     - 6
-     - 3
-     - 5
-     - 6
-   * - 7
-     - 8
-     - 6
-     - 6
-     - 8
-     - 6
+     - 0 and 250 mV
+     - VSS
+     - at least 0.75 VDD
+   * - 0
+     - 250 mV and 0
+     - VDD
+     - at most 0.25 VDD
 
-The shielded pair PC1 and PC2 adds two series pfets to the keeper's and the
-write driver's pull-up at every code.
+Holds
+~~~~~
 
-The sequence
-------------
+A hold starts from the S and SB that the write of the same value left,
+with the keeper enabled and the write driver cut. It runs in two cases. In
+``data_same`` the data line sits on the rail of S, and in
+``data_opposite`` on the other rail. A column's data line can hold either
+value while a row holds its data, so the bitcell must survive both.
 
-Every run follows the sequence of the ``pair`` bench. S and SB start 0.02 V
-apart near the high rail, where a gate at ``fs`` has a third stable state.
-
-.. list-table:: Sequence of one run
+.. list-table:: Sequence of a hold
    :header-rows: 1
 
    * - Phase
@@ -183,318 +175,356 @@ apart near the high rail, where a gate at ``fs`` has a third stable state.
      - 31 to 41 ms
      - 250 mV
 
-.. list-table:: Starts
-   :header-rows: 1
-
-   * - Start
-     - S
-     - SB
-     - Expected value of S
-   * - high
-     - 0.21 V
-     - 0.19 V
-     - 1
-   * - low
-     - 0.19 V
-     - 0.21 V
-     - 0
-
-The deck loads the kit's models with ``.lib`` at the corner's process and
-sets ``.temp``. It lowers ``gmin`` to 1e-16 S, because the default of 1 pS
-sets nodes that carry sub-femtoamp currents, and it never sets
-``ngbehavior=hsa``. Only the supplies are ideal sources. The write lines and
-the write driver's data input are tied to the rails.
-
 The judgement
--------------
+~~~~~~~~~~~~~
 
 ``wimcells/measure/latch.py`` samples S, SB and the supply at the end of
-each phase and judges every run with ``hold_kept`` of
-``wimcells/measure/levels.py``, the project's band check. The low node must
-lie below 0.25 and the high node above 0.75 of the supply at that moment.
+each phase and judges every run with the project's band check. The low node
+must lie below 0.25 and the high node above 0.75 of the supply at that
+moment. A garbled or missing waveform stops the study.
 
-.. list-table:: What each run must do
+.. list-table:: What each bit must do
    :header-rows: 1
 
    * - Result
      - Condition
+   * - writes
+     - the write of 1 and the write of 0 both pass
    * - resolves
-     - at 10 ms, S and SB lie on their expected sides of the band of 250 mV
-   * - reads back
-     - at 41 ms, S and SB lie on their expected sides of the band of 250 mV
+     - after the resolve, S and SB of all four holds lie on their expected
+       sides of the band of 250 mV
    * - holds
-     - the run resolves, at 30.5 ms both nodes lie inside the band of the
-       hold supply, and it reads back
+     - every hold at 150 mV resolves, ends the hold with both nodes inside
+       the band of the hold supply, and reads back at 250 mV
+   * - lowest hold supply
+     - the lowest supply at which all four holds hold, in steps of 10 mV
+   * - works
+     - it writes, resolves and holds
 
-The read-back never decides alone, as finding R14 of the design review
-asks. A pair that collapses to one voltage during the hold comes back with
-its old value in a deterministic simulation, so it would pass a read-back
-check. In this study 111 of the 1,106 runs resolved and read back correctly
-but failed the hold.
+The read-back never decides alone, as finding R14 asks. A pair that
+collapses to one voltage during the hold comes back with its old value in a
+deterministic simulation, so it would pass a read-back check.
 
-A code works at a corner when both starts of the latch resolve and hold at
-150 mV and both starts of both write driver cases hold at 150 mV. For the
-latch alone, the study also scans the hold supply. It steps down from
-150 mV in 10 mV steps to the first supply at which either start fails, or
-up towards 250 mV if 150 mV fails, and reports the lowest supply at which
-both starts hold.
+The scan of the hold supply steps down from 150 mV to the first supply at
+which any hold fails, or up towards 250 mV if 150 mV fails. A bit that does
+not resolve is not scanned.
 
-The report picks a code that works at all corners. If there is none, it
-picks the best single code by these rules, in this order.
+Kinds of run
+------------
 
-#. It works at the most corners.
-#. The latch alone holds at 150 mV at the most corners.
-#. Its highest lowest hold supply over all corners is the lowest. A
-   corner where the latch holds nowhere counts as 260 mV.
-#. It has the lower number.
+Each process
+~~~~~~~~~~~~
 
-It also lists, for each process, the codes that work at all of that
-process's temperatures. ``tests/test_latch_report.py`` checks each band
-limit just inside and just outside, a saved waveform that collapses during
-the hold and reads back correctly, results given in different orders,
-incomplete scans, and missing or garbled results.
+The ``process`` run takes each process at its own code, at its corners from
+``signoff/cells.limits.toml``: tt at 0, 25 and 50 C, and ss, ff, sf and fs
+at 0 and 50 C. It scans the hold supply of every corner.
 
-Running it
-----------
+Every code at its bracket
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run the study from the repository's root.
+The ``bracket`` run takes every code of the trim table at the corners of
+the processes whose picks bracket it. The study orders the processes by
+their picked codes.
 
-.. code-block:: sh
+* A code that some process picks runs at the corners of that process.
+* A code between two picks runs at the corners of both processes.
+* A code below the lowest pick or above the highest runs at the corners of
+  that end's process.
 
-   .venv/bin/python studies/latch/run.py
+Where several processes pick the same code, the study takes all of them.
+The run holds at 150 mV without a scan. Its table lists the codes that it
+has not shown to work at every corner of their bracket, which the datasheet
+lists too.
 
-It runs every ngspice job through ``wimcells.ngspice.Runner`` on 2 workers,
-one thread each, with run folders under ``build/studies/latch/main/``. It
-first runs the 528 jobs at 150 mV (11 corners, 8 codes, 3 cases, 2 starts)
-and then the supply scans, 9 rounds in the run below. It writes
-``studies/latch/results.csv`` and ``doc/latch_table.rst`` and prints the
-answer. The run below took 1,106 ngspice runs and 3,084 s, so the study is
-not part of CI.
+Mismatch samples
+~~~~~~~~~~~~~~~~
 
-To remake the table from the results without ngspice, run
-``studies/latch/run.py --table-only``.
+The ``mismatch`` run takes 40 samples of the sf code at the sf corners and
+of the fs code at the fs corners, and holds at 150 mV without a scan. Each
+sample is one fixed seed, 1 to 40.
 
-.. list-table:: Options for study variants
+The kit applies mismatch per device. Every ``nfet_01v8_lvt`` and
+``pfet_01v8_lvt`` adds to its ``delvto`` a term ``sw_mm_vth0 *
+mismatch_factor * MC_MM_SWITCH * AGAUSS(0, 1, 1) / sqrt(l * w * mult)``.
+The kit's plain sections set ``MC_MM_SWITCH`` to 0, and its ``sf_mm`` and
+``fs_mm`` sections set it to 1 on the same process parameters. A sample
+loads the ``_mm`` section and sets ``.options seed`` to its seed. ngspice
+draws the term for each finger when it expands the netlist, so one seed
+gives the same devices in every run of a sample, its writes and its holds,
+as long as the deck keeps its instances in the same order.
+
+.. list-table:: Threshold spread of one finger, 0.42 um by 0.35 um
+   :header-rows: 1
+
+   * - Device
+     - ``sw_mm_vth0``
+     - Standard deviation
+   * - ``nfet_01v8_lvt``
+     - 5.456 mV um
+     - 14.2 mV
+   * - ``pfet_01v8_lvt``
+     - 10.89 mV um
+     - 28.4 mV
+
+``tests/test_latch_mismatch.py`` reads these terms in the kit's files, and
+runs operating points of a write deck and a hold deck at one seed and of a
+hold deck at another. It checks that the write and the hold get the same
+``delvto`` on every probed finger and that the other seed moves them.
+
+Running the study
+-----------------
+
+Run each kind from the repository's root. Each one writes its results file
+into ``studies/latch/``, remakes ``doc/latch_table.rst`` from all three
+results files, and keeps its run folder under ``build/studies/latch/``.
+
+.. list-table:: Commands
+   :header-rows: 1
+
+   * - Command
+     - What it does
+     - Results file
+   * - ``make latch-process``
+     - each process at its code, with the scan
+     - ``studies/latch/process.csv``
+   * - ``make latch-bracket``
+     - every code at its bracket
+     - ``studies/latch/bracket.csv``
+   * - ``make latch-mismatch``
+     - 40 samples at sf and fs
+     - ``studies/latch/mismatch.csv``
+   * - ``make latch-study``
+     - the three kinds, one after another
+     - all three
+   * - ``make latch-table``
+     - remakes ``doc/latch_table.rst`` without ngspice
+     - none
+   * - ``run.py merge KIND PART ...``
+     - joins the results files of restricted runs of one kind
+     - ``studies/latch/KIND.csv``
+
+``LATCH_WORKERS`` sets how many ngspice runs go at once, 2 if you leave it
+out. Each run uses one ngspice thread. To keep the study on given cores,
+run it under ``taskset``, for example
+``taskset -c 5,6,7 make latch-process LATCH_WORKERS=3``.
+
+The make targets call ``studies/latch/run.py``, which you can also run
+yourself. A run that leaves anything out, or changes the counts, needs
+``--name NAME``. Its results and its table then go to
+``build/studies/latch/NAME/`` only, and the committed results stay as they
+are.
+
+.. list-table:: Options of ``studies/latch/run.py``
    :header-rows: 1
 
    * - Option
-     - Effect
-   * - ``--variant NAME``
-     - writes the results and table under ``build/studies/latch/NAME/``;
-       every option below needs it
-   * - ``--corners``, ``--codes``
-     - runs a subset, comma-separated
-   * - ``--no-scan``
-     - runs only the hold at 150 mV
-   * - ``--pfet-width``, ``--nfet-width``
-     - sets the finger width in um for every device of that type
+     - Use
+   * - ``--processes``, ``--corners``
+     - run only these, comma-separated
+   * - ``--codes``
+     - bracket run only, run only these codes
+   * - ``--samples``
+     - mismatch run only, the number of seeds, 40 if left out
+   * - ``--seeds FIRST-LAST``
+     - mismatch run only, run only these seeds, for one part of a run
+   * - ``--scan``, ``--no-scan``
+     - scan the hold supply, or hold only at 150 mV
    * - ``--count cell.group.field=N``
-     - sets one count of the fingers at every code, after the code applies;
-       repeatable
-   * - ``--start HIGH,LOW``
-     - sets the start voltages of S and SB
+     - change one count at every code, for a variant
    * - ``--no-junctions``
-     - leaves out the diffusion of every finger, as xschem does
+     - leave out every finger's diffusion, as xschem does
+   * - ``--workers``
+     - ngspice runs at once
+   * - ``--name``
+     - name of a restricted run or variant
+
+Running a kind in parts
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A single run keeps its worker count from start to end. When more cores
+become free during a long run, you run the kind in parts instead, each a
+restricted run with its own ``--name``, and then join them.
+
+.. code-block:: sh
+
+   taskset -c 0,1,2 python studies/latch/run.py mismatch --processes sf \
+       --corners sf_50 --seeds 1-10 --name mm-sf_50-1-10 --workers 3
+   python studies/latch/run.py merge mismatch build/studies/latch/mm-*/mismatch.csv
+
+``merge`` writes ``studies/latch/KIND.csv`` and remakes the table page. It
+stops on a part that is a variant, that has another scan, or that ran on
+other finger, trim or code tables, and on a run that two parts repeat. A
+corner that no part ran is named in the table as not run. A corner that
+the parts ran only in part stops the merge, so you never get a count of
+samples that covers part of a corner. The table names every part with its
+command, commit and start.
+
+Run time
+~~~~~~~~
+
+Most of a run's time goes into loading the kit's models, about 5 s. The
+trial runs below, on this machine with one core for each ngspice run, give
+the times. A bit, which is one code at one corner, takes two writes and
+four holds, and each step of the scan four more holds.
+
+.. list-table:: Trial runs on commit 772f205 with uncommitted changes, started Wed Dec 23 15:49 to 15:58 UTC 2026
+   :header-rows: 1
+
+   * - Command
+     - Runs
+     - Time
+   * - ``run.py process --corners tt_25 --name trial --workers 3``
+     - 2 writes, 4 holds, 3 scan steps
+     - 83 s on 3 workers
+   * - ``run.py process --corners fs_50 --name trial-fs50 --workers 1``
+     - 2 writes, 4 holds, no scan since the bit does not resolve
+     - 12 s and 31 s on one core
+   * - ``run.py bracket --codes 6 --corners tt_25 --name trial-bracket --workers 1``
+     - 2 writes, 4 holds
+     - 11 s and 51 s on one core
+   * - ``run.py mismatch --processes sf --corners sf_0 --samples 2 --name trial-mismatch --workers 1``
+     - 4 writes, 8 holds
+     - 23 s and 60 s on one core
+
+A write takes 5.5 to 6 s on one core and a hold 7.5 to 13 s, so you can
+plan the runs per corner on one core as follows.
+
+.. list-table:: Time per corner on one core
+   :header-rows: 1
+
+   * - Kind
+     - Runs per corner
+     - Time per corner
+   * - ``process``
+     - 6 for the bit, and 4 for each scan step, up to 14 steps
+     - 45 to 65 s, and 30 to 50 s for each scan step
+   * - ``bracket``
+     - 6 for each code that runs there
+     - 45 to 65 s for each code
+   * - ``mismatch``
+     - 6 for each of 40 samples
+     - 28 to 43 min
 
 Results
 -------
 
-The table below comes from the run that the study's command started on
-2026-12-23 at 02:15 UTC on git head 773a142, with the study's own files
-not yet committed. The head in the table's header, 5d41500, is the one
-when the run ended. The commit in between changed no file that the study
-reads except the sample helper of ``wimcells/measure/levels.py``, which
-the run had already loaded. At that time ``sizing/trim.toml`` named only
-the groups of ``st_not``, and the study applied the rule above itself.
-Commit 970eede then gave every cell's fingers in ``sizing/trim.toml`` and
-left the counts of ``st_not``, the keeper and the write driver as they
-were. The study's subcircuits of all three gates at all 8 codes came out
-the same, line for line, from both.
+This section answers the study's questions for the present tables, with
+seven codes, 0 to 6, and the picks tt 5, ss 4, ff 6, sf 0 and fs 6. The
+figures come from the runs below, all on the tree of commit 772f205 with
+uncommitted changes, as the results files record it. Each make target ran
+under ``taskset -c 0,1,2`` with ``LATCH_WORKERS=3``.
 
-In the table, High and Low are the worst levels of both starts after the
-resolve, as shares of 250 mV. Low node and High node are the worst stored
-nodes of both starts at the end of the 150 mV hold, in millivolts, and
-Lowest is the lowest hold supply of the scan. The Opposite and Same columns
-give the stored nodes and the verdict of the ``data_opposite`` and
-``data_same`` cases. A Low node above the High node means that a start
-flipped.
-
-.. include:: latch_table.rst
-
-The answer
-----------
-
-No trim code keeps the latch working at every corner. This is the result
-of ``.venv/bin/python studies/latch/run.py``, started on 2026-12-23 at
-02:15 UTC on git head 773a142.
-
-.. list-table:: Corners by result at the best code, code 6
+.. list-table:: Runs behind this page
    :header-rows: 1
 
-   * - Result
-     - Corners
-   * - works, lowest hold supply of the latch alone in brackets
-     - ``tt``, 25 C (100 mV), ``tt``, 0 C (90 mV), ``tt``, 50 C (110 mV),
-       ``ss``, 0 C (70 mV), ``ss``, 50 C (80 mV), ``ff``, 0 C (130 mV)
-   * - the latch alone holds at 150 mV, a write driver case fails
-     - ``ff``, 50 C, ``sf``, 0 C, ``sf``, 50 C
-   * - the latch does not resolve
-     - ``fs``, 0 C, ``fs``, 50 C
+   * - Kind
+     - Command that the results file records
+     - Started
+   * - ``process``
+     - ``python studies/latch/run.py process --workers 3``
+     - Wed Dec 23 17:49:31 UTC 2026
+   * - ``bracket``
+     - ``python studies/latch/run.py bracket --workers 3``
+     - Wed Dec 23 18:13:23 UTC 2026
+   * - ``mismatch``
+     - MISMATCH_RUNS
+     - MISMATCH_START
 
-Codes 5 and 7 also work at 6 corners, but the latch alone holds at fewer
-corners with them. By process, ``tt`` works at codes 3 to 7 at all three
-temperatures and ``ss`` at every code. ``ff``, ``sf`` and ``fs`` have no
-code that works at both of their temperatures. The latch alone holds at
-both temperatures of ``ff`` at codes 6 and 7 and of ``sf`` at codes 0 to 6.
+Holding a bit at 150 mV
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Analysis
---------
+Four processes hold a bit at 150 mV at their own code and at every corner
+that was run. They are tt at 0, 25 and 50 C, ss, ff and sf at 0 and 50 C.
+At each of these corners both writes pass, the latch resolves at 250 mV,
+and both hold cases keep both values through the 150 mV hold and read them
+back. The table *Holding a bit at 150 mV, per process* gives the lowest
+supply that every corner of a process holds at, and the tables below it
+give each corner's write results, levels after the resolve, stored nodes at
+the end of the 150 mV hold and lowest hold supply.
 
-The failures fall into four groups. The last section compares them with the
-study's first run.
+``ff`` at 50 C holds with the least margin. Its high node in
+``data_opposite`` ends the 150 mV hold less than 1 mV above the band, and
+the hold at 140 mV already fails.
 
-The latch has no stored state at ``fs``
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``fs`` holds a bit at 150 mV at neither corner, so retention at 150 mV is
+out of reach at ``fs`` with the present tables.
 
-At ``fs``, 0 C and 50 C no code resolves both starts, and at every code
-both starts end at the same voltages to the millivolt. At ``fs``, 0 C
-codes 0 to 3 and ``fs``, 50 C codes 0 to 6, both nodes settle high
-together, between 0.69 and 0.95 VDD, because each gate's rising switching
-point lies above the other gate's high output. At ``fs``, 0 C codes 4 to 7
-both starts end with S high, and at ``fs``, 50 C code 7 both end with S
-low. A variant started fully resolved, with S at 250 mV and SB at 0
-(``resolved_start``, run before the study gave fingers a diffusion), held
-its value at no code either. So no code leaves the latch two stable states
-at ``fs``. This confirms the sizing solver's warning for ``fs``, 50 C and
-adds ``fs``, 0 C, where the solver expects the latch to hold.
+* At 0 C the latch writes both values and resolves, but it loses a stored
+  1 in both hold cases. S falls during the hold and the latch reads 0 back.
+  A stored 0 keeps its value only while the data line sits on VSS. With the
+  data line on VDD the low node rises out of the band, although the latch
+  reads 0 back. The scan up from 150 mV first holds both values at
+  220 mV. At 210 mV the data line on the other rail still takes a stored 1
+  away.
+* At 50 C both writes pass, but the write of 1 leaves SB near the middle of
+  the supply, since the write check looks at S alone. A stored 1 then falls
+  to 0 during the resolve at 250 mV in ``data_opposite``, so the bit does
+  not resolve and the study does not scan it. No hold at 150 mV keeps both
+  nodes inside the band.
 
-One code cannot balance both ends of the ratio
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every code at its bracket
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Codes with a strong pull-up fail where the pfet is strong. The latch, or
-one of the write driver cases, loses a stored value or collapses at
-``tt``, 25 C at codes 0 and 1, at ``tt``, 50 C at codes 0 to 2, at
-``ff``, 0 C at codes 0 to 4 and at ``ff``, 50 C at codes 0 to 5. Codes
-with a weak pull-up fail where the nfet is strong. At ``sf``, code 7
-collapses the latch, and codes 6 and 7 collapse it when a write driver is
-attached. Code 6 sits between the two and is the only code that keeps the
-latch alone at 9 corners.
+Codes 0 to 5 work at every corner of the processes that bracket them. Code
+0 runs at sf, codes 1 to 3 lie between the picks of sf and ss and run at
+the corners of both, code 4 runs at ss and code 5 at tt. Code 6, which ff
+and fs both pick, works at ff and fails at both ``fs`` corners, as in the
+process run. Code 6 is therefore the only code that the study has not shown
+to work at every corner of its bracket, and the datasheet must list it. The
+bracket run repeats some bits of the process run, code 6 at ff and fs for
+example, and gives the same figures for them.
 
-The write driver's nfet cut leaks a stored 1 at ``sf``
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Mismatch samples
+~~~~~~~~~~~~~~~~
 
-In ``data_same`` with S high, the data input is at VDD, so the write
-driver's N0 and N1 are on and only its cut NC, one off nfet of 3 to 6
-parallel fingers, stands between S and VSS. At ``sf`` the off nfet passes
-more than the keeper's pull-up at 150 mV, a chain of 4 to 16 series pfets
-at the slow pfet corner. S flips to 0 at ``sf``, 0 C at codes 0 to 5,
-and at ``sf``, 50 C the case fails at every code but 0. The codes that strap spares into
-NC make it worse. The device rules of the architecture protect a node that
-must stay low from a plain off pfet, but nothing protects a node that must
-stay high from a plain off nfet at ``sf``.
+MISMATCH_TEXT
 
-A write driver flips a stored 1 at ``ff``, 50 C
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Retention at ``fs``
+~~~~~~~~~~~~~~~~~~~
 
-At ``ff``, 50 C the latch alone holds at codes 6 and 7 with the high node
-at 126.6 and 118.5 mV, just above the band's 112.5 mV, and either write
-driver case flips S to 0. With the data input at VSS the write driver's
-P1 is on, and its feedback pfet P2, gated by S and off, drains S to VSS
-through it. The shielded pair only blocks the path from VDD. With the data
-input at VDD, S flips as well, through a path that this study did not
-trace.
+The study has not shown a latch that holds a bit through a 150 mV hold at
+``fs``, and the project records no attempt that does. The attempts below
+are the ones that the project's documents cite. None of them was repeated
+on the present tables.
 
-The first run
-~~~~~~~~~~~~~
+.. list-table:: Recorded attempts at a 150 mV hold at ``fs``
+   :header-rows: 1
 
-The first full run of the study left out the diffusions, as
-``--no-junctions`` does now (``studies/latch/run.py`` on 2026-12-23 from
-01:09 UTC, 1,004 runs in 3,050 s, results in
-``build/studies/latch/first_run_no_junctions/``). It failed at ``tt``,
-0 C and ``ss``, 0 C as well. There the keeper's low output on S reached
-0.27 VDD at ``ss``, 0 C, and a stored 0 flipped during the hold at ``tt``,
-0 C. Its best code was also 6, failing at 7 corners. The junction current
-that "How the study writes the gates" describes caused these failures.
-``fs`` failed in the same way in both runs, since the nfets play little
-part there.
+   * - Attempt
+     - Where it is recorded
+     - Result at ``fs``
+   * - Pairs of ``st_not`` in 308 sets of counts and pfet widths of 0.42
+       to 5 um
+     - wimcells architecture, Devices
+     - no pair holds a bit through a 150 mV hold at 0 C or 50 C
+   * - Two ``st_not`` in a loop, 27 sets of counts and lengths
+     - Design review, Review of the plan change for the tile's interface
+       and the ST NOT, case 1
+     - none held at both ``fs`` and ``sf``
+   * - Six variants of the latch study at 8 codes, 0 to 7, on the earlier
+       tables (pfet fingers 1 um and 5 um wide, pull-ups of 32 series
+       fingers, both of these together, P2 of 6 series fingers, and P2 of
+       2 parallel fingers)
+     - Latch study, Attempts at ``fs``, as committed at 772f205, and
+       wimcells architecture, Devices
+     - no variant holds in every case at 0 C or 50 C. With 5 um pfets
+       and pull-ups of 32 series fingers the latch alone, without the write
+       driver, holds at 0 C at every code, and the case with the data line
+       on the other rail fails.
 
-Attempts at ``fs``
+The architecture therefore does not expect retention at 150 mV at ``fs``.
+The lowest hold supply at ``fs``, 0 C in the process run above is what the
+study reports in its place. At ``fs``, 50 C the latch does not reach a
+stored state, so it has no hold supply.
+
+Tables of the runs
 ------------------
 
-Retention at 150 mV is out of reach at ``fs``, 0 C and 50 C at every code,
-so the study tried other widths and counts at those two corners, at all 8
-codes and 150 mV. Each attempt is a variant of ``studies/latch/run.py``
-with ``--corners fs_0,fs_50 --no-scan`` and the options in the table, run
-on 2026-12-23 on git head 5d41500 with the study's files uncommitted. The
-committed counts and widths stay as they are.
+The tables below are generated by the study. Each one names the run that
+made it, with its command, commit and date. A kind that has not been run
+with the present tables says so.
 
-.. list-table:: Attempts at ``fs``, 0 C and 50 C
-   :header-rows: 1
-
-   * - Variant
-     - What changes
-     - Options
-     - Result at ``fs``, 0 C
-     - Result at ``fs``, 50 C
-   * - ``pfet_1um``
-     - every pfet finger 1 um wide
-     - ``--pfet-width 1.0``
-     - no code resolves
-     - no code resolves
-   * - ``pfet_5um``
-     - every pfet finger 5 um wide
-     - ``--pfet-width 5.0``
-     - code 7 resolves but loses the hold (low node 136.0 mV); the others
-       do not resolve
-     - no code resolves
-   * - ``series_32``
-     - P0 and P1 of 32 series fingers in ``st_not``, P0 of 30 and P1 of 32
-       in the keeper and the write driver
-     - ``--count st_not.P0.series=32`` and the like
-     - codes 6 and 7 resolve and lose the hold (low node 62.6 mV and high
-       node 36.0 mV at code 7)
-     - no code resolves; both nodes fall below 45 mV in the hold
-   * - ``pfet_5um_series_32``
-     - both of the above
-     - the options of both
-     - the latch alone holds at every code (at code 6, 9.4 and 125.2 mV);
-       ``data_opposite`` fails at every code
-     - codes 3 to 7 resolve and lose the hold (at code 6, 70.6 and
-       35.5 mV)
-   * - ``p2_series_6``
-     - P2 of 6 series fingers in every gate
-     - ``--count st_not.P2.series=6`` and the like
-     - no code resolves; at codes 0 to 6 both nodes stay high
-     - no code resolves
-   * - ``p2_two_parallel``
-     - P2 of 2 parallel single fingers in every gate
-     - ``--count st_not.P2.series=1 --count st_not.P2.parallel=2`` and the
-       like
-     - no code resolves
-     - no code resolves; both nodes fall below 105 mV in the hold
-
-The most promising attempt, ``pfet_5um_series_32``, was then run at all 11
-corners at codes 5 to 7 (variant ``pfet_5um_series_32_codes_5_to_7``,
-``--codes 5,6,7 --no-scan``, 198 runs in 1,154 s). At code 5 the latch
-alone holds at 150 mV at 9 corners, all but ``ff``, 50 C (high node
-106.1 mV against the band's 112.5 mV) and ``fs``, 50 C. It gains ``fs``,
-0 C over the committed counts and loses ``ff``, 50 C. The write driver
-cases get worse. ``data_opposite`` also fails at ``tt``, 50 C and
-``ss``, 50 C, and ``data_same`` at ``sf``, 50 C, so the code works at only
-4 corners (``tt``, 25 C and 0 C, ``ss``, 0 C and ``ff``, 0 C). Codes 6 and
-7 lose ``sf``, 50 C for the latch alone as well. Codes 0 to 4 of this
-variant were not run at all corners. A first try at every code took about
-150 s a run at ``tt``, 25 C at codes 0 and 1 and was stopped after 8 runs.
-
-Wider pfets alone make the pull-up stronger, which raises the switching
-points further, so they do not help by themselves. A much weaker pull-up
-helps more, and with 5 um pfets, whose on/off ratio at ``fs`` is higher,
-the latch alone holds at ``fs``, 0 C at every code. At ``fs``, 50 C the
-latch still loses its value. A weaker feedback pfet P2 leaves both nodes
-high, and a stronger one pulls both low, so P2 alone does not fix ``fs``.
-In ``pfet_5um_series_32`` the ``data_opposite`` case fails at ``fs``, 0 C
-because S already falls to 0 during the resolve, through the write
-driver's P1 and P2 as at ``ff``, 50 C.
+.. include:: latch_table.rst
 
 Limits of the study
 -------------------
@@ -502,10 +532,10 @@ Limits of the study
 * The gates are schematic-level. They carry the diffusion of the sizing
   sweeps but no extracted wiring, and each finger's diffusion is that of a
   lone finger, not the shared diffusion of the drawn rows.
-* The write lines and the data input are tied to the rails. In the bitcell
-  the row driver and the column buffer drive them.
-* The start 0.02 V apart near the high rail decides which value a latch
-  resolves to. A latch that has two stable states can still resolve to the
-  wrong one from this start.
-* The attempts ran only at ``fs`` and only at 150 mV, without the scan.
-* Writes are not run. A code that holds may still fail to write.
+* The write line and the data line are ideal rails. In the bitcell the
+  row driver and the column buffer drive them, and a write ends with the
+  write line falling, which the study does not run.
+* A write lasts 10 ms, so the study checks the level that a write reaches
+  and not the write time.
+* The mismatch run samples only the threshold term of the kit's mismatch
+  models, which is the only mismatch term that they apply to these devices.

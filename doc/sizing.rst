@@ -21,7 +21,7 @@ it, and searches the counts. It fits the sweeps that are committed in
      - the counts of ``st_not``, ``st_nand2``, and the keeper and write
        driver of the latch, as drawn at the default trim code
    * - ``sizing/trim.toml``
-     - the eight trim codes, with the fingers that each code bypasses and
+     - the trim codes, with the fingers that each code bypasses and
        straps in every group of every cell, and where each puts the
        switching points of ``st_not``
 
@@ -40,19 +40,11 @@ the unit finger. It runs all 22 sweeps in ngspice, writes them into
 does from the committed ones. Copy the sweeps into ``sizing/sweeps/`` and the
 three tables into ``sizing/``, and commit them with the change.
 
-.. list-table:: Wall times on 2 cores, from ``/usr/bin/time taskset -c 6,7 make sizing-full`` and then ``make sizing`` on the working tree of a4793a0 with the change that adds the committed sweeps
-   :header-rows: 1
-
-   * - Command
-     - Time
-   * - ``make sizing``
-     - 449 s (7 min 29 s)
-   * - ``make sizing-full``
-     - 472 s (7 min 52 s)
-
-The search takes almost all of both times. The 22 sweeps took 50 s on 2
-cores in a separate run, and the fit takes 4 s, so the committed sweeps
-save CI less than a minute.
+``python -m wimcells.sizing --sweeps sizing/sweeps`` took 1,329 s
+(22 min) on 2 cores (``taskset -c 3,4``, 2 solver processes) on the working
+tree of the commit that adds the search of each process, while a test run
+shared the same cores. The search takes almost all of it. The 22 sweeps
+took 50 s on 2 cores in an earlier run, and the fit takes 4 s.
 
 The build reads the committed files in ``sizing/`` and never writes them.
 ``tests/test_sizing_files.py`` fails when a committed table differs from its
@@ -312,9 +304,13 @@ than 100 times the tolerance, as do swapped nfet and pfet models.
 The search
 ----------
 
-The search picks the counts of ``st_not``. The driver of the latch is an
-``st_not``, and the keeper and the write driver take its counts with the
-changes below.
+Every process gets its own drive counts. The search solves every count of
+the grid below at all 11 corners, and then picks, for each process, the
+counts that work best at that process's corners (tt at 0, 25 and 50 C, the
+others at 0 and 50 C). The feedback counts N2 and P2, the cut pairs and the
+shunts are shared by every process, because a trim code changes only the
+drive groups. The trim ladder then holds each process's drive counts as a
+code (see below).
 
 .. list-table:: Search variables
    :header-rows: 1
@@ -324,55 +320,93 @@ changes below.
    * - N0 = N1, parallel fingers
      - 2, 3, 4, 6, 8, 12, 16
    * - N2, parallel fingers
-     - 1, 2
+     - 1
    * - P0 = P1, series fingers
-     - 1 to 6
+     - 1 to 8
    * - P2, series fingers
-     - 1 to 4
-   * - N2 of the keeper and the write driver
-     - 1, 2
-   * - P2 of the keeper and the write driver, extra series fingers
-     - 0, 2, 4
+     - 4, 6, 8
 
-The keeper and the write driver are ST inverters with cuts. An nfet cut NC,
-as wide as N0, joins N0 to VSS. A shielded pair of two single pfets, PC1
-from VDD and PC2 to P0, joins P0 to VDD, with a shunt pfet PS from the
-pair's middle to VSS. The keeper's cuts are gated by the write line's
-complement and the write line, and its shunt by the complement. The write
-driver's cuts are gated the other way round, and its shunt by the stored
-node S. Their P0 has two series fingers fewer than ``st_not``'s, but never
-fewer than one, because the pair stands in for them. The solver models
-exactly these devices: one PC1 finger, one PC2 finger and PS's count, and
+A run over a wider grid (N2 of 1 or 2, P2 of 2, 3, 4, 6 or 8) picked N2 = 1
+and P2 = 4 as well. The grid was narrowed to keep ``make sizing`` inside the
+CI budget, and the narrowed run gives the same tables.
+
+The keeper and the write driver are ST inverters with cuts. Their P0 has
+two series fingers fewer than ``st_not``'s, but never fewer than one,
+because the shielded pfet pair stands in for them.
+
+.. list-table:: Cuts and shunts of the clocked gates
+   :header-rows: 1
+
+   * - Group
+     - Keeper
+     - Write driver
+   * - nfet cut
+     - NC, as wide as N0, gated by WB
+     - NC1 and NC2 in series, each as wide as N0, gated by W
+   * - nfet shunt
+     - none
+     - NS, 1 finger from VDD to the pair's middle, gated by S
+   * - pfet cut
+     - PC1 and PC2, 1 finger each, gated by W
+     - PC1 and PC2, 1 finger each, gated by WB
+   * - pfet shunt
+     - PS, 8 series fingers to VSS, gated by WB
+     - PS, 1 finger to VSS, gated by S
+
+The keeper's shunt is off while the keeper drives, so it is a long chain
+whose off-current at fs stays well below the keeper's pull-up (R15). The
+write driver's shunts are gated by the node that they protect and must pull
+the pair's middle to the far rail, so they stay single fingers. With a
+chain of 8 there the solver let a stored 0 at fs, 50 C rise to 0.38 VDD.
 ``write.check_model`` stops ``make sizing`` if the drawn counts of any cell
 differ from the counts that the solver modelled.
 
-The search applies its rules in this order.
+The search judges each count at each process in this order.
 
 #. The levels of a chain of six ``st_not`` from ideal rails must stay at or
-   below 0.25 VDD and at or above 0.75 VDD at all 11 corners. The chain is
-   solved three times, with the fitted models and with each device type
-   weakened 2 times in turn, and every solve must hold. The margin covers
-   the junctions and spares that the solver does not count (see below).
-#. The leakage per bit at tt, 25 C must be at most 5 nA, the
+   below 0.25 VDD and at or above 0.75 VDD at every corner of the process.
+   The chain is solved three times, with the fitted models and with each
+   device type weakened 2 times in turn, and every solve must hold.
+#. At tt only, the leakage per bit at tt, 25 C must be at most 5 nA, the
    specification's limit. The solver counts the supply current of the
    latch in the worse of its two hold states, and adds 5 times the worse
    supply current of ``st_not``: one for the read NAND2 of the bitcell and
-   four for the bit's share of the periphery. The periphery of the tile
-   (decoder, row drivers, column buffers and output modules) comes to about
-   210 gates, or 3.3 gates per bit, rounded up to 4.
-#. The latch must hold its levels at as many corners as possible. At each
-   corner it holds a 0 and a 1 while the data line asks for the other
-   value, and writes each value from the opposite hold. S and SB must lie
-   inside 25 % and 75 % of VDD in every state.
+   four for the bit's share of the periphery.
+#. The latch must hold its levels at as many of the process's corners as
+   possible. At each corner it holds a 0 and a 1 while the data line asks
+   for the other value, and writes each value from the opposite hold. S
+   and SB must lie inside 25 % and 75 % of VDD in every state.
+#. The margin must be as large as possible, counted in steps of 0.01 VDD
+   and only up to 0.15 VDD. The margin is the worst distance of a chain or
+   latch level inside its band at the process's corners. Past 0.15 VDD
+   the levels sit near the rails, and a finer margin would pick the widest
+   counts of the grid for a few millivolts.
 #. The switching points of ``st_not`` must lie as close to VDD/2 as
-   possible, judged by the worst distance at any corner. This centres the
-   counts in the logarithm of the pfet-to-nfet current ratio over the
-   corners.
+   possible at the process's corners.
 #. Fewer fingers win a tie.
 
-``tests/test_sizing_search.py`` holds cases just past each limit (a level
-of 0.251 VDD, leakage just over 5 nA), a case that did not settle, and
-pairs of unequal results given in both orders.
+The shared feedback set is the one whose picks work at the most processes
+(rules 1 and 3 met at every corner), then the one with the largest worst
+margin over the processes, then the one with the fewest fingers.
+
+``tests/test_sizing_process.py`` holds the cases of this search: a low level
+at fs, 50 C of 0.249 VDD accepted and of 0.251 VDD rejected, two sets of
+unequal margins given in both orders, margins past 0.15 VDD left to the
+switching points, a level that did not settle, and a fit table without
+fs, 50 C, which stops ``make sizing``.
+
+The trim ladder
+---------------
+
+The ladder holds every process's drive counts as a code. It then adds
+combinations of the grid, one at a time, while one puts a corner inside
+0.4 to 0.6 VDD that no code covers yet. Last, it splits every step of the
+strength ratio larger than 3 where the grid has a combination inside it,
+because one code keeps both switching points inside the window over about
+a factor of 3 (architecture, Trim and calibration). Codes are numbered in
+falling pull-up strength, and the cells are drawn at the code with the
+fewest nfet fingers, code 0, because a code can only strap spares in. The
+ladder has at most 16 codes.
 
 The NAND2 search
 ----------------
@@ -380,8 +414,9 @@ The NAND2 search
 ``st_nand2`` follows the thesis (Section 2.4.3). Each nfet of ``st_not``
 becomes two in series, N0A with N0B through MN0 and N1A with N1B through
 MN1, and each pfet two in parallel, P0A with P0B and P1A with P1B. The
-feedback devices N2 and P2 stay single groups. The search runs after the
-``st_not`` search and never changes its counts.
+feedback devices N2 and P2 stay single groups. Its nfet counts are
+multiples of ``st_not``'s N0 at the drawn code, because every code straps
+spares into them in that share.
 
 .. list-table:: Search variables of ``st_nand2``
    :header-rows: 1
@@ -389,417 +424,205 @@ feedback devices N2 and P2 stay single groups. The search runs after the
    * - Variable
      - Values
    * - N0A = N0B, parallel fingers
-     - 6, 8, 12
+     - 1, 1.5, 2 and 3 times ``st_not``'s N0 at the drawn code, rounded up
    * - N1A = N1B, parallel fingers
-     - 4, 6, 8, 12, at most N0A
+     - the same multiples, at most N0A
    * - N2, parallel fingers
-     - 1, 2
+     - 1
    * - P0A = P0B, series fingers
      - 6, 8, 10, 12
    * - P1A = P1B, series fingers
      - 8, 12, 16, at least P0A
    * - P2, series fingers
-     - 3, 4
+     - 4
 
-The thesis's start, ``st_not``'s counts with each nfet pair doubled in
-parallel and each pfet pair doubled in series (6, 6, 2, 12, 12, 3), lies in
-this grid. The limits on N1A and P1A follow the thesis's advice to weaken
-N1 and strengthen P0 when A and B differ. That leaves 360 counts.
+A run over N2 of 1 or 2 and P2 of 3 or 4 picked the same counts, and the
+grid was narrowed to keep ``make sizing`` inside the CI budget.
 
-The levels come from a chain of ``st_nand2`` and ``st_not`` (at the picked
-counts) that starts from ideal rails. At each stage both inputs of
-``st_nand2`` sit at the worst levels that either gate gave at the stage
-before, in all four input combinations. The solver settles each
-combination from a cold start and then each of the six transitions that
-change the output (00, 01 and 10 to 11 and back), each from the settled
-state of the combination before. A transition keeps the gate on its branch,
-as a transient does, so a NAND2 whose output cannot fall from 01 to 11 is
-caught even when a cold start at 11 finds a low state. ``st_not`` takes the
-same levels across both of its edges. A chain stops at the first stage
-whose levels leave the band, and when its levels move by less than 0.0001
-VDD from one stage to the next, or after six stages.
-
-The search applies its rules in this order.
-
-#. The leakage per bit at tt, 25 C must be at most 5 nA. It is that of
-   rule 2 above with ``st_nand2``'s worst supply current in place of the
-   ``st_not`` that stood for the read NAND2.
-#. The chain must hold its levels, with the fitted models and with each
-   device type weakened 2 times, at as many corners as possible.
-#. It must hold them with the fitted models at as many corners as
-   possible.
-#. The switching points with A swept and with B swept, the other input at
-   VDD, must lie as close to VDD/2 as possible, judged by the worst
-   distance at any corner.
-#. Fewer fingers win a tie.
-
-To keep ``make sizing`` short, every count is first solved with the fitted
-models at ``fs``, 50 C and ``sf``, 0 C, where ``st_nand2`` fails first.
-Only counts that hold there are solved at the other corners, and only
-those that hold at every corner are solved with the weakened models. A
-figure that was not solved holds nothing.
-
-``tests/test_sizing_nand2.py`` checks the review's case: with ``st_not``'s
-counts on every input, the chain's low level at ``fs``, 50 C is 0.511 VDD,
-and the solver rejects them. It checks that two tied inputs at the
-thesis's start give ``st_not``'s output within 0.004 VDD at 0.6 VDD and
-tt, 25 C, where half the nfet pairs or twice the pfet series move it by
-more than 0.02 VDD, and that each input drives its own fingers. It also
-holds the pick's cases just past each limit and in both orders.
+Each count is solved at every process's code and corners, in a chain with
+``st_not`` at the same code. At each stage both inputs of ``st_nand2`` sit
+at the worst levels that either gate gave at the stage before, in all four
+input combinations and in the six transitions that change its output. The
+pick takes the count that holds with the margin (each device type weakened
+2 times) at the most processes, then with the fitted models at the most,
+then the largest worst margin, then the fewest fingers.
 
 Chosen counts
 -------------
 
-.. list-table:: Counts of ``st_not``, the latch's driver (``sizing/fingers.toml``)
+These figures come from ``python -m wimcells.sizing --fit sizing/fit.toml``
+on the working tree of the commit that adds this page. The drawn counts
+are in ``sizing/fingers.toml``.
+
+.. list-table:: Drive counts of each process's search
    :header-rows: 1
 
-   * - Group
-     - Active fingers
-     - Drawn
-   * - N0, N1
-     - 3 in parallel each
-     - 3 and 3 spares each, for the trim codes
-   * - N2
-     - 2 in parallel
-     - 2 and 1 spare
-   * - P0, P1
-     - 6 in series each
-     - 8 in series each, 2 strapped over, and 1 spare
-   * - P2
-     - 3 in series
-     - 3 in series and 1 spare
-
-.. list-table:: Counts of the keeper and the write driver
-   :header-rows: 1
-
-   * - Group
-     - Active fingers
-     - Drawn
-   * - N0, N1
-     - 3 in parallel each
-     - 3 and 3 spares each
-   * - N2
+   * - Process
+     - Code
+     - N0 = N1
+     - P0 = P1
+     - Margin
+     - Latch corners
+   * - tt
+     - 4
+     - 4
+     - 8
+     - 0.193
+     - 3 of 3
+   * - ss
+     - 3
+     - 2
+     - 6
+     - none
+     - 1 of 2
+   * - ff
+     - 5
+     - 16
+     - 3
+     - 0.164
+     - 2 of 2
+   * - sf
+     - 0
+     - 2
      - 1
-     - 1 and 1 spare
-   * - P0
-     - 4 in series
-     - 6 in series, 2 strapped over, and 1 spare
-   * - P1
-     - 6 in series
-     - 8 in series, 2 strapped over, and 1 spare
-   * - P2
-     - 3 in series
-     - 3 in series and 1 spare
-   * - NC
-     - 3 in parallel
-     - 3 and 3 spares
-   * - PC1, PC2
-     - 1 each
-     - 1 and 1 spare each
-   * - PS
-     - 1
-     - 1 and 1 spare
+     - none
+     - 0 of 2
+   * - fs
+     - 6
+     - 16
+     - 6
+     - 0.030
+     - 2 of 2
 
-.. list-table:: Counts of ``st_nand2``
+The shared counts are N2 = 1 and P2 = 4 series. ``st_nand2`` is drawn with
+N0A = N0B = 3, N1A = N1B = 2, P0A = P0B = 6 and P1A = P1B = 8 active series
+fingers, and P2 = 4. The solver puts the leakage per bit at tt, 25 C at
+1.07 nA at tt's code, against the limit of 5 nA.
+
+The searched code of a process is not always the code that its dies carry.
+The dies carry the code that ``calibrate.py`` picks from the extracted
+replicas at 25 C (``sizing/codes.toml``, ``doc/trim.rst``): tt 5, ss 4,
+ff 6, sf 0 and fs 6. At tt the search's code 4 and the carried code 5 lie
+next to each other, and the strict expected failure
+``test_tt_search_code_is_the_calibration_pick`` lists that miss.
+
+Results by code and corner
+--------------------------
+
+The table gives, for every code at every corner, whether the chain of
+``st_not`` holds with the margin (c) and whether the latch holds (l), from
+``report.txt`` of the run above.
+
+.. list-table:: Chain and latch of every code, by the solver
    :header-rows: 1
 
-   * - Group
-     - Active fingers
-     - Drawn
-   * - N0A, N0B
-     - 6 in parallel each
-     - 6 and 6 spares each
-   * - N1A, N1B
-     - 4 in parallel each
-     - 4 and 4 spares each
-   * - N2
-     - 2 in parallel
-     - 2 and 1 spare
-   * - P0A, P0B
-     - 10 in series each
-     - 12 in series each, 2 strapped over, and 1 spare
-   * - P1A, P1B
-     - 16 in series each
-     - 18 in series each, 2 strapped over, and 1 spare
-   * - P2
-     - 4 in series
-     - 4 in series and 1 spare
+   * - Code
+     - tt_25
+     - tt_0
+     - tt_50
+     - ss_0
+     - ss_50
+     - ff_0
+     - ff_50
+     - sf_0
+     - sf_50
+     - fs_0
+     - fs_50
+   * - 0
+     - c l
+     - c
+     - c l
+     - c
+     - c
+     - c l
+     - c
+     - c
+     - c
+     - none
+     - none
+   * - 1
+     - c l
+     - c
+     - c l
+     - c
+     - c
+     - c l
+     - c l
+     - c
+     - c
+     - none
+     - none
+   * - 2
+     - c l
+     - c
+     - c l
+     - c
+     - c
+     - c l
+     - c l
+     - c
+     - c
+     - none
+     - none
+   * - 3
+     - c l
+     - c
+     - c l
+     - c
+     - c l
+     - c l
+     - c l
+     - c
+     - c
+     - c
+     - none
+   * - 4
+     - c l
+     - c l
+     - c l
+     - c
+     - c l
+     - c l
+     - c l
+     - c
+     - c
+     - c l
+     - c
+   * - 5
+     - c l
+     - c
+     - c l
+     - c
+     - c
+     - c l
+     - c l
+     - c
+     - c
+     - c l
+     - c
+   * - 6
+     - c l
+     - c
+     - c l
+     - c
+     - c
+     - c l
+     - c l
+     - c
+     - c
+     - c l
+     - c l
 
-With these counts the solver puts the leakage at 1.9 nA per bit at tt,
-25 C with an ``st_not`` standing for the read NAND2, and at 1.855 nA with
-``st_nand2`` itself, against the limit of 5 nA. Of the 336 counts of
-``st_not``, 108 hold the chain's levels with the margin of rule 1, and 82
-of their clocked variants keep the latch at 10 corners. None keeps it at
-all 11. Of the 360 counts of ``st_nand2``, 55 hold at ``fs``, 50 C and
-``sf``, 0 C with the fitted models, all 55 hold at every corner with them,
-and 3 hold with the margin at 10 corners. None holds with the margin at
-``fs``, 50 C.
+Most latch failures of this table at 0 C and at sf are cases that the
+solver did not settle within its 1,000 iterations, and an unsettled case
+holds nothing. A probe of code 0 at sf, 0 C and tt, 0 C with 5,000
+iterations settled both holds and both writes with S and SB within 0.01
+VDD of the rails. The probe also found a real failure: at code 4 and
+sf, 50 C a write of 1 leaves S at 0.063 VDD, because the keeper's single
+nfet cut leaks more than the write driver's pull-up of 8 series fingers
+gives. The latch study decides these cases with the kit's models
+(``doc/latch.rst``), and the benches decide the cells.
 
-Results by corner
------------------
-
-These figures are the solver's, from ``make sizing`` at the commit that
-adds this page. Levels are the worst of the three solves of rule 1.
-
-.. list-table:: ``st_not`` and the latch by corner, shares of VDD
-   :header-rows: 1
-
-   * - Corner
-     - Rising point
-     - Falling point
-     - Chain high
-     - Chain low
-     - Latch, lowest high
-     - Latch, highest low
-     - Latch
-   * - tt, 25 C
-     - 0.624
-     - 0.485
-     - 0.996
-     - 0.000
-     - 0.963
-     - 0.001
-     - holds
-   * - tt, 0 C
-     - 0.634
-     - 0.465
-     - 0.999
-     - 0.000
-     - 0.981
-     - 0.000
-     - holds
-   * - tt, 50 C
-     - 0.614
-     - 0.505
-     - 0.993
-     - 0.002
-     - 0.938
-     - 0.005
-     - holds
-   * - ss, 0 C
-     - 0.535
-     - 0.365
-     - 1.000
-     - 0.000
-     - 0.994
-     - 0.001
-     - holds
-   * - ss, 50 C
-     - 0.545
-     - 0.436
-     - 0.998
-     - 0.005
-     - 0.975
-     - 0.014
-     - holds
-   * - ff, 0 C
-     - 0.694
-     - 0.575
-     - 0.993
-     - 0.000
-     - 0.937
-     - 0.000
-     - holds
-   * - ff, 50 C
-     - 0.653
-     - 0.595
-     - 0.972
-     - 0.001
-     - 0.831
-     - 0.003
-     - holds
-   * - sf, 0 C
-     - 0.295
-     - 0.115
-     - 1.000
-     - 0.000
-     - 0.917
-     - 0.000
-     - holds
-   * - sf, 50 C
-     - 0.305
-     - 0.166
-     - 0.999
-     - 0.001
-     - 0.936
-     - 0.001
-     - holds
-   * - fs, 0 C
-     - 0.871
-     - 0.833
-     - 0.978
-     - 0.007
-     - 0.865
-     - 0.038
-     - holds
-   * - fs, 50 C
-     - 0.822
-     - 0.822
-     - 0.910
-     - 0.117
-     - 0.096
-     - 0.912
-     - fails
-
-The chain of ``st_nand2`` and ``st_not`` gives these levels, from ``make
-sizing`` at the commit that adds ``st_nand2`` to the solver. They are the
-worst of both gates at the chain's last stage. The margin columns are the
-worst of the fitted and the two weakened solves, and the switching points
-are those of ``st_nand2`` with the fitted models.
-
-.. list-table:: ``st_nand2`` by corner, shares of VDD
-   :header-rows: 1
-
-   * - Corner
-     - High
-     - Low
-     - High, margin
-     - Low, margin
-     - Rising, A
-     - Rising, B
-     - Falling, A
-     - Falling, B
-   * - tt, 25 C
-     - 0.996
-     - 0.001
-     - 0.996
-     - 0.001
-     - 0.545
-     - 0.554
-     - 0.405
-     - 0.405
-   * - tt, 0 C
-     - 0.998
-     - 0.000
-     - 0.998
-     - 0.000
-     - 0.564
-     - 0.565
-     - 0.385
-     - 0.385
-   * - tt, 50 C
-     - 0.992
-     - 0.003
-     - 0.992
-     - 0.006
-     - 0.534
-     - 0.534
-     - 0.426
-     - 0.425
-   * - ss, 0 C
-     - 1.000
-     - 0.000
-     - 1.000
-     - 0.001
-     - 0.465
-     - 0.465
-     - 0.296
-     - 0.295
-   * - ss, 50 C
-     - 0.997
-     - 0.008
-     - 0.997
-     - 0.016
-     - 0.465
-     - 0.465
-     - 0.387
-     - 0.377
-   * - ff, 0 C
-     - 0.992
-     - 0.000
-     - 0.992
-     - 0.000
-     - 0.624
-     - 0.624
-     - 0.485
-     - 0.485
-   * - ff, 50 C
-     - 0.969
-     - 0.001
-     - 0.969
-     - 0.003
-     - 0.574
-     - 0.574
-     - 0.495
-     - 0.495
-   * - sf, 0 C
-     - 1.000
-     - 0.000
-     - 0.999
-     - 0.000
-     - 0.215
-     - 0.215
-     - 0.036
-     - 0.036
-   * - sf, 50 C
-     - 0.998
-     - 0.001
-     - 0.997
-     - 0.001
-     - 0.215
-     - 0.215
-     - 0.086
-     - 0.086
-   * - fs, 0 C
-     - 0.976
-     - 0.006
-     - 0.976
-     - 0.012
-     - 0.863
-     - 0.863
-     - 0.784
-     - 0.784
-   * - fs, 50 C
-     - 0.910
-     - 0.111
-     - 0.910
-     - 0.590
-     - 0.831
-     - 0.830
-     - 0.831
-     - 0.822
-
-Where one set of counts does not work
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The chain of ``st_not`` holds its levels at all 11 corners, and the
-extracted cell meets ``not_low`` and ``not_high`` there (``doc/st_not.rst``).
-These are the corners where one set of counts falls short.
-
-* The latch fails at ``fs``, 50 C, and no count of the search keeps it
-  there. A held 1 flips to 0 while the data line asks for a 0, and a write
-  of 1 leaves S at 0.76 VDD and SB at 0.64 VDD. The pfet passes about 1,440
-  times the nfet's current there, so the driver's switching points sit at
-  0.82 VDD, and the off pfets of the keeper and the write driver drag S
-  below them. The ``pair`` bench of two ``st_not`` in a loop also fails its
-  hold at 150 mV at this corner.
-* At ``fs``, 0 C and 50 C the switching points lie above 0.75 VDD, and at
-  ``sf``, 0 C and 50 C the falling point lies below 0.25 VDD. A level that
-  only just meets the band there is not read correctly by the next gate.
-  The chain's own levels stay clear of these points, but there is little
-  room to spare (0.09 VDD between the high level and the rising point at
-  ``fs``, 50 C).
-* The trim codes put both switching points inside 0.4 to 0.6 VDD at only
-  six corners (``doc/trim.rst``).
-* ``st_nand2`` holds its chain with the fitted models at all 11 corners but
-  not with the weakened nfet at ``fs``, 50 C, where the low level reaches
-  0.590 VDD. No count of the search holds there with the margin, and a
-  trial of the solver beyond the grid (P1A up to 24 and P2 up to 6 series
-  fingers, 324 counts, solved at ``fs``, 50 C and ``sf``, 0 C by a script
-  outside the repository) found none either. With both inputs rising the
-  pull-up has two branches on against one when a single input falls, so
-  ``st_nand2`` needs twice the current range of ``st_not`` between its
-  rising point at ``fs`` and its falling point at ``sf``. The bench rows
-  ``nand2_low`` and ``nand2_high`` decide with the kit's models.
-* The falling points of ``st_nand2`` lie at 0.036 VDD at ``sf``, 0 C and
-  0.086 VDD at ``sf``, 50 C, closer to the low level than those of
-  ``st_not``.
-
-The pfet-to-nfet current ratio runs from 0.13 at ``sf``, 0 C to 2,700 at
-``fs``, 25 C (the Devices table of the architecture). The counts are
-centred in its logarithm, so the switching points move from
-0.115 VDD at ``sf``, 0 C to 0.871 VDD at ``fs``, 0 C, as the design review
-(R13) foresaw.
 
 Trim codes of every cell
 ------------------------
@@ -814,14 +637,13 @@ every cell.
 * A code bypasses the same number of series fingers in every pull-up drive
   group (P0 and P1; P0A, P0B, P1A and P1B of ``st_nand2``) as in ``st_not``'s,
   but never the last finger of a group. The keeper's and the write driver's
-  P0, drawn with 6 series fingers, keeps 1 at codes 0 and 1, where
-  ``st_not``'s keeps 1 of 8.
+  P0, drawn with 6 series fingers, keeps 1 at codes 0 to 2 and 5, where
+  ``st_not``'s keeps 1 or 3 of 8.
 * A code straps spares into every pull-down drive group (N0 and N1; NC of
-  the clocked gates; N0A, N0B, N1A and N1B of ``st_nand2``) in the share that
-  it straps into ``st_not``'s N0, rounded up. With ``st_not``'s 3 fingers
-  and 2 strapped, a group of 4 gets 3 (2.67 rounded up) and a group of 6
-  gets 4. Each group is drawn with the spares of the code that straps the
-  most.
+  the keeper, NC1 and NC2 of the write driver; N0A, N0B, N1A and N1B of
+  ``st_nand2``) in the share that it straps into ``st_not``'s N0, rounded
+  up. With ``st_not``'s 2 fingers and 14 strapped, a group of 3 gets 21.
+  Each group is drawn with the spares of the code that straps the most.
 * No other group changes.
 
 ``wimcells.codes.at_code(fingers_table, trim_table, number)`` returns the
@@ -834,13 +656,9 @@ it on a small table whose counts at a code the test writes out, and on the
 committed files.
 
 The rule moves ``st_nand2`` less than ``st_not`` in its pull-up, because its
-groups are longer: at code 0 its P0A keeps 5 of 12 series fingers where
+groups are longer: at code 0 its P0A keeps 6 of 13 series fingers where
 ``st_not``'s P0 keeps 1 of 8. ``report.txt`` gives ``st_nand2`` at every
-code. At codes 6 and 7 its chain with ``st_not`` fails at ``sf``, 0 C even
-with the fitted models, and code 6 is the one that the calibration picks
-at tt, 25 C. At codes 0 to 2 it fails at ``fs``, 0 C and ``fs``, 50 C, and at
-codes 3 and 4 at ``fs``, 50 C. Only the default code 5 holds at all 11
-corners with the fitted models.
+code and corner.
 
 Middle nodes against ngspice
 ----------------------------

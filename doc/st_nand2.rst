@@ -3,7 +3,7 @@ Schmitt-trigger NAND2
 
 ``st_nand2`` is the ST NAND2 of the thesis *Design of SRAM for Sub-100mV
 Operation Using 22 nm FD-SOI* (Section 2.4.3). It is built from the ST NOT
-of ``doc/st_not.rst`` in the thesis's way. Each nfet of the ST NOT becomes
+of Schmitt-trigger NOT in the thesis's way. Each nfet of the ST NOT becomes
 two in series, each pfet becomes two in parallel, and the feedback devices
 stay single. The decoder, the output modules and the read gate of the
 bitcell are built from it.
@@ -62,55 +62,55 @@ the extracted netlist. MN0 and MN1 carry none.
      - A
      - MN0
      - VSS
-     - 6 in parallel and 6 spares
+     - 3 in parallel and 21 spares
    * - N0B
      - nfet
      - B
      - XN
      - MN0
-     - 6 in parallel and 6 spares
+     - 3 in parallel and 21 spares
    * - N1A
      - nfet
      - A
      - Y
      - MN1
-     - 4 in parallel and 4 spares
+     - 2 in parallel and 14 spares
    * - N1B
      - nfet
      - B
      - MN1
      - XN
-     - 4 in parallel and 4 spares
+     - 2 in parallel and 14 spares
    * - N2
      - nfet
      - Y
      - VDD
      - XN
-     - 2 in parallel and 1 spare
+     - 1 and 1 spare
    * - P0A
      - pfet
      - A
      - XP
      - VDD
-     - 12 in series and 1 spare
+     - 13 in series and 1 spare
    * - P0B
      - pfet
      - B
      - XP
      - VDD
-     - 12 in series and 1 spare
+     - 13 in series and 1 spare
    * - P1A
      - pfet
      - A
      - Y
      - XP
-     - 18 in series and 1 spare
+     - 15 in series and 1 spare
    * - P1B
      - pfet
      - B
      - Y
      - XP
-     - 18 in series and 1 spare
+     - 15 in series and 1 spare
    * - P2
      - pfet
      - Y
@@ -118,9 +118,9 @@ the extracted netlist. MN0 and MN1 carry none.
      - XP
      - 4 in series and 1 spare
 
-The counts come from the sizing solver (``doc/sizing.rst``), which writes
-them into ``sizing/fingers.toml``. The generator reads that table and draws
-whatever it holds. With these counts the cell has 112 fingers, spares
+The counts come from the sizing solver (Sizing, The NAND2 search), which
+writes them into ``sizing/fingers.toml``. The generator reads that table and
+draws whatever it holds. With these counts the cell has 147 fingers, spares
 included.
 
 Trim codes
@@ -130,8 +130,8 @@ A trim code bypasses the same number of series fingers in each of P0A, P0B,
 P1A and P1B as in ``st_not``'s P0, and never the last finger of a group. It
 straps spares into N0A, N0B, N1A and N1B in the same share as into
 ``st_not``'s N0, rounded up. N2 and P2 are the same at every code.
-``sizing/trim.toml`` gives the fingers of every code, and the section on the
-trim codes of every cell in ``doc/sizing.rst`` explains the rule.
+``sizing/trim.toml`` gives the fingers of every code, and Sizing (Trim codes
+of every cell) explains the rule.
 
 The build draws ``st_nand2`` and ``st_nand2_nonmerged`` at each code that
 some process carries, under names that end in the code. Each process is
@@ -148,38 +148,46 @@ signed off on the cell of its own code.
      - N1A, N1B, parallel each
    * - ``st_nand2_code0``, ``st_nand2_nonmerged_code0``
      - sf
-     - 5
-     - 11
+     - 6
+     - 8
+     - 3
+     - 2
+   * - ``st_nand2_code4``, ``st_nand2_nonmerged_code4``
+     - ss
+     - 13
+     - 15
      - 6
      - 4
    * - ``st_nand2_code5``, ``st_nand2_nonmerged_code5``
-     - ss
-     - 10
-     - 16
-     - 6
-     - 4
-   * - ``st_nand2_code7``, ``st_nand2_nonmerged_code7``
-     - tt, ff and fs
-     - 12
-     - 18
-     - 12
+     - tt
      - 8
+     - 10
+     - 24
+     - 16
+   * - ``st_nand2_code6``, ``st_nand2_nonmerged_code6``
+     - ff and fs
+     - 11
+     - 13
+     - 24
+     - 16
 
 Layout
 ------
 
 The cell is put together as ``st_not`` is, from one nfet row and one pfet
 row under a deep n-well, with the p-well tap ring at VDD, the n-well ring
-and the VSS guard ring. ``doc/st_not.rst`` describes the rows, the tracks
-and the metal 2 columns. Each of the two rows follows one Euler path of its
+and the VSS guard ring. Schmitt-trigger NOT (Layout) describes the rows, the
+tracks and the metal 2 columns. Each of the two rows follows one Euler path of its
 network. Parallel spares sit at the ends of the rows. A spare whose nets
 neither row end carries gets an island after the row's end, which the next
 spares of the same net share.
 
 Every code of a cell comes from one placement, and a code only rewires it
-(``doc/trim.rst``). All codes of a cell therefore have the same area.
+(Trim codes, Cells at a code). All codes of a cell therefore have the same
+area. The areas come from ``signoff run signoff/cells.toml`` on the working
+tree of the commit that adds them.
 
-.. list-table:: Styles (areas from the sign-off run of commit 7772608)
+.. list-table:: Styles
    :header-rows: 1
 
    * - Cell
@@ -187,26 +195,26 @@ Every code of a cell comes from one placement, and a code only rewires it
      - Area
    * - ``st_nand2_code{K}``
      - merged: neighbouring fingers share a diffusion along an Euler path
-     - 781.44 um2
+     - 945.09 um2
    * - ``st_nand2_nonmerged_code{K}``
      - non-merged: every finger has its own diffusion and contacts
-     - 3399.40 um2
+     - 3862.08 um2
 
 The areas include the deep n-well enclosure and the guard ring.
 
-The non-merged pfet row is about 79 um long in the drawn layout. No n-tap
-of the ring reaches the middle of that row within the 15 um of the latch-up
-rule LU.3, so the generator runs an n+ tap bar at VDD across the n-well,
-between the p-well tap ring and the pfet row, from one side of the n-well
-ring to the other. It adds the bar only when the ring alone leaves a pfet
-out of reach, and it stops with the rule's name if a pfet or nfet is still
-out of reach. Of the drawn cells, only ``st_nand2_nonmerged`` has the bar.
+The non-merged pfet row is long. Where no n-tap of the ring reaches a pfet
+within the 15 um of the latch-up rule LU.3, the generator runs an n+ tap bar
+at VDD across the n-well, between the p-well tap ring and the pfet row, from
+one side of the n-well ring to the other. It adds the bar only when the ring
+alone leaves a pfet out of reach, and it stops with the rule's name if a
+pfet or nfet is still out of reach. The length of the present rows and which
+of the present cells carry the bar have not been read from their layout.
 
 Sign-off
 --------
 
-The drawing checks come from the sign-off run of commit 7772608,
-``signoff run signoff/cells.toml``.
+The drawing checks come from ``signoff run signoff/cells.toml``, run on the
+working tree of the commit that adds them.
 
 .. list-table:: Drawing checks
    :header-rows: 1
@@ -217,28 +225,36 @@ The drawing checks come from the sign-off run of commit 7772608,
      - Wiring capacitance
    * - ``st_nand2_code0``
      - no violation
-     - 112 devices and 5 ports match
-     - 192.4 fF
+     - 147 devices and 5 ports match
+     - 248.8 fF
+   * - ``st_nand2_code4``
+     - no violation
+     - 147 devices and 5 ports match
+     - 250.6 fF
    * - ``st_nand2_code5``
      - no violation
-     - 112 devices and 5 ports match
-     - 192 fF
-   * - ``st_nand2_code7``
+     - 147 devices and 5 ports match
+     - 250.2 fF
+   * - ``st_nand2_code6``
      - no violation
-     - 112 devices and 5 ports match
-     - 192 fF
+     - 147 devices and 5 ports match
+     - 249.9 fF
    * - ``st_nand2_nonmerged_code0``
      - no violation
-     - 112 devices and 5 ports match
-     - 912 fF
+     - 147 devices and 5 ports match
+     - 952.3 fF
+   * - ``st_nand2_nonmerged_code4``
+     - no violation
+     - 147 devices and 5 ports match
+     - 1315 fF
    * - ``st_nand2_nonmerged_code5``
      - no violation
-     - 112 devices and 5 ports match
-     - 1157 fF
-   * - ``st_nand2_nonmerged_code7``
+     - 147 devices and 5 ports match
+     - 1046 fF
+   * - ``st_nand2_nonmerged_code6``
      - no violation
-     - 112 devices and 5 ports match
-     - 1279 fF
+     - 147 devices and 5 ports match
+     - 1202 fF
 
 DRC runs the kit's KLayout deck and Magic's full rules. LVS compares the
 extracted layout with xschem's netlist in ``build/spice/``, including the
@@ -254,12 +270,13 @@ P1A and P1B, run between the same nets. Each check has a planted fault in
 Signed-off levels
 -----------------
 
-The ``nand2`` and ``nand2_nonmerged`` benches of ``doc/benches.rst`` drive
-the cell under test through ``st_not`` and ``st_nand2`` gates, step its inputs
-through every transition and load its output. These figures come from the
-same sign-off run, on the extracted netlists. Each process runs on the cells
-of its code at its own corners, and each entry is the worst level over those
-corners and the corner where it occurs. Every row is met.
+The ``nand2`` and ``nand2_nonmerged`` benches (Cell benches, NAND2 bench)
+drive the cell under test through ``st_not`` and ``st_nand2`` gates, step
+its inputs through every transition and load its output. These figures come
+from the same ``signoff run signoff/cells.toml`` on the extracted netlists.
+Each process runs on the cells of its code at its own corners, and each
+entry is the worst level over those corners and the corner where it occurs.
+Figures in bold miss their row.
 
 .. list-table:: Signed-off levels, shares of VDD
    :header-rows: 1
@@ -269,40 +286,46 @@ corners and the corner where it occurs. Every row is met.
      - st_nand2 high
      - non-merged low
      - non-merged high
-   * - tt, code 7
-     - 0.004027 at 50 C
-     - 0.991048 at 50 C
-     - 0.008158 at 50 C
-     - 0.990949 at 50 C
-   * - ss, code 5
-     - 0.123266 at 0 C
-     - 0.997528 at 50 C
-     - 0.124034 at 0 C
-     - 0.997256 at 50 C
-   * - ff, code 7
-     - 0.00191 at 50 C
-     - 0.958736 at 50 C
-     - 0.003722 at 50 C
-     - 0.958616 at 50 C
+   * - tt, code 5
+     - 0.003643 at 50 C
+     - 0.993996 at 50 C
+     - 0.00749 at 50 C
+     - 0.993941 at 50 C
+   * - ss, code 4
+     - **0.340835** at 0 C
+     - 0.996182 at 50 C
+     - **0.346582** at 0 C
+     - 0.993113 at 0 C
+   * - ff, code 6
+     - 0.001544 at 50 C
+     - 0.962479 at 50 C
+     - 0.003209 at 50 C
+     - 0.962403 at 50 C
    * - sf, code 0
-     - 0.006645 at 0 C
-     - 0.999094 at 50 C
-     - 0.006693 at 0 C
-     - 0.999095 at 50 C
-   * - fs, code 7
-     - 0.070821 at 50 C
-     - 0.879983 at 50 C
-     - 0.116866 at 50 C
-     - 0.87254 at 50 C
+     - 0.037881 at 0 C
+     - 0.999162 at 50 C
+     - 0.038008 at 0 C
+     - 0.999144 at 50 C
+   * - fs, code 6
+     - 0.039985 at 50 C
+     - 0.90249 at 50 C
+     - 0.070991 at 50 C
+     - 0.899249 at 50 C
 
-The low level at fs failed while every cell was drawn at code 5, and
-``doc/benches.rst`` says how the fs code mended it.
+Every row is met except the low level of both cells at ss, which fails at
+0 C. Both rows are listed in ``signoff/pending``.
 
 Known problems
 --------------
 
-The non-merged cell is 4.35 times the area of the merged one. Every inner
+At ss, 0 C the low level of the ``nand2`` bench is 0.340835 VDD and that of
+the ``nand2_nonmerged`` bench 0.346582 VDD, against the limit of 0.25 VDD.
+At ss, 50 C the same figures are 0.074017 and 0.11593 VDD. Which output of
+the chain gives the figure at 0 C, and why, has not been read from the
+waveforms of this run.
+
+The non-merged cell is 4.09 times the area of the merged one. Every inner
 net of a series pfet chain then joins two islands, and the row gives each
 such net its own metal 1 track across the whole row, as ``st_not_nonmerged``
-does. The four pfet groups have 56 inner nets, and the wiring capacitance is
-4.7 to 6.7 times the merged cell's, depending on the code.
+does. The four pfet groups have 52 inner nets, and the wiring capacitance is
+3.8 to 5.2 times the merged cell's, depending on the code.

@@ -50,19 +50,19 @@ forward body bias.
      - A
      - XN
      - VSS
-     - 3 in parallel and 3 spares
+     - 2 in parallel and 14 spares
    * - N1
      - nfet
      - A
      - Y
      - XN
-     - 3 in parallel and 3 spares
+     - 2 in parallel and 14 spares
    * - N2
      - nfet
      - Y
      - VDD
      - XN
-     - 2 in parallel and 1 spare
+     - 1 and 1 spare
    * - P0
      - pfet
      - A
@@ -80,13 +80,14 @@ forward body bias.
      - Y
      - VSS
      - XP
-     - 3 in series and 1 spare
+     - 4 in series and 1 spare
 
-The counts come from the sizing solver (``doc/sizing.rst``), which writes
-``sizing/fingers.toml``. A trim code changes only metal. It keeps between 1
-and 8 of the series fingers of P0 and P1, bypassing the others with a metal
-strap, and straps some of the spares of N0 and N1 in parallel.
-``doc/trim.rst`` gives the fingers of every code. N2 and P2 are the same at
+The counts come from the sizing solver (Sizing, Chosen counts), which writes
+``sizing/fingers.toml``. With these counts the cell has 57 fingers, spares
+included. A trim code changes only metal. It keeps between 1 and 8 of the
+series fingers of P0 and P1, bypassing the others with a metal strap, and
+straps some of the spares of N0 and N1 in parallel. Trim codes (The codes)
+gives the fingers of every code. N2 and P2 are the same at
 every code. A spare that is left out has its gate on the rail that turns it
 off and both its sides on one net, so it carries no current.
 
@@ -94,7 +95,7 @@ Cells at a code
 ---------------
 
 The build draws ``st_not`` at every code, because every die carries one
-replica of each code for its calibration (``doc/trim.rst``). It draws
+replica of each code for its calibration (Trim codes, Calibrating a die). It draws
 ``st_not_nonmerged`` at the codes that some process carries. Each process is
 signed off on the cell of its own code.
 
@@ -105,11 +106,13 @@ signed off on the cell of its own code.
      - Processes that carry it
    * - ``st_not_code0``, ``st_not_nonmerged_code0``
      - sf
-   * - ``st_not_code5``, ``st_not_nonmerged_code5``
+   * - ``st_not_code4``, ``st_not_nonmerged_code4``
      - ss
-   * - ``st_not_code7``, ``st_not_nonmerged_code7``
-     - tt, ff and fs
-   * - ``st_not_code1`` to ``st_not_code4``, ``st_not_code6``
+   * - ``st_not_code5``, ``st_not_nonmerged_code5``
+     - tt
+   * - ``st_not_code6``, ``st_not_nonmerged_code6``
+     - ff and fs
+   * - ``st_not_code1`` to ``st_not_code3``
      - none, replicas only
 
 Layout
@@ -130,11 +133,14 @@ labels on one of their contacts, so that a bench can probe them on the
 extracted netlist.
 
 Every code of a cell comes from one placement, and a code only rewires it
-(``doc/trim.rst``). All codes of a cell therefore have the same area.
+(Trim codes, Cells at a code). All codes of a cell therefore have the same
+area.
 
-You can build the cell in two styles from one netlist.
+You can build the cell in two styles from one netlist. The areas come from
+``signoff run signoff/cells.toml`` on the working tree of the commit that
+adds them.
 
-.. list-table:: Styles (areas from the sign-off run of commit 7772608)
+.. list-table:: Styles
    :header-rows: 1
 
    * - Cell
@@ -142,10 +148,10 @@ You can build the cell in two styles from one netlist.
      - Area
    * - ``st_not_code{K}``
      - merged: neighbouring fingers share a diffusion along an Euler path
-     - 291.15 um2
+     - 407.22 um2
    * - ``st_not_nonmerged_code{K}``
      - non-merged: every finger has its own diffusion and contacts
-     - 636.53 um2
+     - 951.44 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
 tile shares among many gates.
@@ -154,8 +160,8 @@ Benches
 -------
 
 Four benches of ``signoff/cells.toml`` test ``st_not`` and its non-merged
-twin. Each runs once for each process on the cells of its code, and
-``doc/benches.rst`` describes how their decks are made and how you run one.
+twin. Each runs once for each process on the cells of its code, and Cell benches
+describes how their decks are made and how you run one.
 
 The ``not`` bench (``benches/not.sp``) drives the cell under test from two
 ``st_not`` stages and loads it with two more. The edge source holds the
@@ -167,10 +173,9 @@ highest level of any output that should be low and the lowest level of any
 output that should be high, as shares of VDD. The ``not_nonmerged`` bench is
 the same with ``st_not_nonmerged``.
 
-The slowest edge is the rise of Y at ss, 0 C. In the waveforms of the
-sign-off run of commit 7772608 it came within 1 % of VDD of its settled
-level 0.62 ms after the input edge, and 0.83 ms in the non-merged bench,
-well inside the 3 ms hold.
+How long the outputs of the present cells take to settle after an edge has
+not been read from the waveforms. The settle check of the post script fails
+any run whose outputs still move at the end of a hold.
 
 The ``middle`` bench (``benches/middle.sp``) holds the cell's input low and
 high and compares both middle nodes with the sizing solver at the process's
@@ -179,18 +184,18 @@ code. The ``pair`` bench (``benches/pair.sp``) starts two ``st_not`` in a loop
 150 mV for 20 ms and reads them again. A hold counts only if both nodes end
 it inside the band of the 150 mV supply and the read-back is correct,
 because a pair that collapses to one voltage still reads back its old value
-in a deterministic run (finding R14 in ``doc/design_review.rst``). Both
-benches feed stretch rows, whose results are in ``doc/benches.rst``.
+in a deterministic run (Design review, finding R14). Both benches feed
+stretch rows, whose results are in Cell benches (Results).
 
 Signed-off levels
 -----------------
 
-These figures come from the sign-off run of commit 7772608, ``signoff run
-signoff/cells.toml`` on the extracted netlists. Each process runs on the
-cells of its code at its own corners. Each entry is the worst level over
-those corners and the corner where it occurs. The specification asks for
-every low level at or below 0.25 VDD and every high level at or above
-0.75 VDD, and every row is met.
+These figures come from ``signoff run signoff/cells.toml`` on the extracted
+netlists, run on the working tree of the commit that adds them. Each process
+runs on the cells of its code at its own corners. Each entry is the worst
+level over those corners and the corner where it occurs. The specification
+asks for every low level at or below 0.25 VDD and every high level at or
+above 0.75 VDD, and every row is met.
 
 .. list-table:: Signed-off levels, shares of VDD
    :header-rows: 1
@@ -200,64 +205,48 @@ every low level at or below 0.25 VDD and every high level at or above
      - st_not high
      - non-merged low
      - non-merged high
-   * - tt, code 7
-     - 0.001897 at 50 C
-     - 0.991251 at 50 C
-     - 0.003398 at 50 C
-     - 0.991214 at 50 C
-   * - ss, code 5
-     - 0.036352 at 0 C
-     - 0.997993 at 50 C
-     - 0.036687 at 0 C
-     - 0.997908 at 50 C
-   * - ff, code 7
-     - 0.000933 at 50 C
-     - 0.958804 at 50 C
-     - 0.001592 at 50 C
-     - 0.95876 at 50 C
+   * - tt, code 5
+     - 0.001367 at 50 C
+     - 0.997732 at 50 C
+     - 0.002814 at 50 C
+     - 0.997725 at 50 C
+   * - ss, code 4
+     - 0.114188 at 0 C
+     - 0.998093 at 50 C
+     - 0.114508 at 0 C
+     - 0.997973 at 50 C
+   * - ff, code 6
+     - 0.000588 at 50 C
+     - 0.978138 at 50 C
+     - 0.001176 at 50 C
+     - 0.97812 at 50 C
    * - sf, code 0
-     - 0.001872 at 0 C
-     - 0.99981 at 50 C
-     - 0.001986 at 50 C
-     - 0.999809 at 50 C
-   * - fs, code 7
-     - 0.029115 at 50 C
-     - 0.885816 at 50 C
-     - 0.043187 at 50 C
-     - 0.883939 at 50 C
+     - 0.017271 at 0 C
+     - 0.99987 at 50 C
+     - 0.017323 at 0 C
+     - 0.999868 at 50 C
+   * - fs, code 6
+     - 0.014657 at 50 C
+     - 0.938982 at 50 C
+     - 0.024487 at 50 C
+     - 0.938268 at 50 C
 
 Known problems
 --------------
 
-At fs the gate has little gain. Even code 7, the weakest pull-up, leaves
-both switching points at fs well above VDD/2 (``doc/trim.rst``), so a high
-level that only just meets the band would not switch the next gate. The
-chain's own lowest high level at fs, in the table above, stays at least
-0.16 VDD above the solver's rising point of code 7 at each fs corner. At sf
-code 0 leaves the falling point low in the same way, and the chain's low
-levels there stay far below it.
+At fs the gate has little gain. Even code 6, the code nearest the window
+at fs, leaves both switching points there well above VDD/2 (Trim codes,
+What the codes cannot cover), so a high level that only just meets the band
+would not switch the next gate. The chain's lowest high level at fs, in the
+table above, stays at least 0.15 VDD above the solver's rising point of
+code 6 at each fs corner. At sf code 0 leaves the falling point low in the
+same way, and the chain's low levels there stay far below it.
 
-The ``pair`` bench misses its hold at three corners. The table gives what
-the pair does there, read from the waveforms of the sign-off run of commit
-7772608.
+The ``pair`` bench misses its hold at ss, 0 C and at both fs corners, and
+meets it at every other corner. What the pair does at those corners has not
+been read from the waveforms of the present cells.
 
-.. list-table:: Where the pair misses
-   :header-rows: 1
-
-   * - Corner
-     - What the pair does
-   * - ss, 0 C (code 5)
-     - It resolves and reads back, but its low node ends the hold at
-       0.042 V, which is 0.28 of the 150 mV supply.
-   * - fs, 0 C (code 7)
-     - It resolves, and both nodes end the hold at 0.093 V. The read-back
-       is high only because the run is deterministic.
-   * - fs, 50 C (code 7)
-     - It resolves, with S at 0.221 V and SB at 0.007 V after 10 ms. Both
-       nodes end the hold at 0.078 V, and the pair comes back with the
-       opposite value, S at 0.007 V.
-
-The latch study in ``doc/latch.rst`` asks the same question of the bitcell's
+The latch study (Latch study) asks the same question of the bitcell's
 driver and keeper at every trim code.
 
 Schematic and layout netlists differ
@@ -271,14 +260,15 @@ page as first written in commit 2448a1b, with the first hand-set counts and
 before the cells had trim codes. At fs, 0 C a single gate with its input at
 VDD settled at 0.045 V on the schematic netlist and at 0.0032 V on the
 extracted one. The same schematic line with the extracted areas added
-settled at 0.0015 V. Only the extracted figures are signed off, so treat
-``--schematic`` runs at fs as pessimistic.
+settled at 0.0015 V. This comparison has not been run on the present cells.
+Only the extracted figures are signed off, so treat ``--schematic`` runs at
+fs as pessimistic.
 
 How the bench figure was checked
 --------------------------------
 
-``tests/test_not_bench.py`` runs the ``not`` template with ``st_not_code7``,
-the tt cell, on its schematic netlist at tt, 25 C, and compares its figures
-with the operating points of the same chain with the input held at each
-rail. They agree within 0.005 VDD, so a swapped expectation, a swapped edge
-or a factor of two in a level would show.
+``tests/test_not_bench.py`` runs the ``not`` template with the cell of tt's
+code, ``st_not_code5``, on its schematic netlist at tt, 25 C, and compares
+its figures with the operating points of the same chain with the input held
+at each rail. It fails unless they agree within 0.005 VDD, so a swapped
+expectation, a swapped edge or a factor of two in a level would show.

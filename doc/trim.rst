@@ -17,32 +17,32 @@ each process from sweeps of the extracted replicas and writes it to
 How a code is built
 -------------------
 
-P0 and P1 of ``st_not`` are drawn with 8 series fingers each, and N0 and N1
-with the spares that the largest code needs. A code keeps between 1 and 8
-series fingers of P0 and P1 (coarse steps), and between the drawn count of
-N0 and N1 and twice it, in three values (fine steps).
+Each process's own search picks drive counts for ``st_not`` at that
+process's corners (``doc/sizing.rst``). The ladder holds every one of them
+as a code, adds codes while one puts a further corner inside 0.4 to
+0.6 VDD, and splits every step of the strength ratio larger than 3 where
+the grid of the search has a combination inside it. P0 and P1 of
+``st_not`` are drawn with 8 series fingers each, and N0 and N1 with the
+2 fingers of code 0 and the 14 spares that the largest code needs. The
+cells are drawn at code 0, the code with the fewest nfet fingers, because
+a code can only strap spares in.
 
 The strength ratio of a code is the on-current of P0 and P1 in series over
 the on-current of N0 and N1 in series, solved at tt, 25 C. Code 0 has the
 strongest pull-up, for corners where the pfet is weak, and each higher code
 weakens the pull-up against the pull-down, for corners where the pfet is
 strong. The ratio must fall strictly from one code to the next, and no two
-codes may have the same fingers. ``tests/test_sizing_search.py`` and
-``tests/test_sizing_trim_file.py`` check both rules.
-
-The solver sweeps each of the 24 combinations at every corner, and picks
-the eight codes that put both switching points inside 0.4 to 0.6 VDD at the
-most corners. Among those, it takes the widest span of the ratio, then the
-evenest steps in its logarithm, then the fewest fingers. The counts of the
-search (``doc/sizing.rst``) are always a code, the default code of
-``sizing/trim.toml``.
+codes may have the same fingers. ``tests/test_sizing_search.py``,
+``tests/test_sizing_process.py`` and ``tests/test_sizing_trim_file.py``
+check these rules.
 
 The codes
 ---------
 
-These figures are the solver's, from ``make sizing`` at the commit that
-first added this page. The rise and fall figures of every code at every
-corner are in ``sizing/trim.toml``.
+These figures are the solver's, from ``python -m wimcells.sizing --fit
+sizing/fit.toml`` on the working tree of the commit that adds this page.
+The rise and fall figures of every code at every corner are in
+``sizing/trim.toml``.
 
 .. list-table:: Codes (``sizing/trim.toml``)
    :header-rows: 1
@@ -52,55 +52,57 @@ corner are in ``sizing/trim.toml``.
      - N0 and N1, parallel fingers each
      - Strength ratio
      - Corners inside the window
+     - Process whose search picked it
    * - 0
      - 1
-     - 3
-     - 14.8
+     - 2
+     - 22.1
      - none
+     - sf
    * - 1
      - 1
-     - 5
-     - 8.85
-     - ss, 0 C
-   * - 2
-     - 2
-     - 3
-     - 6.21
-     - ss, 0 C
-   * - 3
-     - 3
-     - 3
-     - 3.89
-     - ss, 0 C, ss, 50 C
-   * - 4
      - 4
-     - 3
-     - 2.82
-     - ss, 0 C, ss, 50 C
-   * - 5
-     - 6
-     - 3
-     - 1.81
-     - ss, 50 C
-   * - 6
-     - 5
-     - 6
-     - 1.1
-     - tt, 25 C, tt, 0 C, tt, 50 C, ss, 50 C
-   * - 7
+     - 11.1
+     - ss, 0 C
+     -
+   * - 2
+     - 1
      - 8
+     - 5.53
+     - ss, 0 C and 50 C
+     -
+   * - 3
      - 6
-     - 0.667
-     - tt, 25 C, tt, 0 C, tt, 50 C, ff, 50 C
+     - 2
+     - 2.72
+     - ss, 50 C
+     - ss
+   * - 4
+     - 8
+     - 4
+     - 1.00
+     - tt at 0, 25 and 50 C, ss, 50 C
+     - tt
+   * - 5
+     - 3
+     - 16
+     - 0.730
+     - tt at 0, 25 and 50 C, ss, 50 C
+     - ff
+   * - 6
+     - 6
+     - 16
+     - 0.340
+     - tt at 0, 25 and 50 C, ff at 0 and 50 C
+     - fs
 
 A code acts on every gate of the tile, not only on ``st_not``. It bypasses
 the same number of series fingers in every pull-up drive group and straps
 spares into every pull-down drive group in the proportion of ``st_not``'s
-N0. ``sizing/trim.toml`` lists the fingers of every group of ``st_nand2``,
-``keeper`` and ``write_driver`` at each code, and
-``wimcells.codes.at_code`` applies them. The rule and what it does to
-``st_nand2`` are in the section on the trim codes of every cell in
-``doc/sizing.rst``.
+N0. The nfet cut pair NC1 and NC2 of the write driver and the keeper's NC
+take spares like N0. ``sizing/trim.toml`` lists the fingers of every group
+of ``st_nand2``, ``keeper`` and ``write_driver`` at each code, and
+``wimcells.codes.at_code`` applies them.
 
 The code of each process
 ------------------------
@@ -116,8 +118,8 @@ process's code from these sweeps, as it would on a die. The sweeps are
 committed in ``sizing/replicas/``, one file for each process in the format
 of the section on calibrating a die below.
 
-The table gives ``sizing/codes.toml`` as ``make codes`` wrote it, committed
-in 5400e3c.
+The table gives ``sizing/codes.toml`` as ``make codes`` wrote it on the
+working tree of the commit that adds this page.
 
 .. list-table:: Code of each process (``sizing/codes.toml``)
    :header-rows: 1
@@ -128,111 +130,63 @@ in 5400e3c.
      - Falling point, share of VDD
      - Codes inside 0.4 to 0.6 VDD at 25 C
    * - tt
-     - 7
-     - 0.547
-     - 0.420
-     - 6, 7
-   * - ss
      - 5
-     - 0.548
-     - 0.462
-     - 3, 4, 5
+     - 0.547
+     - 0.500
+     - 4, 5, 6
+   * - ss
+     - 4
+     - 0.565
+     - 0.542
+     - 4, 5
    * - ff
-     - 7
-     - 0.587
+     - 6
+     - 0.563
      - 0.508
-     - 7
+     - 6
    * - sf
      - 0 (nearest)
-     - 0.404
-     - 0.309
+     - 0.421
+     - 0.398
      - none
    * - fs
-     - 7 (nearest)
-     - 0.776
-     - 0.769
+     - 6 (nearest)
+     - 0.818
+     - 0.779
      - none
 
 At sf and fs no code puts both points inside the window. Those processes
 carry the nearest code, the file marks them ``inside = false``, and
-``make codes`` warns about them. At fs, codes 0 to 2 do not switch at all
-within 0 to 0.25 V. At tt the pick is close: code 7's larger distance from
-VDD/2 is 0.080 VDD against 0.087 VDD for code 6, a difference of 1.85 mV,
-less than one step of the sweep. The same sweeps in steps of 1 mV picked the
-same codes at every process. The solver, which sees no extracted wiring and
-no junction of the drawn diffusions, puts code 6 nearest VDD/2 at tt,
-25 C, and ``sizing/trim.toml`` records that as ``calibration_tt_25``.
+``make codes`` warns about them. At sf code 0 misses by 0.002 VDD. At fs
+codes 0 to 2 do not switch at all within 0 to 0.25 V.
 
 Processes with the same code share one drawn cell. With the codes above the
-build draws every cell at codes 0, 5 and 7, and ``st_not`` also at codes 1 to
-4 and 6, as the tile's replicas.
+build draws every cell at codes 0, 4, 5 and 6, and ``st_not`` also at codes
+1 to 3, as the tile's replicas.
 
 What the codes cannot cover
 ---------------------------
 
 By the solver, no code puts both switching points inside 0.4 to 0.6 VDD at
-five corners: ``sf`` at 0 C and 50 C, ``fs`` at 0 C and 50 C, and ``ff`` at
-0 C. The table gives the best figure at each.
+four corners: ``sf`` at 0 C and 50 C and ``fs`` at 0 C and 50 C. At ``sf``
+even code 0, the strongest pull-up, leaves the falling point at 0.286 VDD
+at 0 C in the solver and at 0.398 VDD at 25 C in the replicas. At ``fs``
+the code nearest the window is code 6, with switching points of 0.78 VDD
+and above.
 
-.. list-table:: Codes inside 0.4 to 0.6 VDD by corner, and the code nearest the window
-   :header-rows: 1
+The reason is the spread of the pfet-to-nfet current ratio over the
+corners, a factor of about 20,000 between ``sf``, 0 C and ``fs``, 25 C. One
+code keeps both points inside the window over about a factor of 3 of that
+ratio. The ladder spans a factor of 65, because the grid of the search ends
+at 8 series pfet fingers and 16 parallel nfet fingers. Reaching ``fs``
+would take about 100 series pfet fingers in P0 and P1, or about 100 times
+the nfet width, and reaching ``sf`` would take parallel pfet spares that
+the architecture does not have. Either is far beyond the specification's
+bitcell area of 100 um2.
 
-   * - Corner
-     - Codes inside
-     - Best code, switching points as shares of VDD
-   * - tt, 25 C
-     - 6, 7
-     - code 6, rise 0.584, fall 0.475
-   * - tt, 0 C
-     - 6, 7
-     - code 6, rise 0.594, fall 0.455
-   * - tt, 50 C
-     - 6, 7
-     - code 6, rise 0.574, fall 0.485
-   * - ss, 0 C
-     - 1, 2, 3, 4
-     - code 1, rise 0.595, fall 0.545
-   * - ss, 50 C
-     - 3, 4, 5, 6
-     - code 3, rise 0.595, fall 0.506
-   * - ff, 0 C
-     - none
-     - code 7, rise 0.614, fall 0.505
-   * - ff, 50 C
-     - 7
-     - code 7, rise 0.553, fall 0.505
-   * - sf, 0 C
-     - none
-     - code 0, rise 0.385, fall 0.266
-   * - sf, 50 C
-     - none
-     - code 0, rise 0.415, fall 0.336
-   * - fs, 0 C
-     - none
-     - code 7, rise 0.792, fall 0.763
-   * - fs, 50 C
-     - none
-     - code 7, rise 0.721, fall 0.721
- At ``sf`` even code 0, the strongest
-pull-up, leaves the falling point at 0.266 VDD (0 C). At ``fs`` even code 7,
-the weakest, leaves both points at 0.721 VDD or above. At ``ff``, 0 C code 7
-misses by 0.014 VDD.
-
-The reason is the spread of the pfet-to-nfet current ratio, from 0.13 at
-``sf``, 0 C to 2,700 at ``fs``, 25 C, a factor of about 20,000. One code
-keeps both points inside the window over about a factor of 3 of that ratio,
-so eight codes reach at most a factor of about 3^8, or 6,600, even with
-ideal steps. The codes of this table span a factor of 22, because each
-coarse step only divides the pull-up by the ratio of two series counts of
-at most 8 fingers, and each fine step only multiplies the pull-down by at
-most 2. Reaching ``fs`` would take about 100 series pfet fingers in P0 and
-P1, or about 100 times the nfet width, and reaching ``sf`` would take
-parallel pfet spares that the architecture does not have. Either is far
-beyond the specification's bitcell area of 100 um2.
-
-Three rules for choosing the codes were run with ``make sizing`` while this
-page was written, on the counts that the search picked at that time
-(N0 = N1 = 2, P0 = P1 = 5 series).
+Four rules for choosing the codes have been run with ``make sizing``. The
+first three ran on the counts that the search picked at that time
+(N0 = N1 = 2, P0 = P1 = 5 series), before each process had its own search.
 
 .. list-table:: Attempts to cover more corners
    :header-rows: 1
@@ -247,21 +201,26 @@ page was written, on the counts that the search picked at that time
    * - any 8 of the 24 combinations, evenest steps first
      - 3.4 times
      - 6
-   * - any 8 of the 24 combinations, widest span first (the rule in use)
+   * - any 8 of the 24 combinations, widest span first
      - 22 times
      - 6
+   * - the ladder of each process's search, 7 codes, steps of at most 3
+       where the grid allows (the rule in use)
+     - 65 times
+     - 7
+
 
 None reached ``sf`` or ``fs``. The extracted replicas at 25 C agree (the
 section on the code of each process above). The trim rows of ``array8x8``
-at these corners therefore stay in ``signoff/pending``, with the figures
-above, until a longer ladder of codes reaches ``sf`` and ``fs``.
+at these corners therefore stay in ``signoff/pending`` with the figures
+above.
 
 Cells at a code
 ---------------
 
 The build draws every cell at a code under a name that ends in the code,
-such as ``st_nand2_code7``, and ``signoff/cells.toml`` names the cell of each
-process in its ``[vars]`` (``st_nand2_at_tt = "st_nand2_code7"``).
+such as ``st_nand2_code5``, and ``signoff/cells.toml`` names the cell of each
+process in its ``[vars]`` (``st_nand2_at_tt = "st_nand2_code5"``).
 
 .. list-table:: Cells that the build draws
    :header-rows: 1

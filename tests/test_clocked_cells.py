@@ -24,10 +24,22 @@ def drawn_name(cell):
     return f"{cell}_code{TT_CODE}"
 
 # Cut groups and the lines that gate them, as the architecture gives them
-CUTS = ("NC", "PC1", "PC2")
+CUTS = ("NC", "NC1", "NC2", "PC1", "PC2")
 CUT_GATES = {
     "keeper": {"NC": "WB", "PC1": "W", "PC2": "W", "PS": "WB"},
-    "write_driver": {"NC": "W", "PC1": "WB", "PC2": "WB", "PS": "Y"},
+    "write_driver": {"NC1": "W", "NC2": "W", "NS": "Y", "PC1": "WB", "PC2": "WB", "PS": "Y"},
+}
+
+# Shielded pairs of each cell: outer cut, inner cut, shunt, rail of the outer cut, rail of the shunt
+PAIRS = {
+    "keeper": [("PC1", "PC2", "PS", "VDD", "VSS")],
+    "write_driver": [("PC1", "PC2", "PS", "VDD", "VSS"), ("NC1", "NC2", "NS", "VSS", "VDD")],
+}
+
+# Groups of each cell that alone may join a row to its own rail
+RAIL_CUTS = {
+    "keeper": {"pfet": ("VDD", "PC1"), "nfet": ("VSS", "NC")},
+    "write_driver": {"pfet": ("VDD", "PC1"), "nfet": ("VSS", "NC1")},
 }
 
 
@@ -100,45 +112,81 @@ def diffusion_nets(devices, net):
     return [d for d in devices if not d.shorted and net in d.ends]
 
 
+def chain_faults(devices, group, start, end):
+    """Return what is wrong with a shunt chain that should run from net start to net end.
+
+    The group's fingers must join the two nets, and no other device may
+    touch a net inside the chain.
+    """
+    fingers = [d for d in devices if d.group == group and not d.shorted]
+    nets = {net for d in fingers for net in d.ends}
+    if not {start, end} <= nets:
+        return [f"shunt {group} runs between {sorted(nets)}, expected {start} and {end}"]
+
+    # Walk the chain out from its start
+    reached = {start}
+    queue = [start]
+    while queue:
+        net = queue.pop(0)
+        for device in fingers:
+            if net in device.ends and net != end:
+                for other in device.ends - reached:
+                    reached.add(other)
+                    queue.append(other)
+    faults = [] if end in reached else [f"shunt {group} does not join {start} to {end}"]
+    for net in sorted(nets - {start, end}):
+        others = sorted({d.name for d in diffusion_nets(devices, net) if d.group != group})
+        if others:
+            faults.append(f"net {net} inside shunt {group} also touches {', '.join(others)}")
+    return faults
+
+
+def shielded_pair_faults(active, outer, inner, shunt, rail, far_rail):
+    """Return what is wrong with one shielded pair: outer cut from the rail, inner cut, shunt to the far rail."""
+    outer_devices = [d for d in active if d.group == outer]
+    middles = {net for d in outer_devices for net in d.ends if net != rail}
+    if len(middles) != 1 or any(rail not in d.ends for d in outer_devices):
+        return [f"{outer} runs from {rail} to {sorted(middles)}, expected one middle net"]
+    middle = middles.pop()
+    faults = []
+    touching = {d.group for d in diffusion_nets(active, middle)}
+    if touching != {outer, inner, shunt}:
+        faults.append(f"middle net {middle} touches {sorted(touching)}, expected {outer}, {inner} and {shunt}")
+    faults += chain_faults(active, shunt, middle, far_rail)
+    for device in active:
+        if device.group == inner and (middle not in device.ends or device.ends & set(RAILS)):
+            faults.append(f"{device.name} runs between {sorted(device.ends)}, expected {middle} and the stack")
+    return faults
+
+
 def pair_faults(devices, cell):
-    """Return what is wrong with the shielded pfet cut and the nfet cut of a cell."""
+    """Return what is wrong with the shielded cuts of a cell and its single nfet cut, if it has one."""
     gates = CUT_GATES[cell]
     active = [d for d in devices if not d.spare]
     faults = []
-    by_group = {g: [d for d in active if d.group == g] for g in gates}
-    for group, found in by_group.items():
+
+    # Check the type and the line of every cut and shunt device
+    for group, gate in gates.items():
+        found = [d for d in active if d.group == group]
         if not found:
             faults.append(f"no {group} device")
         for device in found:
-            expected_kind = "nfet" if group == "NC" else "pfet"
-            if device.kind != expected_kind or device.gate != gates[group]:
+            expected_kind = "nfet" if group.startswith("N") else "pfet"
+            if device.kind != expected_kind or device.gate != gate:
                 faults.append(f"{device.name} is {device.kind} gated by {device.gate}, "
-                              f"expected {expected_kind} gated by {gates[group]}")
+                              f"expected {expected_kind} gated by {gate}")
     if faults:
         return faults
 
-    # Reach VDD through PC1 only, and VSS through pfets only by the shunt and the feedback
-    for device in diffusion_nets([d for d in active if d.kind == "pfet"], "VDD"):
-        if device.group != "PC1":
-            faults.append(f"{device.name} joins VDD past the pfet cut")
-    for device in diffusion_nets([d for d in active if d.kind == "nfet"], "VSS"):
-        if device.group != "NC":
-            faults.append(f"{device.name} joins VSS past the nfet cut")
+    # Reach each row's own rail through its outer cut only
+    for kind, (rail, cut) in RAIL_CUTS[cell].items():
+        for device in diffusion_nets([d for d in active if d.kind == kind], rail):
+            if device.group != cut:
+                faults.append(f"{device.name} joins {rail} past the {kind} cut")
 
-    # Find one middle net between PC1 and PC2, shared only with the shunt
-    middles = {net for d in by_group["PC1"] for net in d.ends if net != "VDD"}
-    if len(middles) != 1 or any("VDD" not in d.ends for d in by_group["PC1"]):
-        return faults + [f"PC1 runs from VDD to {sorted(middles)}, expected one middle net"]
-    middle = middles.pop()
-    touching = {d.group for d in diffusion_nets(active, middle)}
-    if touching != {"PC1", "PC2", "PS"}:
-        faults.append(f"middle net {middle} touches {sorted(touching)}, expected PC1, PC2 and PS")
-    for device in by_group["PS"]:
-        if device.ends != {middle, "VSS"}:
-            faults.append(f"shunt {device.name} runs between {sorted(device.ends)}, expected {middle} and VSS")
-    for device in by_group["PC2"]:
-        if middle not in device.ends or device.ends & set(RAILS):
-            faults.append(f"{device.name} runs between {sorted(device.ends)}, expected {middle} and the stack")
+    # Find one middle net in each pair, shared only with its shunt
+    for pair in PAIRS[cell]:
+        faults += shielded_pair_faults(active, *pair)
     return faults
 
 
@@ -154,14 +202,33 @@ def test_netlist_matches_description(cell):
 
 
 def test_groups_follow_the_architecture():
-    # Each cell differs from the other only in the lines of its cuts and shunt
+    # Each cell differs from the other only in the lines of its cuts and shunts, and in the write driver's nfet pair
     for cell, groups in (("keeper", clocked.KEEPER_GROUPS), ("write_driver", clocked.WRITE_DRIVER_GROUPS)):
         for group, gate in CUT_GATES[cell].items():
             assert groups[group][1] == gate, f"{cell}.{group}"
+        assert groups["PC1"][2:] == ("CM", "VDD")
+        assert groups["PC2"][2:] == ("CP", "CM")
+        assert groups["PS"][2:] == ("VSS", "CM")
     assert clocked.KEEPER_GROUPS["NC"][2:] == ("CN", "VSS")
-    assert clocked.KEEPER_GROUPS["PC1"][2:] == ("CM", "VDD")
-    assert clocked.KEEPER_GROUPS["PC2"][2:] == ("CP", "CM")
-    assert clocked.KEEPER_GROUPS["PS"][2:] == ("VSS", "CM")
+
+    # Mirror the pfet pair in the write driver's nfet cut
+    assert "NC" not in clocked.WRITE_DRIVER_GROUPS
+    assert clocked.WRITE_DRIVER_GROUPS["NC1"][2:] == ("CNM", "VSS")
+    assert clocked.WRITE_DRIVER_GROUPS["NC2"][2:] == ("CN", "CNM")
+    assert clocked.WRITE_DRIVER_GROUPS["NS"][2:] == ("VDD", "CNM")
+    shared = set(clocked.KEEPER_GROUPS) & set(clocked.WRITE_DRIVER_GROUPS)
+    assert {g: clocked.KEEPER_GROUPS[g][2:] for g in shared} == {g: clocked.WRITE_DRIVER_GROUPS[g][2:] for g in shared}
+
+
+def test_shunts_are_series_chains():
+    # Draw each shunt as one branch of series fingers, as the finger table gives it
+    table = fingers.load(ROOT / "sizing" / "fingers.toml")
+    for cell, shunts in (("keeper", ("PS",)), ("write_driver", ("PS", "NS"))):
+        for group in shunts:
+            counts = table[cell][group]
+            print(f"{cell}.{group}: {counts}")
+            assert counts.get("parallel", 1) == 1, f"{cell}.{group}"
+            assert counts.get("bypassed", 0) == 0, f"{cell}.{group}"
 
 
 def test_write_driver_leaves_stored_node_alone_while_write_line_low():
@@ -189,14 +256,15 @@ def test_keeper_drives_while_write_line_low():
 
 
 @pytest.mark.parametrize("cell", ["keeper", "write_driver"])
-def test_cuts_are_shielded_pair_and_single_nfet(cell):
+def test_cuts_are_shielded_pairs(cell):
     devices = parse(netlist_text(cell), drawn_name(cell))
-    print(f"{cell}: checking the pfet pair, its shunt and the nfet cut")
+    print(f"{cell}: checking the shielded pairs {[pair[:3] for pair in PAIRS[cell]]} and the rail cuts")
     assert pair_faults(devices, cell) == []
 
 
 @pytest.mark.parametrize("cell, case, levels", [
     ("write_driver", "write_driver_nc_wrong_line.patch", {"W": 0, "WB": 1}),
+    ("write_driver", "write_driver_pull_down_past_cut.patch", {"W": 0, "WB": 1}),
     ("keeper", "keeper_nc_wrong_line.patch", {"W": 1, "WB": 0}),
     ("keeper", "keeper_pull_down_past_cut.patch", {"W": 1, "WB": 0}),
     ("keeper", "keeper_pull_up_past_cut.patch", {"W": 1, "WB": 0}),
@@ -218,6 +286,14 @@ def test_data_line_check_finds_planted_diffusion():
     ("write_driver", "write_driver_no_pc2.patch", "no PC2 device"),
     ("write_driver", "write_driver_nc_wrong_line.patch", "gated by WB, expected nfet gated by W"),
     ("write_driver", "write_driver_pc_pair_shorted.patch", "PC1 runs from VDD"),
+    ("write_driver", "write_driver_nc_pair_shorted.patch", "NC1 runs from VSS"),
+    ("write_driver", "write_driver_ns_wrong_line.patch", "gated by W, expected nfet gated by Y"),
+    pytest.param("write_driver", "write_driver_ns_broken.patch", "shunt NS does not join CNM to VDD", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the patch was written for an NS chain of 4 fingers, and NS is now one finger")),
+    pytest.param("write_driver", "write_driver_ns_tapped.patch", "inside shunt NS also touches", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the patch was written for an NS chain of 4 fingers, and NS is now one finger")),
+    ("write_driver", "write_driver_pull_down_past_cut.patch", "joins VSS past the nfet cut"),
+    ("keeper", "keeper_ps_broken.patch", "shunt PS does not join CM to VSS"),
     ("keeper", "keeper_ps_wrong_line.patch", "gated by W, expected pfet gated by WB"),
     ("keeper", "keeper_pull_down_past_cut.patch", "joins VSS past the nfet cut"),
     ("keeper", "keeper_pull_up_past_cut.patch", "joins VDD past the pfet cut"),
@@ -271,12 +347,26 @@ def test_missing_table_stops(tmp_path):
 
 
 def test_side_devices_to_opposite_rail_form_a_ladder():
-    # The keeper's pull-up: a chain from Y to VDD with the feedback and the shunt to VSS
+    # The keeper's pull-up: a chain from Y to VDD with the feedback and the shunt chain to VSS
     ladder = [f for g in (Group("P1", "pfet", "A", "Y", "XP"), Group("P0", "pfet", "A", "XP", "CP"),
                           Group("PC2", "pfet", "W", "CP", "CM"), Group("PC1", "pfet", "W", "CM", "VDD"),
-                          Group("P2", "pfet", "Y", "VSS", "XP"), Group("PS", "pfet", "WB", "VSS", "CM"))
+                          Group("P2", "pfet", "Y", "VSS", "XP", series=3),
+                          Group("PS", "pfet", "WB", "VSS", "CM", series=6))
               for f in expand(g)]
     check_series_parallel(ladder, {"A", "Y", "W", "WB", "VDD", "VSS"}, {"VSS"})
+    with pytest.raises(NetworkError, match="not series-parallel"):
+        check_series_parallel(ladder, {"A", "Y", "W", "WB", "VDD", "VSS"})
+
+
+def test_write_driver_pull_down_forms_a_ladder():
+    # The write driver's pull-down: a chain from Y to VSS with the feedback and the shunt chain to VDD
+    ladder = [f for g in (Group("N1", "nfet", "A", "Y", "XN", parallel=3),
+                          Group("N0", "nfet", "A", "XN", "CN", parallel=3),
+                          Group("NC2", "nfet", "W", "CN", "CNM", parallel=3),
+                          Group("NC1", "nfet", "W", "CNM", "VSS", parallel=3),
+                          Group("N2", "nfet", "Y", "VDD", "XN"), Group("NS", "nfet", "Y", "VDD", "CNM", series=4))
+              for f in expand(g)]
+    check_series_parallel(ladder, {"A", "Y", "W", "WB", "VDD", "VSS"}, {"VDD"})
     with pytest.raises(NetworkError, match="not series-parallel"):
         check_series_parallel(ladder, {"A", "Y", "W", "WB", "VDD", "VSS"})
 

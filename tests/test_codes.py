@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from wimcells import codes, fingers
+from wimcells.cells import clocked, st_nand2, st_not
 from wimcells.codes import CodeError
 
 COMMITTED_FINGERS = fingers.load(ROOT / "sizing" / "fingers.toml")
@@ -47,7 +48,7 @@ def test_default_code_returns_the_drawn_table():
     assert codes.at_code(COMMITTED_FINGERS, COMMITTED_TRIM, COMMITTED_TRIM["default"]) == COMMITTED_FINGERS
 
 
-@pytest.mark.parametrize("number", [0, 7])
+@pytest.mark.parametrize("number", [0, 6])
 def test_end_codes_give_the_counts_of_the_trim_table(number):
     # Rebuild st_not's drive groups at the code from the trim table's own entry
     entry = next(entry for entry in COMMITTED_TRIM["code"] if entry["number"] == number)
@@ -61,13 +62,30 @@ def test_end_codes_give_the_counts_of_the_trim_table(number):
         assert at[name]["parallel"] + at[name]["spare"] == drawn["parallel"] + drawn["spare"]
 
 
-def test_end_codes_span_the_drive_range():
-    # Code 0 keeps one series finger of P0 and code 7 keeps every one with every spare of N0
-    strongest = codes.at_code(COMMITTED_FINGERS, COMMITTED_TRIM, 0)["st_not"]
-    weakest = codes.at_code(COMMITTED_FINGERS, COMMITTED_TRIM, 7)["st_not"]
-    assert active(strongest["P0"]) == 1
-    assert active(weakest["P0"]) == COMMITTED_FINGERS["st_not"]["P0"]["series"]
-    assert weakest["N0"]["spare"] == 0
+def test_committed_table_has_codes_0_to_6():
+    assert codes.numbers(COMMITTED_TRIM) == list(range(7))
+
+
+def test_codes_span_the_drawn_fingers():
+    # Draw at code 0, the code with the fewest nfet fingers, which straps no spare
+    at = {entry["number"]: codes.at_code(COMMITTED_FINGERS, COMMITTED_TRIM, entry["number"])["st_not"]
+          for entry in COMMITTED_TRIM["code"]}
+    for number, groups in at.items():
+        print(f"code {number}: P0 keeps {active(groups['P0'])} series fingers, N0 has {groups['N0']['parallel']}")
+    assert COMMITTED_TRIM["default"] == 0
+    assert at[0]["N0"] == COMMITTED_FINGERS["st_not"]["N0"]
+    assert at[0]["N0"]["parallel"] == min(groups["N0"]["parallel"] for groups in at.values())
+
+    # Keep every drawn series finger of P0 at some code, and strap every spare of N0 at some code
+    assert active(at[0]["P0"]) == min(active(groups["P0"]) for groups in at.values())
+    assert max(active(groups["P0"]) for groups in at.values()) == COMMITTED_FINGERS["st_not"]["P0"]["series"]
+    assert min(groups["N0"]["spare"] for groups in at.values()) == 0
+
+
+def test_codes_fall_in_strength():
+    ratios = [entry["strength_ratio"] for entry in sorted(COMMITTED_TRIM["code"], key=lambda entry: entry["number"])]
+    print(f"strength ratios: {ratios}")
+    assert all(after < before for before, after in zip(ratios, ratios[1:]))
 
 
 def test_every_code_follows_the_rule_for_every_cell():
@@ -87,6 +105,30 @@ def test_every_code_follows_the_rule_for_every_cell():
                 assert entry["bypassed"][cell][name] == wanted_bypass, (entry["number"], cell, name)
                 assert entry["strapped"][cell][name] == wanted_strap, (entry["number"], cell, name)
         print(f"code {entry['number']} follows the rule in every cell")
+
+
+def test_code_groups_are_groups_of_their_cells():
+    # Name in the code tables only groups that the cell descriptions draw
+    described = {"st_not": st_not.GROUPS, "keeper": clocked.KEEPER_GROUPS,
+                 "write_driver": clocked.WRITE_DRIVER_GROUPS, "st_nand2": st_nand2.GROUPS}
+    for table in (codes.PULL_UP, codes.PULL_DOWN):
+        assert set(table) == set(described)
+        for cell, names in table.items():
+            print(f"{cell}: {', '.join(names)}")
+            assert set(names) <= set(described[cell]), cell
+
+
+def test_write_driver_straps_both_nfet_cuts_and_no_shunt():
+    # Strap spares into NC1 and NC2 at some code, and leave the shunt chains alone at every code
+    assert codes.PULL_DOWN["write_driver"] == ("N0", "N1", "NC1", "NC2")
+    for group in ("NC1", "NC2"):
+        assert any(entry["strapped"]["write_driver"][group] for entry in COMMITTED_TRIM["code"]), group
+    for entry in COMMITTED_TRIM["code"]:
+        strapped = entry["strapped"]["write_driver"]
+        print(f"code {entry['number']}: write driver straps {strapped}")
+        for cell, shunts in (("keeper", ("PS",)), ("write_driver", ("PS", "NS"))):
+            for shunt in shunts:
+                assert entry["strapped"][cell][shunt] == entry["bypassed"][cell][shunt] == 0, (cell, shunt)
 
 
 def test_keeper_keeps_one_finger_at_every_code():

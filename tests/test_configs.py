@@ -141,13 +141,13 @@ def test_deck_renames_only_the_cell():
     # Compare every line of each template with its deck for fs
     for bench in configs.CELL_BENCHES:
         template = (ROOT / bench.template).read_text().splitlines()
-        deck = configs.deck(ROOT / bench.template, configs.cells_at(7), "title").splitlines()
+        deck = configs.deck(ROOT / bench.template, configs.cells_at(CARRIED["fs"]), "title").splitlines()
         assert deck[0] == "* title"
         assert len(deck) == len(template) + 1
         for before, after in zip(template, deck[1:]):
             if before.startswith("x"):
                 assert before.split()[:-1] == after.split()[:-1]
-                assert after.split()[-1] == f"{before.split()[-1]}_code7"
+                assert after.split()[-1] == f"{before.split()[-1]}_code{CARRIED['fs']}"
             else:
                 assert before == after
 
@@ -175,9 +175,11 @@ def test_template_that_cannot_be_renamed_fails(case, message):
 
 
 def test_processes_with_one_code_share_a_cell():
-    # ff and fs carry code 7 in the committed codes, tt and ss code 6 in the case
+    # ff and fs carry code 6 in the committed codes, and tt and ss code 4 as well in the case
+    assert codes.carried(CASES / "codes_shared.toml")["tt"] == codes.carried(CASES / "codes_shared.toml")["ss"]
     for source in (SOURCES, sources("codes_shared.toml")):
         carried = codes.carried(ROOT / source.codes)
+        assert carried["ff"] == carried["fs"]
         table = tomllib.loads(configs.configurations(source)["signoff/cells.toml"])
         cells = table["library"]["cells"]
         assert len(cells) == len(set(cells)) == len({cell["name"] for cell in table["cell"]})
@@ -212,7 +214,7 @@ def test_codes_file_without_a_process_fails():
 
 
 def test_codes_file_with_a_code_that_the_trim_table_lacks_fails():
-    with pytest.raises(configs.ConfigError, match="process fs carries code 9, which the trim table lacks"):
+    with pytest.raises(configs.ConfigError, match="process fs carries code 7, which the trim table lacks"):
         configs.configurations(sources("codes_unknown_code.toml"))
 
 

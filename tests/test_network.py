@@ -3,7 +3,7 @@
 import pytest
 
 from wimcells.kit import KitError, kit
-from wimcells.network import Group, NetworkError, check_series_parallel, expand, non_merged, place
+from wimcells.network import Group, NetworkError, at_code, check_series_parallel, expand, non_merged, place
 
 ST_PULL_DOWN = [
     Group("N0", "nfet", "A", "XN", "VSS", parallel=2, spare=1),
@@ -14,6 +14,14 @@ ST_PULL_UP = [
     Group("P0", "pfet", "A", "XP", "VDD", series=3, spare=1),
     Group("P1", "pfet", "A", "Y", "XP", series=3, spare=1),
     Group("P2", "pfet", "Y", "VSS", "XP", series=3, spare=1),
+]
+MIRROR_CUT_PULL_DOWN = [
+    Group("N0", "nfet", "A", "XN", "CN", parallel=3, spare=3),
+    Group("N1", "nfet", "A", "Y", "XN", parallel=3, spare=3),
+    Group("N2", "nfet", "Y", "VDD", "XN", spare=1),
+    Group("NC1", "nfet", "W", "CNM", "VSS", parallel=3, spare=3),
+    Group("NC2", "nfet", "W", "CN", "CNM", parallel=3, spare=3),
+    Group("NS", "nfet", "Y", "VDD", "CNM", series=4, spare=1),
 ]
 NAND2_PULL_DOWN = [
     Group("NA", "nfet", "A", "Y", "MID"),
@@ -137,3 +145,67 @@ def test_unknown_kit_stops():
 def test_bad_count_stops(field, value):
     with pytest.raises(NetworkError, match=f"N0: {field}"):
         expand(Group("N0", "nfet", "A", "Y", "VSS", **{field: value}))
+
+
+def main_islands(islands):
+    """Return the islands that hold a finger other than a spare."""
+    return [island for island in islands if any(f.role != "spare" for f in island.fingers)]
+
+
+def test_mirror_cut_breaks_match_odd_nets():
+    # The write driver's pull-down, with the shunt chain NS to the row's opposite rail
+    islands, fingers = place(MIRROR_CUT_PULL_DOWN)
+    check_islands(islands, fingers)
+    print(f"{len(main_islands(islands))} islands with drawn fingers, odd nets {sorted(odd_nets(fingers))}")
+    assert len(main_islands(islands)) == len(odd_nets(fingers)) // 2
+    check_series_parallel([f for f in fingers if f.role != "spare"], {"A", "Y", "W", "VDD", "VSS"}, {"VDD"})
+
+
+LARGE_PULL_DOWN = [
+    Group("N0", "nfet", "A", "XN", "CN", parallel=24, spare=21),
+    Group("N1", "nfet", "A", "Y", "XN", parallel=24, spare=21),
+    Group("N2", "nfet", "Y", "VDD", "XN", parallel=2, spare=1),
+    Group("NC1", "nfet", "W", "CNM", "VSS", parallel=24, spare=21),
+    Group("NC2", "nfet", "W", "CN", "CNM", parallel=24, spare=21),
+    Group("NS", "nfet", "Y", "VDD", "CNM", series=8, spare=1),
+]
+LARGE_PULL_UP = [
+    Group("P1", "pfet", "A", "Y", "XP", series=10, spare=1),
+    Group("P0", "pfet", "A", "XP", "CP", series=10, spare=1),
+    Group("P2", "pfet", "Y", "VSS", "XP", series=8, spare=1),
+    Group("PC2", "pfet", "WB", "CP", "CM", spare=1),
+    Group("PC1", "pfet", "WB", "CM", "VDD", spare=1),
+    Group("PS", "pfet", "Y", "VSS", "CM", series=8, spare=1),
+]
+TERMINALS = {"A", "Y", "W", "WB", "VDD", "VSS"}
+
+
+def test_large_pull_down_takes_every_strap():
+    # Place the write driver's pull-down at counts far above the present ones
+    trimmed = ("N0", "N1", "NC1", "NC2")
+    islands, fingers = place(LARGE_PULL_DOWN, trimmed=frozenset(trimmed))
+    check_islands(islands, fingers)
+    print(f"pull-down: {len(fingers)} fingers in {len(islands)} islands")
+
+    # Strap every number of spares into the four drive groups at once
+    for count in range(22):
+        coded = at_code(islands, LARGE_PULL_DOWN, {}, {name: count for name in trimmed})
+        active = [f for island in coded for f in island.fingers if f.role != "spare"]
+        check_series_parallel(active, TERMINALS, {"VDD"})
+        for name in trimmed:
+            assert sum(f.group == name and f.role == "strapped" for f in active) == count, (name, count)
+
+
+def test_large_pull_up_takes_every_bypass():
+    # Place a clocked gate's pull-up at counts far above the present ones
+    islands, fingers = place(LARGE_PULL_UP)
+    check_islands(islands, fingers)
+    print(f"pull-up: {len(fingers)} fingers in {len(islands)} islands")
+
+    # Bypass every number of series fingers but the last in P0 and P1
+    for count in range(10):
+        coded = at_code(islands, LARGE_PULL_UP, {"P0": count, "P1": count}, {})
+        active = [f for island in coded for f in island.fingers if f.role != "spare"]
+        check_series_parallel(active, TERMINALS, {"VSS"})
+        for name in ("P0", "P1"):
+            assert sum(f.group == name and not f.shorted for f in active) == 10 - count, (name, count)

@@ -4,23 +4,39 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from wimcells import fingers
+from wimcells import codes, fingers
 from wimcells.sizing import evaluate, gates, middle, models, search, write
 
 FIT = ROOT / "sizing" / "fit.toml"
 FINGERS = fingers.load(ROOT / "sizing" / "fingers.toml")
+TRIM = codes.load(ROOT / "sizing" / "trim.toml")
+CARRIED = codes.carried(ROOT / "sizing" / "codes.toml")
 CORNERS, FITS, _ = models.load(FIT)
 ST_NOT = search.Candidate(*(middle.active_counts(FINGERS)[name] for name in ("N0", "N2", "P0", "P2")))
 PFET_GROUPS = ("P0A", "P0B", "P1A", "P1B", "P2")
+NAND2_KEYS = ("N0A", "N1A", "N2", "P0A", "P1A", "P2")
 
 
 def corners(*names):
     return [corner for corner in CORNERS if corner.name in names] if names else CORNERS
 
 
-def chain_levels(counts, at, kinds=(None, "nfet", "pfet")):
-    """Return the worst chain levels of one st_nand2 over the model sets at the corners `at`."""
-    high, low, _ = search.evaluate_nand2([counts], at, FITS, ST_NOT, kinds)[0]
+def process_corners(process):
+    return [corner for corner in CORNERS if corner.process == process]
+
+
+def at_code(code):
+    """Return st_not as a Candidate and st_nand2 as an Nand2, both as drawn at one trim code."""
+    drawn = codes.at_code(FINGERS, TRIM, code)
+    not_counts = write.active_counts(drawn["st_not"])
+    nand_counts = write.active_counts(drawn["st_nand2"])
+    return (search.Candidate(*(not_counts[name] for name in ("N0", "N2", "P0", "P2"))),
+            search.Nand2(*(nand_counts[name] for name in NAND2_KEYS)))
+
+
+def chain_levels(counts, at, base=ST_NOT, kinds=(None, "nfet", "pfet")):
+    """Return the worst chain levels of one st_nand2 driven by st_not of `base` over the model sets at `at`."""
+    high, low, _ = search.evaluate_nand2([counts], at, FITS, base, kinds)[0]
     return high, low
 
 
@@ -34,34 +50,65 @@ def solve(circuit, corner, held, start):
 
 
 def test_not_counts_per_input_are_rejected_at_fs_50():
-    # Give every input st_not's own counts, as the review's NAND2 had
-    counts = search.Nand2.from_st_not(ST_NOT)
-    print(f"solving {counts} at fs_50")
-    high, low = chain_levels(counts, corners("fs_50"), kinds=(None,))
-    print(f"fs_50: high {high[0]:.3f}, low {low[0]:.3f} of VDD")
+    # Give every input st_not's own counts at fs's code, as the review's NAND2 had
+    base, _ = at_code(CARRIED["fs"])
+    counts = search.Nand2.from_st_not(base)
+    print(f"solving {counts} at fs_50, code {CARRIED['fs']}")
+
+    # Show that st_not itself holds there, so the miss is the NAND2's
+    not_high, not_low, _ = search.evaluate_st_not([base], corners("fs_50"), FITS)[0]
+    assert evaluate.levels_hold(not_high, not_low)
+    high, low = chain_levels(counts, corners("fs_50"), base, kinds=(None,))
+    print(f"fs_50: st_not high {not_high[0]:.3f}, low {not_low[0]:.3f}; st_nand2 high {high[0]:.3f}, "
+          f"low {low[0]:.3f} of VDD")
     assert not evaluate.levels_hold(high, low)
     assert low[0] > evaluate.BAND[0]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: no st_nand2 count of the search holds its chain with each "
-                                       "device type weakened 2 times at fs, 50 C and sf, 0 C (doc/sizing.rst)")
-def test_solver_counts_hold_with_the_margin_at_every_corner():
-    counts = search.Nand2(*(write.active_counts(FINGERS["st_nand2"])[name]
-                            for name in ("N0A", "N1A", "N2", "P0A", "P1A", "P2")))
-    print(f"solving {counts} at every corner with each type weakened")
-    high, low = chain_levels(counts, CORNERS)
-    assert evaluate.levels_hold(high, low)
+def test_drawn_counts_are_the_default_code():
+    base, nand = at_code(TRIM["default"])
+    assert base.st_not() == middle.active_counts(FINGERS)
+    assert nand.counts() == write.active_counts(FINGERS["st_nand2"])
 
 
-def test_solver_counts_hold_with_the_fitted_models_at_every_corner():
-    counts = search.Nand2(*(write.active_counts(FINGERS["st_nand2"])[name]
-                            for name in ("N0A", "N1A", "N2", "P0A", "P1A", "P2")))
-    assert counts.counts() == write.active_counts(FINGERS["st_nand2"])
-    print(f"solving {counts} at every corner with the fitted models")
-    high, low = chain_levels(counts, CORNERS, kinds=(None,))
-    for corner, value_high, value_low in zip(CORNERS, high, low):
+@pytest.mark.parametrize("process", sorted(CARRIED))
+def test_solver_counts_hold_with_the_margin_at_each_process_code(process):
+    # Solve st_nand2 and its st_not as drawn at the code that the process's dies carry
+    base, nand = at_code(CARRIED[process])
+    print(f"{process}, code {CARRIED[process]}: solving {nand} with each type weakened")
+    high, low = chain_levels(nand, process_corners(process), base)
+    for corner, value_high, value_low in zip(process_corners(process), high, low):
         print(f"{corner.name}: high {value_high:.3f}, low {value_low:.3f}")
     assert evaluate.levels_hold(high, low)
+
+
+@pytest.mark.parametrize("process", sorted(CARRIED))
+def test_solver_counts_hold_with_the_fitted_models_at_each_process_code(process):
+    base, nand = at_code(CARRIED[process])
+    print(f"{process}, code {CARRIED[process]}: solving {nand} with the fitted models")
+    high, low = chain_levels(nand, process_corners(process), base, kinds=(None,))
+    for corner, value_high, value_low in zip(process_corners(process), high, low):
+        print(f"{corner.name}: high {value_high:.3f}, low {value_low:.3f}")
+    assert evaluate.levels_hold(high, low)
+
+
+@pytest.mark.parametrize("process", sorted(TRIM["searched"]))
+def test_solver_counts_hold_with_the_margin_at_each_searched_code(process):
+    # Solve at the code of each process's own finger search, where the st_nand2 search picked
+    code = TRIM["searched"][process]
+    base, nand = at_code(code)
+    print(f"{process}, searched code {code}: solving {nand} with each type weakened")
+    high, low = chain_levels(nand, process_corners(process), base)
+    assert evaluate.levels_hold(high, low)
+
+
+def test_default_code_fails_at_fs():
+    # Show that the check can fail: the drawn code is not fs's and its chain does not hold there
+    base, nand = at_code(TRIM["default"])
+    assert CARRIED["fs"] != TRIM["default"]
+    high, low = chain_levels(nand, process_corners("fs"), base, kinds=(None,))
+    print(f"fs at the default code: high {high}, low {low}")
+    assert not evaluate.levels_hold(high, low)
 
 
 def tied_output(counts, corner, level, start):
@@ -76,8 +123,9 @@ def not_output(counts, corner, level, start):
 
 
 # Input point of the tied check: tt, 25 C, on the high branch just short of the rising point
-# There the output already sags, so a change of strength moves it.
-TIED = ("tt_25", 0.6, 1.0)
+# There the output already sags, so a change of strength moves it. The drawn
+# code's rising point at tt, 25 C lies near 0.8 VDD.
+TIED = ("tt_25", 0.75, 1.0)
 TOLERANCE = 0.004
 
 

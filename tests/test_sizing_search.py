@@ -104,26 +104,20 @@ def test_trim_code_that_repeats_another_fails():
         trim.check(repeated)
 
 
-def test_trim_table_needs_eight_codes():
-    with pytest.raises(trim.TrimError, match="expected 8"):
-        trim.check(codes([64, 32, 16]))
+def test_trim_table_of_any_count_up_to_the_limit_passes():
+    trim.check(codes([64, 32, 16]))
+    trim.check(codes([2.0 ** -number for number in range(trim.MOST_CODES)]))
 
 
-def test_trim_choice_covers_most_corners_and_keeps_the_base():
-    # Make four combinations, each inside the window at its own corner
-    base = search.Candidate(2, 1, 2, 1)
-    combos = [(series, parallel) for series in range(1, 6) for parallel in (2, 3)]
-    ratios = {combo: 100.0 / combo[0] / combo[1] for combo in combos}
-    corners = 4
-    outside = (np.full(corners, 0.9), np.full(corners, 0.8))
-    points = {combo: outside for combo in combos}
-    for column, combo in enumerate([(1, 2), (3, 3), (5, 2), (5, 3)]):
-        rise, fall = np.full(corners, 0.9), np.full(corners, 0.8)
-        rise[column], fall[column] = 0.55, 0.45
-        points[combo] = (rise, fall)
-    codes, covered = trim.choose(base, [None] * corners, ratios, points)
-    picked = [(code.series, code.parallel) for code in codes]
-    assert covered.all()
-    assert (2, 2) in picked
-    assert {(1, 2), (3, 3), (5, 2), (5, 3)} <= set(picked)
-    trim.check(codes)
+def test_trim_table_past_the_limit_or_empty_fails():
+    with pytest.raises(trim.TrimError, match="expected 1 to"):
+        trim.check(codes([2.0 ** -number for number in range(trim.MOST_CODES + 1)]))
+    with pytest.raises(trim.TrimError, match="expected 1 to"):
+        trim.check([])
+
+
+def test_trim_table_numbered_out_of_order_fails():
+    shuffled = codes([64, 32, 16])
+    shuffled[1] = trim.Code(5, shuffled[1].series, shuffled[1].parallel, shuffled[1].ratio)
+    with pytest.raises(trim.TrimError, match="numbered"):
+        trim.check(shuffled)

@@ -25,15 +25,13 @@ def test_committed_codes_follow_the_rules():
     trim.check(codes)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the search centres its counts at code 5, not at the code that "
-                                       "the solver's calibration picks at tt, 25 C (review of the sizing plan, "
-                                       "finding 1); the cells themselves are drawn at sizing/codes.toml's codes")
-def test_search_code_is_the_calibration_pick():
-    assert TABLE["default"] == TABLE["calibration_tt_25"]
+@pytest.mark.xfail(strict=True, reason="listed miss: the tt search picks code 4 for the contests and the "
+                                       "switching points at tt's three corners, while the solver's calibration "
+                                       "at tt, 25 C picks code 5, the code that tt's dies carry (doc/sizing.rst)")
+def test_tt_search_code_is_the_calibration_pick():
+    assert TABLE["searched"]["tt"] == TABLE["calibration_tt_25"]
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the solver picks code 6 at tt, 25 C, and the extracted "
-                                       "replicas of make codes pick code 7, 1.85 mV apart (doc/trim.rst)")
 def test_solver_pick_is_the_replica_pick():
     # Compare the solver's pick at tt, 25 C with the code that the dies of tt carry
     carried = tomllib.loads((ROOT / "sizing" / "codes.toml").read_text())["process"]["tt"]["code"]

@@ -16,7 +16,7 @@ PULL_UP = {
 PULL_DOWN = {
     "st_not": ("N0", "N1"),
     "keeper": ("N0", "N1", "NC"),
-    "write_driver": ("N0", "N1", "NC"),
+    "write_driver": ("N0", "N1", "NC1", "NC2"),
     "st_nand2": ("N0A", "N0B", "N1A", "N1B"),
 }
 

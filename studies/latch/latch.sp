@@ -1,8 +1,9 @@
-* Latch study: resolve, hold and read back
+* Latch study: one write or hold run of the bitcell's latch
 
-* Load the corner
-.lib ${pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice ${process}
+* Load the corner, with per-device mismatch in the kit's _mm sections
+.lib ${pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice ${section}
 .temp ${temperature}
+${seed}
 
 * Lower gmin below the currents of the held nodes.
 * The default of 1 pS sets nodes that carry sub-femtoamp currents.
@@ -11,22 +12,24 @@
 * Gates, written by run.py from the cell descriptions
 ${subcircuits}
 
-* Resolve 10 ms, ramp to the hold supply, hold 20 ms, ramp back, read 10 ms
-vdd VDD 0 pwl(0 0.25 10m 0.25 10.5m ${hold} 30.5m ${hold} 31m 0.25)
+* Supply
+vdd VDD 0 ${supply}
 vss VSS 0 0
 
-* Driver from S to SB, keeper from SB back to S with the write line low
+* Drive SB from S
 xdriver S SB VDD VSS st_not
-xkeeper SB S VSS VDD VDD VSS keeper
 
-* Disabled write driver on S, if any
-${writer}
+* Keep S from SB while W is low
+xkeeper SB S ${keeper_w} ${keeper_wb} VDD VSS keeper
 
-* Start 0.02 V apart
+* Write S from the data line while W is high
+xwrite ${data} S ${writer_w} ${writer_wb} VDD VSS write_driver
+
+* Start from the state that the run is given
 .ic v(s)=${start_s} v(sb)=${start_sb}
 
 .control
-tran 10u 41m
+tran 10u ${stop}
 set wr_vecnames
 set wr_singlescale
 wrdata latch.txt v(vdd) v(s) v(sb)

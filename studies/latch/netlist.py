@@ -15,22 +15,48 @@ from wimcells.primitives.finger_row import contact_gap
 STUDY = Path(__file__).resolve().parent
 TEMPLATE = STUDY / "latch.sp"
 
-# Ports of each gate in subcircuit order, and its groups
+# Ports of each gate in subcircuit order, and the groups of its cell description
 CELLS = {
     "st_not": (("A", "Y", "VDD", "VSS"), st_not.GROUPS),
     "keeper": (("A", "Y", "W", "WB", "VDD", "VSS"), clocked.KEEPER_GROUPS),
     "write_driver": (("A", "Y", "W", "WB", "VDD", "VSS"), clocked.WRITE_DRIVER_GROUPS),
 }
 
+# Nets of the write driver's two kinds of nfet cut, the single NC and the mirror shielded pair
+# The cell description names only one kind, so a finger table of the other
+# kind takes its nets from here. A group that the description names takes
+# its nets from there.
+SINGLE_CUT = {"NC": ("nfet", "W", "CN", "VSS")}
+MIRROR_CUT = {
+    "NC1": ("nfet", "W", "CNM", "VSS"),
+    "NC2": ("nfet", "W", "CN", "CNM"),
+    "NS": ("nfet", "Y", "VDD", "CNM"),
+}
+EXTRA_GROUPS = {"st_not": {}, "keeper": {}, "write_driver": {**SINGLE_CUT, **MIRROR_CUT}}
+
 # Body of every finger, nfet p-well and pfet n-well alike
 BODY = "VDD"
 
-# Start of the stored nodes in volts, 0.02 V apart near the high rail as in the pair bench
-START = (0.21, 0.19)
+# Supply of the write and of the resolve and read phases, in volts
+RUN_SUPPLY = 0.25
+
+# Rails of each gate's write lines (W, WB) in the two kinds of run
+# A write cuts the keeper and enables the write driver; a hold does the reverse.
+LINES = {
+    "write": {"keeper": ("VDD", "VSS"), "write_driver": ("VDD", "VSS")},
+    "hold": {"keeper": ("VSS", "VDD"), "write_driver": ("VSS", "VDD")},
+}
+
+# Sequence of a hold run: resolve 10 ms, ramp to the hold supply, hold 20 ms, ramp back, read 10 ms
+HOLD_SEQUENCE = "pwl(0 {run} 10m {run} 10.5m {hold} 30.5m {hold} 31m {run})"
+HOLD_STOP = "41m"
+
+# Length of a write run
+WRITE_STOP = "10m"
 
 
 class LatchNetlistError(ValueError):
-    """A finger table or code that the study cannot write."""
+    """A finger table, code or run that the study cannot write."""
 
 
 @dataclass(frozen=True)
@@ -59,10 +85,47 @@ def apply_counts(table, overrides):
     return result
 
 
+def group_nets(table, cell):
+    """Return {group: (kind, gate, drain, source)} of every group that the finger table gives one gate.
+
+    The nets come from the cell description, and for the write driver's
+    mirror cut from MIRROR_CUT where the description lacks it. A clocked
+    gate has either the single cut NC or the whole mirror pair NC1, NC2 and
+    NS, never both and never part of the pair.
+    """
+    _, described = CELLS[cell]
+    known = dict(described)
+    for name, nets in EXTRA_GROUPS[cell].items():
+        known.setdefault(name, nets)
+    counts = table.get(cell)
+    if not isinstance(counts, dict):
+        raise LatchNetlistError(f"the finger table has no [{cell}]")
+    unknown = sorted(set(counts) - set(known))
+    if unknown:
+        raise LatchNetlistError(f"[{cell}] names groups whose nets the study does not know: {', '.join(unknown)}")
+
+    # Check the nfet cut of a clocked gate
+    if cell != "st_not":
+        pair = [name for name in MIRROR_CUT if name in counts]
+        if "NC" in counts and pair:
+            raise LatchNetlistError(f"[{cell}] has both the cut NC and the mirror pair's {', '.join(pair)}")
+        if pair and len(pair) != len(MIRROR_CUT):
+            missing = [name for name in MIRROR_CUT if name not in counts]
+            raise LatchNetlistError(f"[{cell}] has {', '.join(pair)} of the mirror pair but not {', '.join(missing)}")
+        if "NC" not in counts and not pair:
+            raise LatchNetlistError(f"[{cell}] has no nfet cut, neither NC nor NC1, NC2 and NS")
+
+    # Keep the order of the description, then that of the extra groups
+    return {name: nets for name, nets in known.items() if name in counts}
+
+
 def fingers(table, cell):
     """Return the unit fingers of one gate, spares anchored as in its schematic."""
-    ports, nets = CELLS[cell]
-    groups = finger_file.groups(table, cell, nets)
+    nets = group_nets(table, cell)
+    try:
+        groups = finger_file.groups(table, cell, nets)
+    except finger_file.FingersError as error:
+        raise LatchNetlistError(str(error)) from None
     result = []
     for kind in ("nfet", "pfet"):
         _, placed = place([g for g in groups if g.kind == kind])
@@ -96,29 +159,66 @@ def subcircuit(table, cell, widths, name=None, junctions=True):
     return "\n".join(lines)
 
 
-def deck(table, widths, process, temperature, pdk_root, hold, start, data=None, voltages=START,
-         junctions=True):
-    """Return the deck of one run.
+def section(process, seed):
+    """Return the kit's library section: the process, or its mismatch section for a seeded sample.
 
-    `start` is "high" or "low", the value that S is expected to take, and
-    `voltages` the high and low start of S and SB. `data` is None for the
-    plain latch, or the rail that ties the input of a disabled write driver
-    on S. `junctions` gives every finger the diffusion of the sizing sweeps.
+    The kit's `P_mm` sections set MC_MM_SWITCH = 1, which turns on the
+    AGAUSS term of every device's delvto; each device instance then draws
+    its own threshold shift, and `.options seed` fixes the draws.
     """
-    if start not in ("high", "low"):
-        raise LatchNetlistError(f"start must be high or low, got {start!r}")
-    high, low = voltages
-    cells = ["st_not", "keeper"] + (["write_driver"] if data else [])
-    writer = ""
-    if data:
-        if data not in ("VDD", "VSS"):
-            raise LatchNetlistError(f"data line must be tied to VDD or VSS, got {data!r}")
-        writer = f"xwrite {data} S VSS VDD VDD VSS write_driver"
+    if seed is None:
+        return process
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise LatchNetlistError(f"a mismatch seed must be a whole number of 1 or more, got {seed!r}")
+    return f"{process}_mm"
+
+
+def _rail(value, what):
+    if value not in ("VDD", "VSS"):
+        raise LatchNetlistError(f"{what} must be tied to VDD or VSS, got {value!r}")
+    return value
+
+
+def _level(value, what):
+    """Return a start voltage for .ic, which may lie up to 50 mV outside the rails, as a write can leave it."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not -0.05 <= value <= RUN_SUPPLY + 0.05:
+        raise LatchNetlistError(f"{what} must be a voltage within 50 mV of the rails, got {value!r}")
+    return f"{value:.7g}"
+
+
+def deck(table, widths, process, temperature, pdk_root, kind, data, start, hold=None, seed=None,
+         junctions=True):
+    """Return the deck of one run of the latch with its write driver.
+
+    `kind` is "write" (keeper cut, write driver enabled, 10 ms at 250 mV) or
+    "hold" (keeper enabled, write driver disabled, the sequence of
+    HOLD_SEQUENCE down to `hold` volts). `data` is the rail of the data
+    line, `start` the voltages (S, SB) at which the run starts, and `seed`
+    the mismatch sample, or None for the process without mismatch.
+    """
+    if kind not in LINES:
+        raise LatchNetlistError(f"a run is a write or a hold, got {kind!r}")
+    if kind == "hold":
+        if isinstance(hold, bool) or not isinstance(hold, (int, float)) or not 0 < hold <= RUN_SUPPLY:
+            raise LatchNetlistError(f"a hold run needs a hold supply above 0 and up to {RUN_SUPPLY} V, got {hold!r}")
+        supply, stop = HOLD_SEQUENCE.format(run=f"{RUN_SUPPLY:g}", hold=f"{hold:g}"), HOLD_STOP
+    else:
+        if hold is not None:
+            raise LatchNetlistError("a write run has no hold supply")
+        supply, stop = f"{RUN_SUPPLY:g}", WRITE_STOP
+    try:
+        start_s, start_sb = start
+    except (TypeError, ValueError):
+        raise LatchNetlistError(f"start must be the voltages of S and SB, got {start!r}") from None
+    library = section(process, seed)
+    keeper_w, keeper_wb = LINES[kind]["keeper"]
+    writer_w, writer_wb = LINES[kind]["write_driver"]
     template = string.Template(TEMPLATE.read_text())
     return template.substitute(
-        pdk_root=pdk_root, process=process, temperature=f"{temperature:g}", hold=f"{hold:g}",
-        subcircuits="\n\n".join(subcircuit(table, cell, widths, junctions=junctions) for cell in cells),
-        writer=writer,
-        start_s=high if start == "high" else low,
-        start_sb=low if start == "high" else high,
+        pdk_root=pdk_root, section=library, temperature=f"{temperature:g}",
+        seed=f".options seed={seed}" if seed is not None else "* No mismatch sample",
+        subcircuits="\n\n".join(subcircuit(table, cell, widths, junctions=junctions) for cell in CELLS),
+        supply=supply, stop=stop, data=_rail(data, "the data line"),
+        keeper_w=keeper_w, keeper_wb=keeper_wb, writer_w=writer_w, writer_wb=writer_wb,
+        start_s=_level(start_s, "the start of S"), start_sb=_level(start_sb, "the start of SB"),
     )

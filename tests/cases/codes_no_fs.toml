@@ -1,24 +1,24 @@
 # Codes file without the fs process
 [process.tt]
-code = 6
+code = 5
 inside = true
-rise_ratio = 0.584
-fall_ratio = 0.475
+rise_ratio = 0.547
+fall_ratio = 0.500
 
 [process.ss]
-code = 3
+code = 4
 inside = true
-rise_ratio = 0.595
-fall_ratio = 0.506
+rise_ratio = 0.565
+fall_ratio = 0.542
 
 [process.ff]
-code = 7
+code = 6
 inside = true
-rise_ratio = 0.553
-fall_ratio = 0.505
+rise_ratio = 0.563
+fall_ratio = 0.508
 
 [process.sf]
 code = 0
 inside = false
-rise_ratio = 0.385
-fall_ratio = 0.266
+rise_ratio = 0.421
+fall_ratio = 0.398

@@ -1,30 +1,30 @@
-# Codes file in which fs carries code 9, which the trim table lacks
+# Codes file in which fs carries code 7, one past the trim table's last code
 [process.tt]
-code = 6
+code = 5
 inside = true
-rise_ratio = 0.584
-fall_ratio = 0.475
+rise_ratio = 0.547
+fall_ratio = 0.500
 
 [process.ss]
-code = 3
+code = 4
 inside = true
-rise_ratio = 0.595
-fall_ratio = 0.506
+rise_ratio = 0.565
+fall_ratio = 0.542
 
 [process.ff]
-code = 7
+code = 6
 inside = true
-rise_ratio = 0.553
-fall_ratio = 0.505
+rise_ratio = 0.563
+fall_ratio = 0.508
 
 [process.sf]
 code = 0
 inside = false
-rise_ratio = 0.385
-fall_ratio = 0.266
+rise_ratio = 0.421
+fall_ratio = 0.398
 
 [process.fs]
-code = 9
+code = 7
 inside = false
-rise_ratio = 0.792
-fall_ratio = 0.763
+rise_ratio = 0.818
+fall_ratio = 0.779

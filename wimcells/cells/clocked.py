@@ -19,11 +19,15 @@ KEEPER_GROUPS = {
 }
 
 # Write driver groups: type, gate, drain, source; enabled while W is high
+# The nfet cut is the mirror image of the pfet pair. NS is gated by the
+# stored node, so that a stored 1 holds CNM high and meets no plain off nfet.
 WRITE_DRIVER_GROUPS = {
     "N0": ("nfet", "A", "XN", "CN"),
     "N1": ("nfet", "A", "Y", "XN"),
     "N2": ("nfet", "Y", "VDD", "XN"),
-    "NC": ("nfet", "W", "CN", "VSS"),
+    "NC1": ("nfet", "W", "CNM", "VSS"),
+    "NC2": ("nfet", "W", "CN", "CNM"),
+    "NS": ("nfet", "Y", "VDD", "CNM"),
     "P0": ("pfet", "A", "XP", "CP"),
     "P1": ("pfet", "A", "Y", "XP"),
     "P2": ("pfet", "Y", "VSS", "XP"),

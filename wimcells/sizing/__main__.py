@@ -62,35 +62,46 @@ def main(argv=None):
     corners, fits, unit = models.load(fit_path)
     models.require(corners, corner_table.load(args.limits), fit_path)
 
-    # Search the counts
+    # Search the counts of every process
     results = search.evaluate_all(search.candidates(), corners, fits)
-    results = search.finalists(results)
-    search.add_switching_points(results, corners, fits)
-    chosen = search.pick(results)
-    print(f"search: picked {chosen.candidate}", flush=True)
+    feedback, picks = search.choose_feedback(results, corners, fits)
+    for process, result in picks.items():
+        print(f"search: {process} picks {result.candidate}", flush=True)
 
-    # Search st_nand2 in a chain with the picked st_not
-    nand_results = search.evaluate_nand2_all(search.nand2_candidates(), chosen, corners, fits)
-    nand_finalists = search.nand2_finalists(nand_results)
-    search.add_nand2_switching_points(nand_finalists, corners, fits)
-    nand = search.pick_nand2(nand_finalists)
-    print(f"search: picked {nand.candidate}, which holds with the margin at {int(nand.margin_corners().sum())} "
-          f"of {len(corners)} corners", flush=True)
+    # Build the trim ladder through every process's counts
+    shared = next(iter(picks.values())).candidate
+    ratios, points = trim.combination_table(shared, corners, fits, search.DRIVE_PARALLEL)
+    required = [(result.candidate.drive_series, result.candidate.drive_parallel) for result in picks.values()]
+    codes, covered = trim.ladder(required, ratios, points)
+    number = {(code.series, code.parallel): code.number for code in codes}
+    searched = {process: number[combo] for process, combo in zip(picks, required)}
+    default = trim.default_code(codes)
+    base = trim.at_combination(shared, default.series, default.parallel)
+    print(f"trim: {len(codes)} codes, {int(covered.sum())} of {len(corners)} corners inside the window, "
+          f"drawn at code {default.number}", flush=True)
 
-    # Find the trim codes around the chosen counts
-    base = chosen.candidate
-    parallel_choices = trim.parallel_choices(base)
-    ratios, points = trim.combination_table(base, corners, fits, parallel_choices)
-    codes, covered = trim.choose(base, corners, ratios, points)
+    # Search st_nand2 at every process's code, in a chain with st_not at that code
+    nand_candidates = search.nand2_candidates(base.drive_parallel)
+    at_code, bases = {}, {}
+    for process, code_number in searched.items():
+        code = codes[code_number]
+        bases[process] = trim.at_combination(shared, code.series, code.parallel)
+        at_code[process] = {nand: trim.nand2_at(nand, base, code, codes) for nand in nand_candidates}
+    nand_results = search.evaluate_nand2_processes(nand_candidates, at_code, bases, corners, fits=fits)
+    nand = search.pick_nand2_processes(nand_results)
+    print(f"search: picked {nand.candidate}, which holds with the margin at "
+          f"{sum(nand.holds(process) for process in searched)} of {len(searched)} processes", flush=True)
 
     # Solve st_nand2 at every code, for the report
     nand_codes = trim.nand2_codes(nand.candidate, base, codes, corners, fits)
 
     # Write the tables
-    write.fingers(out / "fingers.toml", chosen, nand, codes, unit, GENERATOR)
-    write.trim(out / "trim.toml", chosen, nand, codes, points, corners, GENERATOR)
+    write.fingers(out / "fingers.toml", base, nand.candidate, codes, unit, GENERATOR)
+    write.trim(out / "trim.toml", base, nand.candidate, codes, points, corners, searched, GENERATOR)
+    by_combination = {(result.candidate.drive_series, result.candidate.drive_parallel): result
+                      for result in results if result.candidate.feedback() == feedback}
+    write.report(out / "report.txt", base, picks, by_combination, nand, nand_codes, codes, points, corners, searched)
     elapsed = time.monotonic() - started
-    write.report(out / "report.txt", chosen, results, nand, nand_finalists, nand_codes, codes, points, corners)
     print(f"sizing: wrote {out}/fit.toml, fingers.toml, trim.toml and report.txt "
           f"in {elapsed:.0f} s", flush=True)
     return 0

@@ -59,23 +59,34 @@ def st_nand2(counts, slots):
     return circuit
 
 
-def clocked_inverter(circuit, counts, slots, input_node, output, prefix, enable, enable_bar, shunt_gate):
+def clocked_inverter(circuit, counts, slots, input_node, output, prefix, enable, enable_bar, shunt_gate,
+                     shielded_cut=False):
     """Add an ST inverter whose stacks are cut from the rails unless `enable` is high.
 
-    The nfet cut (NC) sits between N0 and VSS, gated by `enable`. The pfet
-    cut is a shielded pair (PC1 from VDD, PC2 to P0) gated by `enable_bar`,
-    with a shunt pfet (PS) from the pair's middle to VSS gated by
-    `shunt_gate` (architecture, Devices and Memory). NC, PC1, PC2 and PS are
-    parallel counts of single fingers, as the cells draw them.
+    The pfet cut is a shielded pair (PC1 from VDD, PC2 to P0) gated by
+    `enable_bar`, with a shunt (PS) from the pair's middle to VSS gated by
+    `shunt_gate`; PS is a chain of series fingers (architecture, Devices and
+    Memory). The nfet cut NC is a single group from N0 to VSS gated by
+    `enable`, or, with `shielded_cut`, the mirror pair NC1 from VSS and NC2 to
+    N0 with a shunt NS from their middle to VDD, also gated by `shunt_gate`.
+    NC, NC1, NC2, PC1 and PC2 are parallel counts of single fingers, and PS
+    and NS series counts of one branch.
     """
     cut_low = circuit.add_node(f"{prefix}CN")
     cut_high = circuit.add_node(f"{prefix}CP")
     middle = circuit.add_node(f"{prefix}CM")
     st_inverter(circuit, counts, slots, input_node, output, prefix, ground=cut_low, supply=cut_high)
-    circuit.add("nfet", cut_low, enable, "VSS", counts["NC"])
+    if shielded_cut:
+        low_middle = circuit.add_node(f"{prefix}CNM")
+        circuit.add("nfet", low_middle, enable, "VSS", counts["NC1"])
+        circuit.add("nfet", cut_low, enable, low_middle, counts["NC2"])
+        circuit.add_stack(f"{prefix}NS", "nfet", "VDD", shunt_gate, low_middle, counts["NS"], 1,
+                          slots.get("NS"))
+    else:
+        circuit.add("nfet", cut_low, enable, "VSS", counts["NC"])
     circuit.add("pfet", middle, enable_bar, "VDD", counts["PC1"])
     circuit.add("pfet", cut_high, enable_bar, middle, counts["PC2"])
-    circuit.add("pfet", "VSS", shunt_gate, middle, counts["PS"])
+    circuit.add_stack(f"{prefix}PS", "pfet", "VSS", shunt_gate, middle, counts["PS"], 1, slots.get("PS"))
     return circuit
 
 
@@ -84,7 +95,8 @@ def latch(driver, keeper, writer, slots, clocked_slots=None):
 
     The keeper is cut while the write line W is high, and its shunt is gated
     by the write line's complement WB. The writer drives S only while W is
-    high, and its shunt is gated by S, the node that it protects.
+    high; its nfet cut is the mirror pair, and both its shunts are gated by
+    S, the node that it protects.
     """
     clocked_slots = clocked_slots or slots
     circuit = Circuit(fixed=["VDD", "VSS", "W", "WB", "D"], free=["S", "SB"])
@@ -92,7 +104,7 @@ def latch(driver, keeper, writer, slots, clocked_slots=None):
     clocked_inverter(circuit, keeper, clocked_slots, "SB", "S", "keeper.", enable="WB", enable_bar="W",
                      shunt_gate="WB")
     clocked_inverter(circuit, writer, clocked_slots, "D", "S", "writer.", enable="W", enable_bar="WB",
-                     shunt_gate="S")
+                     shunt_gate="S", shielded_cut=True)
     return circuit
 
 

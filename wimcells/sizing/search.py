@@ -1,7 +1,9 @@
 """Finger search"""
 
 import concurrent.futures
+import os
 import itertools
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,29 +11,51 @@ import numpy as np
 from wimcells.sizing import evaluate
 
 # Candidate counts: N0 = N1 parallel, N2 parallel, P0 = P1 series, P2 series
+# The drive counts of every process come from one grid, so that the trim
+# ladder can reach each process's counts with metal alone.
+# N2 of 2 and P2 of 2 or 3 never won a process in a run over the wider grid
+# (doc/sizing.rst), and dropping them keeps make sizing inside the CI budget.
 DRIVE_PARALLEL = (2, 3, 4, 6, 8, 12, 16)
-FEEDBACK_PARALLEL = (1, 2)
-DRIVE_SERIES = (1, 2, 3, 4, 5, 6)
-FEEDBACK_SERIES = (1, 2, 3, 4)
+FEEDBACK_PARALLEL = (1,)
+DRIVE_SERIES = (1, 2, 3, 4, 5, 6, 7, 8)
+FEEDBACK_SERIES = (4, 6, 8)
 
 # Feedback of the clocked gates: extra P2 series fingers, and N2 parallel fingers
-CLOCKED_FEEDBACK_EXTRA = (0, 2, 4)
-CLOCKED_FEEDBACK_PARALLEL = (1, 2)
+CLOCKED_FEEDBACK_EXTRA = (0,)
+CLOCKED_FEEDBACK_PARALLEL = (1,)
 
 # The shielded pair of each clocked gate stands in for two pull-up series fingers
-# PC1 and PC2 are one finger each, and the shunt PS one finger.
+# PC1 and PC2 are one finger each. The shunts are single branches of series
+# fingers. The keeper's PS is off while the keeper drives, so it is a long
+# chain (R15). The write driver's PS and NS are gated by the node that they
+# protect and must pull the pair's middle to the far rail, so they stay
+# single fingers; a chain there let a stored 0 at fs rise to 0.38 VDD in the solver.
 CUT_SERIES = 2
 CUT_PARALLEL = 1
-SHUNT_PARALLEL = 1
+SHUNT_SERIES = 8
+WRITER_SHUNT_SERIES = 1
+NFET_SHUNT_SERIES = 1
+
+# Round a process's margin down to this share of VDD before the pick compares it
+# Finer margins would pick the widest counts of the grid for a gain of a few mV.
+MARGIN_STEP = 0.01
+
+# Count a margin only up to this share of VDD, levels at 0.10 and 0.90 VDD with a type weakened
+# Past it the levels sit near the rails, and the switching points decide.
+MARGIN_ENOUGH = 0.15
 
 # Candidate counts of st_nand2, around the thesis's start (Section 2.4.3)
-# N1 stays at or below N0 and P0 at or below P1, as the thesis prefers.
-NAND2_DRIVE_PARALLEL = (6, 8, 12)
-NAND2_INNER_PARALLEL = (4, 6, 8, 12)
-NAND2_FEEDBACK_PARALLEL = (1, 2)
+# N1 stays at or below N0 and P0 at or below P1, as the thesis prefers. The
+# nfet counts are multiples of st_not's N0 at the drawn code, because every
+# code straps spares into them in that share.
+NAND2_DRIVE_FACTORS = (1, 1.5, 2, 3)
+NAND2_INNER_FACTORS = (1, 1.5, 2, 3)
+# A run over N2 of 1 or 2 and P2 of 3 or 4 picked N2 = 1 and P2 = 4, the
+# shared feedback of st_not; the grid keeps those to fit the CI budget.
+NAND2_FEEDBACK_PARALLEL = (1,)
 NAND2_OUTER_SERIES = (6, 8, 10, 12)
 NAND2_INNER_SERIES = (8, 12, 16)
-NAND2_FEEDBACK_SERIES = (3, 4)
+NAND2_FEEDBACK_SERIES = (4,)
 
 # Corners where st_nand2 fails first; every candidate is screened there before the rest
 NAND2_SCREEN = ("fs_50", "sf_0")
@@ -42,7 +66,8 @@ NAND2_SCREEN = ("fs_50", "sf_0")
 MODEL_MARGIN = 2.0
 
 # Solver processes, one thread each
-WORKERS = 2
+# WIMCELLS_WORKERS changes only the run time; every figure is solved alike.
+WORKERS = int(os.environ.get("WIMCELLS_WORKERS", "2"))
 
 # Leakage per bit: the latch, its read NAND2 and the periphery's share, in st_not gates
 LEAKAGE_LIMIT = 5e-9
@@ -60,9 +85,7 @@ class Candidate:
     clocked_feedback_parallel: int = 1
 
     def fingers(self):
-        st_not = 2 * self.drive_parallel + self.feedback_parallel + 2 * self.drive_series + self.feedback_series
-        clocked = sum(self.clocked().values()) + CUT_SERIES
-        return st_not + 2 * clocked
+        return sum(self.st_not().values()) + sum(self.keeper().values()) + sum(self.writer().values())
 
     def st_not_key(self):
         return (self.drive_parallel, self.feedback_parallel, self.drive_series, self.feedback_series)
@@ -74,11 +97,25 @@ class Candidate:
         return {"N0": self.drive_parallel, "N1": self.drive_parallel, "N2": self.feedback_parallel,
                 "P0": self.drive_series, "P1": self.drive_series, "P2": self.feedback_series}
 
+    def feedback(self):
+        """Return the counts that every code of the trim ladder shares."""
+        return (self.feedback_parallel, self.feedback_series, self.clocked_feedback_extra,
+                self.clocked_feedback_parallel)
+
     def clocked(self):
-        """Return the counts of the keeper and the writer, whose P0 gives way to the cut pair."""
+        """Return the groups that the keeper and the writer share; P0 gives way to the cut pair."""
         return dict(self.st_not(), P0=max(1, self.drive_series - CUT_SERIES),
                     N2=self.clocked_feedback_parallel, P2=self.feedback_series + self.clocked_feedback_extra,
-                    NC=self.drive_parallel, PC1=CUT_PARALLEL, PC2=CUT_PARALLEL, PS=SHUNT_PARALLEL)
+                    PC1=CUT_PARALLEL, PC2=CUT_PARALLEL, PS=SHUNT_SERIES)
+
+    def keeper(self):
+        """Return the keeper's counts: a single nfet cut NC."""
+        return dict(self.clocked(), NC=self.drive_parallel)
+
+    def writer(self):
+        """Return the write driver's counts: the nfet cut pair NC1 and NC2 with its shunt NS."""
+        return dict(self.clocked(), PS=WRITER_SHUNT_SERIES, NC1=self.drive_parallel, NC2=self.drive_parallel,
+                    NS=NFET_SHUNT_SERIES)
 
 
 @dataclass(frozen=True, order=True)
@@ -155,6 +192,47 @@ class Result:
         """Return the sort key of the pick: lowest first."""
         return self.tier() + (self.centring(), self.candidate.fingers(), self.candidate)
 
+    def margin(self, columns):
+        """Return the worst distance of a chain or latch level inside its band at these corners, as a share of VDD.
+
+        The chain's levels are those with each device type weakened, so a
+        margin of 0 or more means that the levels hold with the search's margin.
+        An unsettled level gives minus infinity.
+        """
+        values = np.concatenate([self.not_high[columns] - evaluate.BAND[1], evaluate.BAND[0] - self.not_low[columns],
+                                 self.latch_high[columns] - evaluate.BAND[1],
+                                 evaluate.BAND[0] - self.latch_low[columns]])
+        if np.any(np.isnan(values)):
+            return -np.inf
+        return float(values.min())
+
+    def process_tier(self, columns, leakage=False):
+        """Return the hard part of a process's pick: levels and latch at its corners, and leakage where it applies."""
+        holds = evaluate.levels_hold(self.not_high[columns], self.not_low[columns])
+        return (not holds, leakage and not self.leakage_passes(), -int(self.latch_corners()[columns].sum()))
+
+    def process_rank(self, columns, leakage=False):
+        """Return the part of a process's pick that needs no switching points: tier and margin in steps."""
+        return self.process_tier(columns, leakage) + (-margin_steps(self.margin(columns)),)
+
+    def process_key(self, columns, leakage=False):
+        """Return the sort key of a process's pick: tier, margin in steps, centring, fingers."""
+        return self.process_rank(columns, leakage) + (self.centring_at(columns), self.candidate.fingers(),
+                                                      self.candidate)
+
+    def centring_at(self, columns):
+        """Return the worst distance of a switching point from VDD/2 at these corners."""
+        if self.rise is None or self.fall is None:
+            raise ValueError(f"{self.candidate}: no switching points yet")
+        points = np.concatenate([self.rise[columns], self.fall[columns]])
+        if np.any(np.isnan(points)):
+            return np.inf
+        return float(np.max(np.abs(points - 0.5)))
+
+    def works_at(self, columns):
+        """Return whether the chain holds with the margin and the latch holds at every one of these corners."""
+        return self.process_tier(columns)[:1] == (False,) and bool(self.latch_corners()[columns].all())
+
 
 def candidates():
     """Return the st_not counts of the search, without clocked variants."""
@@ -181,8 +259,8 @@ def slots_of(chosen):
 
 
 def clocked_slots_of(chosen):
-    tables = [candidate.clocked() for candidate in chosen]
-    return {name: max(table[name] for table in tables) for name in ("P0", "P1", "P2")}
+    tables = [candidate.keeper() for candidate in chosen] + [candidate.writer() for candidate in chosen]
+    return {name: max(table.get(name, 1) for table in tables) for name in ("P0", "P1", "P2", "PS", "NS")}
 
 
 def topologies(chosen, key):
@@ -228,9 +306,9 @@ def evaluate_st_not(chosen, corners, fits):
 def evaluate_latch(chosen, corners, fits):
     """Return latch levels and hold current for one topology."""
     models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
-    clocked = stack_counts(chosen, corners, "clocked")
     low, high, current = evaluate.latch_levels(
-        stack_counts(chosen, corners, "st_not"), clocked, clocked, slots_of(chosen), models, thermal, supply,
+        stack_counts(chosen, corners, "st_not"), stack_counts(chosen, corners, "keeper"),
+        stack_counts(chosen, corners, "writer"), slots_of(chosen), models, thermal, supply,
         clocked_slots=clocked_slots_of(chosen))
     return evaluate.per_case(len(corners), high, low, current)
 
@@ -247,16 +325,36 @@ def run_groups(function, groups, corners, fits, workers, label, log):
     return results
 
 
+def margin_steps(margin):
+    """Return a margin as whole steps of MARGIN_STEP, at most MARGIN_ENOUGH; minus infinity for none."""
+    if not np.isfinite(margin):
+        return -np.inf
+    return min(np.floor(margin / MARGIN_STEP + 1e-9), np.floor(MARGIN_ENOUGH / MARGIN_STEP + 1e-9))
+
+
+def process_columns(corners):
+    """Return {process: [column of each of its corners]}, in the order of the corners."""
+    columns = {}
+    for column, corner in enumerate(corners):
+        columns.setdefault(corner.process, []).append(column)
+    return columns
+
+
 def evaluate_all(chosen, corners, fits, workers=WORKERS, log=print):
-    """Return a Result for each candidate and clocked variant whose st_not holds its levels.
+    """Return a Result for each candidate and clocked variant whose st_not holds at some process.
 
     st_not comes first, at every corner. Only counts whose chain holds its
-    levels everywhere go on to the latch, each with every clocked variant.
+    levels at every corner of at least one process go on to the latch, each
+    with every clocked variant.
     """
     chains = run_groups(evaluate_st_not, topologies(chosen, st_not_topology), corners, fits, workers,
                         "st_not topology", log)
-    holding = [candidate for candidate in chosen if evaluate.levels_hold(*chains[candidate][:2])]
-    log(f"search: {len(holding)} of {len(chosen)} st_not candidates hold their levels at every corner", flush=True)
+    processes = process_columns(corners)
+    holding = [candidate for candidate in chosen
+               if any(evaluate.levels_hold(chains[candidate][0][columns], chains[candidate][1][columns])
+                      for columns in processes.values())]
+    log(f"search: {len(holding)} of {len(chosen)} st_not candidates hold their levels at every corner of "
+        f"some process", flush=True)
     latch_candidates = [variant for candidate in holding for variant in variants(candidate)]
     latches = run_groups(evaluate_latch, topologies(latch_candidates, latch_topology), corners, fits, workers,
                          "latch topology", log)
@@ -347,11 +445,12 @@ class Nand2Result:
         return self.tier() + (self.centring(), self.candidate.fingers(), self.candidate)
 
 
-def nand2_candidates():
-    """Return the st_nand2 counts of the search."""
+def nand2_candidates(drive_parallel):
+    """Return the st_nand2 counts of the search, with nfet counts scaled from st_not's N0 of `drive_parallel`."""
+    drive = sorted({math.ceil(factor * drive_parallel) for factor in NAND2_DRIVE_FACTORS})
+    inner = sorted({math.ceil(factor * drive_parallel) for factor in NAND2_INNER_FACTORS})
     return [Nand2(*values) for values in itertools.product(
-        NAND2_DRIVE_PARALLEL, NAND2_INNER_PARALLEL, NAND2_FEEDBACK_PARALLEL,
-        NAND2_OUTER_SERIES, NAND2_INNER_SERIES, NAND2_FEEDBACK_SERIES)
+        drive, inner, NAND2_FEEDBACK_PARALLEL, NAND2_OUTER_SERIES, NAND2_INNER_SERIES, NAND2_FEEDBACK_SERIES)
         if values[1] <= values[0] and values[3] <= values[4]]
 
 
@@ -490,3 +589,140 @@ def nand2_finalists(results):
     """Return the st_nand2 results in the best tier of leakage and corners held."""
     best = min(result.tier() for result in results)
     return sorted((result for result in results if result.tier() == best), key=lambda result: result.candidate)
+
+
+def process_finalists(results, columns, leakage=False):
+    """Return the results in the best tier and margin step of one process."""
+    if not results:
+        raise ValueError("no candidates to pick from")
+    best = min(result.process_rank(columns, leakage) for result in results)
+    return [result for result in results if result.process_rank(columns, leakage) == best]
+
+
+def pick_for(results, columns, leakage=False):
+    """Return the best result at one process; the order of `results` never changes the pick."""
+    if not results:
+        raise ValueError("no candidates to pick from")
+    return min(results, key=lambda result: result.process_key(columns, leakage))
+
+
+def process_picks(results, corners):
+    """Return {process: result}, each process picked at its own corners.
+
+    The leakage per bit counts only at the process of LEAKAGE_CORNER.
+    """
+    leakage_process = next(corner.process for corner in corners if corner.name == LEAKAGE_CORNER)
+    return {process: pick_for(results, columns, process == leakage_process)
+            for process, columns in process_columns(corners).items()}
+
+
+def feedback_key(picks, corners):
+    """Return the sort key of one shared feedback set from its processes' picks: lowest first.
+
+    It counts the processes at which the pick works, then takes the worst
+    margin step over the processes, then the most fingers of any pick.
+    """
+    processes = process_columns(corners)
+    working = sum(picks[process].works_at(columns) for process, columns in processes.items())
+    margins = [picks[process].margin(columns) for process, columns in processes.items()]
+    steps = margin_steps(min(margins))
+    fingers = max(pick.candidate.fingers() for pick in picks.values())
+    return (-working, -steps, fingers, min(pick.candidate.feedback() for pick in picks.values()))
+
+
+def by_feedback(results):
+    """Group results by the counts that every code shares."""
+    groups = {}
+    for result in results:
+        groups.setdefault(result.candidate.feedback(), []).append(result)
+    return groups
+
+
+def choose_feedback(results, corners, fits, workers=WORKERS, log=print):
+    """Return the shared feedback counts and {process: result} of the best feedback set.
+
+    Each feedback set gets its own pick at every process. Switching points
+    are solved only for the results that can still win at some process.
+    """
+    processes = process_columns(corners)
+    leakage_process = next(corner.process for corner in corners if corner.name == LEAKAGE_CORNER)
+    groups = by_feedback(results)
+    finalists = set()
+    for members in groups.values():
+        for process, columns in processes.items():
+            finalists.update(id(result) for result in process_finalists(members, columns,
+                                                                        process == leakage_process))
+    add_switching_points([result for result in results if id(result) in finalists], corners, fits, workers, log)
+    best = None
+    for feedback, members in sorted(groups.items()):
+        candidates = [result for result in members if id(result) in finalists]
+        picks = process_picks(candidates, corners)
+        key = feedback_key(picks, corners)
+        if best is None or key < best[0]:
+            best = (key, feedback, picks)
+    log(f"search: shared feedback {best[1]}, picks work at {-best[0][0]} of {len(processes)} processes", flush=True)
+    return best[1], best[2]
+
+
+@dataclass
+class Nand2Process:
+    """Levels of one st_nand2 candidate at each process's code: the worst of all three model sets."""
+
+    candidate: Nand2
+    margin_high: dict
+    margin_low: dict
+    nominal: dict
+
+    def holds(self, process):
+        return evaluate.levels_hold(self.margin_high[process], self.margin_low[process])
+
+    def margin(self, process):
+        values = np.concatenate([self.margin_high[process] - evaluate.BAND[1],
+                                 evaluate.BAND[0] - self.margin_low[process]])
+        return -np.inf if np.any(np.isnan(values)) else float(values.min())
+
+    def key(self):
+        """Return the sort key of the pick: processes held with the margin, held nominally, worst margin, fingers."""
+        processes = sorted(self.margin_high)
+        steps = margin_steps(min(self.margin(process) for process in processes))
+        return (-sum(self.holds(process) for process in processes), -sum(self.nominal[process] for process in processes),
+                -steps, self.candidate.fingers(), self.candidate)
+
+
+def evaluate_nand2_processes(chosen, at_code, bases, corners, workers=WORKERS, fits=None, log=print):
+    """Return an Nand2Process for every st_nand2 candidate, solved at each process's code and corners.
+
+    `at_code` maps each process to {candidate: Nand2 at the process's code},
+    and `bases` each process to the Candidate of st_not at that code. Each
+    process first solves every candidate with the fitted models, then those
+    that hold with each device type weakened.
+    """
+    processes = process_columns(corners)
+    margin_high, margin_low, nominal = {}, {}, {}
+    for process, columns in processes.items():
+        part = [corners[column] for column in columns]
+        coded = at_code[process]
+        unique = sorted(set(coded.values()))
+        fitted = run_nand2(unique, part, fits, bases[process], (None,), workers, f"{process} topology", log)
+        holding = [nand for nand in unique if evaluate.levels_hold(fitted[nand][0], fitted[nand][1])]
+        log(f"search: {len(holding)} of {len(unique)} st_nand2 candidates hold at {process} with the fitted models",
+            flush=True)
+        weak = run_nand2(holding, part, fits, bases[process], ("nfet", "pfet"), workers,
+                         f"{process} margin topology", log) if holding else {}
+        blank = np.full(len(part), np.nan)
+        for candidate in chosen:
+            nand = coded[candidate]
+            high, low, _ = fitted[nand]
+            weak_high, weak_low = weak[nand][:2] if nand in weak else (blank, blank)
+            margin_high.setdefault(candidate, {})[process] = np.minimum(high, weak_high)
+            margin_low.setdefault(candidate, {})[process] = np.maximum(low, weak_low)
+            nominal.setdefault(candidate, {})[process] = evaluate.levels_hold(high, low)
+    return [Nand2Process(candidate, margin_high[candidate], margin_low[candidate], nominal[candidate])
+            for candidate in chosen]
+
+
+def pick_nand2_processes(results):
+    """Return the best st_nand2 over the processes; the order of `results` never changes the pick."""
+    if not results:
+        raise ValueError("no st_nand2 candidates to pick from")
+    return min(results, key=Nand2Process.key)

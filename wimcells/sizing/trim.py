@@ -11,10 +11,16 @@ from wimcells import codes as code_rules
 from wimcells.sizing import evaluate, gates, search
 from wimcells.sizing.circuit import Circuit
 
-BITS = 3
-LARGEST_SERIES = 8
+LARGEST_SERIES = max(search.DRIVE_SERIES)
 WINDOW = (0.4, 0.6)
 STRENGTH_CORNER = "tt_25"
+
+# Ladder size and step
+# One code keeps both switching points in the window over about a factor of 3
+# of the strength ratio, so no step of the ladder is larger where the grid
+# has a combination between its ends. MOST_CODES bounds the replicas.
+LARGEST_STEP = 3.0
+MOST_CODES = 16
 
 
 class TrimError(ValueError):
@@ -29,11 +35,6 @@ class Code:
     series: int
     parallel: int
     ratio: float
-
-
-def parallel_choices(base):
-    """Return the N0 and N1 counts that codes may strap: the base, half as many again, and twice."""
-    return sorted({base.drive_parallel, math.ceil(1.5 * base.drive_parallel), 2 * base.drive_parallel})
 
 
 def stack_current(kind, series, parallel, models, thermal, supply):
@@ -55,8 +56,10 @@ def strength_ratio(series, parallel, models, thermal, supply):
 
 def check(codes):
     """Stop on a code table whose strength is not monotonic or that repeats a code."""
-    if len(codes) != 2 ** BITS:
-        raise TrimError(f"{len(codes)} codes, expected {2 ** BITS}")
+    if not 1 <= len(codes) <= MOST_CODES:
+        raise TrimError(f"{len(codes)} codes, expected 1 to {MOST_CODES}")
+    if [code.number for code in codes] != list(range(len(codes))):
+        raise TrimError("codes must be numbered 0, 1, 2 and on in their order")
     seen = set()
     for code in codes:
         if (code.series, code.parallel) in seen:
@@ -91,7 +94,7 @@ def series_points(series, parallel_choices, base, corners, fits):
     return dict(zip([(series, count) for count in parallel_choices], evaluate.per_case(len(corners), rise, fall)))
 
 
-def combination_table(base, corners, fits, parallel_choices, workers=2, log=print):
+def combination_table(base, corners, fits, parallel_choices, workers=search.WORKERS, log=print):
     """Return strength ratios at the strength corner and switching points at every corner.
 
     Each combination is (series of P0 and P1, parallel of N0 and N1), with
@@ -116,38 +119,86 @@ def combination_table(base, corners, fits, parallel_choices, workers=2, log=prin
     return ratios, points
 
 
-def choose(base, corners, ratios, points):
-    """Return the eight codes that put the most corners inside the window.
+def ladder(required, ratios, points):
+    """Return the codes of the trim ladder and the corners that some code puts inside the window.
 
-    Codes are combinations in falling strength ratio. Ties go to the widest
-    span of the ratio, then to the evenest steps in its logarithm, then to
-    the fewest fingers. The base counts are always one of the codes, because
-    st_not is drawn at them.
+    `required` lists the (series, parallel) combinations that the ladder must
+    hold, one for each process's pick. Combinations are added while one puts
+    a corner inside the window that no code covers yet, the largest gain
+    first, then the fewest fingers. Then the largest step of the strength
+    ratio is split while it exceeds LARGEST_STEP and the grid has a
+    combination inside it, the one nearest its geometric middle. Codes are
+    numbered in falling strength ratio, and no two share a ratio.
     """
-    combos = sorted(ratios, key=lambda combo: (-ratios[combo], combo))
-    base_combo = (base.drive_series, base.drive_parallel)
-    others = [combo for combo in combos if combo != base_combo]
-    windows = {combo: inside(*points[combo]) for combo in combos}
-    best = None
-    for chosen in itertools.combinations(others, 2 ** BITS - 1):
-        picked = sorted(chosen + (base_combo,), key=lambda combo: (-ratios[combo], combo))
-        covered = np.zeros(len(corners), dtype=bool)
-        for combo in picked:
-            covered |= windows[combo]
-        codes = [Code(number, series, parallel, ratios[(series, parallel)])
-                 for number, (series, parallel) in enumerate(picked)]
-        try:
-            check(codes)
-        except TrimError:
+    windows = {combo: inside(*points[combo]) for combo in ratios}
+    chosen = sorted(set(required))
+    if len({ratios[combo] for combo in chosen}) != len(chosen):
+        raise TrimError("two required combinations have the same strength ratio")
+    if len(chosen) > MOST_CODES:
+        raise TrimError(f"{len(chosen)} processes need their own codes, more than {MOST_CODES}")
+
+    def free(combo):
+        return combo not in chosen and ratios[combo] not in {ratios[other] for other in chosen}
+
+    def covered():
+        found = np.zeros(len(next(iter(windows.values()))), dtype=bool)
+        for combo in chosen:
+            found |= windows[combo]
+        return found
+
+    # Add combinations that cover a corner no code covers yet
+    while len(chosen) < MOST_CODES:
+        missing = ~covered()
+        gains = [(-int((windows[combo] & missing).sum()), sum(combo), combo) for combo in ratios if free(combo)]
+        gains = [gain for gain in gains if gain[0] < 0]
+        if not gains:
+            break
+        chosen.append(min(gains)[2])
+
+    # Split steps larger than LARGEST_STEP
+    blocked = set()
+    while len(chosen) < MOST_CODES:
+        order = sorted(chosen, key=lambda combo: -ratios[combo])
+        steps = [(ratios[upper] / ratios[lower], upper, lower) for upper, lower in zip(order, order[1:])
+                 if (upper, lower) not in blocked]
+        if not steps:
+            break
+        step, upper, lower = max(steps)
+        if step <= LARGEST_STEP:
+            break
+        middle = math.sqrt(ratios[upper] * ratios[lower])
+        inner = [(abs(math.log(ratios[combo] / middle)), sum(combo), combo) for combo in ratios
+                 if free(combo) and ratios[lower] < ratios[combo] < ratios[upper]]
+        if not inner:
+            blocked.add((upper, lower))
             continue
-        fingers = 2 * max(series for series, _ in picked) + 2 * max(parallel for _, parallel in picked)
-        span = math.log(codes[0].ratio / codes[-1].ratio)
-        key = (-int(covered.sum()), -round(span, 6), round(evenness(codes), 6), fingers, picked)
-        if best is None or key < best[0]:
-            best = (key, codes, covered)
-    if best is None:
-        raise TrimError("no code table is monotonic without repeats")
-    return best[1], best[2]
+        chosen.append(min(inner)[2])
+
+    order = sorted(chosen, key=lambda combo: (-ratios[combo], combo))
+    codes = [Code(number, series, parallel, ratios[(series, parallel)])
+             for number, (series, parallel) in enumerate(order)]
+    check(codes)
+    return codes, covered()
+
+
+def default_code(codes):
+    """Return the code that the cells are drawn at: the fewest pull-down fingers, then the lowest number.
+
+    A code can only strap spares in, so the drawn code must have the fewest.
+    """
+    return min(codes, key=lambda code: (code.parallel, code.number))
+
+
+def at_combination(shared, series, parallel):
+    """Return a Candidate with the feedback counts of `shared` and the drive counts of one combination."""
+    return search.Candidate(parallel, shared.feedback_parallel, series, shared.feedback_series,
+                            shared.clocked_feedback_extra, shared.clocked_feedback_parallel)
+
+
+def nand2_at(nand, base, code, codes):
+    """Return the Nand2 of the counts that one code gives a candidate drawn at the default code."""
+    _, counts = counts_at(nand, base, code, codes)
+    return search.Nand2(counts["N0A"], counts["N1A"], counts["N2"], counts["P0A"], counts["P1A"], counts["P2"])
 
 
 def counts_at(nand, base, code, codes):

@@ -63,16 +63,16 @@ Both configurations are generated. `python -m wimcells.configs` writes them from
 
 ## Cells
 
-The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 7, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 5 and 7. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
+The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 6, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 4, 5 and 6. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
 
 | cell | codes | what it is |
 |---|---|---|
-| `st_not_code{K}` | 0 to 7 | ST NOT, merged style, in which neighbouring fingers share a diffusion |
-| `st_not_nonmerged_code{K}` | 0, 5, 7 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
-| `st_nand2_code{K}` | 0, 5, 7 | ST NAND2, merged style |
-| `st_nand2_nonmerged_code{K}` | 0, 5, 7 | the same netlist as `st_nand2` in the non-merged style |
-| `keeper_code{K}` | 0, 5, 7 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high |
-| `write_driver_code{K}` | 0, 5, 7 | the bitcell's write inverter, which drives its output from the data line only while the write line is high |
+| `st_not_code{K}` | 0 to 6 | ST NOT, merged style, in which neighbouring fingers share a diffusion |
+| `st_not_nonmerged_code{K}` | 0, 4, 5, 6 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
+| `st_nand2_code{K}` | 0, 4, 5, 6 | ST NAND2, merged style |
+| `st_nand2_nonmerged_code{K}` | 0, 4, 5, 6 | the same netlist as `st_nand2` in the non-merged style |
+| `keeper_code{K}` | 0, 4, 5, 6 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high, with a shunt chain in its pfet cut |
+| `write_driver_code{K}` | 0, 4, 5, 6 | the bitcell's write inverter, which drives its output from the data line only while the write line is high, with a shielded cut pair on both sides |
 
 ## Documents
 
@@ -82,8 +82,8 @@ The build draws every cell at a trim code, under a name that ends in the code. I
 | `doc/st_nand2.rst` | the ST NAND2, its cells at each code, its layout and its signed-off levels at each process |
 | `doc/clocked.rst` | the keeper and the write driver, how their cuts are shielded, their cells at each code and their signed-off levels at each process |
 | `doc/benches.rst` | the benches of each process, how their decks are made and run, the `nand2` and `clocked` benches, and the sign-off results by process |
-| `doc/latch.rst` | whether one trim code keeps the bitcell's latch working at every corner |
-| `doc/sizing.rst` | the sizing solver, the chosen counts and where one set of counts falls short |
+| `doc/latch.rst` | the latch of each process at its code, with writes, the bracket runs of every code and the mismatch runs |
+| `doc/sizing.rst` | the sizing solver, the search of each process, the trim ladder and the solver's results by code and corner |
 | `doc/trim.rst` | the trim codes, the code of each process, the cells at a code, the corners that the codes cannot cover and how a die is calibrated |
 | `doc/array8x8.rst` | the rules that the 8x8 tile and its benches must keep, before it is drawn |
 | `doc/design_review.rst` | the findings of the reviews of the plan and what covers each |
