@@ -593,9 +593,10 @@ finding now.
        whose picks bracket it, and the datasheet lists the codes that it
        has not shown to work.
      - ``doc/trim.rst`` gives every replica's switching points at each
-       process at 25 C. The latch study's bracket runs
-       (``doc/latch.rst``) run every code at the corners of the processes
-       whose picks bracket it. The datasheet is not written yet.
+       process at 25 C. The bracket runs of the latch study (Latch study,
+       Results) show codes 0 to 5 working at every corner of the processes
+       that bracket them, and code 6 failing at fs, 0 C and 50 C. The
+       datasheet is not written yet.
      - open: the datasheet's list comes with the tile
    * - R18. Nothing in sign-off ties a tile to the code that its dies carry
      - serious
@@ -620,8 +621,10 @@ finding now.
        samples only the tt tile.
      - The locked row stays on the tt tile at tt, 25 C. The latch study
        runs 40 samples of the sf and fs tiles at their own corners.
-     - The latch study's mismatch runs (``doc/latch.rst``), which say how
-       many samples were run at each corner.
+     - The mismatch runs of the latch study (Latch study, Results), 40
+       samples at each corner. At sf, 0 C and 50 C all 40 write, resolve
+       and hold at 150 mV. At fs, 0 C none holds, and at fs, 50 C 36 write,
+       21 resolve and none holds.
      - open: the locked row comes with the tile
 
 The same review made two minor findings. With fine steps several codes lie

@@ -410,9 +410,14 @@ Results
 
 This section answers the study's questions for the present tables, with
 seven codes, 0 to 6, and the picks tt 5, ss 4, ff 6, sf 0 and fs 6. The
-figures come from the runs below, all on the tree of commit 772f205 with
-uncommitted changes, as the results files record it. Each make target ran
-under ``taskset -c 0,1,2`` with ``LATCH_WORKERS=3``.
+figures come from the runs below, with the commits that their results files
+record. The process and bracket runs ran as ``make latch-process`` and
+``make latch-bracket`` under ``taskset -c 0,1,2`` with ``LATCH_WORKERS=3``.
+The mismatch run ran in 16 parts of 10 seeds at one corner, each on three
+cores, and ``merge`` joined them. Commit d5bfe7c landed while it ran, so its
+first 6 parts record 772f205 with uncommitted changes and the other 10
+record d5bfe7c. The finger, trim and code tables and the study's netlist
+files hash the same before the process run and after the last part.
 
 .. list-table:: Runs behind this page
    :header-rows: 1
@@ -427,8 +432,12 @@ under ``taskset -c 0,1,2`` with ``LATCH_WORKERS=3``.
      - ``python studies/latch/run.py bracket --workers 3``
      - Wed Dec 23 18:13:23 UTC 2026
    * - ``mismatch``
-     - MISMATCH_RUNS
-     - MISMATCH_START
+     - ``python studies/latch/run.py mismatch --processes P --corners C
+       --seeds FIRST-LAST --name mm-C-FIRST-LAST --workers 3`` for each
+       corner and each tenth of the seeds, then ``python studies/latch/run.py
+       merge mismatch`` of the 16 results files
+     - Wed Dec 23 18:21:34 UTC 2026 for the first part, 19:00:35 for the
+       last, 19:05:33 for the merge
 
 Holding a bit at 150 mV
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -477,15 +486,22 @@ example, and gives the same figures for them.
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-MISMATCH_TEXT
+All 40 samples of the sf code write, resolve and hold at both ``sf``
+corners, so mismatch does not take the sf latch out of its 150 mV hold at
+0 C or 50 C.
+
+At ``fs`` no sample holds a bit at 150 mV, as the nominal latch does not
+either. At 0 C every sample writes both values and resolves. At 50 C some
+samples already fail a write, and about half do not resolve at 250 mV. The
+table *Mismatch samples at sf and fs* gives the counts and the worst write
+results at each corner.
 
 Retention at ``fs``
 ~~~~~~~~~~~~~~~~~~~
 
 The study has not shown a latch that holds a bit through a 150 mV hold at
-``fs``, and the project records no attempt that does. The attempts below
-are the ones that the project's documents cite. None of them was repeated
-on the present tables.
+``fs``, and none of the attempts that the project's documents cite does.
+They are listed below. None of them was repeated on the present tables.
 
 .. list-table:: Recorded attempts at a 150 mV hold at ``fs``
    :header-rows: 1
@@ -514,8 +530,8 @@ on the present tables.
 
 The architecture therefore does not expect retention at 150 mV at ``fs``.
 The lowest hold supply at ``fs``, 0 C in the process run above is what the
-study reports in its place. At ``fs``, 50 C the latch does not reach a
-stored state, so it has no hold supply.
+study reports in its place. At ``fs``, 50 C the latch loses a stored 1
+at 250 mV already, so it has no hold supply.
 
 Tables of the runs
 ------------------
