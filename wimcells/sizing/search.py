@@ -177,12 +177,7 @@ class Result:
 
     def centring(self):
         """Return the worst distance of a switching point from VDD/2 over the corners."""
-        if self.rise is None or self.fall is None:
-            raise ValueError(f"{self.candidate}: no switching points yet")
-        points = np.concatenate([self.rise, self.fall])
-        if np.any(np.isnan(points)):
-            return np.inf
-        return float(np.max(np.abs(points - 0.5)))
+        return self.centring_at(slice(None))
 
     def tier(self):
         """Return the hard part of the pick: levels, leakage and latch corners."""
