@@ -85,6 +85,14 @@ build/codes/codes.toml: $(REPLICAS:%=build/mag/%.mag) $(REPLICAS:%=build/spice/%
 	signoff extract signoff/cells.toml $(REPLICAS)
 	OMP_NUM_THREADS=1 $(PYTHON) -m wimcells.replicas --out build/codes
 
+# Measure the rows of benches/standin.toml on the extracted cells with the zero-area sides mended
+# The sign-off's extraction gives every device but one on a net zero junction area,
+# and the kit's model then falls back to a junction of its own (doc/benches.rst).
+.PHONY: standin
+standin: all
+	cells=$$($(PYTHON) -m wimcells.standin --cells) && signoff extract signoff/cells.toml $$cells
+	OMP_NUM_THREADS=1 $(PYTHON) -m wimcells.standin --workers $(shell nproc)
+
 test: build/sizing/stamp build/codes/codes.toml all
 	$(PYTHON) -m pytest -q tests
 

@@ -573,9 +573,7 @@ Known problems
 --------------
 
 The four rows that fail are listed in ``signoff/pending``. The table gives
-each figure at both corners of its process. Why each row fails has not been
-analysed, and which output of each group gives the failing figure has not
-been read from the waveforms of this run.
+each figure at both corners of its process.
 
 .. list-table:: Rows that fail, shares of VDD
    :header-rows: 1
@@ -601,14 +599,96 @@ been read from the waveforms of this run.
      - 0.14127
      - **0.452761**
 
-At ss all three fail at 0 C and are met at 50 C. At fs the keeper's fought
-low row fails at 50 C and is met at 0 C. Both fought rows of the write driver
-at fs are met on the present cells.
+The three rows at ss fail only through the zero-area junctions of the
+extracted netlists (next section). With those junctions mended they are met
+with a wide margin, so their pending rows start with ``tool:``.
+
+The keeper's fought low row at fs, 50 C is a failure of the cell. Its figure
+is the output of the disabled keeper that an st_not holds at 0 while the
+keeper's input asks for 1 (``keeper_off0_y``), so the keeper's pull-up leaks
+through its cut pair against the held 0. With the zero-area junctions mended
+it stays at 0.452759 VDD. With the keeper's shunt PS cut down to one finger
+in the extracted keeper (every inner node of the chain joined to VSS), it
+rose to 0.685334 VDD and the enabled keeper's high level fell from 0.933366
+to 0.879154 VDD, so a shorter chain does not mend it.
 
 The stretch rows miss in two ways. The ``middle_node`` gap passes 0.05 VDD
 at both ss corners, at sf, 0 C and at fs, 50 C. The ``pair`` bench misses its
-hold at ss, 0 C and at both fs corners. What the pair does at those corners
-has not been read from the waveforms of this run.
+hold at ss, 0 C and at both fs corners. With the zero-area junctions mended
+the gap falls to 0.010158 VDD at ss, 0 C and 0.000333 VDD at sf, 0 C, and
+stays above 0.05 VDD at ss, 50 C (0.089305) and fs, 50 C (0.056129), where
+the solver's middle node XN with the input low lies 22 mV and 14 mV below
+the simulated one. The ``pair`` bench still misses its hold at the same three
+corners.
+
+Zero-area junctions
+-------------------
+
+Magic's extraction, which the sign-off runs, puts the whole diffusion area
+and perimeter of a net on one device and writes ``as=0 ps=0`` for the side
+of every other device on that net. The kit's BSIM4 model treats a side that
+has neither area nor perimeter as a default junction with a saturation
+current of 1e-14 A, and drops the gate-edge term that a drawn side keeps. In
+a design whose wells sit at their rails every junction is reverse biased and
+the default does not show. Here the p-well sits at VDD, so every nfet side
+below VDD is forward biased by up to 250 mV, and each zero-area side then
+passes 1e-14 A (exp(V / (njs VT)) - 1), 37 pA at ss, 0 C, against 0.02 pA
+for a side of one drawn finger. The spares that a code leaves out sit on the
+middle node XN with both sides on it. At code 4 ``st_not`` has 25 of them,
+and with its input high they hold XN at 27.5 mV where the solver finds
+0.02 mV, and raise the output to the same 27.5 mV. Removing the 25 spares
+from the extracted netlist brings XN down to 0.02 mV.
+
+``python -m wimcells.standin`` (``make standin``) mends the extracted
+netlists by giving each such side an area of 1e-6 square microns. The model
+then sums its own terms again, the side's gate-edge junction and its share
+of the net's area, which stays counted on the other device. For each row of
+``benches/standin.toml`` it runs the row's bench from ``signoff/cells.toml``
+at every corner of the row on the mended cells, and once as extracted at the
+reference corner, with the process's models from the kit's
+``sky130.lib.spice``, and reads the figure with the bench's own post script.
+It fails unless every row misses its limit as extracted and meets it when
+mended, so a row whose failure has another cause cannot stay behind a
+``tool:`` reason. CI runs it after the sign-off.
+
+.. list-table:: Rows of the stand-in, shares of VDD
+   :header-rows: 1
+
+   * - Row
+     - As extracted at ss, 0 C
+     - Mended at ss, 0 C
+     - Mended at ss, 50 C
+   * - ``nand2_low_ss``
+     - 0.3408
+     - 0.01416
+     - 0.05392
+   * - ``nand2_nonmerged_low_ss``
+     - 0.3466
+     - 0.01643
+     - 0.09844
+   * - ``write_driver_low_ss``
+     - 0.3493
+     - 0.01697
+     - 0.0615
+
+These figures come from ``python -m wimcells.standin``, copied into a clean
+clone of commit a604520 after the CI run of that clone. The figures as extracted agree with the
+sign-off's to the fourth digit, although the stand-in loads the models
+through ``sky130.lib.spice`` and the sign-off through the kit's continuous
+model files. ``tests/test_standin.py`` checks the default junction by hand:
+one ngspice ``op`` of a spare at ss, 0 C, both sides on one grounded net and
+the well at 250 mV, gives 36.98 pA for the zero-area source against
+36.97 pA from 1e-14 A (exp(0.25 V / (1.2928 VT)) - 1), and 0.024 pA mended.
+
+No other row changes its verdict with the mending. Each of the 77 run
+decks that the sign-off of that CI run wrote was run again in ngspice with
+its cells mended and read with its own post script, by a shell loop outside
+the repository. Of its 198 figures, one for each row at each of its corners,
+five moved from a miss to a pass and none the other way. They are the three
+rows above at ss, 0 C and the ``middle_node`` stretch row at ss, 0 C and at
+sf, 0 C. The largest moves were at ss, 0 C, where every low level fell by
+0.11 to 0.33 VDD. No figure moved towards its
+limit by more than 0.0004 VDD.
 
 How the figures were checked
 ----------------------------

@@ -432,6 +432,11 @@ Figures in bold miss their row.
 
 Every enabled row is met at every process except the write driver's low
 output at ss, 0 C, and every disabled row except the keeper's low output at
-fs, 50 C. Both are listed in ``signoff/pending``. The held 1 of the disabled
+fs, 50 C. Both are listed in ``signoff/pending``. The write driver's row at
+ss fails only through the zero-area junctions of the extracted netlists
+(Benches and figures, Zero-area junctions). With them mended, ``make
+standin`` measures 0.01697 VDD at 0 C and 0.0615 VDD at 50 C, so its pending
+row starts with ``tool:``. The keeper's row at fs is a failure of the cell,
+which Benches and figures, Known problems, describes. The held 1 of the disabled
 gates at fs, which failed on the earlier topology (R20), is now met for
 both gates.

@@ -320,9 +320,11 @@ Known problems
 
 At ss, 0 C the low level of the ``nand2`` bench is 0.340835 VDD and that of
 the ``nand2_nonmerged`` bench 0.346582 VDD, against the limit of 0.25 VDD.
-At ss, 50 C the same figures are 0.074017 and 0.11593 VDD. Which output of
-the chain gives the figure at 0 C, and why, has not been read from the
-waveforms of this run.
+At ss, 50 C the same figures are 0.074017 and 0.11593 VDD. Both fail only
+through the zero-area junctions of the extracted netlists (Benches and
+figures, Zero-area junctions). With those junctions mended, ``make standin``
+measures 0.01416 and 0.01643 VDD at 0 C and 0.05392 and 0.09844 VDD at 50 C,
+so both pending rows start with ``tool:``.
 
 The non-merged cell is 4.09 times the area of the merged one. Every inner
 net of a series pfet chain then joins two islands, and the row gives each

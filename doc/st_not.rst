@@ -243,8 +243,10 @@ code 6 at each fs corner. At sf code 0 leaves the falling point low in the
 same way, and the chain's low levels there stay far below it.
 
 The ``pair`` bench misses its hold at ss, 0 C and at both fs corners, and
-meets it at every other corner. What the pair does at those corners has not
-been read from the waveforms of the present cells.
+meets it at every other corner. It misses at the same corners with the
+zero-area junctions of the extracted netlists mended (Benches and figures,
+Zero-area junctions). What the pair does at those corners has not been read
+from the waveforms of the present cells.
 
 The latch study (Latch study) asks the same question of the bitcell's
 driver and keeper at every trim code.

@@ -59,7 +59,9 @@ Each process (tt, ss, ff, sf and fs) is signed off at its own corners, on the ce
 
 Both configurations are generated. `python -m wimcells.configs` writes them from its table of benches and rows, `sizing/codes.toml` and `sizing/trim.toml`, so you change that table and run the command rather than edit the files. `make` writes each bench's deck for every process into `build/benches/` from its template in `benches/`. The limits of each configuration are in the file of the same name that ends in `.limits.toml`.
 
-`make signoff` runs both configurations. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make codes`, `make sizing`, the tests and both configurations, and prints `signoff/pending`.
+`make signoff` runs both configurations. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make codes`, `make sizing`, the tests, both configurations and `make standin`, and prints `signoff/pending`.
+
+The sign-off's extracted netlists give every device but one on a net zero junction area, and the kit's model then gives each such side a default junction that the p-well at VDD forward-biases. `make standin` runs the rows of `benches/standin.toml`, which fail only through it, on the extracted cells with those sides mended, and fails unless each row misses as extracted and is met when mended. Those rows stay in `signoff/pending` with reasons that start with `tool:`. `doc/benches.rst` (Zero-area junctions) gives the cause and the figures.
 
 ## Cells
 
