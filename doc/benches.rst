@@ -606,11 +606,22 @@ with a wide margin, so their pending rows start with ``tool:``.
 The keeper's fought low row at fs, 50 C is a failure of the cell. Its figure
 is the output of the disabled keeper that an st_not holds at 0 while the
 keeper's input asks for 1 (``keeper_off0_y``), so the keeper's pull-up leaks
-through its cut pair against the held 0. With the zero-area junctions mended
-it stays at 0.452759 VDD. With the keeper's shunt PS cut down to one finger
-in the extracted keeper (every inner node of the chain joined to VSS), it
-rose to 0.685334 VDD and the enabled keeper's high level fell from 0.933366
-to 0.879154 VDD, so a shorter chain does not mend it.
+through its cut pair against the held 0. The bench's write lines come from
+st_not gates at 0.94 and 0.0145 VDD. A DC operating point of the extracted
+keeper with its hold and load gates at fs, 50 C, the hold gate's input at
+VDD, puts that output at 0.224 VDD with the write lines and the keeper's
+input at the rails, and at 0.377 VDD with the write lines at the bench's
+levels, against 0.452761 VDD in the bench, whose hold gate's input is the
+0.94 VDD write line. Two runs of the bench did not mend the row.
+
+* With the zero-area junctions mended (next section) the figure stays at
+  0.452759 VDD.
+* With the keeper's shunt PS cut from 8 series fingers to one (every inner
+  node of the chain joined to VSS in the extracted keeper), the held 0 stays
+  at 0.0357 VDD, but the held 1 of the other disabled keeper sags to
+  0.7594 VDD, its load's output stays at 0.685 VDD, which then fails the
+  same row, and the enabled keeper's high level falls from 0.933366 to
+  0.879154 VDD. The long chain of R15 trades the held 0 for the held 1.
 
 The stretch rows miss in two ways. The ``middle_node`` gap passes 0.05 VDD
 at both ss corners, at sf, 0 C and at fs, 50 C. The ``pair`` bench misses its
@@ -679,6 +690,12 @@ model files. ``tests/test_standin.py`` checks the default junction by hand:
 one ngspice ``op`` of a spare at ss, 0 C, both sides on one grounded net and
 the well at 250 mV, gives 36.98 pA for the zero-area source against
 36.97 pA from 1e-14 A (exp(0.25 V / (1.2928 VT)) - 1), and 0.024 pA mended.
+
+The mending does not depend on the tiny area. With each net's area and
+perimeter spread evenly over every fet side on it instead, by a script outside
+the repository, the same sign-off decks at ss, 0 C gave 0.013939 VDD for
+``nand2_low_ss`` and 0.016701 VDD for ``write_driver_low_ss``, within
+0.0003 VDD of the stand-in's figures.
 
 No other row changes its verdict with the mending. Each of the 77 run
 decks that the sign-off of that CI run wrote was run again in ngspice with
