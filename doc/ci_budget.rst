@@ -75,9 +75,14 @@ after 2623 s in the same way, without the standin step, with sizing at
 benches has taken 740 s to 1076 s on 2 cores of this machine.
 
 The same script on all 8 cores of the machine, on a clean clone of commit
-531452e with the machine's environment, ended ``CI PASS`` after 1001 s. Its
-sign-off step took 222 s, and every row, figure, pick and sizing table came
-out the same as in the run on 2 cores.
+7f1a18f with an empty HOME and CI=true, ended ``CI PASS`` after 2143 s. Its
+steps took 86 s for codes, 996 s for sizing, 515 s for the tests (661 passed
+and 9 listed misses), 352 s for the sign-off and 172 s for the stand-in.
+Sizing takes as long on 8 cores as on 2 because its search runs two workers.
+The clone's committed tables were unchanged after ``make sizing`` and
+``make codes``, the sign-off met the same 77 of 126 rows, and the stand-in
+printed the same figures as the run on 2 cores. The other figures of the
+two runs were not compared one by one.
 
 The search of ``make sizing`` takes the largest share, 16 minutes against
 its plan of 9, because it now searches the counts of every process
