@@ -40,11 +40,11 @@ the unit finger. It runs all 22 sweeps in ngspice, writes them into
 does from the committed ones. Copy the sweeps into ``sizing/sweeps/`` and the
 three tables into ``sizing/``, and commit them with the change.
 
-``python -m wimcells.sizing --sweeps sizing/sweeps`` took 1,329 s
-(22 min) on 2 cores (``taskset -c 3,4``, 2 solver processes) on the working
-tree of the commit that adds the search of each process, while a test run
-shared the same cores. The search takes almost all of it. The 22 sweeps
-took 50 s on 2 cores in an earlier run, and the fit takes 4 s.
+``make sizing`` runs its solver on every core that it may use, so
+``taskset`` narrows it, and the tables are the same on any number of cores.
+The search takes almost all of its time. "Run time" below gives the times
+and a profile, and says why the search cannot be made much faster while it
+keeps every committed table.
 
 The build reads the committed files in ``sizing/`` and never writes them.
 ``tests/test_sizing_files.py`` fails when a committed table differs from its
@@ -799,3 +799,191 @@ The finger sweeps run on the project's shared ngspice runner,
 in its own folder under ``build/sizing/runs/``. The runner fails a sweep
 when ngspice exits with an error, when an analysis passes 200,000 points or
 when ngspice writes no table. The solver then checks each table's row count.
+
+
+Run time
+--------
+
+The search solves every candidate at every corner, 1,848 cases for the
+chain of ``st_not`` and for the latch alone, each by pseudo-transient
+continuation. Each step solves the Jacobian of the case's whole network, up
+to 82 nodes for the latch, with numpy's LU decomposition.
+
+.. list-table:: Wall time of the search's steps on 2 cores, in seconds
+   :header-rows: 1
+
+   * - Step
+     - Commit a7e0fdd
+     - This change
+   * - chains of ``st_not`` and the latch
+     - 394
+     - 194
+   * - switching points of the finalists
+     - 105
+     - 51
+   * - trim ladder
+     - 39
+     - 17
+   * - ``st_nand2`` at every process's code
+     - 417
+     - 246
+   * - ``st_nand2`` at every code, for the report
+     - 60
+     - 31
+   * - total
+     - 1015
+     - 538
+
+The column of commit a7e0fdd is ``python -m wimcells.sizing --sweeps
+sizing/sweeps`` on its tree with ``taskset -c 0,1``, which took 1,023 s in
+all, 7 s of them to re-simulate and fit the sweeps. The times come from the
+moments at which it printed each step. A run of this change's solver on 2
+other cores of the machine shared its first 10 minutes. The column of this
+change is the same search on the working tree of this change with
+``taskset -c 0,1`` and nothing else running, called step by step from a
+script outside the repository. Both runs gave the same figures in every
+bit, for every candidate, combination and code.
+
+Profile
+~~~~~~~
+
+With ``WIMCELLS_WORKERS=1`` the solver runs in the calling process, so a
+profiler sees all of it. This command writes the profile of a whole run on
+one core.
+
+.. code-block:: shell
+
+   WIMCELLS_WORKERS=1 OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
+     .venv/bin/python -m cProfile -o build/sizing/profile.out \
+     -m wimcells.sizing --sweeps sizing/sweeps --out build/sizing
+   .venv/bin/python -c "import pstats; pstats.Stats('build/sizing/profile.out').sort_stats('tottime').print_stats(12)"
+
+The command took 1,188 s on one core of this machine (``taskset -c 0``) on
+the working tree of this change, while a test run used 4 other cores. The
+profiler slows the run, so read the shares, not the seconds.
+
+.. list-table:: Time of ``make sizing`` by step, in one process under the profiler
+   :header-rows: 1
+
+   * - Step
+     - Function
+     - Time, s
+   * - re-simulate the two sweeps of tt, 25 C and fit all 22
+     - ``committed_sweeps``, ``fit.fit``
+     - 14
+   * - chains of ``st_not``
+     - ``search.evaluate_st_not``
+     - 43
+   * - the latch
+     - ``search.evaluate_latch``
+     - 409
+   * - switching points of the finalists
+     - ``search.switching_group``
+     - 120
+   * - trim ladder
+     - ``trim.combination_table``
+     - 38
+   * - ``st_nand2`` at every process's code
+     - ``search.evaluate_nand2``
+     - 516
+   * - ``st_nand2`` at every code, for the report
+     - ``trim.nand2_code_figures``
+     - 48
+
+.. list-table:: Functions that take the most time of their own
+   :header-rows: 1
+
+   * - Function
+     - Time, s
+     - What it does
+   * - ``numpy.linalg.solve``
+     - 324
+     - the dense LU of every Newton step
+   * - ``Circuit.settle_held``
+     - 192
+     - the pseudo-transient's own array work
+   * - ``Circuit.jacobian``
+     - 126
+     - the slopes by finite differences, summed into the matrix
+   * - ``fit.channel``, ``fit.inversion``, ``fit.terminals``
+     - 169
+     - the fitted current of every finger, four times a step
+   * - ``Circuit.evaluate``
+     - 63
+     - the currents of every node, summed
+   * - ``numpy.linalg.eigvalsh``, ``numpy.linalg.eig``
+     - 28
+     - the test for a growing mode after each settle
+
+What the solver does to save time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every change below keeps the solver's arithmetic as it was, so that every
+figure comes out the same in every bit.
+
+* Each step sums the currents and slopes of all devices with one
+  ``numpy.bincount``, in the order in which the solver summed them one
+  device at a time before, and takes the slopes at the currents that the
+  step before computed at the same voltages.
+* The three model sets of a chain (the fitted models and each type
+  weakened), the two stored values of the latch and the two directions of
+  a transfer sweep run as one batch. A case's iterations, its limit and its
+  linear algebra are its own, so a batch gives each case the figures that
+  it gets alone (``tests/test_sizing_workers.py``).
+* After a settle, the solver skips the eigen-decomposition of every case
+  whose Jacobian has a negative definite symmetric part, with a margin of
+  1e-12 of its largest entry. No eigenvalue of such a matrix has a positive
+  real part, so no such case is pushed off its state.
+* Batches run on every core that ``os.sched_getaffinity`` reports, the
+  largest first, and the ``st_nand2`` batches of all processes share one
+  pool of workers.
+
+Why the search is not ten times faster
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed picks can only be reproduced with the solver's committed
+arithmetic, and that arithmetic is what takes the time.
+
+The write driver's single shunt finger is modelled as the keeper's chain of
+8 series fingers with 7 of them strapped over through 1 mS, because the
+search gives both clocked gates the larger of their two counts in each
+stack. The strapped nodes settle slowly. The latch figures of 752 of the 1,848
+candidates and corners are failures because a hold or a write stopped at
+the limit of 1,000 iterations. The pick at ss, N0 = N1 = 2 with P0 = P1 =
+6 series, holds the latch at ss, 50 C because its hold of 1 there settles
+at iteration 994. Its neighbour with 7 series holds one ss corner too but
+is less well centred, and wins when the pick with 6 loses that corner.
+
+A solver of the same algorithm that eliminates each stack's inner nodes
+along its chain, in place of the dense LU, was run outside the repository
+during this change. On 6 cores it ran the whole search in 215 s against
+393 s for the committed solver. It gave every switching point and strength
+ratio within 1e-11 of the committed solver, and every chain level too but
+two of chains that fail at fs, 50 C, which moved by up to 0.04 VDD. But it
+settled that hold at iteration 1,016, so the pick at ss moved to 7 series
+and codes 2 and 3 of the ladder moved with it. No other limit gives the
+committed verdicts: 5 latch verdicts differed at 1,000 iterations and 15
+at 1,030. With exact slopes and exact shorts in place of the 1 mS straps,
+the latch cases of the one topology compared all settled, and the whole
+search picked P2 of 8 series, whose picks work at all five processes
+against three now.
+
+So the committed tables need the dense LU of each topology's own network,
+in the committed node order and order of summation, and the dense LU of a
+larger network padded to hold every topology does not give the same bits.
+The LU alone takes 324 s of the 1,188 s of the profile above, so a search
+that did nothing else would run at most 3.7 times as fast as this one, and
+about 7 times as fast as commit a7e0fdd. This change reaches about twice
+the speed of commit a7e0fdd on 2 cores. ``make codes`` alone takes about
+90 s on 2 cores for the same kind of reason (``doc/trim.rst``, Running the
+sweeps). Replacing the strapped model of the write driver's shunt, or the
+solver, is a change of design: it moves the pick at ss and two codes of the
+ladder, and with them the drawn cells.
+
+The search stops a case early only where a result can no longer count.
+A case of the ``st_nand2`` chain stops at the first stage whose levels
+leave the band, and a ``st_nand2`` count that does not hold with the fitted
+models at every corner of a process is not solved again with the weakened
+models there. A chain or latch level that fails at one corner still enters
+the pick at a process where no count holds, so those are solved at every
+corner.

@@ -164,6 +164,45 @@ Processes with the same code share one drawn cell. With the codes above the
 build draws every cell at codes 0, 4, 5 and 6, and ``st_not`` also at codes
 1 to 3, as the tile's replicas.
 
+Running the sweeps
+~~~~~~~~~~~~~~~~~~
+
+Each code at each process has a circuit and an ngspice run of its own, 35
+runs for the 7 codes at 5 processes. ``make codes`` keeps one run going on
+each core that it may use, so ``taskset`` narrows it, and the sweeps are the
+same whatever the number of cores. A run takes about 5 s, and about 4.5 s of
+that goes to parsing the kit's ``sky130.lib.spice``.
+
+The runs cannot share that parse. An unconnected source added to the deck
+of code 2 at ff moves the step at which its output falls on the rise from
+0.202 V to 0.208 V, and so does a swap of the deck's two instance lines. A
+deck that holds all seven replicas of a process therefore misses the
+committed sweeps by up to 228 mV, and one that gives each replica an input
+of its own by up to 158 mV. One ngspice session that sources the seven decks
+in turn gives the committed sweeps, but it parses the library again for each
+deck and more slowly each time. One process took 227 to 276 s that way,
+against about 35 s for its seven runs one after another.
+
+The table gives the wall time of each step of ``make codes`` after
+``rm build/codes/codes.toml``, from the moments at which make printed each
+step. The machine has 8 cores, and one other job kept one of them busy.
+
+.. list-table:: Wall times of ``make codes``
+   :header-rows: 1
+
+   * - Command
+     - Cores
+     - ``signoff extract``, s
+     - ``python -m wimcells.replicas``, s
+   * - ``taskset -c 6,7 make codes``
+     - 2
+     - 3.9
+     - 88
+   * - ``make codes``
+     - 8
+     - 2.2
+     - 26
+
 What the codes cannot cover
 ---------------------------
 

@@ -184,10 +184,14 @@ def test_recorded_sweep_reads():
 @pytest.mark.parametrize("case, message", [
     ("replicas_sweep_short.txt", "10 rows, expected 11"),
     ("replicas_sweep_garbled.txt", "line 5 is not numbers"),
+    ("replicas_sweep_no_output.txt", r"the sweep has no column v\(rout\)"),
 ])
-def test_bad_sweep_fails(case, message):
-    with pytest.raises(replicas.ReplicaError, match=message):
-        replicas.parse((CASES / case).read_text(), case, SUPPLY, CASE_STEP)
+def test_bad_sweep_fails_naming_its_code_and_process(case, message):
+    name = replicas.sweep_name(6, "tt")
+    with pytest.raises(replicas.ReplicaError, match=message) as error:
+        replicas.parse((CASES / case).read_text(), name, SUPPLY, CASE_STEP)
+    print(error.value)
+    assert str(error.value).startswith("st_not_code6 at tt: ")
 
 
 def test_sweep_with_a_short_line_fails():
@@ -251,6 +255,59 @@ def test_nokit_fails(tmp_path):
     assert result.returncode == 2
     assert "unknown kit 'nokit'" in result.stderr
     assert not (tmp_path / "codes.toml").exists()
+
+
+def table(columns=replicas.COLUMNS):
+    """Return a wrdata table of the whole folded sweep at SUPPLY, with ROUT at SUPPLY throughout."""
+    rows = [" ".join(columns)]
+    for index, value in enumerate(replicas.grid(SUPPLY)):
+        fields = {"v-sweep": index * replicas.STEP, "v(rin)": value, "v(rout)": SUPPLY}
+        rows.append("  ".join(f"{fields[column]:.8e}" for column in columns))
+    return "\n".join(rows) + "\n"
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("column", "st_not_code3 at ff: the sweep has no column v(rout)"),
+    ("garbled", "st_not_code3 at ff: line 5 is not numbers"),
+])
+def test_bad_run_fails_make_codes_naming_its_code_and_process(tmp_path, monkeypatch, capsys, fault, message):
+    """Answer every run with a whole table, but spoil the one of code 3 at ff."""
+
+    class Runner:
+        """A runner that answers without ngspice."""
+
+        def __init__(self, folder, workers):
+            pass
+
+        def run(self, jobs, log=print):
+            results = []
+            for job in jobs:
+                text = table()
+
+                # Leave out ROUT or garble the fourth row for code 3 at ff
+                if job.name == "st_not_code3 at ff" and fault == "column":
+                    text = table(replicas.COLUMNS[:2])
+                if job.name == "st_not_code3 at ff" and fault == "garbled":
+                    lines = text.splitlines()
+                    lines[4] = lines[4].replace("e-", "O-", 1)
+                    text = "\n".join(lines)
+                results.append(replicas.ngspice.Result(job.name, "", {replicas.TABLE: text}))
+            return results
+
+    # Give the command empty replicas and the runner above
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    for code in range(number_of_codes()):
+        (extracted / f"{replicas.name(code)}.spice").write_text("")
+    monkeypatch.setattr(replicas.ngspice, "Runner", Runner)
+
+    # Expect exit code 1, the message and no codes file
+    out = tmp_path / "codes"
+    assert replicas.main(["--extracted", str(extracted), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert message in error
+    assert not (out / "codes.toml").exists()
 
 
 def test_missing_replica_fails_with_the_fix(tmp_path, capsys):

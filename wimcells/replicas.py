@@ -16,7 +16,6 @@ LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 GENERATOR = "python -m wimcells.replicas (make codes)"
 CELL = "st_not"
 TEMPERATURE = 25
-WORKERS = 2
 
 # Sweep the input in steps of 2 mV
 # The same run in steps of 1 mV picked the same code at every process and
@@ -38,6 +37,16 @@ class ReplicaError(RuntimeError):
 def name(code):
     """Return the drawn cell of one code."""
     return f"{CELL}_code{code}"
+
+
+def sweep_name(code, process):
+    """Return the name of the sweep of one code at one process, as its run and its errors give it."""
+    return f"{name(code)} at {process}"
+
+
+def workers():
+    """Return the number of cores that this process may run on, which taskset narrows."""
+    return len(os.sched_getaffinity(0))
 
 
 def trim_codes(path):
@@ -139,13 +148,22 @@ wrdata {TABLE} v(rin) v(rout)
 def parse(text, label, supply, step=STEP):
     """Return (inputs, outputs) of one folded sweep, with the inputs on the sweep's grid.
 
-    The first line must be the header, and every other line three numbers.
+    `label` is the sweep's name, which every error begins with. The first
+    line must be the header, and every other line three numbers.
     The rows must be the grid of `grid`, so that a stopped or short sweep fails.
     """
     expected = grid(supply, step)
     lines = [line for line in text.splitlines() if line.strip()]
-    if not lines or tuple(lines[0].split()) != COLUMNS:
+
+    # Check the header, naming a column that the run did not write
+    header = tuple(lines[0].split()) if lines else ()
+    if not set(header) & set(COLUMNS):
         raise ReplicaError(f"{label}: the sweep has no header {' '.join(COLUMNS)}")
+    missing = [column for column in COLUMNS if column not in header]
+    if missing:
+        raise ReplicaError(f"{label}: the sweep has no column {', '.join(missing)}")
+    if header != COLUMNS:
+        raise ReplicaError(f"{label}: the sweep has the columns {' '.join(header)}, expected {' '.join(COLUMNS)}")
 
     # Read the rows
     inputs = []
@@ -182,16 +200,28 @@ def sweeps(code, supply, inputs, outputs):
     }
 
 
-def simulate(process, numbers, supply, extracted, folder, log=print):
-    """Sweep the replica of every code at one process; return {code: {"rise": Sweep, "fall": Sweep}}."""
-    jobs = [ngspice.Job(f"{name(code)} at {process}", deck(process, code, supply, extracted / f"{name(code)}.spice"),
-                        (TABLE,))
-            for code in numbers]
-    results = ngspice.Runner(folder, WORKERS).run(jobs, log=log)
-    found = {}
-    for code, job, result in zip(numbers, jobs, results):
+def simulate(supply_by_process, numbers, extracted, folder, log=print):
+    """Sweep the replica of every code at every process, with one run going on each core.
+
+    Return {process: {code: {"rise": Sweep, "fall": Sweep}}}.
+    """
+    # Give each code at each process a circuit and an ngspice run of its own
+    # Keep each deck to one replica and its load, although every run parses the
+    # kit's library again. An unconnected source added to the deck of code 2 at
+    # ff moved its switch on the rise by 3 steps, and one ngspice session that
+    # sourced the decks in turn parsed the library for each, more slowly each time.
+    keys = [(process, code) for process in supply_by_process for code in numbers]
+    jobs = [ngspice.Job(sweep_name(code, process),
+                        deck(process, code, supply_by_process[process], extracted / f"{name(code)}.spice"), (TABLE,))
+            for process, code in keys]
+    results = ngspice.Runner(folder, min(workers(), len(jobs))).run(jobs, log=log)
+
+    # Read every sweep, naming its code and process at the first fault
+    found = {process: {} for process in supply_by_process}
+    for (process, code), job, result in zip(keys, jobs, results):
+        supply = supply_by_process[process]
         inputs, outputs = parse(result.outputs[TABLE], job.name, supply)
-        found[code] = sweeps(code, supply, inputs, outputs)
+        found[process][code] = sweeps(code, supply, inputs, outputs)
     return found
 
 
@@ -271,28 +301,35 @@ def main(argv=None):
     except ReplicaError as error:
         print(f"wimcells.replicas: {error}", file=sys.stderr)
         return 2
+    runs = len(numbers) * len(supply_by_process)
     print(f"replicas: {len(numbers)} codes of {CELL} at {', '.join(supply_by_process)}, {TEMPERATURE} C, "
-          f"steps of {STEP * 1000:g} mV", flush=True)
+          f"steps of {STEP * 1000:g} mV; {runs} ngspice runs, {min(workers(), runs)} at a time", flush=True)
 
     # Remove the last run's codes, so that a failed run leaves none
     out = Path(args.out)
     (out / "replicas").mkdir(parents=True, exist_ok=True)
     (out / "codes.toml").unlink(missing_ok=True)
 
-    # Sweep, write and pick one process at a time
+    # Sweep every code at every process
+    try:
+        found = simulate(supply_by_process, numbers, extracted, out / "runs")
+    except (ReplicaError, ngspice.SpiceError) as error:
+        print(f"wimcells.replicas: {error}", file=sys.stderr)
+        return 1
+
+    # Write and pick one process at a time
     picks = {}
     warnings = []
     for process, supply in supply_by_process.items():
         try:
-            found = simulate(process, numbers, supply, extracted, out / "runs" / process)
             path = out / "replicas" / f"{process}.csv"
-            calibrate.write(path, found, notes=(
+            calibrate.write(path, found[process], notes=(
                 f"Generated by {GENERATOR}; do not edit",
                 f"{CELL} replicas at {process}, {TEMPERATURE} C, VDDR = {supply:g} V, steps of {STEP * 1000:g} mV, "
                 f"each loaded by one more {CELL} of its code"))
             switching = calibrate.switching_points(calibrate.read(path, codes=len(numbers)))
             chosen = calibrate.pick(switching)
-        except (ReplicaError, ngspice.SpiceError, calibrate.CalibrationError) as error:
+        except calibrate.CalibrationError as error:
             print(f"wimcells.replicas: at {process}: {error}", file=sys.stderr)
             return 1
         picks[process] = chosen

@@ -16,6 +16,7 @@ START_INERTIA = 10.0
 SWEEP_INERTIA = 0.01
 ITERATION_LIMIT = 1000
 KICK_RATIO = 0.004
+STABLE_MARGIN = 1e-12
 PERTURBATION = 1e-6
 SHORT_CONDUCTANCE = 1e-3
 
@@ -87,19 +88,34 @@ class Circuit:
                 self.shorts.append((nodes[step], nodes[step + 1], series <= step))
         return nodes
 
+    def tiled(self, times):
+        """Return the same network for a batch repeated `times` times, with every count and strap that varies tiled."""
+        tile = lambda value: np.tile(value, times) if np.ndim(value) else value
+        copy = Circuit(list(self.fixed), [], body=self.body)
+        for name in self.free:
+            copy.add_node(name)
+        copy.devices = [Device(device.kind, device.drain, device.gate, device.source, tile(device.count))
+                        for device in self.devices]
+        copy.shorts = [(first, second, tile(mask)) for first, second, mask in self.shorts]
+        return copy
+
     def compiled(self):
         """Return the devices grouped by type as index arrays, made again when devices are added.
 
-        Each type has the drain, gate and source index of every device, their
-        counts as an array of cases x devices (one row where no count varies),
-        and scatter plans that add one value per device into a node or a
-        matrix entry without two devices meeting in one step.
+        Each type has the drain, gate and source index of every device and
+        their counts as an array of cases x devices (one row where no count
+        varies). `into` and `entries` give the node of every current and the
+        matrix entry of every slope in the order in which they are summed,
+        so that one bincount adds them in that order at every node and entry.
         """
         key = (len(self.devices), len(self.names))
         if getattr(self, "_compiled_key", None) == key:
             return self._compiled
         size = len(self.names)
-        compiled = {}
+        start = self.first_free
+        free = size - start
+        kinds = {}
+        into, entries = [], []
         for kind in ("nfet", "pfet"):
             devices = [device for device in self.devices if device.kind == kind]
             if not devices:
@@ -108,16 +124,75 @@ class Circuit:
                                   for device in devices])
             counts = [np.asarray(device.count, dtype=float) for device in devices]
             cases = max(count.size for count in counts)
-            compiled[kind] = {
-                "terminals": terminals,
-                "counts": np.column_stack([np.broadcast_to(count, (cases,)) for count in counts]),
-                "nodes": {side: scatter(terminals[:, side]) for side in (0, 2)},
-                "entries": {(side, position): scatter(terminals[:, side] * size + terminals[:, position])
-                            for side in (0, 2) for position in range(3)},
-                "diagonal": {side: scatter(terminals[:, side] * (size + 1)) for side in (0, 2)},
-            }
-        self._compiled, self._compiled_key = compiled, key
-        return compiled
+            kinds[kind] = {"terminals": terminals,
+                           "counts": np.column_stack([np.broadcast_to(count, (cases,)) for count in counts])}
+
+            # Sum each type's channels at drains and sources, then its junctions at drains and sources
+            drain, source = terminals[:, 0], terminals[:, 2]
+            into += [drain, source, drain, source]
+
+            # Sum each type's slopes by terminal, drain rows before source rows, then its junctions
+            for position in range(3):
+                entries += [(drain, terminals[:, position]), (source, terminals[:, position])]
+            entries += [(drain, drain), (source, source)]
+
+        # Sum the straps last, each into its two nodes
+        shorts = np.array([[self.index[first], self.index[second]] for first, second, _ in self.shorts],
+                          dtype=int).reshape(-1, 2)
+        into += [shorts.ravel()]
+        first, second = shorts[:, 0], shorts[:, 1]
+        entries += [(np.stack([first, first, second, second], axis=1).ravel(),
+                     np.stack([first, second, second, first], axis=1).ravel())]
+        masks = [np.asarray(mask, dtype=float) for _, _, mask in self.shorts]
+        cases = max([mask.size for mask in masks], default=1)
+        straps = {"first": first, "second": second,
+                  "masks": np.column_stack([np.broadcast_to(mask, (cases,)) for mask in masks]) if masks else None}
+
+        # Keep only the slopes between free nodes, which are the entries that the solver reads
+        rows = np.concatenate([row for row, _ in entries])
+        targets = np.concatenate([column for _, column in entries])
+        wanted = (rows >= start) & (targets >= start)
+        self._compiled = {"kinds": kinds, "straps": straps, "into": np.concatenate(into), "entry_mask": wanted,
+                          "entries": (rows[wanted] - start) * free + (targets[wanted] - start),
+                          "size": size, "free": free}
+        self._compiled_key = key
+        return self._compiled
+
+    def evaluate(self, voltages, models, thermal_voltage, rows=None):
+        """Return the currents into every node, the sum of magnitudes there, and each device's own currents.
+
+        The own currents (channel and junctions, per unit finger) are what
+        jacobian() needs at the same voltages, so that it need not repeat them.
+        """
+        compiled = self.compiled()
+        cases, size = voltages.shape
+        body = voltages[:, self.index[self.body]][:, None]
+        thermal = np.asarray(thermal_voltage, dtype=float)[..., None]
+        into, scale, own = [], [], {}
+        for kind, group in compiled["kinds"].items():
+            params = columns(models[kind])
+            count = pick_rows(group["counts"], rows if len(group["counts"]) > 1 else None)
+            vd, vg, vs = (voltages[:, group["terminals"][:, position]] for position in range(3))
+            current = fit.channel(params, kind, vd, vg, vs, body, thermal)
+            leaks = [fit.junction(params, kind, voltage, body, thermal) for voltage in (vd, vs)]
+            channel = count * current
+            diodes = [count * leak for leak in leaks]
+            channel, diodes[0], diodes[1] = np.broadcast_arrays(channel, diodes[0], diodes[1])
+            into += [-channel, channel, -diodes[0], -diodes[1]]
+            magnitude = np.abs(channel)
+            scale += [magnitude, magnitude, np.abs(diodes[0]), np.abs(diodes[1])]
+            own[kind] = (current, leaks[0], leaks[1])
+        straps = compiled["straps"]
+        if straps["masks"] is not None:
+            masks = pick_rows(straps["masks"], rows if len(straps["masks"]) > 1 else None)
+            flow = SHORT_CONDUCTANCE * masks * (voltages[:, straps["first"]] - voltages[:, straps["second"]])
+            into.append(np.stack([-flow, flow], axis=2).reshape(cases, -1))
+            magnitude = np.abs(flow)
+            scale.append(np.stack([magnitude, magnitude], axis=2).reshape(cases, -1))
+        bins = (np.arange(cases)[:, None] * size + compiled["into"]).ravel()
+        total = cases * size
+        return (np.bincount(bins, np.concatenate(into, axis=1).ravel(), total).reshape(cases, size),
+                np.bincount(bins, np.concatenate(scale, axis=1).ravel(), total).reshape(cases, size), own)
 
     def currents(self, voltages, models, thermal_voltage, rows=None):
         """Return the current into every node and the sum of magnitudes there.
@@ -125,70 +200,52 @@ class Circuit:
         `rows` picks the cases of the batch that `voltages` holds, for counts
         and straps that vary over the batch.
         """
-        into = np.zeros_like(voltages)
-        scale = np.zeros_like(voltages)
-        body = voltages[:, self.index[self.body]][:, None]
-        thermal = np.asarray(thermal_voltage, dtype=float)[..., None]
-        for kind, group in self.compiled().items():
-            params = columns(models[kind])
-            count = pick_rows(group["counts"], rows if len(group["counts"]) > 1 else None)
-            vd, vg, vs = (voltages[:, group["terminals"][:, position]] for position in range(3))
-            channel = count * fit.channel(params, kind, vd, vg, vs, body, thermal)
-            add(into, group["nodes"][0], -channel)
-            add(into, group["nodes"][2], channel)
-            add(scale, group["nodes"][0], np.abs(channel))
-            add(scale, group["nodes"][2], np.abs(channel))
-            for side, voltage in ((0, vd), (2, vs)):
-                diode = count * fit.junction(params, kind, voltage, body, thermal)
-                add(into, group["nodes"][side], -diode)
-                add(scale, group["nodes"][side], np.abs(diode))
-        for first, second, mask in self.shorts:
-            a, b = self.index[first], self.index[second]
-            flow = SHORT_CONDUCTANCE * pick_rows(mask, rows) * (voltages[:, a] - voltages[:, b])
-            into[:, a] -= flow
-            into[:, b] += flow
-            scale[:, a] += np.abs(flow)
-            scale[:, b] += np.abs(flow)
+        into, scale, _ = self.evaluate(voltages, models, thermal_voltage, rows)
         return into, scale
 
-    def jacobian(self, voltages, models, thermal_voltage, rows=None):
-        """Return d(current into free node)/d(free node voltage), by device."""
-        size = len(self.names)
+    def jacobian(self, voltages, models, thermal_voltage, rows=None, own=None):
+        """Return d(current into free node)/d(free node voltage), by device.
+
+        `own` takes the devices' own currents at these voltages from evaluate(),
+        which are then not computed again.
+        """
+        compiled = self.compiled()
         cases = voltages.shape[0]
-        matrix = np.zeros((cases, size * size))
+        free = compiled["free"]
         body = voltages[:, self.index[self.body]][:, None]
         thermal = np.asarray(thermal_voltage, dtype=float)[..., None]
-        for kind, group in self.compiled().items():
+        slopes = []
+        for kind, group in compiled["kinds"].items():
             params = columns(models[kind])
             count = pick_rows(group["counts"], rows if len(group["counts"]) > 1 else None)
             base = [voltages[:, group["terminals"][:, position]] for position in range(3)]
-            current = fit.channel(params, kind, *base, body, thermal)
+            if own is None:
+                current = fit.channel(params, kind, *base, body, thermal)
+                leaks = [fit.junction(params, kind, base[side], body, thermal) for side in (0, 2)]
+            else:
+                current, *leaks = own[kind]
 
-            # Differentiate the channel by each terminal
-            # Fixed terminals get slopes too, in columns that are cut off at the end.
+            # Differentiate the channel by each terminal, all three steps in one call
+            moved = [np.stack([base[position] + PERTURBATION if step == position else base[position]
+                               for step in range(3)]) for position in range(3)]
+            stepped = fit.channel(params, kind, *moved, body, thermal)
             for position in range(3):
-                moved = list(base)
-                moved[position] = base[position] + PERTURBATION
-                slope = count * (fit.channel(params, kind, *moved, body, thermal) - current) / PERTURBATION
-                add(matrix, group["entries"][(0, position)], -slope)
-                add(matrix, group["entries"][(2, position)], slope)
+                slope = np.broadcast_to(count * (stepped[position] - current) / PERTURBATION, base[0].shape)
+                slopes += [-slope, slope]
 
             # Differentiate the junctions of drain and source
-            for side in (0, 2):
-                voltage = base[side]
-                slope = count * (fit.junction(params, kind, voltage + PERTURBATION, body, thermal)
-                                 - fit.junction(params, kind, voltage, body, thermal)) / PERTURBATION
-                add(matrix, group["diagonal"][side], -slope)
-        matrix = matrix.reshape(cases, size, size)
-        for first, second, mask in self.shorts:
-            a, b = self.index[first], self.index[second]
-            conductance = SHORT_CONDUCTANCE * pick_rows(mask, rows)
-            matrix[:, a, a] -= conductance
-            matrix[:, a, b] += conductance
-            matrix[:, b, b] -= conductance
-            matrix[:, b, a] += conductance
-        start = self.first_free
-        return matrix[:, start:, start:]
+            stepped = fit.junction(params, kind, np.stack([base[0], base[2]]) + PERTURBATION, body, thermal)
+            for side, leak in enumerate(leaks):
+                slope = count * (stepped[side] - leak) / PERTURBATION
+                slopes.append(-np.broadcast_to(slope, base[0].shape))
+        straps = compiled["straps"]
+        if straps["masks"] is not None:
+            masks = pick_rows(straps["masks"], rows if len(straps["masks"]) > 1 else None)
+            conductance = np.broadcast_to(SHORT_CONDUCTANCE * masks, (cases, len(straps["first"])))
+            slopes.append(np.stack([-conductance, conductance, -conductance, conductance], axis=2).reshape(cases, -1))
+        values = np.concatenate(slopes, axis=1)[:, compiled["entry_mask"]]
+        bins = (np.arange(cases)[:, None] * (free * free) + compiled["entries"]).ravel()
+        return np.bincount(bins, values.ravel(), cases * free * free).reshape(cases, free, free)
 
     def settle(self, voltages, models, thermal_voltage, supply, limit=ITERATION_LIMIT, clamp=(), strict=True,
                inertia=START_INERTIA):
@@ -221,21 +278,26 @@ class Circuit:
         active = np.arange(cases)
         kicked = np.zeros(cases, dtype=bool)
         carried = None
+        taken = None
 
         for _ in range(limit):
             # Work on the cases that have not settled yet
             # Their currents carry over from the last step unless a kick moved them.
+            # The set of cases only shrinks between kicks, so its size tells when to take their models again.
             rows = active
             part = voltages[rows]
-            part_models = {kind: {name: value[rows] for name, value in table.items()} for kind, table in models.items()}
-            part_thermal = thermal_voltage[rows]
-            part_supply = supply[rows][:, None]
+            if taken != len(rows):
+                part_models = {kind: {name: value[rows] for name, value in table.items()}
+                               for kind, table in models.items()}
+                part_thermal = thermal_voltage[rows]
+                part_supply = supply[rows][:, None]
+                taken = len(rows)
             if carried is None:
-                into, scale = self.currents(part, part_models, part_thermal, rows)
+                into, scale, own = self.evaluate(part, part_models, part_thermal, rows)
             else:
-                into, scale = carried
+                into, scale, own = carried
             residual = into[:, start:] * free_mask
-            matrix = self.jacobian(part, part_models, part_thermal, rows)
+            matrix = self.jacobian(part, part_models, part_thermal, rows, own)
 
             # Take one damped Newton step of the pseudo-transient
             # Each node's inertia follows its own conductance, because the
@@ -255,7 +317,7 @@ class Circuit:
             trial[:, start:] = moved
 
             # Judge the new state, and take back steps that raised the scaled residual
-            new_into, new_scale = self.currents(trial, part_models, part_thermal, rows)
+            new_into, new_scale, new_own = self.evaluate(trial, part_models, part_thermal, rows)
             new_residual = new_into[:, start:] * free_mask
             old_norm = np.linalg.norm(residual / diagonal, axis=1) + 1e-30
             new_norm = np.linalg.norm(new_residual / diagonal, axis=1) + 1e-30
@@ -265,6 +327,9 @@ class Circuit:
             new_residual[rejected] = residual[rejected]
             new_scale[rejected] = scale[rejected]
             step[rejected] = np.inf
+            if rejected.any():
+                new_own = {kind: tuple(np.where(rejected[:, None], before, after)
+                                       for before, after in zip(own[kind], new_own[kind])) for kind in own}
             voltages[rows] = trial
             relative = np.abs(new_residual) / (new_scale[:, start:] + 1e-30)
             largest_step = np.abs(step).max(axis=1)
@@ -277,25 +342,44 @@ class Circuit:
             shrink = 0.8 * np.clip(new_norm / old_norm, 0.1, 4.0)
             inertia[rows] = np.clip(inertia[rows] * np.where(clipped | rejected, 4.0, shrink), 1e-12, 1e6)
             active = rows[~settled]
-            carried = (new_into[~settled], new_scale[~settled])
+            carried = (new_into[~settled], new_scale[~settled],
+                       {kind: tuple(value[~settled] for value in values) for kind, values in new_own.items()})
             if len(active):
                 continue
 
             # Kick cases that settled on an unstable state along its growing mode
             if held:
                 return voltages
-            matrix = self.jacobian(voltages, models, thermal_voltage)
-            values, vectors = np.linalg.eig(matrix)
-            growing = (values.real.max(axis=1) > 0) & ~kicked
-            if not growing.any():
+            # Only cases not kicked yet can be kicked, so only theirs are decomposed.
+            unkicked = np.flatnonzero(~kicked)
+            if not len(unkicked):
                 return voltages
+            matrix = self.jacobian(voltages[unkicked], {kind: {name: value[unkicked] for name, value in table.items()}
+                                                        for kind, table in models.items()},
+                                   thermal_voltage[unkicked], unkicked)
+
+            # Rule out a growing mode where the symmetric part of the matrix is negative definite
+            # Every eigenvalue's real part lies below the symmetric part's largest
+            # eigenvalue, and a margin of 1e-12 of the largest entry covers the
+            # rounding of both decompositions, so eig would find no growing mode there.
+            bound = np.linalg.eigvalsh((matrix + np.swapaxes(matrix, 1, 2)) / 2).max(axis=1)
+            unsure = np.flatnonzero(~(bound < -STABLE_MARGIN * np.abs(matrix).max(axis=(1, 2))))
+            if not len(unsure):
+                return voltages
+            values, vectors = np.linalg.eig(matrix[unsure])
+            grows = values.real.max(axis=1) > 0
+            if not grows.any():
+                return voltages
+            growing = np.zeros(cases, dtype=bool)
+            growing[unkicked[unsure[grows]]] = True
             kicked |= growing
-            mode = vectors[np.arange(cases), :, values.real.argmax(axis=1)].real
+            mode = vectors[np.flatnonzero(grows), :, values.real[grows].argmax(axis=1)].real
             mode /= np.abs(mode).max(axis=1, keepdims=True) + 1e-30
-            voltages[:, start:] += np.where(growing[:, None], KICK_RATIO * supply[:, None] * mode, 0.0)
+            voltages[growing, start:] += KICK_RATIO * supply[growing, None] * mode
             inertia[growing] = START_INERTIA
             active = np.flatnonzero(growing)
             carried = None
+            taken = None
 
         if not strict:
             voltages[active] = np.nan
@@ -320,24 +404,3 @@ def pick_rows(value, rows):
 def columns(table):
     """Return model parameters shaped to broadcast over cases x devices."""
     return {name: np.asarray(value, dtype=float)[..., None] for name, value in table.items()}
-
-
-def scatter(targets):
-    """Return a plan to add one value per device at `targets` in steps without repeated targets.
-
-    Each step is (targets, devices): the devices whose value goes in, each
-    at its own target, so that a fancy-indexed add counts every one.
-    """
-    steps = []
-    remaining = np.arange(len(targets))
-    while len(remaining):
-        _, first = np.unique(targets[remaining], return_index=True)
-        steps.append((targets[remaining[first]], remaining[first]))
-        remaining = np.delete(remaining, first)
-    return steps
-
-
-def add(array, plan, values):
-    """Add the columns of `values` (cases x devices) into the columns of `array` by a scatter plan."""
-    for targets, devices in plan:
-        array[:, targets] += values[:, devices]

@@ -71,36 +71,39 @@ def latch_levels(driver, keeper, writer, slots, models, thermal, supply, clocked
 
     Each hold keeps its value while the data line asks for the other one.
     Each write starts from the opposite hold. The worst figures are
-    reported as the highest low and the lowest high of S and SB.
+    reported as the highest low and the lowest high of S and SB. Both
+    stored values run as one batch.
     """
-    circuit = gates.latch(driver, keeper, writer, slots, clocked_slots)
-    results = {}
-    for stored in (0, 1):
-        # Hold the stored value against the opposite data
-        data = stored
-        state = gates.initial(circuit, supply, {"VDD": 1, "VSS": 0, "W": 0, "WB": 1, "D": data,
-                                                "S": stored, "SB": 1 - stored})
-        held = circuit.settle(state, models, thermal, supply, clamp=("S", "SB"), strict=False)
-        results[f"hold{stored}"] = held
+    cases = len(supply)
+    circuit = gates.latch(repeated_counts(driver, 2), repeated_counts(keeper, 2), repeated_counts(writer, 2),
+                          repeated_counts(slots, 2), repeated_counts(clocked_slots or slots, 2))
+    both_models, both_thermal, both_supply = repeated(models, thermal, supply, 2)
+    stored = np.repeat([0, 1], cases)
 
-        # Write the other value from that hold
-        written = held.copy()
-        written[:, circuit.index["W"]] = supply
-        written[:, circuit.index["WB"]] = 0
-        written[:, circuit.index["D"]] = stored * supply
-        results[f"write{1 - stored}"] = circuit.settle(written, models, thermal, supply, strict=False)
+    # Hold each stored value against the opposite data
+    # The write driver inverts, so data equal to the stored value asks for the other one.
+    state = gates.initial(circuit, both_supply, {"VDD": 1, "VSS": 0, "W": 0, "WB": 1, "D": stored,
+                                                 "S": stored, "SB": 1 - stored})
+    held = circuit.settle(state, both_models, both_thermal, both_supply, clamp=("S", "SB"), strict=False)
 
-    index_s, index_sb = circuit.index["S"], circuit.index["SB"]
+    # Write the other value from each hold
+    written = held.copy()
+    written[:, circuit.index["W"]] = both_supply
+    written[:, circuit.index["WB"]] = 0
+    written[:, circuit.index["D"]] = stored * both_supply
+    written = circuit.settle(written, both_models, both_thermal, both_supply, strict=False)
+
+    # Take the highest low and the lowest high of S and SB over the four states
     low, high = [], []
-    for name, state in results.items():
-        value = int(name[-1])
-        s = state[:, index_s] / supply
-        sb = state[:, index_sb] / supply
-        low.append(s if value == 0 else sb)
-        high.append(sb if value == 0 else s)
-    current = np.maximum(supply_current(circuit, results["hold0"], models, thermal),
-                         supply_current(circuit, results["hold1"], models, thermal))
-    return np.max(low, axis=0), np.min(high, axis=0), current
+    for state in (held, written):
+        s = state[:, circuit.index["S"]] / both_supply
+        sb = state[:, circuit.index["SB"]] / both_supply
+        value = stored if state is held else 1 - stored
+        low.append(np.where(value == 0, s, sb).reshape(2, cases))
+        high.append(np.where(value == 0, sb, s).reshape(2, cases))
+    current = supply_current(circuit, held, both_models, both_thermal).reshape(2, cases)
+    return (np.max(np.concatenate(low), axis=0), np.min(np.concatenate(high), axis=0),
+            np.maximum(current[0], current[1]))
 
 
 def switching_points(counts, slots, models, thermal, supply, points=101):

@@ -49,7 +49,7 @@ def channel(params, kind, drain, gate, source, body, thermal_voltage):
     pfet at fs, which nears moderate inversion at 250 mV, keeps its on-current.
     The lower terminal of an nfet (the higher of a pfet) acts as the source.
     """
-    drain, gate, source, body = np.broadcast_arrays(*(np.asarray(v, dtype=float) for v in (drain, gate, source, body)))
+    drain, gate, source, body = (np.asarray(v, dtype=float) for v in (drain, gate, source, body))
     vgs, vds, vbs = terminals(kind, drain, gate, source, body)
     n = params["n"]
     x = (vgs - params["vth"] - params["eta"] * vds + params["beta"] * vbs) / (n * thermal_voltage)

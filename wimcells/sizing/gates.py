@@ -122,24 +122,33 @@ def transfer(circuit, models, thermal, supply, points=101, input_node="A", outpu
     Each point starts from the last one, so the sweep keeps the gate's
     hysteresis as a DC sweep in ngspice does. A gate of several inputs
     passes `swept`, a boolean array over the cases for each input: each case
-    sweeps the inputs that are true there and holds the others at VDD.
+    sweeps the inputs that are true there and holds the others at VDD. Both
+    directions run as one batch, point by point.
     """
     ratios = np.linspace(0, 1, points)
+    cases = len(supply)
     if swept is None:
-        swept = {input_node: np.ones(len(supply), dtype=bool)}
+        swept = {input_node: np.ones(cases, dtype=bool)}
     inputs = tuple(swept)
-    results = {}
-    for direction, order, start in (("up", ratios, 1.0), ("down", ratios[::-1], 0.0)):
-        voltages = initial(circuit, supply, {"VDD": 1.0, "VSS": 0.0, output: start}, default=start)
-        outputs = []
-        for ratio in order:
-            for name in inputs:
-                voltages[:, circuit.index[name]] = np.where(swept[name], ratio, 1.0) * supply
-            voltages = circuit.settle(voltages, models, thermal, supply, inertia=SWEEP_INERTIA)
-            outputs.append(voltages[:, circuit.index[output]] / supply)
-        outputs = np.array(outputs).T
-        results[direction] = outputs if direction == "up" else outputs[:, ::-1]
-    return ratios, results["up"], results["down"]
+    both = circuit.tiled(2)
+    both_models = {kind: {name: np.tile(values, 2) for name, values in table.items()} for kind, table in models.items()}
+    both_thermal, both_supply = np.tile(thermal, 2), np.tile(supply, 2)
+    both_swept = {name: np.tile(mask, 2) for name, mask in swept.items()}
+
+    # Start the up sweep high and the down sweep low
+    start = np.repeat([1.0, 0.0], cases)
+    voltages = np.outer(both_supply, np.ones(len(both.names))) * start[:, None]
+    voltages[:, both.index["VDD"]] = both_supply
+    voltages[:, both.index["VSS"]] = 0.0
+    outputs = []
+    for up, down in zip(ratios, ratios[::-1]):
+        ratio = np.repeat([up, down], cases)
+        for name in inputs:
+            voltages[:, both.index[name]] = np.where(both_swept[name], ratio, 1.0) * both_supply
+        voltages = both.settle(voltages, both_models, both_thermal, both_supply, inertia=SWEEP_INERTIA)
+        outputs.append(voltages[:, both.index[output]] / both_supply)
+    outputs = np.array(outputs).T
+    return ratios, outputs[:cases], outputs[cases:, ::-1]
 
 
 def crossing(ratios, outputs, direction):

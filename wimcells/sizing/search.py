@@ -65,9 +65,10 @@ NAND2_SCREEN = ("fs_50", "sf_0")
 # level, from junctions and spares that the solver does not count.
 MODEL_MARGIN = 2.0
 
-# Solver processes, one thread each
-# WIMCELLS_WORKERS changes only the run time; every figure is solved alike.
-WORKERS = int(os.environ.get("WIMCELLS_WORKERS", "2"))
+# Solver processes, one thread each, on every core that this process may use
+# WIMCELLS_WORKERS changes only the run time, because every batch is solved alike
+# in any process. With one, the solver runs in this process.
+WORKERS = int(os.environ.get("WIMCELLS_WORKERS", "0")) or len(os.sched_getaffinity(0))
 
 # Leakage per bit: the latch, its read NAND2 and the periphery's share, in st_not gates
 LEAKAGE_LIMIT = 5e-9
@@ -281,21 +282,28 @@ def weakened(models, kind, factor):
     return changed
 
 
+def model_sets(models, kinds, margin=MODEL_MARGIN):
+    """Return the models of every set in `kinds` one after the other: None for the fitted models, or a type weakened."""
+    sets = [models if kind is None else weakened(models, kind, margin) for kind in kinds]
+    return {kind: {name: np.concatenate([table[kind][name] for table in sets]) for name in models[kind]}
+            for kind in models}
+
+
 def evaluate_st_not(chosen, corners, fits):
     """Return chain levels and supply current of st_not for one topology.
 
     The levels are the worst of the nominal models and of each device type
-    weakened by MODEL_MARGIN; the current is the nominal one.
+    weakened by MODEL_MARGIN; the current is the nominal one. The three
+    model sets run as one batch.
     """
     models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
-    counts, slots = stack_counts(chosen, corners, "st_not"), slots_of(chosen)
-    high, low, current = evaluate.st_not_levels(counts, slots, models, thermal, supply)
-    for kind in ("nfet", "pfet"):
-        weak_high, weak_low, _ = evaluate.st_not_levels(counts, slots, weakened(models, kind, MODEL_MARGIN),
-                                                        thermal, supply)
-        high = np.minimum(high, weak_high)
-        low = np.maximum(low, weak_low)
-    return evaluate.per_case(len(corners), high, low, current)
+    counts = evaluate.repeated_counts(stack_counts(chosen, corners, "st_not"), 3)
+    high, low, current = evaluate.st_not_levels(counts, slots_of(chosen), model_sets(models, (None, "nfet", "pfet")),
+                                                np.tile(thermal, 3), np.tile(supply, 3))
+    cases = len(supply)
+    high = np.min(high.reshape(3, cases), axis=0)
+    low = np.max(low.reshape(3, cases), axis=0)
+    return evaluate.per_case(len(corners), high, low, current[:cases])
 
 
 def evaluate_latch(chosen, corners, fits):
@@ -308,15 +316,38 @@ def evaluate_latch(chosen, corners, fits):
     return evaluate.per_case(len(corners), high, low, current)
 
 
-def run_groups(function, groups, corners, fits, workers, label, log):
-    results = {}
+def run_tasks(function, tasks, workers=None, costs=None):
+    """Return function(*task) for every task, in the order of `tasks`, from `workers` processes or from this one.
+
+    Each task is one batch, solved alike in any process, so the worker count
+    changes only the run time. Tasks start in falling order of `costs`, so
+    that the longest do not come last.
+    """
+    workers = min(workers or WORKERS, len(tasks))
+    if workers <= 1:
+        return [function(*task) for task in tasks]
+    order = sorted(range(len(tasks)), key=lambda number: -costs[number]) if costs else range(len(tasks))
+    results = [None] * len(tasks)
     with concurrent.futures.ProcessPoolExecutor(workers) as executor:
-        futures = [executor.submit(function, group, corners, fits) for group in groups]
-        for number, (group, future) in enumerate(zip(groups, futures), 1):
-            for candidate, values in zip(group, future.result()):
-                results[candidate] = values
-            log(f"search: {label} {number} of {len(groups)} done, {len(group)} candidates at {len(corners)} corners",
-                flush=True)
+        futures = {number: executor.submit(function, *tasks[number]) for number in order}
+        for number, future in futures.items():
+            results[number] = future.result()
+    return results
+
+
+def run_groups(function, groups, corners, fits, workers, label, log):
+    """Evaluate groups of candidates of one topology each on the process pool; return {candidate: figures}.
+
+    A group's cost is taken as its candidates times its series fingers.
+    """
+    results = {}
+    tasks = [(group, corners, fits) for group in groups]
+    costs = [len(group) * (group[0].drive_series + group[0].feedback_series) for group in groups]
+    for group, found in zip(groups, run_tasks(function, tasks, workers, costs)):
+        for candidate, values in zip(group, found):
+            results[candidate] = values
+    log(f"search: {label} done, {len(groups)} topologies, {sum(len(group) for group in groups)} candidates at "
+        f"{len(corners)} corners", flush=True)
     return results
 
 
@@ -343,7 +374,7 @@ def evaluate_all(chosen, corners, fits, workers=WORKERS, log=print):
     with every clocked variant.
     """
     chains = run_groups(evaluate_st_not, topologies(chosen, st_not_topology), corners, fits, workers,
-                        "st_not topology", log)
+                        "st_not chains", log)
     processes = process_columns(corners)
     holding = [candidate for candidate in chosen
                if any(evaluate.levels_hold(chains[candidate][0][columns], chains[candidate][1][columns])
@@ -352,7 +383,7 @@ def evaluate_all(chosen, corners, fits, workers=WORKERS, log=print):
         f"some process", flush=True)
     latch_candidates = [variant for candidate in holding for variant in variants(candidate)]
     latches = run_groups(evaluate_latch, topologies(latch_candidates, latch_topology), corners, fits, workers,
-                         "latch topology", log)
+                         "latches", log)
     leakage_column = [corner.name for corner in corners].index(LEAKAGE_CORNER)
     results = []
     for candidate in latch_candidates:
@@ -379,7 +410,7 @@ def add_switching_points(results, corners, fits, workers=WORKERS, log=print):
     if not bases:
         return results
     points = run_groups(switching_group, topologies(bases, st_not_topology), corners, fits, workers,
-                        "switching points of topology", log)
+                        "switching points", log)
     for result in results:
         result.rise, result.fall = points[result.candidate.base()]
     return results
@@ -464,33 +495,35 @@ def evaluate_nand2(chosen, corners, fits, base, kinds=(None,)):
     The chain's st_not has the counts of `base`. `kinds` lists the model
     sets: None for the fitted models, or a device type weakened by
     MODEL_MARGIN; the levels are the worst over the sets and the current is
-    that of the first set.
+    that of the first set. The sets run as one batch.
     """
-    high = low = current = None
-    for kind in kinds:
-        models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
-        if kind is not None:
-            models = weakened(models, kind, MODEL_MARGIN)
-        found = evaluate.st_nand2_levels(nand2_counts(chosen, corners), nand2_slots(chosen), base.st_not(),
-                                         slots_of([base]), models, thermal, supply)
-        if high is None:
-            high, low, current = found["chain_high"], found["chain_low"], found["current"]
-        else:
-            high, low = np.minimum(high, found["chain_high"]), np.maximum(low, found["chain_low"])
-    return evaluate.per_case(len(corners), high, low, current)
+    models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
+    sets = len(kinds)
+    found = evaluate.st_nand2_levels(evaluate.repeated_counts(nand2_counts(chosen, corners), sets),
+                                     nand2_slots(chosen), base.st_not(), slots_of([base]),
+                                     model_sets(models, kinds), np.tile(thermal, sets), np.tile(supply, sets))
+    cases = len(supply)
+    high = np.min(found["chain_high"].reshape(sets, cases), axis=0)
+    low = np.max(found["chain_low"].reshape(sets, cases), axis=0)
+    return evaluate.per_case(len(corners), high, low, found["current"][:cases])
+
+
+def nand2_tasks(chosen, corners, fits, base, kinds):
+    """Return the tasks of evaluate_nand2 for candidates grouped by topology, their groups and their costs."""
+    groups = topologies(chosen, Nand2.topology)
+    tasks = [(group, corners, fits, base, kinds) for group in groups]
+    costs = [len(group) * len(corners) * len(kinds) * sum(group[0].topology()) for group in groups]
+    return tasks, groups, costs
 
 
 def run_nand2(chosen, corners, fits, base, kinds, workers, label, log):
     """Evaluate st_nand2 candidates by topology on the process pool; return {candidate: (high, low, current)}."""
-    groups = topologies(chosen, Nand2.topology)
+    tasks, groups, costs = nand2_tasks(chosen, corners, fits, base, kinds)
     results = {}
-    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
-        futures = [executor.submit(evaluate_nand2, group, corners, fits, base, kinds) for group in groups]
-        for number, (group, future) in enumerate(zip(groups, futures), 1):
-            for candidate, values in zip(group, future.result()):
-                results[candidate] = values
-            log(f"search: st_nand2 {label} {number} of {len(groups)} done, {len(group)} candidates at "
-                f"{len(corners)} corners", flush=True)
+    for group, found in zip(groups, run_tasks(evaluate_nand2, tasks, workers, costs)):
+        results.update(zip(group, found))
+    log(f"search: st_nand2 {label} done, {len(groups)} topologies, {len(chosen)} candidates at "
+        f"{len(corners)} corners", flush=True)
     return results
 
 
@@ -563,11 +596,10 @@ def add_nand2_switching_points(results, corners, fits, workers=WORKERS, log=prin
         return results
     groups = topologies(chosen, Nand2.topology)
     points = {}
-    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
-        futures = [executor.submit(nand2_switching_group, group, corners, fits) for group in groups]
-        for number, (group, future) in enumerate(zip(groups, futures), 1):
-            points.update(zip(group, future.result()))
-            log(f"search: st_nand2 switching points of topology {number} of {len(groups)} done", flush=True)
+    tasks = [(group, corners, fits) for group in groups]
+    for number, (group, found) in enumerate(zip(groups, run_tasks(nand2_switching_group, tasks, workers)), 1):
+        points.update(zip(group, found))
+        log(f"search: st_nand2 switching points of topology {number} of {len(groups)} done", flush=True)
     for result in results:
         result.rise, result.fall = points[result.candidate]
     return results
@@ -693,22 +725,43 @@ def evaluate_nand2_processes(chosen, at_code, bases, corners, workers=WORKERS, f
     that hold with each device type weakened.
     """
     processes = process_columns(corners)
-    margin_high, margin_low, nominal = {}, {}, {}
-    for process, columns in processes.items():
-        part = [corners[column] for column in columns]
-        coded = at_code[process]
-        unique = sorted(set(coded.values()))
-        fitted = run_nand2(unique, part, fits, bases[process], (None,), workers, f"{process} topology", log)
-        holding = [nand for nand in unique if evaluate.levels_hold(fitted[nand][0], fitted[nand][1])]
-        log(f"search: {len(holding)} of {len(unique)} st_nand2 candidates hold at {process} with the fitted models",
+    parts = {process: [corners[column] for column in columns] for process, columns in processes.items()}
+    unique = {process: sorted(set(at_code[process].values())) for process in processes}
+
+    def solve(chosen_by_process, kinds, label):
+        # Solve every process's topologies on one pool, so that no process waits for the last of another
+        tasks, owners, costs = [], [], []
+        for process, nands in chosen_by_process.items():
+            found = nand2_tasks(nands, parts[process], fits, bases[process], kinds)
+            tasks += found[0]
+            owners += [(process, group) for group in found[1]]
+            costs += found[2]
+        results = {process: {} for process in chosen_by_process}
+        for (process, group), values in zip(owners, run_tasks(evaluate_nand2, tasks, workers, costs)):
+            results[process].update(zip(group, values))
+        log(f"search: st_nand2 {label} done, {len(tasks)} topologies at {len(chosen_by_process)} processes",
             flush=True)
-        weak = run_nand2(holding, part, fits, bases[process], ("nfet", "pfet"), workers,
-                         f"{process} margin topology", log) if holding else {}
+        return results
+
+    # Solve every candidate with the fitted models, then those that hold with each type weakened
+    fitted = solve(unique, (None,), "with the fitted models")
+    holding = {}
+    for process in processes:
+        holding[process] = [nand for nand in unique[process]
+                            if evaluate.levels_hold(fitted[process][nand][0], fitted[process][nand][1])]
+        log(f"search: {len(holding[process])} of {len(unique[process])} st_nand2 candidates hold at {process} "
+            f"with the fitted models", flush=True)
+    weak = solve({process: nands for process, nands in holding.items() if nands}, ("nfet", "pfet"),
+                 "with each type weakened")
+
+    margin_high, margin_low, nominal = {}, {}, {}
+    for process, part in parts.items():
         blank = np.full(len(part), np.nan)
         for candidate in chosen:
-            nand = coded[candidate]
-            high, low, _ = fitted[nand]
-            weak_high, weak_low = weak[nand][:2] if nand in weak else (blank, blank)
+            nand = at_code[process][candidate]
+            high, low, _ = fitted[process][nand]
+            found = weak.get(process, {})
+            weak_high, weak_low = found[nand][:2] if nand in found else (blank, blank)
             margin_high.setdefault(candidate, {})[process] = np.minimum(high, weak_high)
             margin_low.setdefault(candidate, {})[process] = np.maximum(low, weak_low)
             nominal.setdefault(candidate, {})[process] = evaluate.levels_hold(high, low)

@@ -1,6 +1,5 @@
 """Trim codes"""
 
-import concurrent.futures
 import itertools
 import math
 from dataclasses import dataclass
@@ -102,20 +101,22 @@ def combination_table(base, corners, fits, parallel_choices, workers=search.WORK
     """
     names = [corner.name for corner in corners]
     strength = corners[names.index(STRENGTH_CORNER)]
+    # Solve the pull-down stacks of every parallel count in one batch, and each pull-up stack once
+    models, thermal, supply = evaluate.corner_batch([strength], fits, len(parallel_choices))
+    down = stack_current("nfet", 2, np.array(parallel_choices, dtype=float), models, thermal, supply)
     models, thermal, supply = evaluate.corner_batch([strength], fits, 1)
     ratios = {}
     for series in range(1, LARGEST_SERIES + 1):
-        for parallel in parallel_choices:
-            ratios[(series, parallel)] = float(strength_ratio(series, parallel, models, thermal, supply)[0])
+        up = stack_current("pfet", 2 * series, 1, models, thermal, supply)
+        for parallel, current in zip(parallel_choices, down):
+            ratios[(series, parallel)] = float((up / current)[0])
 
     # Sweep every combination at every corner, one series count a batch
     points = {}
-    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
-        futures = {series: executor.submit(series_points, series, list(parallel_choices), base, corners, fits)
-                   for series in range(1, LARGEST_SERIES + 1)}
-        for series, future in futures.items():
-            points.update(future.result())
-            log(f"trim: switching points with P0 = P1 = {series} series done", flush=True)
+    tasks = [(series, list(parallel_choices), base, corners, fits) for series in range(1, LARGEST_SERIES + 1)]
+    for series, found in zip(range(1, LARGEST_SERIES + 1), search.run_tasks(series_points, tasks, workers)):
+        points.update(found)
+        log(f"trim: switching points with P0 = P1 = {series} series done", flush=True)
     return ratios, points
 
 
@@ -229,14 +230,15 @@ def nand2_code_figures(not_counts, counts, corners, fits, margin=search.MODEL_MA
     """Return the levels with the fitted models and with each type weakened, and the switching points."""
     slots = {name: counts[name] for name in ("P0A", "P0B", "P1A", "P1B", "P2")}
     not_slots = {name: not_counts[name] for name in ("P0", "P1", "P2")}
-    figures = {}
-    for kind in (None, "nfet", "pfet"):
-        models, thermal, supply = evaluate.corner_batch(corners, fits, 1)
-        if kind is not None:
-            models = search.weakened(models, kind, margin)
-        found = evaluate.st_nand2_levels(counts, slots, not_counts, not_slots, models, thermal, supply)
-        figures[kind or "fitted"] = (found["chain_high"], found["chain_low"])
+    # Solve the three model sets as one batch
+    kinds = (None, "nfet", "pfet")
     models, thermal, supply = evaluate.corner_batch(corners, fits, 1)
+    found = evaluate.st_nand2_levels(counts, slots, not_counts, not_slots, search.model_sets(models, kinds, margin),
+                                     np.tile(thermal, len(kinds)), np.tile(supply, len(kinds)))
+    figures = {}
+    for number, kind in enumerate(kinds):
+        part = slice(number * len(corners), (number + 1) * len(corners))
+        figures[kind or "fitted"] = (found["chain_high"][part], found["chain_low"][part])
     figures["rise"], figures["fall"] = evaluate.st_nand2_switching_points(counts, slots, models, thermal, supply)
     return figures
 
@@ -244,13 +246,8 @@ def nand2_code_figures(not_counts, counts, corners, fits, margin=search.MODEL_MA
 def nand2_codes(nand, base, codes, corners, fits, margin=search.MODEL_MARGIN, workers=search.WORKERS, log=print):
     """Return, for every code, st_nand2's counts, chain levels and switching points at every corner."""
     table = {}
-    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
-        futures = {}
-        for code in codes:
-            not_counts, counts = counts_at(nand, base, code, codes)
-            futures[code.number] = (counts, executor.submit(nand2_code_figures, not_counts, counts, corners, fits,
-                                                            margin))
-        for number, (counts, future) in futures.items():
-            table[number] = dict(future.result(), counts=counts)
-            log(f"trim: st_nand2 at code {number} done", flush=True)
+    tasks = [(*counts_at(nand, base, code, codes), corners, fits, margin) for code in codes]
+    for code, task, found in zip(codes, tasks, search.run_tasks(nand2_code_figures, tasks, workers)):
+        table[code.number] = dict(found, counts=task[1])
+        log(f"trim: st_nand2 at code {code.number} done", flush=True)
     return table
