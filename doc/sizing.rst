@@ -844,6 +844,12 @@ change is the same search on the working tree of this change with
 script outside the repository. Both runs gave the same figures in every
 bit, for every candidate, combination and code.
 
+The whole of ``make sizing`` took 595 s on 2 cores in the CI run of commit
+95012cb (``doc/ci_budget.rst``), against 1004 s in that of commit a7e0fdd.
+On all 8 cores of the machine it took 159 s on the working tree of commit
+95012cb, against 996 s in the all-core CI run of commit 7f1a18f, whose
+search ran on two workers whatever the cores.
+
 Profile
 ~~~~~~~
 
