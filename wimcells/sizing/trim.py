@@ -46,13 +46,6 @@ def stack_current(kind, series, parallel, models, thermal, supply):
     return -circuit.currents(voltages, models, thermal)[0][:, circuit.index["VDD"]]
 
 
-def strength_ratio(series, parallel, models, thermal, supply):
-    """Return pull-up over pull-down strength: P0 and P1 in series against N0 and N1 in series."""
-    up = stack_current("pfet", 2 * series, 1, models, thermal, supply)
-    down = stack_current("nfet", 2, parallel, models, thermal, supply)
-    return up / down
-
-
 def check(codes):
     """Stop on a code table whose strength is not monotonic or that repeats a code."""
     if not 1 <= len(codes) <= MOST_CODES:
@@ -101,7 +94,8 @@ def combination_table(base, corners, fits, parallel_choices, workers=search.WORK
     """
     names = [corner.name for corner in corners]
     strength = corners[names.index(STRENGTH_CORNER)]
-    # Solve the pull-down stacks of every parallel count in one batch, and each pull-up stack once
+    # Take pull-up over pull-down strength: P0 and P1 in series against N0 and N1 in series
+    # The pull-down stacks of every parallel count run in one batch, and each pull-up stack once.
     models, thermal, supply = evaluate.corner_batch([strength], fits, len(parallel_choices))
     down = stack_current("nfet", 2, np.array(parallel_choices, dtype=float), models, thermal, supply)
     models, thermal, supply = evaluate.corner_batch([strength], fits, 1)
