@@ -933,9 +933,13 @@ figure comes out the same in every bit.
   step before computed at the same voltages.
 * The three model sets of a chain (the fitted models and each type
   weakened), the two stored values of the latch and the two directions of
-  a transfer sweep run as one batch. A case's iterations, its limit and its
-  linear algebra are its own, so a batch gives each case the figures that
-  it gets alone (``tests/test_sizing_workers.py``).
+  a transfer sweep run as one batch. A case's iterations and its linear
+  algebra are its own. Only a case that is pushed off an unstable state
+  waits for the rest of its batch and then has the batch's remaining
+  iterations, so a larger batch could leave it fewer. No case of the search
+  ran short that way, because the full run gave every figure the same in
+  every bit, and ``tests/test_sizing_workers.py`` compares batches on a few
+  candidates.
 * After a settle, the solver skips the eigen-decomposition of every case
   whose Jacobian has a negative definite symmetric part, with a margin of
   1e-12 of its largest entry. No eigenvalue of such a matrix has a positive
