@@ -76,7 +76,7 @@ at 100 s, sizing at 1004 s, test at 473 s, signoff at 1313 s and standin at
 305 s. The clean clones of commits 3c204dd, a604520 and dfc8102 ended
 ``CI PASS`` after 2567 s, 2623 s and 3022 s. The sign-off of the same 77
 benches has taken 740 s to 1384 s on 2 cores of this machine, and the
-stand-in 286 s to 481 s, so runs of the same commit differ by up to
+stand-in 286 s to 481 s, so runs of the same benches differ by up to
 11 minutes.
 
 ``make sizing`` and ``make codes`` run on every core that they may use.
@@ -84,10 +84,9 @@ On all 8 cores of the machine, on the working tree of commit 95012cb after
 ``rm -rf build/codes build/sizing``, ``make codes`` took 30 s and
 ``make sizing`` 159 s, with nothing else running. The all-core CI run of
 commit 7f1a18f, before this change, took 86 s and 996 s for them. Together
-they take 689 s on 2 cores, against the 90 s that the issue of this change
-asked for. ``doc/sizing.rst`` (Run time) and ``doc/trim.rst`` (Running the
-sweeps) say why neither can be made much faster while the committed tables
-and sweeps stay as they are.
+they take 689 s on 2 cores, against a target of 90 s. ``doc/sizing.rst``
+(Run time) and ``doc/trim.rst`` (Running the sweeps) say why neither can be
+made much faster while the committed tables and sweeps stay as they are.
 
 The sign-off of the cells takes 12 to 23 minutes against its plan of 13,
 and the ``nand2_nonmerged`` bench takes most of it, at up to 2 minutes of

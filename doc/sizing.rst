@@ -948,8 +948,8 @@ figure comes out the same in every bit.
   largest first, and the ``st_nand2`` batches of all processes share one
   pool of workers.
 
-Why the search is not ten times faster
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Why the search cannot be much faster
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The committed picks can only be reproduced with the solver's committed
 arithmetic, and that arithmetic is what takes the time.
