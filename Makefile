@@ -13,6 +13,7 @@ SOURCES := $(shell find wimcells -name '*.py') sizing/fingers.toml sizing/trim.t
 
 MAG := $(CELLS:%=build/mag/%.mag)
 SPICE := $(CELLS:%=build/spice/%.spice)
+SPREAD := $(CELLS:%=build/spread/%.spice)
 
 SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/tables.py wimcells/ngspice.py wimcells/codes.py \
 	wimcells/primitives/finger_row.py \
@@ -20,7 +21,7 @@ SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wim
 
 .PHONY: all cells test signoff sizing clean
 .SECONDARY:
-all: cells $(MAG) $(SPICE) build/benches.stamp
+all: cells $(MAG) $(SPICE) $(SPREAD) build/benches.stamp
 
 # Stop when the cell list could not be read
 cells:
@@ -48,6 +49,18 @@ build/spice/%.spice: build/xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
 		-o $(CURDIR)/build/spice -N $*.spice $< >build/spice/$*.xschem.log 2>&1
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; exit 1; }
+
+# Extract each layout flat with Magic into build/magic
+build/magic/%.spice: build/mag/%.mag magic/extract.tcl
+	@mkdir -p build/magic
+	cd build/magic && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../magic/extract.tcl </dev/null >$*.magic.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "magic extracted no subcircuit $* into $@; see build/magic/$*.magic.log"; exit 1; }
+
+# Share each net's diffusion over its device sides into build/spread
+# The sign-off and make codes simulate these netlists, because Magic's put a
+# net's whole diffusion on one side (doc/benches.rst, Extracted netlists).
+build/spread/%.spice: build/magic/%.spice build/spice/%.spice wimcells/spread.py
+	$(PYTHON) -m wimcells.spread --magic build/magic --schematic build/spice --out build/spread $*
 
 # Write each bench's deck for every process from its template in benches/
 BENCH_SOURCES := $(wildcard benches/*.sp) wimcells/configs.py wimcells/codes.py wimcells/tables.py \
@@ -77,21 +90,12 @@ sizing-full:
 # The committed sizing/codes.toml stays as it is, and the build reads it.
 REPLICAS := $(filter st_not_code%,$(CELLS))
 CODES_SOURCES := wimcells/replicas.py wimcells/calibrate.py wimcells/ngspice.py wimcells/codes.py wimcells/kit.py \
-	wimcells/tables.py wimcells/sizing/corners.py sizing/trim.toml signoff/cells.toml signoff/cells.limits.toml
+	wimcells/tables.py wimcells/sizing/corners.py sizing/trim.toml signoff/cells.limits.toml
 .PHONY: codes
 codes: build/codes/codes.toml
-build/codes/codes.toml: $(REPLICAS:%=build/mag/%.mag) $(REPLICAS:%=build/spice/%.spice) $(CODES_SOURCES) | cells
+build/codes/codes.toml: $(REPLICAS:%=build/spread/%.spice) $(CODES_SOURCES) | cells
 	@test -n "$(REPLICAS)" || { echo "the build draws no st_not_code cells"; exit 1; }
-	signoff extract signoff/cells.toml $(REPLICAS)
-	OMP_NUM_THREADS=1 $(PYTHON) -m wimcells.replicas --out build/codes
-
-# Measure the rows of benches/standin.toml on the extracted cells with the zero-area sides mended
-# The sign-off's extraction gives every device but one on a net zero junction area,
-# and the kit's model then falls back to a junction of its own (doc/benches.rst).
-.PHONY: standin
-standin: all
-	cells=$$($(PYTHON) -m wimcells.standin --cells) && signoff extract signoff/cells.toml $$cells
-	OMP_NUM_THREADS=1 $(PYTHON) -m wimcells.standin --workers $(shell nproc)
+	OMP_NUM_THREADS=1 $(PYTHON) -m wimcells.replicas --extracted build/spread --out build/codes
 
 test: build/sizing/stamp build/codes/codes.toml all
 	$(PYTHON) -m pytest -q tests

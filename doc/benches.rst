@@ -144,7 +144,8 @@ You run one bench at one corner with
 
 You can name several benches, and several corners with commas between them,
 such as ``--corner fs_0,fs_50``. ``-j N`` sets the number of cores, and
-``--schematic`` runs the schematic netlists in place of the extracted ones.
+``--schematic`` runs the schematic netlists in place of the extracted ones,
+which are the build's own (Extracted netlists, below).
 ``signoff help spec`` describes the other options.
 
 ``--corner`` takes the place of the corners of every row. You can run
@@ -495,9 +496,11 @@ figure and row ends in the process, written ``P`` in the table.
 Results
 -------
 
-The results come from ``signoff run signoff/cells.toml`` on the extracted
-netlists, run on the working tree of the commit that adds them. The run
-ended with the verdict FAIL. The levels of each cell are on its own page
+The results come from ``signoff run signoff/cells.toml`` on the build's own
+extracted netlists (Extracted netlists, below), run on the working tree of
+the commit that adds them. The run ended with the verdict OPEN. DRC passed
+for 27 of 27 cells, LVS for 54 of 54 items and extraction for 27 of 27, and
+80 of the 126 rows were met. The levels of each cell are on its own page
 (Schmitt-trigger NOT, Schmitt-trigger NAND2 and Keeper and write driver,
 each under Signed-off levels).
 
@@ -510,10 +513,9 @@ each under Signed-off levels).
    * - tt, code 5
      - all 16
      - none
-   * - ss, code 4
-     - 13 of 16
-     - ``nand2_low_ss``, ``nand2_nonmerged_low_ss`` and
-       ``write_driver_low_ss``, all at ss, 0 C
+   * - ss, code 3
+     - all 16
+     - none
    * - ff, code 6
      - all 16
      - none
@@ -526,8 +528,7 @@ each under Signed-off levels).
 
 The 16 rows of each process are the low and high rows of the ``not``,
 ``not_nonmerged``, ``nand2`` and ``nand2_nonmerged`` benches and the eight
-rows of the ``clocked`` bench. Every ``not`` and ``not_nonmerged`` row and
-every high row is met at every process. The four failing rows are listed in
+rows of the ``clocked`` bench. The failing row is listed in
 ``signoff/pending``.
 
 Figures in bold miss their row.
@@ -539,16 +540,16 @@ Figures in bold miss their row.
      - ``middle_node``, largest gap (at most 0.05 VDD)
      - ``pair_resolves_and_holds``
    * - tt, code 5
-     - 0.01935 VDD at 50 C, met at all three corners
+     - 0.019351 VDD at 50 C, met at all three corners
      - met at all three corners
-   * - ss, code 4
-     - **0.314088** VDD at 0 C, missed at both corners
+   * - ss, code 3
+     - **0.091302** VDD at 50 C, missed at 50 C, met at 0 C
      - missed at 0 C, met at 50 C
    * - ff, code 6
      - 0.00445 VDD at 50 C, met at both corners
      - met at both corners
    * - sf, code 0
-     - **0.064817** VDD at 0 C, missed at 0 C, met at 50 C
+     - 0.006027 VDD at 50 C, met at both corners
      - met at both corners
    * - fs, code 6
      - **0.056129** VDD at 50 C, missed at 50 C, met at 0 C
@@ -561,151 +562,174 @@ The same run reports these items as well.
   their benches do not exist. ``signoff/pending`` lists them. The stretch
   rows ``hold_margin``, ``write_margin`` and ``bitcell_area`` are not
   measured for the same reason.
-* ``st_not_code1`` to ``st_not_code3`` pass DRC, LVS and extraction, but no
-  bench runs them, because no process carries their codes. ``make codes``
-  sweeps them as the tile's replicas (Trim codes, The code of each process).
+* ``st_not_code1``, ``st_not_code2`` and ``st_not_code4`` pass DRC, LVS and
+  extraction, but no bench runs them, because no process carries their
+  codes. ``make codes`` sweeps them as the tile's replicas (Trim codes, The
+  code of each process).
 * Mismatch was not simulated.
-* The run read a pending list that still held the row
-  ``write_driver_fought_*_fs``, and it failed that row because nothing
-  failed under it. ``signoff/pending`` no longer holds it.
+* The run read a pending list that still held the three rows
+  ``nand2_low_ss``, ``nand2_nonmerged_low_ss`` and ``write_driver_low_ss``,
+  and noted that nothing failed under them. ``signoff/pending`` no longer
+  holds them.
 
 Known problems
 --------------
 
-The four rows that fail are listed in ``signoff/pending``. The table gives
-each figure at both corners of its process.
+One row fails, ``keeper_fought_low_fs``. It is at most 0.25 VDD, and the run
+gives 0.14126 VDD at fs, 0 C and **0.452759** VDD at fs, 50 C.
 
-.. list-table:: Rows that fail, shares of VDD
-   :header-rows: 1
+This is a failure of the cell. Its figure is the output of the disabled
+keeper that an st_not holds at 0 while the keeper's input asks for 1
+(``keeper_off0_y``), so the keeper's pull-up leaks through its cut pair
+against the held 0. The bench's write lines come from st_not gates at 0.94
+and 0.0145 VDD. In the run of commit d5bfe7c, on Magic's netlists, the
+figure was 0.452761 VDD. These studies of that commit's cells looked for
+the cause, and none mended the row.
 
-   * - Row
-     - Limit
-     - At 0 C
-     - At 50 C
-   * - ``nand2_low_ss``
-     - at most 0.25
-     - **0.340835**
-     - 0.074017
-   * - ``nand2_nonmerged_low_ss``
-     - at most 0.25
-     - **0.346582**
-     - 0.11593
-   * - ``write_driver_low_ss``
-     - at most 0.25
-     - **0.349251**
-     - 0.084811
-   * - ``keeper_fought_low_fs``
-     - at most 0.25
-     - 0.14127
-     - **0.452761**
-
-The three rows at ss fail only through the zero-area junctions of the
-extracted netlists (next section). With those junctions mended they are met
-with a wide margin, so their pending rows start with ``tool:``.
-
-The keeper's fought low row at fs, 50 C is a failure of the cell. Its figure
-is the output of the disabled keeper that an st_not holds at 0 while the
-keeper's input asks for 1 (``keeper_off0_y``), so the keeper's pull-up leaks
-through its cut pair against the held 0. The bench's write lines come from
-st_not gates at 0.94 and 0.0145 VDD. A DC operating point of the extracted
-keeper with its hold and load gates at fs, 50 C, the hold gate's input at
-VDD, puts that output at 0.224 VDD with the write lines and the keeper's
-input at the rails, and at 0.377 VDD with the write lines at the bench's
-levels, against 0.452761 VDD in the bench, whose hold gate's input is the
-0.94 VDD write line. Two runs of the bench did not mend the row.
-
-* With the zero-area junctions mended (next section) the figure stays at
-  0.452759 VDD.
+* A DC operating point of the extracted keeper with its hold and load gates
+  at fs, 50 C, the hold gate's input at VDD, put that output at 0.224 VDD
+  with the write lines and the keeper's input at the rails, and at
+  0.377 VDD with the write lines at the bench's levels, against 0.452761 VDD
+  in the bench, whose hold gate's input is the 0.94 VDD write line.
+* With the empty junction sides given a tiny area, the figure stayed at
+  0.452759 VDD, the figure of this run.
 * With the keeper's shunt PS cut from 8 series fingers to one (every inner
-  node of the chain joined to VSS in the extracted keeper), the held 0 stays
-  at 0.0357 VDD, but the held 1 of the other disabled keeper sags to
-  0.7594 VDD, its load's output stays at 0.685 VDD, which then fails the
-  same row, and the enabled keeper's high level falls from 0.933366 to
+  node of the chain joined to VSS in the extracted keeper), the held 0
+  stayed at 0.0357 VDD, but the held 1 of the other disabled keeper sagged
+  to 0.7594 VDD, its load's output stayed at 0.685 VDD, which then failed
+  the same row, and the enabled keeper's high level fell from 0.933366 to
   0.879154 VDD. The long chain of R15 trades the held 0 for the held 1.
 
 The stretch rows miss in two ways. The ``middle_node`` gap passes 0.05 VDD
-at both ss corners, at sf, 0 C and at fs, 50 C. The ``pair`` bench misses its
-hold at ss, 0 C and at both fs corners. With the zero-area junctions mended
-the gap falls to 0.010158 VDD at ss, 0 C and 0.000333 VDD at sf, 0 C, and
-stays above 0.05 VDD at ss, 50 C (0.089305) and fs, 50 C (0.056129), where
-the solver's middle node XN with the input low lies 22 mV and 14 mV below
-the simulated one. The ``pair`` bench still misses its hold at the same three
-corners.
+at ss, 50 C and at fs, 50 C. The ``pair`` bench misses its hold at ss, 0 C
+and at both fs corners.
 
-Zero-area junctions
--------------------
+Extracted netlists
+------------------
 
-Magic's extraction, which the sign-off runs, puts the whole diffusion area
-and perimeter of a net on one device and writes ``as=0 ps=0`` for the side
-of every other device on that net. The kit's BSIM4 model treats a side that
-has neither area nor perimeter as a default junction with a saturation
-current of 1e-14 A, and drops the gate-edge term that a drawn side keeps. In
-a design whose wells sit at their rails every junction is reverse biased and
-the default does not show. Here the p-well sits at VDD, so every nfet side
-below VDD is forward biased by up to 250 mV, and each zero-area side then
-passes 1e-14 A (exp(V / (njs VT)) - 1), 37 pA at ss, 0 C, against 0.02 pA
-for a side of one drawn finger. The spares that a code leaves out sit on the
-middle node XN with both sides on it. At code 4 ``st_not`` has 25 of them,
-and with its input high they hold XN at 27.5 mV where the solver finds
-0.02 mV, and raise the output to the same 27.5 mV. Removing the 25 spares
-from the extracted netlist brings XN down to 0.02 mV.
+The sign-off and ``make codes`` simulate netlists that the build writes
+itself, in ``build/spread/``. No ``signoff extract`` writes that folder, and
+``signoff/cells.toml`` names it under ``[library]`` as ``extracted``, so the
+sign-off runs every bench on these netlists after it has matched each one
+with its schematic and compared its capacitance with Magic's.
 
-``python -m wimcells.standin`` (``make standin``) mends the extracted
-netlists by giving each such side an area of 1e-6 square microns. The model
-then sums its own terms again, the side's gate-edge junction and its share
-of the net's area, which stays counted on the other device. For each row of
-``benches/standin.toml`` it runs the row's bench from ``signoff/cells.toml``
-at every corner of the row on the mended cells, and once as extracted at the
-reference corner, with the process's models from the kit's
-``sky130.lib.spice``, and reads the figure with the bench's own post script.
-It fails unless every row misses its limit as extracted and meets it when
-mended, so a row whose failure has another cause cannot stay behind a
-``tool:`` reason. CI runs it after the sign-off.
+.. list-table:: Steps of the extracted netlists
+   :header-rows: 1
 
-.. list-table:: Rows of the stand-in, shares of VDD
+   * - Step
+     - Writes
+     - What it does
+   * - ``magic/extract.tcl``
+     - ``build/magic/CELL.spice``
+     - extracts the cell's layout flat with Magic, every wiring capacitance
+       kept (``ext2spice cthresh 0``)
+   * - ``python -m wimcells.spread``
+     - ``build/spread/CELL.spice``
+     - shares each net's diffusion over its device sides, takes the port
+       order of the cell's schematic netlist, and checks the result
+
+Why the diffusion is shared
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic puts the whole diffusion area and perimeter of a net on one device
+side and writes ``as=0 ps=0`` for the side of every other device on that
+net, in the merged and the non-merged style alike. The kit's BSIM4 model
+treats a side that has neither area nor perimeter as a default junction
+with a saturation current of 1e-14 A. In a design whose wells sit at their
+rails every junction is reverse biased and the default does not show. Here
+the p-well sits at VDD, so every nfet side below VDD is forward biased by
+up to 250 mV, and each empty side then passes 1e-14 A (exp(V / (njs VT))
+- 1), 37 pA at ss, 0 C, against a fraction of a picoampere for a side that
+carries its share. The spares that a code leaves out sit on the middle node
+XN with both sides on it. In Magic's netlist of ``st_not`` at code 4, 25 of
+them held XN at 27.5 mV with the input high, where the sizing solver finds
+0.02 mV, and raised the output to the same 27.5 mV.
+
+``wimcells.spread`` gives each side the part of its net's area and
+perimeter that its device's width is of all the widths on that net, for
+each device type. Each net keeps its total, so the area junction of a net,
+which the sides share in parallel at one voltage, is the one that Magic
+measured. The split matches the layout in both styles. In the merged style
+neighbouring fingers share the diffusion strip between their gates, so
+each side faces part of a strip that Magic cannot divide. In the
+non-merged style every finger has diffusion of its own, of the same size
+for fingers of the same width, which Magic still lumps on one side of the
+net. The kit's model subtracts each side's junction width from its
+perimeter, so on a net of k sides the shared netlist counts k - 1 widths
+less sidewall than Magic's lumped one. The extracted perimeter of a
+finger's side already leaves out its gate edge (0.70 um for a side of
+0.42 by 0.14 um), so the subtraction is the kit's convention for every
+drawn side alike.
+
+The writer writes each share with six places, in square microns and
+microns. It refuses a netlist
+
+* in which any side would have neither area nor perimeter, naming the
+  device,
+* whose area or perimeter, on any net and device type, differs from
+  Magic's by more than half the last place of each share written on it,
+* whose total capacitance differs from Magic's by more than half the last
+  place of each of Magic's capacitances, since the capacitors are copied,
+* whose cell, ports, devices, nets or sizes differ from Magic's, or
+* with a line that is neither a kit fet, a capacitor nor the subcircuit's
+  head or end, a field missing or repeated, or no ``.ends``.
+
+``tests/test_spread.py`` runs these cases on a made-up netlist, each limit
+just within and just past its rounding, and checks every netlist of the
+build against its Magic netlist. ``tests/test_spread_junction.py`` compares
+one spare at ss, 0 C, both sides on one grounded net and the well at
+250 mV, with a hand calculation of the kit's diode equations from the
+parameters of its model bin. The shared sides draw 0.4907 pA in ngspice and
+0.4907 pA by hand, and an empty side 36.977 pA in both, the default
+junction of the old netlists.
+
+What the shared netlists moved
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the run of commit d5bfe7c on Magic's netlists with the
+run of Results on the build's own. At tt, ff and fs no row moved by more
+than 0.000022 VDD. ``make codes`` moved ss from code 4 to code 3 (Trim
+codes, The code of each process), so the ss rows compare different cells.
+At sf, which kept code 0, every low level fell, and the worst low level of
+each cell moved from 0 C to 50 C.
+
+.. list-table:: Worst low levels that moved, shares of VDD
    :header-rows: 1
 
    * - Row
-     - As extracted at ss, 0 C
-     - Mended at ss, 0 C
-     - Mended at ss, 50 C
+     - Magic's netlists, code 4 at ss
+     - Own netlists, code 3 at ss
    * - ``nand2_low_ss``
-     - 0.3408
-     - 0.01416
-     - 0.05392
+     - **0.340835** at 0 C
+     - 0.070635 at 50 C
    * - ``nand2_nonmerged_low_ss``
-     - 0.3466
-     - 0.01643
-     - 0.09844
+     - **0.346582** at 0 C
+     - 0.131584 at 50 C
    * - ``write_driver_low_ss``
-     - 0.3493
-     - 0.01697
-     - 0.0615
+     - **0.349251** at 0 C
+     - 0.102212 at 50 C
+   * - ``not_low_ss``
+     - 0.114188 at 0 C
+     - 0.028738 at 50 C
+   * - ``keeper_low_ss``
+     - 0.178421 at 0 C
+     - 0.054152 at 50 C
+   * - ``write_driver_fought_low_ss``
+     - 0.187898 at 0 C
+     - 0.071227 at 50 C
+   * - ``nand2_low_sf``
+     - 0.037881 at 0 C
+     - 0.00618 at 50 C
+   * - ``write_driver_low_sf``
+     - 0.062545 at 0 C
+     - 0.009899 at 50 C
+   * - ``write_driver_fought_low_sf``
+     - 0.044551 at 0 C
+     - 0.007817 at 50 C
 
-These figures come from ``python -m wimcells.standin``, copied into a clean
-clone of commit a604520 after the CI run of that clone. The figures as extracted agree with the
-sign-off's to the fourth digit, although the stand-in loads the models
-through ``sky130.lib.spice`` and the sign-off through the kit's continuous
-model files. ``tests/test_standin.py`` checks the default junction by hand:
-one ngspice ``op`` of a spare at ss, 0 C, both sides on one grounded net and
-the well at 250 mV, gives 36.98 pA for the zero-area source against
-36.97 pA from 1e-14 A (exp(0.25 V / (1.2928 VT)) - 1), and 0.024 pA mended.
-
-The mending does not depend on the tiny area. With each net's area and
-perimeter spread evenly over every fet side on it instead, by a script outside
-the repository, the same sign-off decks at ss, 0 C gave 0.013939 VDD for
-``nand2_low_ss`` and 0.016701 VDD for ``write_driver_low_ss``, within
-0.0003 VDD of the stand-in's figures.
-
-No other row changes its verdict with the mending. Each of the 77 run
-decks that the sign-off of that CI run wrote was run again in ngspice with
-its cells mended and read with its own post script, by a shell loop outside
-the repository. Of its 198 figures, one for each row at each of its corners,
-five moved from a miss to a pass and none the other way. They are the three
-rows above at ss, 0 C and the ``middle_node`` stretch row at ss, 0 C and at
-sf, 0 C. The largest moves were at ss, 0 C, where every low level fell by
-0.11 to 0.33 VDD. No figure moved towards its
-limit by more than 0.0004 VDD.
+The ``middle_node`` gap at sf, 0 C fell from 0.064817 to 0.000343 VDD, and
+at ss the largest gap is now 0.091302 VDD at 50 C. The high levels moved by
+less than 0.005 VDD. The cell pages give every figure of this run.
 
 How the figures were checked
 ----------------------------

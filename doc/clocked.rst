@@ -248,11 +248,11 @@ own code.
      - 1
      - 1
      - 2
-   * - ``keeper_code4``, ``write_driver_code4``
+   * - ``keeper_code3``, ``write_driver_code3``
      - ss
-     - 6
-     - 8
      - 4
+     - 6
+     - 2
    * - ``keeper_code5``, ``write_driver_code5``
      - tt
      - 1
@@ -356,11 +356,12 @@ Signed-off levels
 The ``clocked`` bench (Cell benches, Clocked bench) runs one enabled copy
 of each gate and two disabled copies whose output an ``st_not`` holds at 1
 and at 0. These figures come from ``signoff run signoff/cells.toml`` on the
-extracted netlists of the cells, run on the working tree of the commit that
-adds this page.
-Each process runs on the cells of its code at its own corners, and each
-entry is the worst level over those corners and the corner where it occurs.
-Figures in bold miss their row.
+project's own extracted netlists of the cells in ``build/spread/``, in which
+each net's diffusion area and perimeter are shared over the device sides on
+it (Cell benches, Extracted netlists), run on the working tree of the commit
+that adds them. Each process runs on the cells of its code at its own
+corners, and each entry is the worst level over those corners and the
+corner where it occurs. Figures in bold miss their row.
 
 .. list-table:: Enabled gates, shares of VDD
    :header-rows: 1
@@ -375,24 +376,24 @@ Figures in bold miss their row.
      - 0.991358 at 50 C
      - 0.00294 at 50 C
      - 0.997402 at 50 C
-   * - ss, code 4
-     - **0.349251** at 0 C
-     - 0.995923 at 50 C
-     - 0.178421 at 0 C
-     - 0.997906 at 50 C
+   * - ss, code 3
+     - 0.102212 at 50 C
+     - 0.996325 at 50 C
+     - 0.054152 at 50 C
+     - 0.998364 at 50 C
    * - ff, code 6
      - 0.002256 at 50 C
      - 0.950961 at 50 C
      - 0.001253 at 50 C
      - 0.976347 at 50 C
    * - sf, code 0
-     - 0.062545 at 0 C
-     - 0.998476 at 50 C
-     - 0.032663 at 0 C
-     - 0.999577 at 50 C
+     - 0.009899 at 50 C
+     - 0.998488 at 50 C
+     - 0.005063 at 50 C
+     - 0.99958 at 50 C
    * - fs, code 6
      - 0.037747 at 50 C
-     - 0.866592 at 50 C
+     - 0.866591 at 50 C
      - 0.033008 at 50 C
      - 0.933366 at 50 C
 
@@ -406,37 +407,36 @@ Figures in bold miss their row.
      - keeper high
    * - tt, code 5
      - 0.004657 at 50 C
-     - 0.986082 at 50 C
+     - 0.986081 at 50 C
      - 0.004348 at 50 C
-     - 0.978007 at 50 C
-   * - ss, code 4
-     - 0.187898 at 0 C
-     - 0.988142 at 50 C
-     - 0.187796 at 0 C
-     - 0.979788 at 50 C
+     - 0.978006 at 50 C
+   * - ss, code 3
+     - 0.071227 at 50 C
+     - 0.990684 at 50 C
+     - 0.071181 at 50 C
+     - 0.983856 at 50 C
    * - ff, code 6
      - 0.002083 at 50 C
      - 0.91365 at 50 C
      - 0.003554 at 50 C
      - 0.897361 at 50 C
    * - sf, code 0
-     - 0.044551 at 0 C
-     - 0.999168 at 50 C
-     - 0.044437 at 0 C
+     - 0.007817 at 50 C
+     - 0.999175 at 50 C
+     - 0.007467 at 50 C
      - 0.995395 at 50 C
    * - fs, code 6
      - 0.062294 at 50 C
-     - 0.825934 at 50 C
-     - **0.452761** at 50 C
+     - 0.825933 at 50 C
+     - **0.452759** at 50 C
      - 0.832176 at 50 C
 
-Every enabled row is met at every process except the write driver's low
-output at ss, 0 C, and every disabled row except the keeper's low output at
-fs, 50 C. Both are listed in ``signoff/pending``. The write driver's row at
-ss fails only through the zero-area junctions of the extracted netlists
-(Benches and figures, Zero-area junctions). With them mended, ``make
-standin`` measures 0.01697 VDD at 0 C and 0.0615 VDD at 50 C, so its pending
-row starts with ``tool:``. The keeper's row at fs is a failure of the cell,
-which Benches and figures, Known problems, describes. The held 1 of the disabled
-gates at fs, which failed on the earlier topology (R20), is now met for
-both gates.
+Every enabled row is met at every process, and every disabled row except
+the keeper's low output at fs, 50 C, which is listed in ``signoff/pending``.
+The write driver's low row at ss is no longer in ``signoff/pending`` and is
+met at 0.035064 VDD at ss, 0 C. In the earlier runs on Magic's netlists,
+with ss at code 4, it failed at ss, 0 C only through the default junctions
+that the kit's model gives each device side that those netlists leave
+empty. The keeper's row at fs is a failure of the cell, which Cell benches
+(Known problems) describes. The held 1 of the disabled gates at fs, which
+failed on the earlier topology (R20), is now met for both gates.

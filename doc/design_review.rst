@@ -732,3 +732,82 @@ and what of the project answers each.
      - The latch study's netlists give every finger the areas of the
        sizing sweeps, and the benches run on extracted cells.
      - closed
+
+The project's own extraction and a settling solver
+--------------------------------------------------
+
+The specification's review of the change to sign off on the project's own
+extracted netlists and to make the sizing solver settle every case raised
+R21 to R25. Its fresh reviewer found that two zero-area sides of one unit
+nfet finger, the body at 0.25 V, pass 74 pA at ss, 0 C against 0.057 pA
+with the sides' areas. The build's own netlists answer R23 (Cell benches,
+Extracted netlists). The settling solver, which answers R21, R22 and R25,
+is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R21. A solver that only converges can pass a write that fails
+     - serious
+     - At code 4, sf, 50 C a write of 1 leaves S at 0.063 VDD, and a
+       root finder started from another guess can find the network's
+       other root and pass the write.
+     - Settle a case only by continuation from its own start state, and
+       count a state as settled only when it has no growing mode.
+     - Nothing yet. The solver's test of this write comes with the
+       settling solver.
+     - open
+   * - R22. Reporting the unsettled cases still lets a pick rest on a
+       limit
+     - serious
+     - The ss pick holds ss, 50 C through a case that settles at
+       iteration 994 of the 1,000 allowed.
+     - ``make sizing`` fails when a case that decides a pick, a ladder
+       code or an ``inside`` flag did not settle.
+     - Nothing yet. The test of a small search given too few steps comes
+       with the settling solver.
+     - open
+   * - R23. The sign-off's match cannot tell the project's netlist from
+       Magic's
+     - serious
+     - Magic's netlist also matches the schematic and holds Magic's
+       capacitance, so a ``signoff extract`` into the same folder, a
+       twin's netlist or one with half the wiring capacitance would pass
+       unseen.
+     - Keep the own netlists in a folder that no ``signoff extract``
+       writes, write each from its own cell's extraction, and refuse an
+       empty side or a netlist whose diffusion or capacitance differs from
+       the same build's Magic extraction.
+     - ``tests/test_spread.py`` (a twin's netlist, an empty side, area and
+       capacitance just within and just past their rounding, every
+       netlist of the build against its Magic netlist) and
+       ``tests/test_spread_junction.py``. The sign-off run of Cell
+       benches, Results, ran every bench on ``build/spread/``.
+     - closed
+   * - R24. The Liberty check would re-simulate Magic's netlist
+     - serious
+     - ``array8x8_lib`` takes Magic's extraction unless it names a
+       netlist, and about 70 empty nfet sides a bit would add about 2 nA
+       to the 4.1 nA leakage of R7 at tt, 25 C.
+     - Name the project's netlist as ``netlist`` in ``array8x8_lib``, and
+       let the characteriser read the same file.
+     - Nothing yet. It waits for the Liberty work, when ``array8x8_lib``
+       is written.
+     - open
+   * - R25. A settling solver leaves the studies describing cells that
+       are no longer drawn
+     - serious
+     - New picks would move the codes while the latch study and the
+       mismatch runs still report the old cells.
+     - Every study's tables name the hashes of the sizing tables that they
+       ran on, and a test fails when those differ from the committed
+       tables.
+     - Nothing yet. The test comes with the settling solver.
+     - open

@@ -11,6 +11,13 @@ and hold (finding R19)? CI does not run the study. You run it with ``make``,
 and it writes its results files into ``studies/latch/`` and its tables into
 the page that ends this one.
 
+The study was last run on the codes of ``sizing/codes.toml`` as they stood
+before the build had its own extracted netlists, with ss at code 4. Those
+netlists moved ss to code 3 (Trim codes, The code of each process), and the
+study has not been run again, so its process run of ss describes code 4,
+which ss no longer carries. Its bracket run covers code 3 at the corners of
+sf and ss.
+
 The latch
 ---------
 

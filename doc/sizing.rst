@@ -501,7 +501,7 @@ fingers, and P2 = 4. The solver puts the leakage per bit at tt, 25 C at
 
 The searched code of a process is not always the code that its dies carry.
 The dies carry the code that ``calibrate.py`` picks from the extracted
-replicas at 25 C (``sizing/codes.toml``, ``doc/trim.rst``): tt 5, ss 4,
+replicas at 25 C (``sizing/codes.toml``, ``doc/trim.rst``): tt 5, ss 3,
 ff 6, sf 0 and fs 6. At tt the search's code 4 and the carried code 5 lie
 next to each other, and the strict expected failure
 ``test_tt_search_code_is_the_calibration_pick`` lists that miss.

@@ -152,12 +152,12 @@ signed off on the cell of its own code.
      - 8
      - 3
      - 2
-   * - ``st_nand2_code4``, ``st_nand2_nonmerged_code4``
+   * - ``st_nand2_code3``, ``st_nand2_nonmerged_code3``
      - ss
+     - 11
      - 13
-     - 15
-     - 6
-     - 4
+     - 3
+     - 2
    * - ``st_nand2_code5``, ``st_nand2_nonmerged_code5``
      - tt
      - 8
@@ -213,8 +213,8 @@ of the present cells carry the bar have not been read from their layout.
 Sign-off
 --------
 
-The drawing checks come from ``signoff run signoff/cells.toml``, run on the
-working tree of the commit that adds them.
+The drawing checks come from the same ``signoff run signoff/cells.toml`` as
+the levels below, run on the working tree of the commit that adds them.
 
 .. list-table:: Drawing checks
    :header-rows: 1
@@ -226,27 +226,27 @@ working tree of the commit that adds them.
    * - ``st_nand2_code0``
      - no violation
      - 147 devices and 5 ports match
-     - 248.8 fF
-   * - ``st_nand2_code4``
+     - 249.2 fF
+   * - ``st_nand2_code3``
      - no violation
      - 147 devices and 5 ports match
-     - 250.6 fF
+     - 248.8 fF
    * - ``st_nand2_code5``
      - no violation
      - 147 devices and 5 ports match
-     - 250.2 fF
+     - 250.6 fF
    * - ``st_nand2_code6``
      - no violation
      - 147 devices and 5 ports match
-     - 249.9 fF
+     - 250.3 fF
    * - ``st_nand2_nonmerged_code0``
      - no violation
      - 147 devices and 5 ports match
-     - 952.3 fF
-   * - ``st_nand2_nonmerged_code4``
+     - 952.8 fF
+   * - ``st_nand2_nonmerged_code3``
      - no violation
      - 147 devices and 5 ports match
-     - 1315 fF
+     - 1202 fF
    * - ``st_nand2_nonmerged_code5``
      - no violation
      - 147 devices and 5 ports match
@@ -273,10 +273,12 @@ Signed-off levels
 The ``nand2`` and ``nand2_nonmerged`` benches (Cell benches, NAND2 bench)
 drive the cell under test through ``st_not`` and ``st_nand2`` gates, step
 its inputs through every transition and load its output. These figures come
-from the same ``signoff run signoff/cells.toml`` on the extracted netlists.
-Each process runs on the cells of its code at its own corners, and each
-entry is the worst level over those corners and the corner where it occurs.
-Figures in bold miss their row.
+from the same ``signoff run signoff/cells.toml`` on the project's own
+extracted netlists in ``build/spread/``, in which each net's diffusion area
+and perimeter are shared over the device sides on it (Cell benches,
+Extracted netlists). Each process runs on the cells of its code at its own
+corners, and each entry is the worst level over those corners and the
+corner where it occurs.
 
 .. list-table:: Signed-off levels, shares of VDD
    :header-rows: 1
@@ -287,47 +289,42 @@ Figures in bold miss their row.
      - non-merged low
      - non-merged high
    * - tt, code 5
-     - 0.003643 at 50 C
+     - 0.00363 at 50 C
      - 0.993996 at 50 C
-     - 0.00749 at 50 C
-     - 0.993941 at 50 C
-   * - ss, code 4
-     - **0.340835** at 0 C
-     - 0.996182 at 50 C
-     - **0.346582** at 0 C
-     - 0.993113 at 0 C
+     - 0.007468 at 50 C
+     - 0.993943 at 50 C
+   * - ss, code 3
+     - 0.070635 at 50 C
+     - 0.996812 at 50 C
+     - 0.131584 at 50 C
+     - 0.995817 at 50 C
    * - ff, code 6
-     - 0.001544 at 50 C
+     - 0.001545 at 50 C
      - 0.962479 at 50 C
      - 0.003209 at 50 C
      - 0.962403 at 50 C
    * - sf, code 0
-     - 0.037881 at 0 C
-     - 0.999162 at 50 C
-     - 0.038008 at 0 C
-     - 0.999144 at 50 C
+     - 0.00618 at 50 C
+     - 0.999171 at 50 C
+     - 0.012419 at 50 C
+     - 0.999154 at 50 C
    * - fs, code 6
      - 0.039985 at 50 C
-     - 0.90249 at 50 C
+     - 0.902486 at 50 C
      - 0.070991 at 50 C
-     - 0.899249 at 50 C
+     - 0.899248 at 50 C
 
-Every row is met except the low level of both cells at ss, which fails at
-0 C. Both rows are listed in ``signoff/pending``.
+Every row is met at every process. The low rows of both cells at ss, which
+are no longer in ``signoff/pending``, are met at 0.021528 and 0.02487 VDD at
+ss, 0 C. In the earlier runs on Magic's netlists, with ss at code 4, both
+failed at ss, 0 C only through the default junctions that the kit's model
+gives each device side that those netlists leave empty.
 
 Known problems
 --------------
-
-At ss, 0 C the low level of the ``nand2`` bench is 0.340835 VDD and that of
-the ``nand2_nonmerged`` bench 0.346582 VDD, against the limit of 0.25 VDD.
-At ss, 50 C the same figures are 0.074017 and 0.11593 VDD. Both fail only
-through the zero-area junctions of the extracted netlists (Benches and
-figures, Zero-area junctions). With those junctions mended, ``make standin``
-measures 0.01416 and 0.01643 VDD at 0 C and 0.05392 and 0.09844 VDD at 50 C,
-so both pending rows start with ``tool:``.
 
 The non-merged cell is 4.09 times the area of the merged one. Every inner
 net of a series pfet chain then joins two islands, and the row gives each
 such net its own metal 1 track across the whole row, as ``st_not_nonmerged``
 does. The four pfet groups have 52 inner nets, and the wiring capacitance is
-3.8 to 5.2 times the merged cell's, depending on the code.
+3.8 to 4.8 times the merged cell's, depending on the code.

@@ -106,13 +106,13 @@ signed off on the cell of its own code.
      - Processes that carry it
    * - ``st_not_code0``, ``st_not_nonmerged_code0``
      - sf
-   * - ``st_not_code4``, ``st_not_nonmerged_code4``
+   * - ``st_not_code3``, ``st_not_nonmerged_code3``
      - ss
    * - ``st_not_code5``, ``st_not_nonmerged_code5``
      - tt
    * - ``st_not_code6``, ``st_not_nonmerged_code6``
      - ff and fs
-   * - ``st_not_code1`` to ``st_not_code3``
+   * - ``st_not_code1``, ``st_not_code2`` and ``st_not_code4``
      - none, replicas only
 
 Layout
@@ -190,12 +190,14 @@ stretch rows, whose results are in Cell benches (Results).
 Signed-off levels
 -----------------
 
-These figures come from ``signoff run signoff/cells.toml`` on the extracted
-netlists, run on the working tree of the commit that adds them. Each process
-runs on the cells of its code at its own corners. Each entry is the worst
-level over those corners and the corner where it occurs. The specification
-asks for every low level at or below 0.25 VDD and every high level at or
-above 0.75 VDD, and every row is met.
+These figures come from ``signoff run signoff/cells.toml`` on the project's
+own extracted netlists in ``build/spread/``, in which each net's diffusion
+area and perimeter are shared over the device sides on it (Cell benches,
+Extracted netlists), run on the working tree of the commit that adds them.
+Each process runs on the cells of its code at its own corners. Each entry
+is the worst level over those corners and the corner where it occurs. The
+specification asks for every low level at or below 0.25 VDD and every high
+level at or above 0.75 VDD, and every row is met.
 
 .. list-table:: Signed-off levels, shares of VDD
    :header-rows: 1
@@ -210,21 +212,21 @@ above 0.75 VDD, and every row is met.
      - 0.997732 at 50 C
      - 0.002814 at 50 C
      - 0.997725 at 50 C
-   * - ss, code 4
-     - 0.114188 at 0 C
-     - 0.998093 at 50 C
-     - 0.114508 at 0 C
-     - 0.997973 at 50 C
+   * - ss, code 3
+     - 0.028738 at 50 C
+     - 0.998537 at 50 C
+     - 0.054764 at 50 C
+     - 0.99836 at 50 C
    * - ff, code 6
      - 0.000588 at 50 C
      - 0.978138 at 50 C
      - 0.001176 at 50 C
      - 0.97812 at 50 C
    * - sf, code 0
-     - 0.017271 at 0 C
+     - 0.002531 at 50 C
      - 0.99987 at 50 C
-     - 0.017323 at 0 C
-     - 0.999868 at 50 C
+     - 0.005097 at 50 C
+     - 0.999869 at 50 C
    * - fs, code 6
      - 0.014657 at 50 C
      - 0.938982 at 50 C
@@ -242,11 +244,11 @@ table above, stays at least 0.15 VDD above the solver's rising point of
 code 6 at each fs corner. At sf code 0 leaves the falling point low in the
 same way, and the chain's low levels there stay far below it.
 
-The ``pair`` bench misses its hold at ss, 0 C and at both fs corners, and
-meets it at every other corner. It misses at the same corners with the
-zero-area junctions of the extracted netlists mended (Benches and figures,
-Zero-area junctions). What the pair does at those corners has not been read
-from the waveforms of the present cells.
+In the sign-off run of the table above, the ``pair`` bench misses its hold
+at ss, 0 C and at both fs corners, and meets it at every other corner. The
+earlier runs on Magic's netlists, with ss at code 4, missed at the same
+corners. What the pair does at those corners has not been read from the
+waveforms of the present cells.
 
 The latch study (Latch study) asks the same question of the bitcell's
 driver and keeper at every trim code.
@@ -260,8 +262,8 @@ n+ junction at a low node is forward biased by up to 250 mV, and those
 defaults overstate its current. The figures of this section come from the
 page as first written in commit 2448a1b, with the first hand-set counts and
 before the cells had trim codes. At fs, 0 C a single gate with its input at
-VDD settled at 0.045 V on the schematic netlist and at 0.0032 V on the
-extracted one. The same schematic line with the extracted areas added
+VDD settled at 0.045 V on the schematic netlist and at 0.0032 V on the one
+that Magic extracted. The same schematic line with the extracted areas added
 settled at 0.0015 V. This comparison has not been run on the present cells.
 Only the extracted figures are signed off, so treat ``--schematic`` runs at
 fs as pessimistic.

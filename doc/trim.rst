@@ -108,8 +108,9 @@ The code of each process
 ------------------------
 
 ``make codes`` draws ``st_not`` at every code (these are the tile's
-replicas), extracts them with ``signoff extract``, and sweeps each one at
-every process at 25 C and 0.25 V. The input of a replica comes from an ideal
+replicas), and sweeps each one at every process at 25 C and 0.25 V. It
+sweeps the build's own extracted netlists in ``build/spread/``, the same
+ones that the sign-off simulates (Cell benches, Extracted netlists). The input of a replica comes from an ideal
 source, because ``RIN`` is a port of the tile, and one more ``st_not`` of the
 same code loads its output. The input rises from 0 to ``VDDR`` and falls back
 in steps of 2 mV within one DC sweep, so the fall starts from the rise's last
@@ -135,10 +136,10 @@ working tree of the commit that adds this page.
      - 0.500
      - 4, 5, 6
    * - ss
-     - 4
-     - 0.565
-     - 0.542
-     - 4, 5
+     - 3
+     - 0.572
+     - 0.501
+     - 2, 3, 4, 5
    * - ff
      - 6
      - 0.563
@@ -146,8 +147,8 @@ working tree of the commit that adds this page.
      - 6
    * - sf
      - 0 (nearest)
-     - 0.421
-     - 0.398
+     - 0.404
+     - 0.333
      - none
    * - fs
      - 6 (nearest)
@@ -157,12 +158,21 @@ working tree of the commit that adds this page.
 
 At sf and fs no code puts both points inside the window. Those processes
 carry the nearest code, the file marks them ``inside = false``, and
-``make codes`` warns about them. At sf code 0 misses by 0.002 VDD. At fs
+``make codes`` warns about them. At sf code 0 misses by 0.067 VDD. At fs
 codes 0 to 2 do not switch at all within 0 to 0.25 V.
 
 Processes with the same code share one drawn cell. With the codes above the
-build draws every cell at codes 0, 4, 5 and 6, and ``st_not`` also at codes
-1 to 3, as the tile's replicas.
+build draws every cell at codes 0, 3, 5 and 6, and ``st_not`` also at codes
+1, 2 and 4, as the tile's replicas.
+
+Before the build had its own extracted netlists, ``make codes`` swept
+Magic's, in which most device sides had no diffusion and the kit's model
+gave each of them a default junction. Those sweeps picked code 4 at ss
+(0.565 and 0.542 VDD) and put sf's code 0 at 0.421 and 0.398 VDD. The other
+picks were the same. The run of ``make codes`` on the working tree of the
+commit that adds the build's netlists moved ss to code 3. Code 4 at ss now
+switches at 0.492 and 0.421 VDD. Cell benches, Extracted netlists, gives
+how the empty sides lift the middle node XN at ss.
 
 Running the sweeps
 ~~~~~~~~~~~~~~~~~~
@@ -183,25 +193,10 @@ in turn gives the committed sweeps, but it parses the library again for each
 deck and more slowly each time. One process took 227 to 276 s that way,
 against about 35 s for its seven runs one after another.
 
-The table gives the wall time of each step of ``make codes`` after
-``rm build/codes/codes.toml``, from the moments at which make printed each
-step. The machine has 8 cores, and one other job kept one of them busy.
-
-.. list-table:: Wall times of ``make codes``
-   :header-rows: 1
-
-   * - Command
-     - Cores
-     - ``signoff extract``, s
-     - ``python -m wimcells.replicas``, s
-   * - ``taskset -c 6,7 make codes``
-     - 2
-     - 3.9
-     - 88
-   * - ``make codes``
-     - 8
-     - 2.2
-     - 26
+``python -m wimcells.replicas`` took 44 s on all 8 cores of this machine,
+with nothing else running, in the run on the working tree of the commit
+that adds the build's netlists. The 2-core time is the ``codes`` step of CI
+(CI budget).
 
 What the codes cannot cover
 ---------------------------
@@ -209,7 +204,7 @@ What the codes cannot cover
 By the solver, no code puts both switching points inside 0.4 to 0.6 VDD at
 four corners: ``sf`` at 0 C and 50 C and ``fs`` at 0 C and 50 C. At ``sf``
 even code 0, the strongest pull-up, leaves the falling point at 0.286 VDD
-at 0 C in the solver and at 0.398 VDD at 25 C in the replicas. At ``fs``
+at 0 C in the solver and at 0.333 VDD at 25 C in the replicas. At ``fs``
 the code nearest the window is code 6, with switching points of 0.78 VDD
 and above.
 

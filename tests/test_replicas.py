@@ -13,7 +13,7 @@ from wimcells import calibrate, codes, replicas
 CASES = ROOT / "tests" / "cases"
 COMMITTED = ROOT / "sizing"
 FRESH = ROOT / "build" / "codes"
-EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED = ROOT / "build" / "spread"
 SUPPLY = 0.25
 
 # Allow half of the last printed digit of a ratio in codes.toml
@@ -118,7 +118,7 @@ def operating_point(folder, code, voltage, before):
     folder.mkdir(parents=True, exist_ok=True)
     cell = replicas.name(code)
     netlist = EXTRACTED / f"{cell}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make codes, which extracts it"
+    assert netlist.is_file(), f"{netlist} is missing; run make, which extracts it"
     load = SUPPLY - before
     lines = header([netlist], SUPPLY, corner="tt", temp=25) + [
         ".options gmin=1e-16 abstol=1e-16",
@@ -313,7 +313,7 @@ def test_bad_run_fails_make_codes_naming_its_code_and_process(tmp_path, monkeypa
 def test_missing_replica_fails_with_the_fix(tmp_path, capsys):
     assert replicas.main(["--extracted", str(tmp_path), "--out", str(tmp_path / "codes")]) == 2
     error = capsys.readouterr().err
-    assert "st_not_code0.spice" in error and "run make codes" in error
+    assert "st_not_code0.spice" in error and "run make, which extracts them" in error
 
 
 def test_process_without_a_corner_fails(tmp_path):

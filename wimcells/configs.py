@@ -101,6 +101,7 @@ class Config:
     layout: str
     benches: tuple
     rows: tuple
+    extracted: str = ""
 
 
 def levels_rows(bench, cell, what, prefix=""):
@@ -180,10 +181,16 @@ TILE_ROWS = (
     )),
 )
 
+# Netlists that the sign-off simulates, each net's diffusion shared over its sides (doc/benches.rst)
+# Magic's own netlists put a net's whole diffusion on one device side, and the
+# kit's model gives every empty side a default junction that the p-well at VDD
+# forward-biases.
+SPREAD = "build/spread/{cell}.spice"
+
 # Configurations that the module writes
 CONFIGS = (
     Config("signoff/cells.toml", "signoff/cells.limits.toml", "Sign-off of the Schmitt-trigger blocks",
-           (), "build/mag/{cell}.mag", CELL_BENCHES, CELL_ROWS),
+           (), "build/mag/{cell}.mag", CELL_BENCHES, CELL_ROWS, SPREAD),
     Config("signoff/array8x8.toml", "signoff/array8x8.limits.toml",
            "Sign-off of the 8x8 Schmitt-trigger latch tile",
            ("The tile is not drawn yet, so its layout is only noted",), "", (), TILE_ROWS),
@@ -428,6 +435,8 @@ def configuration(config, lock, numbers, by_process):
     writer.key(table, "cells", list(drawn))
     writer.key(table, "layout", config.layout)
     writer.key(table, "schematic", "build/spice/{cell}.spice")
+    if config.extracted:
+        writer.key(table, "extracted", config.extracted)
     for cell, ports in drawn.items():
         writer.blank()
         entry = writer.entry("cell")

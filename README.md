@@ -59,22 +59,22 @@ Each process (tt, ss, ff, sf and fs) is signed off at its own corners, on the ce
 
 Both configurations are generated. `python -m wimcells.configs` writes them from its table of benches and rows, `sizing/codes.toml` and `sizing/trim.toml`, so you change that table and run the command rather than edit the files. `make` writes each bench's deck for every process into `build/benches/` from its template in `benches/`. The limits of each configuration are in the file of the same name that ends in `.limits.toml`.
 
-`make signoff` runs both configurations. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make codes`, `make sizing`, the tests, both configurations and `make standin`, and prints `signoff/pending`.
+`make signoff` runs both configurations. CI runs `.ci/run`, which installs what the build needs, runs `make`, `make codes`, `make sizing`, the tests and both configurations, and prints `signoff/pending`.
 
-The sign-off's extracted netlists give every device but one on a net zero junction area, and the kit's model then gives each such side a default junction that the p-well at VDD forward-biases. `make standin` runs the rows of `benches/standin.toml`, which fail only through it, on the extracted cells with those sides mended, and fails unless each row misses as extracted and is met when mended. Those rows stay in `signoff/pending` with reasons that start with `tool:`. `doc/benches.rst` (Zero-area junctions) gives the cause and the figures.
+The sign-off simulates the project's own extracted netlists, which `make` writes into `build/spread/`. Magic extracts each cell into `build/magic/`, and `python -m wimcells.spread` shares each net's diffusion area and perimeter over the device sides on it, because Magic puts it all on one side and the kit's model gives every empty side a default junction that the p-well at VDD forward-biases. `make codes` sweeps the same netlists. `doc/benches.rst` (Extracted netlists) gives the rule and the figures that it moved.
 
 ## Cells
 
-The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 6, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 4, 5 and 6. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
+The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 6, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 3, 5 and 6. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
 
 | cell | codes | what it is |
 |---|---|---|
 | `st_not_code{K}` | 0 to 6 | ST NOT, merged style, in which neighbouring fingers share a diffusion |
-| `st_not_nonmerged_code{K}` | 0, 4, 5, 6 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
-| `st_nand2_code{K}` | 0, 4, 5, 6 | ST NAND2, merged style |
-| `st_nand2_nonmerged_code{K}` | 0, 4, 5, 6 | the same netlist as `st_nand2` in the non-merged style |
-| `keeper_code{K}` | 0, 4, 5, 6 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high, with a shunt chain in its pfet cut |
-| `write_driver_code{K}` | 0, 4, 5, 6 | the bitcell's write inverter, which drives its output from the data line only while the write line is high, with a shielded cut pair on both sides |
+| `st_not_nonmerged_code{K}` | 0, 3, 5, 6 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
+| `st_nand2_code{K}` | 0, 3, 5, 6 | ST NAND2, merged style |
+| `st_nand2_nonmerged_code{K}` | 0, 3, 5, 6 | the same netlist as `st_nand2` in the non-merged style |
+| `keeper_code{K}` | 0, 3, 5, 6 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high, with a shunt chain in its pfet cut |
+| `write_driver_code{K}` | 0, 3, 5, 6 | the bitcell's write inverter, which drives its output from the data line only while the write line is high, with a shielded cut pair on both sides |
 
 ## Documents
 
