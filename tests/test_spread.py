@@ -54,6 +54,17 @@ def test_shares_follow_the_device_width():
     assert device(written, "X2").fields["as"] == 2 * device(written, "X1").fields["as"]
 
 
+def test_capacitor_order_does_not_matter():
+    print("writing the made-up cell with its capacitors in another order")
+    text = magic_text()
+    lines = text.splitlines()
+    capacitors = [line for line in lines if line.startswith("C")]
+    others = [line for line in lines if not line.startswith("C")]
+    reordered = "\n".join(others[:-1] + capacitors[::-1] + others[-1:]) + "\n"
+    assert reordered != text
+    assert spread.write(reordered, "spread_cell", PORTS, "reordered") == shared()
+
+
 def test_ports_follow_the_schematic():
     text = shared()
     assert spread.parse(text, "case").ports == PORTS

@@ -185,8 +185,13 @@ def write(magic_text, cell, ports, label):
              "device sides",
              f".subckt {cell} {' '.join(ports)}"]
     lines += share(magic)
-    lines += [f"{name} {first} {second} {value}" for (name, first, second, _), value
-              in zip(magic.capacitors, magic.capacitor_texts)]
+
+    # Sort and number the capacitors
+    # Magic writes them in a different order from one run to the next, and
+    # the order moves ngspice's figures in their fifth place.
+    capacitors = sorted((tuple(sorted((first, second))), value, text) for (_, first, second, value), text
+                        in zip(magic.capacitors, magic.capacitor_texts))
+    lines += [f"C{number} {first} {second} {text}" for number, ((first, second), _, text) in enumerate(capacitors)]
     lines.append(f".ends {cell}")
     text = "\n".join(lines) + "\n"
     check(magic_text, text, cell, ports, label)
