@@ -688,7 +688,7 @@ What the shared netlists moved
 
 The table compares the run of commit d5bfe7c on Magic's netlists with the
 run of Results on the build's own. At tt, ff and fs no row moved by more
-than 0.000022 VDD. ``make codes`` moved ss from code 4 to code 3 (Trim
+than 0.00012 VDD. ``make codes`` moved ss from code 4 to code 3 (Trim
 codes, The code of each process), so the ss rows compare different cells.
 At sf, which kept code 0, every low level fell, and the worst low level of
 each cell moved from 0 C to 50 C.

@@ -78,6 +78,11 @@ a604520 and dfc8102 ended ``CI PASS`` after 3025 s, 3226 s, 2567 s, 2623 s
 and 3022 s. The sign-off of the same 77 benches has taken 740 s to 1384 s on
 2 cores of this machine on those days.
 
+On all 8 cores, on the same day, the clean clone of commit 3fd937e ended
+``CI PASS`` after 1937 s, with codes at 60 s, sizing at 406 s, test at 635 s
+and signoff at 778 s. The clean clone of commit 001f9ca took 1292 s on all
+8 cores on the day before.
+
 The build's own netlists cost the sign-off a little time of their own. The
 ``nand2_nonmerged`` bench at ss, 0 C, the longest, took 117 s of one core
 on the shared netlists and 108 s on Magic's, both run at the same time on

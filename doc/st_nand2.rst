@@ -289,19 +289,19 @@ corner where it occurs.
      - non-merged low
      - non-merged high
    * - tt, code 5
-     - 0.00363 at 50 C
+     - 0.003527 at 50 C
      - 0.993996 at 50 C
-     - 0.007468 at 50 C
-     - 0.993943 at 50 C
+     - 0.007488 at 50 C
+     - 0.993942 at 50 C
    * - ss, code 3
      - 0.070635 at 50 C
      - 0.996812 at 50 C
      - 0.131584 at 50 C
      - 0.995817 at 50 C
    * - ff, code 6
-     - 0.001545 at 50 C
+     - 0.001544 at 50 C
      - 0.962479 at 50 C
-     - 0.003209 at 50 C
+     - 0.00321 at 50 C
      - 0.962403 at 50 C
    * - sf, code 0
      - 0.00618 at 50 C
