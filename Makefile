@@ -15,7 +15,7 @@ MAG := $(CELLS:%=build/mag/%.mag)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SPREAD := $(CELLS:%=build/spread/%.spice)
 
-SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/tables.py wimcells/ngspice.py wimcells/codes.py \
+SIZING_SOURCES := $(shell find wimcells/sizing -name '*.py') wimcells/kit.py wimcells/tables.py wimcells/ngspice.py wimcells/codes.py wimcells/replicas.py wimcells/calibrate.py \
 	wimcells/primitives/finger_row.py \
 	signoff/cells.limits.toml $(wildcard sizing/sweeps/*.txt)
 

@@ -72,16 +72,16 @@ added, on the cells of that process and at that process's corners only.
      - Corners
      - Benches
    * - tt
-     - 5
+     - 7
      - ``tt_25``, ``tt_0``, ``tt_50``
      - ``not_tt``, ``not_nonmerged_tt``, ``middle_tt``, ``pair_tt``,
        ``nand2_tt``, ``nand2_nonmerged_tt``, ``clocked_tt``
    * - ss
-     - 4
+     - 5
      - ``ss_0``, ``ss_50``
      - the same names ending in ``_ss``
    * - ff
-     - 6
+     - 10
      - ``ff_0``, ``ff_50``
      - the same names ending in ``_ff``
    * - sf
@@ -89,7 +89,7 @@ added, on the cells of that process and at that process's corners only.
      - ``sf_0``, ``sf_50``
      - the same names ending in ``_sf``
    * - fs
-     - 6, the nearest code
+     - 9, the nearest code
      - ``fs_0``, ``fs_50``
      - the same names ending in ``_fs``
 
@@ -97,14 +97,14 @@ The rows carry the process in the same way. The row ``nand2_low_fs`` judges
 the figure ``nand2_fs.low_max``, and the project's row
 ``keeper_fought_low_fs`` judges ``clocked_fs.keeper_fought_low_max``. Each
 row names its cell through the ``[vars]`` of the configuration, so
-``$st_nand2_at_fs`` stands for ``st_nand2_code6``. The rows ``not_low``,
+``$st_nand2_at_fs`` stands for ``st_nand2_code9``. The rows ``not_low``,
 ``not_high``, ``nand2_low``, ``nand2_high`` and ``middle_node`` of every
 process are in the locked limits file, ``signoff/cells.limits.toml``, and
 the project adds the others.
 
-Processes with the same code share one drawn cell. The benches ``nand2_ff``
-and ``nand2_fs`` therefore run the same ``st_nand2_code6`` at the corners of
-two processes.
+Processes with the same code share one drawn cell. With the present codes
+no two processes carry the same code, so every bench runs cells of its own
+process only.
 
 Decks and configurations
 ------------------------
@@ -114,7 +114,7 @@ The templates in ``benches/`` name the plain cells, such as ``st_not`` and
 writes one deck for each bench and process into ``build/benches/``, such as
 ``build/benches/nand2_fs.sp``. A deck is its template with the cell of every
 instance line renamed to the process's cell (``st_nand2`` becomes
-``st_nand2_code6`` in ``nand2_fs.sp``), and its first line says so. Nothing
+``st_nand2_code9`` in ``nand2_fs.sp``), and its first line says so. Nothing
 else in the template changes.
 
 The command stops, naming the template and the line, when an instance names
@@ -498,9 +498,10 @@ Results
 
 The results come from ``signoff run signoff/cells.toml`` on the build's own
 extracted netlists (Extracted netlists, below), run on the working tree of
-the commit that adds them. The run ended with the verdict OPEN. DRC passed
-for 27 of 27 cells, LVS for 54 of 54 items and extraction for 27 of 27, and
-80 of the 126 rows were met. The levels of each cell are on its own page
+the commit that adds the settling solver. Its spec step took 1112 s on 8
+cores, and the run ended with the verdict OPEN. DRC passed for 36 of 36
+cells, LVS for 72 of 72 items and extraction for 36 of 36, and 80 of the
+126 rows were met. The levels of each cell are on its own page
 (Schmitt-trigger NOT, Schmitt-trigger NAND2 and Keeper and write driver,
 each under Signed-off levels).
 
@@ -510,28 +511,28 @@ each under Signed-off levels).
    * - Process
      - Rows met
      - Rows that fail
-   * - tt, code 5
+   * - tt, code 7
      - all 16
      - none
-   * - ss, code 3
+   * - ss, code 5
      - all 16
      - none
-   * - ff, code 6
+   * - ff, code 10
      - all 16
      - none
    * - sf, code 0
      - all 16
      - none
-   * - fs, code 6
+   * - fs, code 9
      - 15 of 16
      - ``keeper_fought_low_fs``, at fs, 50 C
 
 The 16 rows of each process are the low and high rows of the ``not``,
 ``not_nonmerged``, ``nand2`` and ``nand2_nonmerged`` benches and the eight
-rows of the ``clocked`` bench. The failing row is listed in
-``signoff/pending``.
-
-Figures in bold miss their row.
+rows of the ``clocked`` bench. The 80 rows met are the 79 of these that
+pass and the ``corners`` row. The 46 that fail are ``keeper_fought_low_fs``
+and the 45 ``latch``, ``decoder`` and ``outmux`` rows. ``signoff/pending``
+lists every failing row.
 
 .. list-table:: Stretch rows by process
    :header-rows: 1
@@ -539,52 +540,51 @@ Figures in bold miss their row.
    * - Process
      - ``middle_node``, largest gap (at most 0.05 VDD)
      - ``pair_resolves_and_holds``
-   * - tt, code 5
-     - 0.019351 VDD at 50 C, met at all three corners
+   * - tt, code 7
+     - 0.019237 VDD at 50 C, met at all three corners
      - met at all three corners
-   * - ss, code 3
-     - **0.091302** VDD at 50 C, missed at 50 C, met at 0 C
-     - missed at 0 C, met at 50 C
-   * - ff, code 6
-     - 0.00445 VDD at 50 C, met at both corners
+   * - ss, code 5
+     - 0.045901 VDD at 50 C, met at both corners
+     - met at both corners
+   * - ff, code 10
+     - 0.004723 VDD at 50 C, met at both corners
      - met at both corners
    * - sf, code 0
-     - 0.006027 VDD at 50 C, met at both corners
+     - 0.004581 VDD at 50 C, met at both corners
      - met at both corners
-   * - fs, code 6
-     - **0.056129** VDD at 50 C, missed at 50 C, met at 0 C
+   * - fs, code 9
+     - **0.052007** VDD at 50 C, missed at 50 C and met at 0 C
      - missed at both corners
 
 The same run reports these items as well.
 
 * The ``latch``, ``decoder`` and ``outmux`` rows of every process fail,
   because the bitcell, ``decoder3to8`` and ``outmux8`` are not drawn yet and
-  their benches do not exist. ``signoff/pending`` lists them. The stretch
-  rows ``hold_margin``, ``write_margin`` and ``bitcell_area`` are not
-  measured for the same reason.
-* ``st_not_code1``, ``st_not_code2`` and ``st_not_code4`` pass DRC, LVS and
-  extraction, but no bench runs them, because no process carries their
-  codes. ``make codes`` sweeps them as the tile's replicas (Trim codes, The
-  code of each process).
+  their benches do not exist. The stretch rows ``hold_margin``,
+  ``write_margin`` and ``bitcell_area`` are not measured for the same
+  reason.
+* ``st_not_code1``, ``st_not_code2``, ``st_not_code3``, ``st_not_code4``,
+  ``st_not_code6`` and ``st_not_code8`` pass DRC, LVS and extraction, but no
+  bench runs them, because no process carries their codes. ``make codes``
+  sweeps them as the tile's replicas (Trim codes, The code of each process).
 * Mismatch was not simulated.
-* The run read a pending list that still held the three rows
-  ``nand2_low_ss``, ``nand2_nonmerged_low_ss`` and ``write_driver_low_ss``,
-  and noted that nothing failed under them. ``signoff/pending`` no longer
-  holds them.
 
 Known problems
 --------------
 
-One row fails, ``keeper_fought_low_fs``. It is at most 0.25 VDD, and the run
-gives 0.14126 VDD at fs, 0 C and **0.452759** VDD at fs, 50 C.
+One row fails, ``keeper_fought_low_fs``. It is at most 0.25 VDD, and at
+code 9 the run gives 0.23468 VDD at fs, 0 C and **0.524841** VDD at fs,
+50 C. On the tables before the settling solver, at code 6, the run on the
+build's own netlists gave 0.452759 VDD at fs, 50 C.
 
 This is a failure of the cell. Its figure is the output of the disabled
 keeper that an st_not holds at 0 while the keeper's input asks for 1
 (``keeper_off0_y``), so the keeper's pull-up leaks through its cut pair
-against the held 0. The bench's write lines come from st_not gates at 0.94
-and 0.0145 VDD. In the run of commit d5bfe7c, on Magic's netlists, the
-figure was 0.452761 VDD. These studies of that commit's cells looked for
-the cause, and none mended the row.
+against the held 0. These studies of the cells of commit d5bfe7c, at code 6
+and on Magic's netlists, looked for the cause, and none mended the row. In
+the run of that commit the figure was 0.452761 VDD, and the bench's write
+lines came from st_not gates at 0.94 and 0.0145 VDD. None of the studies
+has been run on the present cells.
 
 * A DC operating point of the extracted keeper with its hold and load gates
   at fs, 50 C, the hold gate's input at VDD, put that output at 0.224 VDD
@@ -592,7 +592,7 @@ the cause, and none mended the row.
   0.377 VDD with the write lines at the bench's levels, against 0.452761 VDD
   in the bench, whose hold gate's input is the 0.94 VDD write line.
 * With the empty junction sides given a tiny area, the figure stayed at
-  0.452759 VDD, the figure of this run.
+  0.452759 VDD, the figure that the build's own netlists later gave.
 * With the keeper's shunt PS cut from 8 series fingers to one (every inner
   node of the chain joined to VSS in the extracted keeper), the held 0
   stayed at 0.0357 VDD, but the held 1 of the other disabled keeper sagged
@@ -600,9 +600,10 @@ the cause, and none mended the row.
   the same row, and the enabled keeper's high level fell from 0.933366 to
   0.879154 VDD. The long chain of R15 trades the held 0 for the held 1.
 
-The stretch rows miss in two ways. The ``middle_node`` gap passes 0.05 VDD
-at ss, 50 C and at fs, 50 C. The ``pair`` bench misses its hold at ss, 0 C
-and at both fs corners.
+Two stretch rows miss at fs. The ``pair`` bench misses its hold at both fs
+corners. The ``middle_node`` gap, which passed 0.05 VDD at ss, 50 C and at
+fs, 50 C on the tables before the settling solver, is met at tt, ss, ff and
+sf and passes 0.05 VDD again at fs, 50 C.
 
 Extracted netlists
 ------------------
@@ -641,9 +642,9 @@ the p-well sits at VDD, so every nfet side below VDD is forward biased by
 up to 250 mV, and each empty side then passes 1e-14 A (exp(V / (njs VT))
 - 1), 37 pA at ss, 0 C, against a fraction of a picoampere for a side that
 carries its share. The spares that a code leaves out sit on the middle node
-XN with both sides on it. In Magic's netlist of ``st_not`` at code 4, 25 of
-them held XN at 27.5 mV with the input high, where the sizing solver finds
-0.02 mV, and raised the output to the same 27.5 mV.
+XN with both sides on it. In Magic's netlist of ``st_not`` at code 4 of the
+7-code ladder, 25 of them held XN at 27.5 mV with the input high, where the
+sizing solver found 0.02 mV, and raised the output to the same 27.5 mV.
 
 ``wimcells.spread`` gives each side the part of its net's area and
 perimeter that its device's width is of all the widths on that net, for
@@ -687,11 +688,14 @@ What the shared netlists moved
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table compares the run of commit d5bfe7c on Magic's netlists with the
-run of Results on the build's own. At tt, ff and fs no row moved by more
-than 0.00012 VDD. ``make codes`` moved ss from code 4 to code 3 (Trim
-codes, The code of each process), so the ss rows compare different cells.
-At sf, which kept code 0, every low level fell, and the worst low level of
-each cell moved from 0 C to 50 C.
+run of commit 2d9bd2e on the build's own, whose ``nand2`` levels at tt and
+ff come from the CI run of commit 3fd937e. Both ran on the 7-code tables
+before the settling solver, with tt at code 5, ff and fs at code 6 and sf
+at code 0. At tt, ff and fs no row moved by more than 0.00012 VDD.
+``make codes`` moved ss from code 4 to code 3 (Trim codes, The code of each
+process), so the ss rows compare different cells. At sf, which kept code 0,
+every low level fell, and the worst low level of each cell moved from 0 C
+to 50 C.
 
 .. list-table:: Worst low levels that moved, shares of VDD
    :header-rows: 1
@@ -728,14 +732,15 @@ each cell moved from 0 C to 50 C.
      - 0.007817 at 50 C
 
 The ``middle_node`` gap at sf, 0 C fell from 0.064817 to 0.000343 VDD, and
-at ss the largest gap is now 0.091302 VDD at 50 C. The high levels moved by
-less than 0.005 VDD. The cell pages give every figure of this run.
+at ss the largest gap became 0.091302 VDD at 50 C. The high levels moved by
+less than 0.005 VDD. The cell pages give the figures of the run of Results,
+on the tables of the settling solver, in place of these.
 
 How the figures were checked
 ----------------------------
 
 ``tests/test_nand2_bench.py`` runs the ``nand2`` template with the cells of
-tt's code, 5, on their schematic netlists at tt, 25 C, checks that ``a`` and
+tt's code, 7, on their schematic netlists at tt, 25 C, checks that ``a`` and
 ``b`` follow the 13 states, and compares its figures with the operating
 points of the same gates at each of the four input states.
 ``tests/test_clocked_bench.py`` does the same for the four groups of the

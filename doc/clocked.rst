@@ -125,14 +125,14 @@ tables.
      - A
      - XN
      - CN
-     - parallel with spares, 2 and 14 spares
+     - parallel with spares, 1 and 15 spares
    * - N1
      - both
      - nfet
      - A
      - Y
      - XN
-     - parallel with spares, 2 and 14 spares
+     - parallel with spares, 1 and 15 spares
    * - N2
      - both
      - nfet
@@ -146,21 +146,21 @@ tables.
      - WB
      - CN
      - VSS
-     - parallel with spares, 2 and 14 spares
+     - parallel with spares, 1 and 15 spares
    * - NC1
      - ``write_driver``
      - nfet
      - W
      - CNM
      - VSS
-     - parallel with spares, 2 and 14 spares
+     - parallel with spares, 1 and 15 spares
    * - NC2
      - ``write_driver``
      - nfet
      - W
      - CN
      - CNM
-     - parallel with spares, 2 and 14 spares
+     - parallel with spares, 1 and 15 spares
    * - NS
      - ``write_driver``
      - nfet
@@ -188,7 +188,7 @@ tables.
      - Y
      - VSS
      - XP
-     - one branch in series, 4 and 1 spare
+     - one branch in series, 8 and 1 spare
    * - PC1
      - both
      - pfet
@@ -212,7 +212,7 @@ tables.
      - keeper: one branch of 8 in series and 1 spare; write driver: 1 and
        1 spare
 
-With these counts the keeper has 84 fingers and the write driver 95, spares
+With these counts the keeper has 88 fingers and the write driver 99, spares
 included.
 
 ``wimcells/cells/clocked.py`` gives the groups as ``KEEPER_GROUPS`` and
@@ -247,21 +247,26 @@ own code.
      - sf
      - 1
      - 1
-     - 2
-   * - ``keeper_code3``, ``write_driver_code3``
-     - ss
-     - 4
-     - 6
-     - 2
-   * - ``keeper_code5``, ``write_driver_code5``
-     - tt
      - 1
-     - 3
-     - 16
-   * - ``keeper_code6``, ``write_driver_code6``
-     - ff and fs
+   * - ``keeper_code5``, ``write_driver_code5``
+     - ss
+     - 1
+     - 2
+     - 8
+   * - ``keeper_code7``, ``write_driver_code7``
+     - tt
+     - 2
      - 4
+     - 16
+   * - ``keeper_code9``, ``write_driver_code9``
+     - fs
+     - 5
+     - 7
+     - 16
+   * - ``keeper_code10``, ``write_driver_code10``
+     - ff
      - 6
+     - 8
      - 16
 
 Layout
@@ -272,17 +277,19 @@ nfet row and one pfet row under a deep n-well, with the p-well tap ring at
 VDD, the n-well ring and the VSS guard ring. The Schmitt-trigger NOT page
 (Layout) describes the rows, the tracks and the metal 2 columns. Every code
 of a cell comes from one placement, and a code only rewires it (Trim codes,
-Cells at a code). All codes of a cell therefore have the same area.
+Cells at a code). All codes of a cell therefore have the same area. As in
+``st_not``, a spare of a group that no trim code straps in, such as N2's,
+never joins a row end after the spares of a group that a code straps in.
 
-.. list-table:: Cells (areas from ``signoff run signoff/cells.toml`` on the working tree of the commit that adds this page)
+.. list-table:: Cells (areas from ``signoff run signoff/cells.toml`` on the working tree of the commit that adds the settling solver)
    :header-rows: 1
 
    * - Cell
      - Area
    * - ``keeper_code{K}``
-     - 651.55 um2
+     - 660.14 um2
    * - ``write_driver_code{K}``
-     - 838.89 um2
+     - 864.66 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
 tile shares among many gates.
@@ -359,9 +366,9 @@ and at 0. These figures come from ``signoff run signoff/cells.toml`` on the
 project's own extracted netlists of the cells in ``build/spread/``, in which
 each net's diffusion area and perimeter are shared over the device sides on
 it (Cell benches, Extracted netlists), run on the working tree of the commit
-that adds them. Each process runs on the cells of its code at its own
-corners, and each entry is the worst level over those corners and the
-corner where it occurs. Figures in bold miss their row.
+that adds the settling solver. Each process runs on the cells of its code
+at its own corners, and each entry is the worst level over those corners
+and the corner where it occurs. Figures in bold miss their row.
 
 .. list-table:: Enabled gates, shares of VDD
    :header-rows: 1
@@ -371,31 +378,31 @@ corner where it occurs. Figures in bold miss their row.
      - write_driver high
      - keeper low
      - keeper high
-   * - tt, code 5
-     - 0.005408 at 50 C
-     - 0.991358 at 50 C
-     - 0.00294 at 50 C
-     - 0.997402 at 50 C
-   * - ss, code 3
-     - 0.102212 at 50 C
-     - 0.996325 at 50 C
-     - 0.054152 at 50 C
-     - 0.998364 at 50 C
-   * - ff, code 6
-     - 0.002256 at 50 C
-     - 0.950961 at 50 C
-     - 0.001253 at 50 C
-     - 0.976347 at 50 C
+   * - tt, code 7
+     - 0.005492 at 50 C
+     - 0.992315 at 50 C
+     - 0.002928 at 50 C
+     - 0.998339 at 50 C
+   * - ss, code 5
+     - 0.032663 at 50 C
+     - 0.997732 at 50 C
+     - 0.017119 at 50 C
+     - 0.999624 at 50 C
+   * - ff, code 10
+     - 0.002191 at 50 C
+     - 0.960394 at 50 C
+     - 0.001201 at 50 C
+     - 0.98506 at 50 C
    * - sf, code 0
-     - 0.009899 at 50 C
-     - 0.998488 at 50 C
-     - 0.005063 at 50 C
-     - 0.99958 at 50 C
-   * - fs, code 6
-     - 0.037747 at 50 C
-     - 0.866591 at 50 C
-     - 0.033008 at 50 C
-     - 0.933366 at 50 C
+     - 0.020142 at 50 C
+     - 0.998691 at 50 C
+     - 0.012237 at 50 C
+     - 0.999812 at 50 C
+   * - fs, code 9
+     - 0.032918 at 50 C
+     - 0.900008 at 50 C
+     - 0.030915 at 50 C
+     - 0.961885 at 50 C
 
 .. list-table:: Disabled gates against an st_not, shares of VDD
    :header-rows: 1
@@ -405,36 +412,36 @@ corner where it occurs. Figures in bold miss their row.
      - write_driver high
      - keeper low
      - keeper high
-   * - tt, code 5
-     - 0.004657 at 50 C
-     - 0.986081 at 50 C
-     - 0.004348 at 50 C
-     - 0.978006 at 50 C
-   * - ss, code 3
-     - 0.071227 at 50 C
-     - 0.990684 at 50 C
-     - 0.071181 at 50 C
-     - 0.983856 at 50 C
-   * - ff, code 6
-     - 0.002083 at 50 C
-     - 0.91365 at 50 C
-     - 0.003554 at 50 C
-     - 0.897361 at 50 C
+   * - tt, code 7
+     - 0.004695 at 50 C
+     - 0.986601 at 50 C
+     - 0.004384 at 50 C
+     - 0.976527 at 50 C
+   * - ss, code 5
+     - 0.025817 at 50 C
+     - 0.997779 at 50 C
+     - 0.025521 at 50 C
+     - 0.995219 at 50 C
+   * - ff, code 10
+     - 0.002015 at 50 C
+     - 0.926693 at 50 C
+     - 0.003592 at 50 C
+     - 0.907129 at 50 C
    * - sf, code 0
-     - 0.007817 at 50 C
-     - 0.999175 at 50 C
-     - 0.007467 at 50 C
-     - 0.995395 at 50 C
-   * - fs, code 6
-     - 0.062294 at 50 C
-     - 0.825933 at 50 C
-     - **0.452759** at 50 C
-     - 0.832176 at 50 C
+     - 0.017291 at 50 C
+     - 0.999386 at 50 C
+     - 0.016869 at 50 C
+     - 0.998034 at 50 C
+   * - fs, code 9
+     - 0.049412 at 50 C
+     - 0.870932 at 50 C
+     - **0.524841** at 50 C
+     - 0.871504 at 50 C
 
 Every enabled row is met at every process, and every disabled row except
 the keeper's low output at fs, 50 C, which is listed in ``signoff/pending``.
 The write driver's low row at ss is no longer in ``signoff/pending`` and is
-met at 0.035064 VDD at ss, 0 C. In the earlier runs on Magic's netlists,
+met at 0.008233 VDD at ss, 0 C. In the earlier runs on Magic's netlists,
 with ss at code 4, it failed at ss, 0 C only through the default junctions
 that the kit's model gives each device side that those netlists leave
 empty. The keeper's row at fs is a failure of the cell, which Cell benches

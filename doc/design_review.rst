@@ -674,7 +674,11 @@ and what of the project answers each.
        about as long as the pull-up stack that it faces, and draw the
        shunts as chains.
      - The fought rows of the ``clocked`` bench at fs, 0 C and 50 C, and
-       the latch cases of the search (``doc/sizing.rst``).
+       the latch cases of the search (``doc/sizing.rst``). With the
+       settling solver the search picked P2 of 8 series fingers, as long as
+       the longest pull-up of the ladder. In the sign-off run of the
+       settling solver's tables every fought row at fs passes but
+       ``keeper_fought_low_fs``, 0.525 VDD at fs, 50 C and code 9.
      - open: see ``signoff/pending``
    * - 1. A shunt chain in the write driver loses a held 0 at fs
      - serious
@@ -741,8 +745,8 @@ extracted netlists and to make the sizing solver settle every case raised
 R21 to R25. Its fresh reviewer found that two zero-area sides of one unit
 nfet finger, the body at 0.25 V, pass 74 pA at ss, 0 C against 0.057 pA
 with the sides' areas. The build's own netlists answer R23 (Cell benches,
-Extracted netlists). The settling solver, which answers R21, R22 and R25,
-is not built yet.
+Extracted netlists). The settling solver answers R21, R22 and R25
+(Sizing, The middle node and the transfer curve).
 
 .. list-table::
    :header-rows: 1
@@ -761,9 +765,16 @@ is not built yet.
        other root and pass the write.
      - Settle a case only by continuation from its own start state, and
        count a state as settled only when it has no growing mode.
-     - Nothing yet. The solver's test of this write comes with the
-       settling solver.
-     - open
+     - The solver settles each case from its own start and tests every
+       settled state for a growing mode again after each push
+       (``tests/test_sizing_shorts.py``, the inverter pair started at its
+       unstable point). The failing case itself came from the 1 mS straps.
+       With exact shorts that write ends at 0.986 VDD, and ngspice's write
+       transient of the same schematic latch ends at 0.987 VDD
+       (``test_write_of_one_at_code_four_sf_matches_ngspice``). The two
+       cases that ask for this write to fail stay as strict expected
+       failures.
+     - closed
    * - R22. Reporting the unsettled cases still lets a pick rest on a
        limit
      - serious
@@ -771,9 +782,12 @@ is not built yet.
        iteration 994 of the 1,000 allowed.
      - ``make sizing`` fails when a case that decides a pick, a ladder
        code or an ``inside`` flag did not settle.
-     - Nothing yet. The test of a small search given too few steps comes
-       with the settling solver.
-     - open
+     - ``make sizing`` stops without writing a table when any case of the
+       search did not settle, deciding or not
+       (``test_search_with_too_few_steps_fails``). The switching points
+       of the ladder settle strictly, and the ``inside`` flags come from
+       ngspice. The committed search left no case unsettled.
+     - closed
    * - R23. The sign-off's match cannot tell the project's netlist from
        Magic's
      - serious
@@ -809,5 +823,89 @@ is not built yet.
      - Every study's tables name the hashes of the sizing tables that they
        ran on, and a test fails when those differ from the committed
        tables.
-     - Nothing yet. The test comes with the settling solver.
+     - ``tests/test_study_tables.py`` compares the ``Tables`` note of each
+       results file of the latch study with the committed tables. The
+       process run ran again on the new tables (``doc/latch.rst``). The
+       bracket and mismatch runs did not, and stay as strict expected
+       failures of that test.
+     - open for the bracket and mismatch runs
+
+The settling solver's tables and the extended ladder
+----------------------------------------------------
+
+The settling solver moved the shared P2 to 8 series fingers and the
+processes' codes, and the ladder now ends at one nfet finger and at the
+weakest pull-up of the grid. One fresh reviewer, given the specification
+and this plan only, ran 19 schematic-level ngspice decks of its own (unit
+fingers with their own diffusion, spares and bypassed fingers left out,
+transient input ramps of 20 ms each way) at the carried codes. The table
+gives its findings and what of the project answers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - 1. The keeper and the write driver do not get ``st_not``'s pull-up
+       at every code
+     - serious
+     - The clocked gates' P0 is ``st_not``'s less two fingers, but never
+       fewer than one, so with the cut pair the pull-up is 5 series
+       fingers against 4 at code 5 and 4 against 2 at code 0, which sf
+       carries. The write of 1 at sf, 0 C goes through that longer chain.
+     - Bypass per group so that P0 and the cut pair equal ``st_not``'s P0
+       at every code, or size for the real counts.
+     - The search solves the clocked gates at exactly these counts
+       (``Candidate.clocked``), and the ``clocked`` bench's fought rows
+       pass at sf. The latch study's process run writes both values at
+       code 0 at sf, 0 C and 50 C (Latch study, Results). The bitcell's
+       ``latch`` bench is not built yet.
+     - open until the bitcell
+   * - 2. ``st_nand2`` keeps a P2 of 4 series fingers against pull-up
+       stacks of 26 to 28
+     - serious
+     - At code 9 and fs, 50 C the reviewer's ``st_nand2`` gave a high
+       output of 0.869 VDD against 0.962 VDD of ``st_not``. The row
+       passes with ideal inputs.
+     - Search ``st_nand2``'s P2 with the same rule as ``st_not``'s.
+     - Nothing yet. The NAND2 search holds P2 at 4
+       (``search.NAND2_FEEDBACK_SERIES``). The ``nand2`` rows pass at
+       every process in the sign-off run.
+     - open
+   * - 3. The reviewer's switching points lie 0.06 to 0.15 VDD above
+       the solver's and the replicas'
+     - serious
+     - At code 0 and sf, 25 C its transient ramp gave 0.575 and 0.532
+       VDD against the replica's 0.476 and 0.397, and its own DC sweep of
+       the same deck gave hysteresis of the wrong sign.
+     - Run the extracted replica and a schematic deck with one sweep
+       method and explain the gap.
+     - The project's DC sweep of a schematic ``st_not`` at the same counts
+       (Trim codes, What the codes cannot cover) gave 0.474 and 0.403 VDD,
+       within 0.006 VDD of the replica, and the solver's figures lie
+       within 0.02 VDD of the replicas at tt. The gap of the reviewer's
+       ramp deck is not explained.
+     - open
+   * - 4. The fs pick of code 9 over code 10 rests on a near tie
+     - minor
+     - The replica of code 10 rises at 0.842 VDD and code 9 at 0.827 VDD
+       at fs, against the order of their strength, and the two lie 0.342
+       and 0.327 VDD from VDD/2 at their worse point.
+     - Find why the replica of code 10 is out of order, and give the
+       calibration a tie rule with a margin.
+     - Nothing yet.
+     - open
+   * - 5. The ladder's end codes do not work as gates at the opposite
+       processes
+     - minor
+     - Code 10 reaches only 0.160 VDD high at sf, and code 0 gets down
+       only to 0.717 VDD at ff, in the replica sweeps.
+     - List the codes not shown to work at each process in the datasheet.
+     - The latch study's bracket run, which was not run again on these
+       tables.
      - open

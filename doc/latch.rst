@@ -11,12 +11,12 @@ and hold (finding R19)? CI does not run the study. You run it with ``make``,
 and it writes its results files into ``studies/latch/`` and its tables into
 the page that ends this one.
 
-The study was last run on the codes of ``sizing/codes.toml`` as they stood
-before the build had its own extracted netlists, with ss at code 4. Those
-netlists moved ss to code 3 (Trim codes, The code of each process), and the
-study has not been run again, so its process run of ss describes code 4,
-which ss no longer carries. Its bracket run covers code 3 at the corners of
-sf and ss.
+The process run ran on the present tables, those of the settling solver
+(Sizing, The middle node and the transfer curve). The bracket and mismatch
+runs ran on the seven codes before it and were not run again, so they
+describe cells that are no longer drawn. Each table below names the sizing
+tables that its run read, and ``tests/test_study_tables.py`` lists the two
+old runs as expected failures.
 
 The latch
 ---------
@@ -416,15 +416,12 @@ Results
 -------
 
 This section answers the study's questions for the present tables, with
-seven codes, 0 to 6, and the picks tt 5, ss 4, ff 6, sf 0 and fs 6. The
-figures come from the runs below, with the commits that their results files
-record. The process and bracket runs ran as ``make latch-process`` and
-``make latch-bracket`` under ``taskset -c 0,1,2`` with ``LATCH_WORKERS=3``.
-The mismatch run ran in 16 parts of 10 seeds at one corner, each on three
-cores, and ``merge`` joined them. Commit d5bfe7c landed while it ran, so its
-first 6 parts record 772f205 with uncommitted changes and the other 10
-record d5bfe7c. The finger, trim and code tables and the study's netlist
-files hash the same before the process run and after the last part.
+eleven codes, 0 to 10, and the picks tt 7, ss 5, ff 10, sf 0 and fs 9.
+The process run ran as ``python studies/latch/run.py process --workers 2``
+on the working tree of the commit that adds the settling solver, started
+Thu Dec 24 15:12:08 UTC 2026, and made 278 ngspice runs in 3998 s on 2
+workers. The bracket and mismatch runs below ran on the tables before the
+settling solver.
 
 .. list-table:: Runs behind this page
    :header-rows: 1
@@ -432,12 +429,15 @@ files hash the same before the process run and after the last part.
    * - Kind
      - Command that the results file records
      - Started
+     - Tables
    * - ``process``
-     - ``python studies/latch/run.py process --workers 3``
-     - Wed Dec 23 17:49:31 UTC 2026
+     - ``python studies/latch/run.py process --workers 2``
+     - Thu Dec 24 15:12:08 UTC 2026
+     - the present tables
    * - ``bracket``
      - ``python studies/latch/run.py bracket --workers 3``
      - Wed Dec 23 18:13:23 UTC 2026
+     - the seven codes before the settling solver
    * - ``mismatch``
      - ``python studies/latch/run.py mismatch --processes P --corners C
        --seeds FIRST-LAST --name mm-C-FIRST-LAST --workers 3`` for each
@@ -445,41 +445,75 @@ files hash the same before the process run and after the last part.
        merge mismatch`` of the 16 results files
      - Wed Dec 23 18:21:34 UTC 2026 for the first part, 19:00:35 for the
        last, 19:05:33 for the merge
+     - the seven codes before the settling solver
 
 Holding a bit at 150 mV
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Four processes hold a bit at 150 mV at their own code and at every corner
-that was run. They are tt at 0, 25 and 50 C, ss, ff and sf at 0 and 50 C.
-At each of these corners both writes pass, the latch resolves at 250 mV,
-and both hold cases keep both values through the 150 mV hold and read them
-back. The table *Holding a bit at 150 mV, per process* gives the lowest
-supply that every corner of a process holds at, and the tables below it
-give each corner's write results, levels after the resolve, stored nodes at
-the end of the 150 mV hold and lowest hold supply.
+of the process. They are tt at 0, 25 and 50 C, and ss, ff and sf at 0 and
+50 C. At each of these corners both writes pass, the latch resolves at
+250 mV, and both hold cases keep both values through the 150 mV hold and
+read them back. The scan then lowers the hold supply until a case fails.
 
-``ff`` at 50 C holds with the least margin. Its high node in
-``data_opposite`` ends the 150 mV hold less than 1 mV above the band, and
-the hold at 140 mV already fails.
+.. list-table:: Lowest hold supply at each corner, process run
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Lowest hold supply
+   * - tt, 0 C
+     - 7
+     - 100 mV
+   * - tt, 25 C
+     - 7
+     - 110 mV
+   * - tt, 50 C
+     - 7
+     - 120 mV
+   * - ss, 0 C
+     - 5
+     - 80 mV
+   * - ss, 50 C
+     - 5
+     - 120 mV
+   * - ff, 0 C
+     - 10
+     - 130 mV
+   * - ff, 50 C
+     - 10
+     - 140 mV
+   * - sf, 0 C
+     - 0
+     - 80 mV
+   * - sf, 50 C
+     - 0
+     - 100 mV
+   * - fs, 0 C
+     - 9
+     - 220 mV
+   * - fs, 50 C
+     - 9
+     - none
 
 ``fs`` holds a bit at 150 mV at neither corner, so retention at 150 mV is
-out of reach at ``fs`` with the present tables.
+still out of reach at ``fs``.
 
-* At 0 C the latch writes both values and resolves, but it loses a stored
-  1 in both hold cases. S falls during the hold and the latch reads 0 back.
-  A stored 0 keeps its value only while the data line sits on VSS. With the
-  data line on VDD the low node rises out of the band, although the latch
-  reads 0 back. The scan up from 150 mV first holds both values at
-  220 mV. At 210 mV the data line on the other rail still takes a stored 1
-  away.
-* At 50 C both writes pass, but the write of 1 leaves SB near the middle of
-  the supply, since the write check looks at S alone. A stored 1 then falls
-  to 0 during the resolve at 250 mV in ``data_opposite``, so the bit does
-  not resolve and the study does not scan it. No hold at 150 mV keeps both
-  nodes inside the band.
+* At 0 C the latch writes both values and resolves at 250 mV, and both
+  hold cases fail at 150 mV. The lowest supply that holds both values is
+  220 mV.
+* At 50 C both writes pass, with S at 0.840 VDD after the write of 1, but
+  the latch does not resolve at 250 mV. A stored 1 is lost at 250 mV
+  already, as with the tables before the settling solver, so the latch at
+  fs, 50 C neither resolves nor holds at 250 mV, and the study does not
+  scan it.
 
 Every code at its bracket
 ~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This run ran on the seven codes before the settling solver and was not run
+again. Its codes are not the present ones, so the datasheet cannot take its
+list of codes from it.
 
 Codes 0 to 5 work at every corner of the processes that bracket them. Code
 0 runs at sf, codes 1 to 3 lie between the picks of sf and ss and run at
@@ -493,7 +527,8 @@ example, and gives the same figures for them.
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-All 40 samples of the sf code write, resolve and hold at both ``sf``
+This run ran on the codes before the settling solver, the sf code with 2
+nfet fingers in N0 and N1, and was not run again. All 40 samples of the sf code write, resolve and hold at both ``sf``
 corners, so mismatch does not take the sf latch out of its 150 mV hold at
 0 C or 50 C.
 

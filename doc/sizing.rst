@@ -126,9 +126,11 @@ The switching points are printed to 0.001 VDD. One that moves by far less
 than that still flips its last digit when it lies near a rounding boundary,
 so one printed step passes and two fail. With every nfet current scaled by
 1.001, ten times what the tolerance allows in most fitted numbers, one
-printed point of 176 moved, by one step.
+printed point of the 176 of commit e68d0f5's 8 codes moved, by one step.
 
-The tolerance of 1e-4 lies far from both of the figures that bound it.
+The tolerance of 1e-4 lies far from both of the figures that bound it. The
+last two checks below ran on the solver and the tables of commit e68d0f5,
+before the settling solver.
 
 * Fits on four OpenBLAS kernels, printed as ``fit.toml``, differ by at most
   0.05 of the allowed gap (table below).
@@ -142,9 +144,9 @@ The tolerance of 1e-4 lies far from both of the figures that bound it.
   no table holds, moved from code 7 to 6 at 1.01 of the nfet current. At 1.1
   no count or code moved either, but the corners inside the window of codes
   4 and 7 changed.
-* The fit of the commit before this change differs from the present one by
+* The fit of the commit before e68d0f5 differs from the present one by
   up to 3.6e-3 in ``i_zero`` and 4.1e-3 in ``lambda``, and its currents by
-  up to 5.5e-3 (nfet at ``fs``, 50 C). Both give the same counts, codes and
+  up to 5.5e-3 (nfet at ``fs``, 50 C). Both gave the same counts, codes and
   printed switching points.
 
 ``tests/test_sizing_compare.py`` holds a case just inside and just outside
@@ -183,7 +185,7 @@ digit. These runs on this machine (AMD EPYC, OpenBLAS 0.3.30 of scipy and
 
 The fits ran on the 22 sweeps at the 9 digits of ngspice, with
 ``OMP_NUM_THREADS`` and ``OPENBLAS_NUM_THREADS`` at 1, as ``make sizing``
-runs them, and at 8. The commit before this change reproduced its committed
+runs them, and at 8. The commit before e68d0f5 reproduced its committed
 ``fit.toml`` on the default kernel in every digit.
 
 The fit is the step that differs. With scipy's default tolerances (1e-8)
@@ -193,9 +195,9 @@ minimum in the flat valley of ``i_zero`` and ``vth``, at a gradient norm of
 another point of the valley. Tolerances of 1e-10 to 1e-14 alone did not
 help, because the finite differences limited the gradient. The fit now
 passes the exact Jacobian of its residual and stops at tolerances of 1e-12.
-The search's batched DC solver also runs numpy's linear algebra. Run on the
-fit of ``make sizing-full`` with the Katmai and the Sandybridge kernel, it
-wrote ``fingers.toml``, ``trim.toml`` and ``report.txt`` equal in every
+The search's batched DC solver also runs numpy's linear algebra. The solver
+of commit e68d0f5, run on the fit of ``make sizing-full`` with the Katmai
+and the Sandybridge kernel, wrote ``fingers.toml``, ``trim.toml`` and ``report.txt`` equal in every
 character to those of the default kernel, so it is not the step that
 differs. The kernel that CI's machine picked is not known, and the SkylakeX
 kernel, which needs AVX-512, could not run here.
@@ -287,9 +289,28 @@ simplified one. Series fingers get their inner nodes.
 The solver moves the free nodes by pseudo-transient continuation. Each case
 starts from a state that you give, so a gate started high stays on its high
 branch while a state exists there, and falls to the low branch where that
-branch ends, as a DC sweep in ngspice does. A case that settles on an
-unstable state is pushed along its growing mode once and settles again. A
-case that has not settled after 1,000 steps is a failure, never a pass.
+branch ends, as a DC sweep in ngspice does. No case is started again from
+another guess, because a latch during a write can have two roots, and only
+the one that the old state leads to is the write's result (R21 of Design
+review). Each step is a damped Newton step with the exact derivatives of the
+fitted equation at the step's own voltages.
+
+A state counts as settled only when its matrix has no growing mode. A case
+that settles on an unstable state is pushed 0.004 VDD along its growing
+mode, with its inertia raised above the mode's growth rate so that the next
+steps follow the mode away, and is tested again after it settles. A case
+that still grows after 8 pushes, that has not settled after 1,000 steps in
+all, or that has a free node with no conductance to anything is a failure,
+never a pass. ``make sizing`` prints how many cases did not settle, by
+reason, and stops without writing a table if any did (R22). The committed
+search has none.
+
+A bypassed series finger is an exact short. Its two nodes become one node,
+which keeps the name of a fixed node if the group holds one and else of a
+named node (S, SB, XN, XP or an output), so a stack's inner node never
+stands for a gate's node. A spare strapped in is a conducting finger as
+before. The shorts replace straps of 1 mS, whose stiffness held many
+latch cases of the search at the iteration limit.
 
 A transfer curve is an input sweep of 101 points up from 0 with the output
 started high, and back down from VDD. The rising switching point is where
@@ -300,6 +321,44 @@ crosses on the way down.
 with a hand calculation from the fitted equation, solved with ``brentq``. It
 shows that a factor of 2 in N0 and swapped N0 and N1 move the node by more
 than 100 times the tolerance, as do swapped nfet and pfet models.
+
+``tests/test_sizing_shorts.py`` holds the cases of the shorts and of
+settling.
+
+.. list-table:: Cases of the solver
+   :header-rows: 1
+
+   * - Case
+     - Expected
+   * - A pfet chain of 8 slots with 7 bypassed, against one finger by hand
+     - equal within 1e-9
+   * - The same chain with none bypassed, against 8 fingers drawn one by one
+     - equal within 1e-9, and below a quarter of one finger's current
+   * - ``st_not`` with 8 slots per pull-up stack, against the same counts
+       drawn without slots
+     - every node within 1e-9 V
+   * - Exact slopes against central differences, and a shorted finger's
+       slope against its conductance by hand
+     - within 1e-5, and within 1e-12
+   * - A case given one step, and a node hung on a gate alone
+     - a failure, never a pass
+   * - An inverter pair started at its unstable point
+     - pushed off to a stored state
+   * - A small search given 3 steps a case
+     - ``require_settled`` stops the search
+   * - The write of 1 at code 4 of the tables before this solver, at sf,
+       50 C, against ngspice's write transient of the same schematic latch
+     - S and SB within 0.02 VDD
+   * - A held 1 at the code that fs carries at fs, 50 C, against
+       ngspice's hold transient at 250 mV
+     - S and SB within 0.02 VDD
+
+Two cases are kept as listed misses. The strapped solver left S at 0.063
+VDD after the write of 1 at code 4, sf, 50 C, and the search counted that
+as a failing write. With exact shorts the same write ends at 0.986 VDD, and
+ngspice's write transient of the same counts ends at 0.987 VDD, so the
+failing root came from the straps, and no start state on it fails the
+write. Both cases fail as written and stay as strict expected failures.
 
 The search
 ----------
@@ -326,9 +385,11 @@ code (see below).
    * - P2, series fingers
      - 4, 6, 8
 
-A run over a wider grid (N2 of 1 or 2, P2 of 2, 3, 4, 6 or 8) picked N2 = 1
-and P2 = 4 as well. The grid was narrowed to keep ``make sizing`` inside the
-CI budget, and the narrowed run gives the same tables.
+The committed search picks P2 = 8 series of 4, 6 and 8, and its picks work
+at all 5 processes. An earlier run over a wider grid (N2 of 1 or 2, P2 of 2,
+3, 4, 6 or 8), with the solver before the settling solver, picked N2 = 1 and
+P2 = 4, and the grid was narrowed to keep ``make sizing`` inside the CI
+budget. No run of the wider grid with the settling solver is recorded.
 
 The keeper and the write driver are ST inverters with cuts. Their P0 has
 two series fingers fewer than ``st_not``'s, but never fewer than one,
@@ -398,15 +459,26 @@ fs, 50 C, which stops ``make sizing``.
 The trim ladder
 ---------------
 
-The ladder holds every process's drive counts as a code. It then adds
-combinations of the grid, one at a time, while one puts a corner inside
-0.4 to 0.6 VDD that no code covers yet. Last, it splits every step of the
-strength ratio larger than 3 where the grid has a combination inside it,
-because one code keeps both switching points inside the window over about
-a factor of 3 (architecture, Trim and calibration). Codes are numbered in
-falling pull-up strength, and the cells are drawn at the code with the
-fewest nfet fingers, code 0, because a code can only strap spares in. The
-ladder has at most 16 codes.
+The ladder's grid is the search's with one more nfet count. N0 = N1 runs
+over 1 as well as the search's counts (``trim.LADDER_EXTRA_PARALLEL``,
+``trim.ladder_parallel()``), and P0 = P1 over 1 to 8 series fingers. The
+ladder holds every process's drive counts as a code, and the grid's
+strongest and weakest pull-up as well (``trim.ladder(..., ends=True)``),
+because the solver's window can miss a corner that an extracted replica
+reaches only there. It then adds combinations of the grid, one at a time,
+while one puts a corner inside 0.4 to 0.6 VDD that no code covers yet.
+Last, it splits every step of the strength ratio larger than 3 where the
+grid has a combination inside it, because one code keeps both switching
+points inside the window over about a factor of 3 (architecture, Trim and
+calibration). Codes are numbered in falling pull-up strength, and the
+cells are drawn at code 0, which has the fewest nfet fingers, because a
+code can only strap spares in. The ladder has at most 16 codes.
+
+``make sizing`` on the working tree of the commit that adds the settling
+solver gives 11 codes. Code 0 is the grid's strongest pull-up, P0 = 1 and
+N0 = 1, and code 10 its weakest, P0 = 8 and N0 = 16. Trim codes, The codes,
+gives every code, and Trim codes, What the codes cannot cover, gives what
+N0 = 1 gains at sf.
 
 The NAND2 search
 ----------------
@@ -436,8 +508,10 @@ spares into them in that share.
    * - P2, series fingers
      - 4
 
-A run over N2 of 1 or 2 and P2 of 3 or 4 picked the same counts, and the
-grid was narrowed to keep ``make sizing`` inside the CI budget.
+A run of the solver before the settling solver over N2 of 1 or 2 and P2 of
+3 or 4 picked the same counts as over the grid above, which was narrowed to
+keep ``make sizing`` inside the CI budget. ``st_nand2`` therefore keeps
+P2 = 4, while ``st_not`` and the clocked gates now share P2 = 8.
 
 Each count is solved at every process's code and corners, in a chain with
 ``st_not`` at the same code. At each stage both inputs of ``st_nand2`` sit
@@ -450,9 +524,9 @@ then the largest worst margin, then the fewest fingers.
 Chosen counts
 -------------
 
-These figures come from ``python -m wimcells.sizing --fit sizing/fit.toml``
-on the working tree of the commit that adds this page. The drawn counts
-are in ``sizing/fingers.toml``.
+These figures come from ``make sizing`` on the working tree of the commit
+that adds the settling solver, as its ``report.txt`` gives them. The drawn
+counts are in ``sizing/fingers.toml``.
 
 .. list-table:: Drive counts of each process's search
    :header-rows: 1
@@ -464,46 +538,57 @@ are in ``sizing/fingers.toml``.
      - Margin
      - Latch corners
    * - tt
+     - 7
+     - 16
      - 4
-     - 4
-     - 8
-     - 0.193
+     - 0.218
      - 3 of 3
    * - ss
-     - 3
-     - 2
-     - 6
-     - none
-     - 1 of 2
-   * - ff
      - 5
+     - 8
+     - 2
+     - 0.230
+     - 2 of 2
+   * - ff
+     - 8
      - 16
-     - 3
-     - 0.164
+     - 5
+     - 0.158
      - 2 of 2
    * - sf
-     - 0
+     - 1
      - 2
      - 1
-     - none
-     - 0 of 2
+     - 0.246
+     - 2 of 2
    * - fs
-     - 6
+     - 9
      - 16
-     - 6
-     - 0.030
+     - 7
+     - 0.074
      - 2 of 2
 
-The shared counts are N2 = 1 and P2 = 4 series. ``st_nand2`` is drawn with
-N0A = N0B = 3, N1A = N1B = 2, P0A = P0B = 6 and P1A = P1B = 8 active series
-fingers, and P2 = 4. The solver puts the leakage per bit at tt, 25 C at
-1.07 nA at tt's code, against the limit of 5 nA.
+The shared counts are N2 = 1 and P2 = 8 series, and the picks work at all 5
+processes. ``st_nand2`` is drawn with N0A = N0B = 2, N1A = N1B = 1,
+P0A = P0B = 6 and P1A = P1B = 8 active series fingers, and P2 = 4, and it
+holds with the margin at all 5 processes. The solver puts the leakage per
+bit at tt, 25 C at 1.12 nA at tt's code, against the limit of 5 nA.
 
 The searched code of a process is not always the code that its dies carry.
-The dies carry the code that ``calibrate.py`` picks from the extracted
-replicas at 25 C (``sizing/codes.toml``, ``doc/trim.rst``): tt 5, ss 3,
-ff 6, sf 0 and fs 6. At tt the search's code 4 and the carried code 5 lie
-next to each other, and the strict expected failure
+The dies carry the code that ``wimcells.calibrate`` picks from the
+extracted replicas at 25 C (``sizing/codes.toml``, from ``make codes`` on the
+same tree, and Trim codes, The code of each process): tt 7, ss 5, ff 10,
+sf 0 and fs 9.
+
+* At tt, ss and fs the searched code is the carried code.
+* At ff the search picks code 8 and the dies carry code 10, the weakest
+  pull-up of the ladder.
+* At sf the search picks code 1 (N0 = 2) and the dies carry code 0
+  (N0 = 1), which lies outside the search's grid.
+
+The solver's own calibration at tt, 25 C (``calibration_tt_25`` of
+``sizing/trim.toml``) picks code 8, next to tt's searched and carried code
+7, and the strict expected failure
 ``test_tt_search_code_is_the_calibration_pick`` lists that miss.
 
 Results by code and corner
@@ -511,7 +596,10 @@ Results by code and corner
 
 The table gives, for every code at every corner, whether the chain of
 ``st_not`` holds with the margin (c) and whether the latch holds (l), from
-``report.txt`` of the run above.
+``report.txt`` of the run above. Codes 0 and 2 have one nfet finger in N0
+and N1, outside the search's grid, so the search solves no chain or latch
+for them. sf carries code 0, so at sf the benches alone judge the carried
+code's chain and latch.
 
 .. list-table:: Chain and latch of every code, by the solver
    :header-rows: 1
@@ -529,83 +617,131 @@ The table gives, for every code at every corner, whether the chain of
      - fs_0
      - fs_50
    * - 0
-     - c l
-     - c
-     - c l
-     - c
-     - c
-     - c l
-     - c
-     - c
-     - c
-     - none
-     - none
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
    * - 1
      - c l
-     - c
-     - c l
-     - c
-     - c
      - c l
      - c l
-     - c
-     - c
+     - c l
+     - c l
+     - c l
+     - none
+     - c l
+     - c l
      - none
      - none
    * - 2
-     - c l
-     - c
-     - c l
-     - c
-     - c
-     - c l
-     - c l
-     - c
-     - c
-     - none
-     - none
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
+     - not solved
    * - 3
      - c l
-     - c
-     - c l
-     - c
      - c l
      - c l
      - c l
-     - c
-     - c
-     - c
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - none
      - none
    * - 4
      - c l
      - c l
      - c l
-     - c
      - c l
      - c l
      - c l
-     - c
-     - c
      - c l
-     - c
+     - c l
+     - c l
+     - none
+     - none
    * - 5
      - c l
-     - c
-     - c l
-     - c
-     - c
      - c l
      - c l
-     - c
-     - c
      - c l
-     - c
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - none
+     - none
    * - 6
      - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c
+     - c l
+     - c
+     - none
+   * - 7
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
      - c
      - c l
      - c
      - c
+   * - 8
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c
+     - c l
+     - c l
+     - c
+   * - 9
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
+     - c
+     - c
+     - c l
+     - c l
+   * - 10
+     - c l
+     - c l
+     - c l
+     - c l
+     - c l
      - c l
      - c l
      - c
@@ -613,15 +749,15 @@ The table gives, for every code at every corner, whether the chain of
      - c l
      - c l
 
-Most latch failures of this table at 0 C and at sf are cases that the
-solver did not settle within its 1,000 iterations, and an unsettled case
-holds nothing. A probe of code 0 at sf, 0 C and tt, 0 C with 5,000
-iterations settled both holds and both writes with S and SB within 0.01
-VDD of the rails. The probe also found a real failure: at code 4 and
-sf, 50 C a write of 1 leaves S at 0.063 VDD, because the keeper's single
-nfet cut leaks more than the write driver's pull-up of 8 series fingers
-gives. The latch study decides these cases with the kit's models
-(``doc/latch.rst``), and the benches decide the cells.
+The committed search left no case unsettled, so every missing mark is a
+settled failure. The table before the settling solver held many latch
+failures at 0 C and at sf that were cases stopped at the iteration limit,
+and a write of 1 at its code 4, sf, 50 C that left S at 0.063 VDD. That write
+now succeeds, at 0.986 VDD in the solver and 0.987 VDD in ngspice's write
+transient of the same schematic latch, so the failure came from the 1 mS
+straps (The middle node and the transfer curve). The latch study decides
+the latch cases with the kit's models (Latch study), and the benches
+decide the cells.
 
 
 Trim codes of every cell
@@ -637,12 +773,12 @@ every cell.
 * A code bypasses the same number of series fingers in every pull-up drive
   group (P0 and P1; P0A, P0B, P1A and P1B of ``st_nand2``) as in ``st_not``'s,
   but never the last finger of a group. The keeper's and the write driver's
-  P0, drawn with 6 series fingers, keeps 1 at codes 0 to 2 and 5, where
-  ``st_not``'s keeps 1 or 3 of 8.
+  P0, drawn with 6 series fingers, keeps 1 at codes 0 to 3 and 5, where
+  ``st_not``'s keeps 1, 2 or 3 of 8.
 * A code straps spares into every pull-down drive group (N0 and N1; NC of
   the keeper, NC1 and NC2 of the write driver; N0A, N0B, N1A and N1B of
   ``st_nand2``) in the share that it straps into ``st_not``'s N0, rounded
-  up. With ``st_not``'s 2 fingers and 14 strapped, a group of 3 gets 21.
+  up. With ``st_not``'s 1 finger and 15 strapped, a group of 2 gets 30.
   Each group is drawn with the spares of the code that straps the most.
 * No other group changes.
 
@@ -806,15 +942,36 @@ Run time
 
 The search solves every candidate at every corner, 1,848 cases for the
 chain of ``st_not`` and for the latch alone, each by pseudo-transient
-continuation. Each step solves the Jacobian of the case's whole network, up
-to 82 nodes for the latch, with numpy's LU decomposition.
+continuation. Each step solves the Jacobian of the case's whole network
+with numpy's LU decomposition.
 
-.. list-table:: Wall time of the search's steps on 2 cores, in seconds
+``make sizing`` on the working tree of the commit that adds the settling
+solver took 241 s, and 24 minutes of CPU time, with 7 workers on a machine
+of 8 cores. That is about 12 minutes on 2 cores, six times the 120 s that
+the search was meant to take there (CI budget gives the step's time in the
+2-core CI run).
+
+A profile of one latch batch of the search, the 7 clocked variants with
+P0 of 4 series fingers at all 11 corners, took 7.8 s on one core
+(``cProfile`` of ``search.evaluate_latch`` in one process). The LU solves
+took 32 % of it, assembling the exact slopes 30 %, the settle loop's own
+numpy work 17 % and the fitted equation's currents 13 %. The batch took 272
+steps. A step still solves the whole network, with a merged node's row and
+column left as a decoupled -1, so the exact shorts save no LU time yet.
+Dropping the nodes that every case of a batch merges away from the LU, and
+stopping cases of a chain that has already failed, are the next levers;
+neither is built.
+
+The step times and the profile below come from the solver before the
+settling solver, which strapped bypassed fingers over through 1 mS and
+took its slopes by finite differences. Its search picked P2 = 4.
+
+.. list-table:: Wall time of the search's steps on 2 cores, in seconds, before the settling solver
    :header-rows: 1
 
    * - Step
      - Commit a7e0fdd
-     - This change
+     - Commit 95012cb
    * - chains of ``st_not`` and the latch
      - 394
      - 194
@@ -837,15 +994,15 @@ to 82 nodes for the latch, with numpy's LU decomposition.
 The column of commit a7e0fdd is ``python -m wimcells.sizing --sweeps
 sizing/sweeps`` on its tree with ``taskset -c 0,1``, which took 1,023 s in
 all, 7 s of them to re-simulate and fit the sweeps. The times come from the
-moments at which it printed each step. A run of this change's solver on 2
-other cores of the machine shared its first 10 minutes. The column of this
-change is the same search on the working tree of this change with
+moments at which it printed each step. A run of the solver of commit
+95012cb on 2 other cores of the machine shared its first 10 minutes. The
+column of commit 95012cb is the same search on its working tree with
 ``taskset -c 0,1`` and nothing else running, called step by step from a
 script outside the repository. Both runs gave the same figures in every
 bit, for every candidate, combination and code.
 
 The whole of ``make sizing`` took 595 s on 2 cores in the CI run of commit
-95012cb (``doc/ci_budget.rst``), against 1004 s in that of commit a7e0fdd.
+95012cb (CI budget), against 1004 s in that of commit a7e0fdd.
 On all 8 cores of the machine it took 159 s on the working tree of commit
 95012cb, against 996 s in the all-core CI run of commit 7f1a18f, whose
 search ran on two workers whatever the cores.
@@ -865,7 +1022,7 @@ one core.
    .venv/bin/python -c "import pstats; pstats.Stats('build/sizing/profile.out').sort_stats('tottime').print_stats(12)"
 
 The command took 1,188 s on one core of this machine (``taskset -c 0``) on
-the working tree of this change, while a test run used 4 other cores. The
+the working tree of commit 95012cb, while a test run used 4 other cores. The
 profiler slows the run, so read the shares, not the seconds.
 
 .. list-table:: Time of ``make sizing`` by step, in one process under the profiler
@@ -924,22 +1081,20 @@ profiler slows the run, so read the shares, not the seconds.
 What the solver does to save time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every change below keeps the solver's arithmetic as it was, so that every
-figure comes out the same in every bit.
+None of the changes below moved a figure in any bit when commit 95012cb
+made them.
 
 * Each step sums the currents and slopes of all devices with one
   ``numpy.bincount``, in the order in which the solver summed them one
-  device at a time before, and takes the slopes at the currents that the
-  step before computed at the same voltages.
+  device at a time before.
 * The three model sets of a chain (the fitted models and each type
   weakened), the two stored values of the latch and the two directions of
   a transfer sweep run as one batch. A case's iterations and its linear
   algebra are its own. Only a case that is pushed off an unstable state
   waits for the rest of its batch and then has the batch's remaining
-  iterations, so a larger batch could leave it fewer. No case of the search
-  ran short that way, because the full run gave every figure the same in
-  every bit, and ``tests/test_sizing_workers.py`` compares batches on a few
-  candidates.
+  iterations, so a larger batch could leave it fewer. No case of the
+  committed search ran short that way, because none was left unsettled, and
+  ``tests/test_sizing_workers.py`` compares batches on a few candidates.
 * After a settle, the solver skips the eigen-decomposition of every case
   whose Jacobian has a negative definite symmetric part, with a margin of
   1e-12 of its largest entry. No eigenvalue of such a matrix has a positive
@@ -951,44 +1106,35 @@ figure comes out the same in every bit.
 Why the search cannot be much faster
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The committed picks can only be reproduced with the solver's committed
-arithmetic, and that arithmetic is what takes the time.
+The committed picks come from the solver's committed arithmetic, the dense
+LU of each topology's own network in its node order and order of summation,
+and that arithmetic is what takes the time. The LU alone took 324 s of the
+1,188 s of the profile above, so a search that did nothing else would have
+run at most 3.7 times as fast as the solver of commit 95012cb, and about 7
+times as fast as commit a7e0fdd.
 
 The write driver's single shunt finger is modelled as the keeper's chain of
-8 series fingers with 7 of them strapped over through 1 mS, because the
-search gives both clocked gates the larger of their two counts in each
-stack. The strapped nodes settle slowly. The latch figures of 752 of the 1,848
-candidates and corners are failures because a hold or a write stopped at
-the limit of 1,000 iterations. The pick at ss, N0 = N1 = 2 with P0 = P1 =
-6 series, holds the latch at ss, 50 C because its hold of 1 there settles
-at iteration 994. Its neighbour with 7 series holds one ss corner too but
-is less well centred, and wins when the pick with 6 loses that corner.
+8 series fingers with 7 of them bypassed, because the search gives both
+clocked gates the larger of their two counts in each stack. Before the
+settling solver, the bypassed fingers were straps of 1 mS, and the strapped
+nodes settled slowly. The latch figures of 752 of the 1,848 candidates and
+corners were then failures because a hold or a write stopped at the limit
+of 1,000 iterations, and the pick at ss (N0 = N1 = 2 with P0 = P1 = 6
+series) held the latch at ss, 50 C through a hold of 1 that settled at
+iteration 994.
 
-A solver of the same algorithm that eliminates each stack's inner nodes
+A solver of the same algorithm that eliminated each stack's inner nodes
 along its chain, in place of the dense LU, was run outside the repository
-during this change. On 6 cores it ran the whole search in 215 s against
-393 s for the committed solver. It gave every switching point and strength
-ratio within 1e-11 of the committed solver, and every chain level too but
-two of chains that fail at fs, 50 C, which moved by up to 0.04 VDD. But it
-settled that hold at iteration 1,016, so the pick at ss moved to 7 series
-and codes 2 and 3 of the ladder moved with it. No other limit gives the
-committed verdicts: 5 latch verdicts differed at 1,000 iterations and 15
-at 1,030. With exact slopes and exact shorts in place of the 1 mS straps,
-the latch cases of the one topology compared all settled, and the whole
-search picked P2 of 8 series, whose picks work at all five processes
-against three now.
+on that strapped model. On 6 cores it ran the whole search in 215 s against
+393 s for the solver of commit 95012cb, and gave every switching point and
+strength ratio within 1e-11 of it. But it settled that hold at iteration
+1,016, which moved the pick at ss to 7 series and codes 2 and 3 of that
+ladder with it. With exact shorts and exact slopes the committed search
+leaves no case unsettled (The middle node and the transfer curve), so its
+picks no longer rest on the iteration at which a case stops.
 
-So the committed tables need the dense LU of each topology's own network,
-in the committed node order and order of summation, and the dense LU of a
-larger network padded to hold every topology does not give the same bits.
-The LU alone takes 324 s of the 1,188 s of the profile above, so a search
-that did nothing else would run at most 3.7 times as fast as this one, and
-about 7 times as fast as commit a7e0fdd. This change reaches about twice
-the speed of commit a7e0fdd on 2 cores. ``make codes`` alone takes about
-90 s on 2 cores for the same kind of reason (``doc/trim.rst``, Running the
-sweeps). Replacing the strapped model of the write driver's shunt, or the
-solver, is a change of design: it moves the pick at ss and two codes of the
-ladder, and with them the drawn cells.
+``make codes`` has a limit of its own, which Trim codes, Running the
+sweeps, explains.
 
 The search stops a case early only where a result can no longer count.
 A case of the ``st_nand2`` chain stops at the first stage whose levels

@@ -62,25 +62,25 @@ the extracted netlist. MN0 and MN1 carry none.
      - A
      - MN0
      - VSS
-     - 3 in parallel and 21 spares
+     - 2 in parallel and 30 spares
    * - N0B
      - nfet
      - B
      - XN
      - MN0
-     - 3 in parallel and 21 spares
+     - 2 in parallel and 30 spares
    * - N1A
      - nfet
      - A
      - Y
      - MN1
-     - 2 in parallel and 14 spares
+     - 1 in parallel and 15 spares
    * - N1B
      - nfet
      - B
      - MN1
      - XN
-     - 2 in parallel and 14 spares
+     - 1 in parallel and 15 spares
    * - N2
      - nfet
      - Y
@@ -120,7 +120,7 @@ the extracted netlist. MN0 and MN1 carry none.
 
 The counts come from the sizing solver (Sizing, The NAND2 search), which
 writes them into ``sizing/fingers.toml``. The generator reads that table and
-draws whatever it holds. With these counts the cell has 147 fingers, spares
+draws whatever it holds. With these counts the cell has 163 fingers, spares
 included.
 
 Trim codes
@@ -150,25 +150,31 @@ signed off on the cell of its own code.
      - sf
      - 6
      - 8
-     - 3
      - 2
-   * - ``st_nand2_code3``, ``st_nand2_nonmerged_code3``
-     - ss
-     - 11
-     - 13
-     - 3
-     - 2
+     - 1
    * - ``st_nand2_code5``, ``st_nand2_nonmerged_code5``
-     - tt
-     - 8
-     - 10
-     - 24
+     - ss
+     - 7
+     - 9
      - 16
-   * - ``st_nand2_code6``, ``st_nand2_nonmerged_code6``
-     - ff and fs
+     - 8
+   * - ``st_nand2_code7``, ``st_nand2_nonmerged_code7``
+     - tt
+     - 9
      - 11
+     - 32
+     - 16
+   * - ``st_nand2_code9``, ``st_nand2_nonmerged_code9``
+     - fs
+     - 12
+     - 14
+     - 32
+     - 16
+   * - ``st_nand2_code10``, ``st_nand2_nonmerged_code10``
+     - ff
      - 13
-     - 24
+     - 15
+     - 32
      - 16
 
 Layout
@@ -180,12 +186,15 @@ and the VSS guard ring. Schmitt-trigger NOT (Layout) describes the rows, the
 tracks and the metal 2 columns. Each of the two rows follows one Euler path of its
 network. Parallel spares sit at the ends of the rows. A spare whose nets
 neither row end carries gets an island after the row's end, which the next
-spares of the same net share.
+spares of the same net share. A spare of a group that no trim code straps
+in, such as N2's, never joins a row end after the spares of a group that a
+code straps in, because an odd number of straps moves the net under the
+next spare to that group's other net.
 
 Every code of a cell comes from one placement, and a code only rewires it
 (Trim codes, Cells at a code). All codes of a cell therefore have the same
 area. The areas come from ``signoff run signoff/cells.toml`` on the working
-tree of the commit that adds them.
+tree of the commit that adds the settling solver.
 
 .. list-table:: Styles
    :header-rows: 1
@@ -195,10 +204,10 @@ tree of the commit that adds them.
      - Area
    * - ``st_nand2_code{K}``
      - merged: neighbouring fingers share a diffusion along an Euler path
-     - 945.09 um2
+     - 1111.72 um2
    * - ``st_nand2_nonmerged_code{K}``
      - non-merged: every finger has its own diffusion and contacts
-     - 3862.08 um2
+     - 4567.91 um2
 
 The areas include the deep n-well enclosure and the guard ring.
 
@@ -214,7 +223,8 @@ Sign-off
 --------
 
 The drawing checks come from the same ``signoff run signoff/cells.toml`` as
-the levels below, run on the working tree of the commit that adds them.
+the levels below, run on the working tree of the commit that adds the
+settling solver.
 
 .. list-table:: Drawing checks
    :header-rows: 1
@@ -225,36 +235,44 @@ the levels below, run on the working tree of the commit that adds them.
      - Wiring capacitance
    * - ``st_nand2_code0``
      - no violation
-     - 147 devices and 5 ports match
-     - 249.2 fF
-   * - ``st_nand2_code3``
-     - no violation
-     - 147 devices and 5 ports match
-     - 248.8 fF
+     - 163 devices and 5 ports match
+     - 271.3 fF
    * - ``st_nand2_code5``
      - no violation
-     - 147 devices and 5 ports match
-     - 250.6 fF
-   * - ``st_nand2_code6``
+     - 163 devices and 5 ports match
+     - 286.1 fF
+   * - ``st_nand2_code7``
      - no violation
-     - 147 devices and 5 ports match
-     - 250.3 fF
+     - 163 devices and 5 ports match
+     - 286.8 fF
+   * - ``st_nand2_code9``
+     - no violation
+     - 163 devices and 5 ports match
+     - 286.6 fF
+   * - ``st_nand2_code10``
+     - no violation
+     - 163 devices and 5 ports match
+     - 286.5 fF
    * - ``st_nand2_nonmerged_code0``
      - no violation
-     - 147 devices and 5 ports match
-     - 952.8 fF
-   * - ``st_nand2_nonmerged_code3``
-     - no violation
-     - 147 devices and 5 ports match
-     - 1202 fF
+     - 163 devices and 5 ports match
+     - 1060 fF
    * - ``st_nand2_nonmerged_code5``
      - no violation
-     - 147 devices and 5 ports match
-     - 1046 fF
-   * - ``st_nand2_nonmerged_code6``
+     - 163 devices and 5 ports match
+     - 1109 fF
+   * - ``st_nand2_nonmerged_code7``
      - no violation
-     - 147 devices and 5 ports match
-     - 1202 fF
+     - 163 devices and 5 ports match
+     - 1212 fF
+   * - ``st_nand2_nonmerged_code9``
+     - no violation
+     - 163 devices and 5 ports match
+     - 1363 fF
+   * - ``st_nand2_nonmerged_code10``
+     - no violation
+     - 163 devices and 5 ports match
+     - 1423 fF
 
 DRC runs the kit's KLayout deck and Magic's full rules. LVS compares the
 extracted layout with xschem's netlist in ``build/spice/``, including the
@@ -288,43 +306,43 @@ corner where it occurs.
      - st_nand2 high
      - non-merged low
      - non-merged high
-   * - tt, code 5
-     - 0.003527 at 50 C
-     - 0.993996 at 50 C
-     - 0.007488 at 50 C
-     - 0.993942 at 50 C
-   * - ss, code 3
-     - 0.070635 at 50 C
-     - 0.996812 at 50 C
-     - 0.131584 at 50 C
-     - 0.995817 at 50 C
-   * - ff, code 6
-     - 0.001544 at 50 C
-     - 0.962479 at 50 C
-     - 0.00321 at 50 C
-     - 0.962403 at 50 C
+   * - tt, code 7
+     - 0.003193 at 50 C
+     - 0.993234 at 50 C
+     - 0.006705 at 50 C
+     - 0.993186 at 50 C
+   * - ss, code 5
+     - 0.022297 at 50 C
+     - 0.998348 at 50 C
+     - 0.044405 at 50 C
+     - 0.998185 at 50 C
+   * - ff, code 10
+     - 0.00136 at 50 C
+     - 0.955546 at 50 C
+     - 0.002861 at 50 C
+     - 0.955483 at 50 C
    * - sf, code 0
-     - 0.00618 at 50 C
-     - 0.999171 at 50 C
-     - 0.012419 at 50 C
-     - 0.999154 at 50 C
-   * - fs, code 6
-     - 0.039985 at 50 C
-     - 0.902486 at 50 C
-     - 0.070991 at 50 C
-     - 0.899248 at 50 C
+     - 0.012154 at 50 C
+     - 0.999235 at 50 C
+     - 0.024297 at 50 C
+     - 0.999188 at 50 C
+   * - fs, code 9
+     - 0.03428 at 50 C
+     - 0.893516 at 50 C
+     - 0.057431 at 50 C
+     - 0.890524 at 50 C
 
 Every row is met at every process. The low rows of both cells at ss, which
-are no longer in ``signoff/pending``, are met at 0.021528 and 0.02487 VDD at
-ss, 0 C. In the earlier runs on Magic's netlists, with ss at code 4, both
+are no longer in ``signoff/pending``, are met at 0.005662 and 0.006641 VDD
+at ss, 0 C. In the earlier runs on Magic's netlists, with ss at code 4, both
 failed at ss, 0 C only through the default junctions that the kit's model
 gives each device side that those netlists leave empty.
 
 Known problems
 --------------
 
-The non-merged cell is 4.09 times the area of the merged one. Every inner
+The non-merged cell is 4.11 times the area of the merged one. Every inner
 net of a series pfet chain then joins two islands, and the row gives each
 such net its own metal 1 track across the whole row, as ``st_not_nonmerged``
 does. The four pfet groups have 52 inner nets, and the wiring capacitance is
-3.8 to 4.8 times the merged cell's, depending on the code.
+3.9 to 5.0 times the merged cell's, depending on the code.

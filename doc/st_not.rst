@@ -50,13 +50,13 @@ forward body bias.
      - A
      - XN
      - VSS
-     - 2 in parallel and 14 spares
+     - 1 in parallel and 15 spares
    * - N1
      - nfet
      - A
      - Y
      - XN
-     - 2 in parallel and 14 spares
+     - 1 in parallel and 15 spares
    * - N2
      - nfet
      - Y
@@ -80,10 +80,10 @@ forward body bias.
      - Y
      - VSS
      - XP
-     - 4 in series and 1 spare
+     - 8 in series and 1 spare
 
 The counts come from the sizing solver (Sizing, Chosen counts), which writes
-``sizing/fingers.toml``. With these counts the cell has 57 fingers, spares
+``sizing/fingers.toml``. With these counts the cell has 61 fingers, spares
 included. A trim code changes only metal. It keeps between 1 and 8 of the
 series fingers of P0 and P1, bypassing the others with a metal strap, and
 straps some of the spares of N0 and N1 in parallel. Trim codes (The codes)
@@ -106,13 +106,16 @@ signed off on the cell of its own code.
      - Processes that carry it
    * - ``st_not_code0``, ``st_not_nonmerged_code0``
      - sf
-   * - ``st_not_code3``, ``st_not_nonmerged_code3``
-     - ss
    * - ``st_not_code5``, ``st_not_nonmerged_code5``
+     - ss
+   * - ``st_not_code7``, ``st_not_nonmerged_code7``
      - tt
-   * - ``st_not_code6``, ``st_not_nonmerged_code6``
-     - ff and fs
-   * - ``st_not_code1``, ``st_not_code2`` and ``st_not_code4``
+   * - ``st_not_code9``, ``st_not_nonmerged_code9``
+     - fs
+   * - ``st_not_code10``, ``st_not_nonmerged_code10``
+     - ff
+   * - ``st_not_code1``, ``st_not_code2``, ``st_not_code3``, ``st_not_code4``,
+       ``st_not_code6`` and ``st_not_code8``
      - none, replicas only
 
 Layout
@@ -134,11 +137,14 @@ extracted netlist.
 
 Every code of a cell comes from one placement, and a code only rewires it
 (Trim codes, Cells at a code). All codes of a cell therefore have the same
-area.
+area. A spare of a group that no trim code straps in, such as N2's, never
+joins a row end after the spares of a group that a code straps in, because
+an odd number of straps moves the net under the next spare to that group's
+other net. Such a spare takes the other row end or an island of its own.
 
 You can build the cell in two styles from one netlist. The areas come from
 ``signoff run signoff/cells.toml`` on the working tree of the commit that
-adds them.
+adds the settling solver.
 
 .. list-table:: Styles
    :header-rows: 1
@@ -148,10 +154,10 @@ adds them.
      - Area
    * - ``st_not_code{K}``
      - merged: neighbouring fingers share a diffusion along an Euler path
-     - 407.22 um2
+     - 414.56 um2
    * - ``st_not_nonmerged_code{K}``
      - non-merged: every finger has its own diffusion and contacts
-     - 951.44 um2
+     - 1024.21 um2
 
 The areas include the deep n-well enclosure and the guard ring, which a
 tile shares among many gates.
@@ -193,11 +199,11 @@ Signed-off levels
 These figures come from ``signoff run signoff/cells.toml`` on the project's
 own extracted netlists in ``build/spread/``, in which each net's diffusion
 area and perimeter are shared over the device sides on it (Cell benches,
-Extracted netlists), run on the working tree of the commit that adds them.
-Each process runs on the cells of its code at its own corners. Each entry
-is the worst level over those corners and the corner where it occurs. The
-specification asks for every low level at or below 0.25 VDD and every high
-level at or above 0.75 VDD, and every row is met.
+Extracted netlists), run on the working tree of the commit that adds the
+settling solver. Each process runs on the cells of its code at its own
+corners. Each entry is the worst level over those corners and the corner
+where it occurs. The specification asks for every low level at or below
+0.25 VDD and every high level at or above 0.75 VDD, and every row is met.
 
 .. list-table:: Signed-off levels, shares of VDD
    :header-rows: 1
@@ -207,48 +213,48 @@ level at or above 0.75 VDD, and every row is met.
      - st_not high
      - non-merged low
      - non-merged high
-   * - tt, code 5
-     - 0.001367 at 50 C
-     - 0.997732 at 50 C
-     - 0.002814 at 50 C
-     - 0.997725 at 50 C
-   * - ss, code 3
-     - 0.028738 at 50 C
-     - 0.998537 at 50 C
-     - 0.054764 at 50 C
-     - 0.99836 at 50 C
-   * - ff, code 6
-     - 0.000588 at 50 C
-     - 0.978138 at 50 C
-     - 0.001176 at 50 C
-     - 0.97812 at 50 C
+   * - tt, code 7
+     - 0.001361 at 50 C
+     - 0.998668 at 50 C
+     - 0.0028 at 50 C
+     - 0.998666 at 50 C
+   * - ss, code 5
+     - 0.005902 at 50 C
+     - 0.999811 at 50 C
+     - 0.012003 at 50 C
+     - 0.999806 at 50 C
+   * - ff, code 10
+     - 0.000562 at 50 C
+     - 0.986795 at 50 C
+     - 0.00112 at 50 C
+     - 0.986786 at 50 C
    * - sf, code 0
-     - 0.002531 at 50 C
-     - 0.99987 at 50 C
-     - 0.005097 at 50 C
-     - 0.999869 at 50 C
-   * - fs, code 6
-     - 0.014657 at 50 C
-     - 0.938982 at 50 C
-     - 0.024487 at 50 C
-     - 0.938268 at 50 C
+     - 0.007242 at 50 C
+     - 0.999951 at 50 C
+     - 0.014543 at 50 C
+     - 0.999949 at 50 C
+   * - fs, code 9
+     - 0.013756 at 50 C
+     - 0.967064 at 50 C
+     - 0.022066 at 50 C
+     - 0.966739 at 50 C
 
 Known problems
 --------------
 
-At fs the gate has little gain. Even code 6, the code nearest the window
+At fs the gate has little gain. Even code 9, the code nearest the window
 at fs, leaves both switching points there well above VDD/2 (Trim codes,
 What the codes cannot cover), so a high level that only just meets the band
 would not switch the next gate. The chain's lowest high level at fs, in the
-table above, stays at least 0.15 VDD above the solver's rising point of
-code 6 at each fs corner. At sf code 0 leaves the falling point low in the
+table above, stays at least 0.1 VDD above the solver's rising point of
+code 9 at each fs corner. At sf code 0 leaves the falling point low in the
 same way, and the chain's low levels there stay far below it.
 
 In the sign-off run of the table above, the ``pair`` bench misses its hold
-at ss, 0 C and at both fs corners, and meets it at every other corner. The
-earlier runs on Magic's netlists, with ss at code 4, missed at the same
-corners. What the pair does at those corners has not been read from the
-waveforms of the present cells.
+at both fs corners and meets it at every other corner. The runs on the
+tables before the settling solver, with ss at code 4 on Magic's netlists
+and at code 3 on the build's own, missed at ss, 0 C as well. What the pair
+does at fs has not been read from the waveforms of the present cells.
 
 The latch study (Latch study) asks the same question of the bitcell's
 driver and keeper at every trim code.
@@ -272,7 +278,7 @@ How the bench figure was checked
 --------------------------------
 
 ``tests/test_not_bench.py`` runs the ``not`` template with the cell of tt's
-code, ``st_not_code5``, on its schematic netlist at tt, 25 C, and compares
+code, ``st_not_code7``, on its schematic netlist at tt, 25 C, and compares
 its figures with the operating points of the same chain with the input held
 at each rail. It fails unless they agree within 0.005 VDD, so a swapped
 expectation, a swapped edge or a factor of two in a level would show.

@@ -18,14 +18,19 @@ How a code is built
 -------------------
 
 Each process's own search picks drive counts for ``st_not`` at that
-process's corners (``doc/sizing.rst``). The ladder holds every one of them
-as a code, adds codes while one puts a further corner inside 0.4 to
-0.6 VDD, and splits every step of the strength ratio larger than 3 where
-the grid of the search has a combination inside it. P0 and P1 of
-``st_not`` are drawn with 8 series fingers each, and N0 and N1 with the
-2 fingers of code 0 and the 14 spares that the largest code needs. The
-cells are drawn at code 0, the code with the fewest nfet fingers, because
-a code can only strap spares in.
+process's corners (Sizing, The search). The ladder holds every one of them
+as a code, and the strongest and the weakest pull-up of its grid as well,
+because the solver's window can miss a corner that an extracted replica
+reaches only there. Its grid is the search's with N0 = N1 of 1 added,
+which gives the strongest pull-up of all. The ladder then adds codes while
+one puts a further corner inside 0.4 to 0.6 VDD, and splits every step of
+the strength ratio larger than 3 where the grid has a combination inside
+it (Sizing, The trim ladder).
+
+P0 and P1 of ``st_not`` are drawn with 8 series fingers each, and N0 and N1
+with the 1 finger of code 0 and the 15 spares that the codes with 16
+fingers need. The cells are drawn at code 0, which has the fewest nfet
+fingers, because a code can only strap spares in.
 
 The strength ratio of a code is the on-current of P0 and P1 in series over
 the on-current of N0 and N1 in series, solved at tt, 25 C. Code 0 has the
@@ -39,10 +44,9 @@ check these rules.
 The codes
 ---------
 
-These figures are the solver's, from ``python -m wimcells.sizing --fit
-sizing/fit.toml`` on the working tree of the commit that adds this page.
-The rise and fall figures of every code at every corner are in
-``sizing/trim.toml``.
+These figures are the solver's, from ``make sizing`` on the working tree of
+the commit that adds the settling solver. The rise and fall figures of
+every code at every corner are in ``sizing/trim.toml``.
 
 .. list-table:: Codes (``sizing/trim.toml``)
    :header-rows: 1
@@ -55,46 +59,74 @@ The rise and fall figures of every code at every corner are in
      - Process whose search picked it
    * - 0
      - 1
+     - 1
+     - 44.2
+     - sf, 50 C
+     -
+   * - 1
+     - 1
      - 2
      - 22.1
      - none
      - sf
-   * - 1
-     - 1
-     - 4
-     - 11.1
-     - ss, 0 C
-     -
    * - 2
+     - 3
      - 1
-     - 8
-     - 5.53
-     - ss, 0 C and 50 C
+     - 11.7
+     - none
      -
    * - 3
+     - 1
      - 6
-     - 2
-     - 2.72
-     - ss, 50 C
-     - ss
+     - 7.37
+     - ss, 0 C
+     -
    * - 4
-     - 8
      - 4
-     - 1.00
+     - 2
+     - 4.23
+     - ss, 0 C
+     -
+   * - 5
+     - 2
+     - 8
+     - 2.33
+     - ss, 0 C and 50 C
+     - ss
+   * - 6
+     - 5
+     - 6
+     - 1.10
+     - tt at 0, 25 and 50 C, ss, 50 C
+     -
+   * - 7
+     - 4
+     - 16
+     - 0.529
      - tt at 0, 25 and 50 C, ss, 50 C
      - tt
-   * - 5
-     - 3
+   * - 8
+     - 5
      - 16
-     - 0.730
-     - tt at 0, 25 and 50 C, ss, 50 C
+     - 0.414
+     - tt at 0, 25 and 50 C, ff, 50 C
      - ff
-   * - 6
-     - 6
+   * - 9
+     - 7
      - 16
-     - 0.340
+     - 0.288
      - tt at 0, 25 and 50 C, ff at 0 and 50 C
      - fs
+   * - 10
+     - 8
+     - 16
+     - 0.250
+     - tt at 0, 25 and 50 C, ff at 0 and 50 C
+     -
+
+Codes 0 and 10 are the strongest and the weakest pull-up of the grid. By
+the solver, the codes put 8 of the 11 corners inside the window, and no
+code puts sf, 0 C or either fs corner there.
 
 A code acts on every gate of the tile, not only on ``st_not``. It bypasses
 the same number of series fingers in every pull-up drive group and straps
@@ -120,7 +152,7 @@ committed in ``sizing/replicas/``, one file for each process in the format
 of the section on calibrating a die below.
 
 The table gives ``sizing/codes.toml`` as ``make codes`` wrote it on the
-working tree of the commit that adds this page.
+working tree of the commit that adds the settling solver.
 
 .. list-table:: Code of each process (``sizing/codes.toml``)
    :header-rows: 1
@@ -131,98 +163,229 @@ working tree of the commit that adds this page.
      - Falling point, share of VDD
      - Codes inside 0.4 to 0.6 VDD at 25 C
    * - tt
-     - 5
-     - 0.547
+     - 7
+     - 0.531
      - 0.500
-     - 4, 5, 6
+     - 6 to 10
    * - ss
-     - 3
-     - 0.572
-     - 0.501
-     - 2, 3, 4, 5
+     - 5
+     - 0.524
+     - 0.516
+     - 4, 5, 6
    * - ff
-     - 6
-     - 0.563
-     - 0.508
-     - 6
+     - 10
+     - 0.555
+     - 0.516
+     - 9, 10
    * - sf
      - 0 (nearest)
-     - 0.404
-     - 0.333
+     - 0.476
+     - 0.397
      - none
    * - fs
-     - 6 (nearest)
-     - 0.818
-     - 0.779
+     - 9 (nearest)
+     - 0.827
+     - 0.820
      - none
 
 At sf and fs no code puts both points inside the window. Those processes
 carry the nearest code, the file marks them ``inside = false``, and
-``make codes`` warns about them. At sf code 0 misses by 0.067 VDD. At fs
-codes 0 to 2 do not switch at all within 0 to 0.25 V.
+``make codes`` warns about them. What the codes cannot cover, below, gives
+both misses. The output of a replica never crosses ``VDDR``/2 at fs for
+codes 0 to 5 and at ff for code 0, so those codes have no switching points
+there.
 
 Processes with the same code share one drawn cell. With the codes above the
-build draws every cell at codes 0, 3, 5 and 6, and ``st_not`` also at codes
-1, 2 and 4, as the tile's replicas.
+build draws every cell at codes 0, 5, 7, 9 and 10, and ``st_not`` also at
+codes 1, 2, 3, 4, 6 and 8, as the tile's replicas.
 
 Before the build had its own extracted netlists, ``make codes`` swept
 Magic's, in which most device sides had no diffusion and the kit's model
-gave each of them a default junction. Those sweeps picked code 4 at ss
-(0.565 and 0.542 VDD) and put sf's code 0 at 0.421 and 0.398 VDD. The other
-picks were the same. The run of ``make codes`` on the working tree of the
-commit that adds the build's netlists moved ss to code 3. Code 4 at ss now
-switches at 0.492 and 0.421 VDD. Cell benches, Extracted netlists, gives
-how the empty sides lift the middle node XN at ss.
+gave each of them a default junction. On the 7-code ladder before the
+settling solver, those sweeps picked code 4 at ss (0.565 and 0.542 VDD) and
+put sf's code 0 at 0.421 and 0.398 VDD. The run of ``make codes`` on the
+working tree of the commit that adds the build's netlists moved ss to code
+3 of that ladder, and put its code 4 at ss at 0.492 and 0.421 VDD. Cell
+benches, Extracted netlists, gives how the empty sides lift the middle node
+XN at ss.
 
 Running the sweeps
 ~~~~~~~~~~~~~~~~~~
 
-Each code at each process has a circuit and an ngspice run of its own, 35
-runs for the 7 codes at 5 processes. ``make codes`` keeps one run going on
+Each code at each process has a circuit and an ngspice run of its own, 55
+runs for the 11 codes at 5 processes. ``make codes`` keeps one run going on
 each core that it may use, so ``taskset`` narrows it, and the sweeps are the
-same whatever the number of cores. A run takes about 5 s, and about 4.5 s of
-that goes to parsing the kit's ``sky130.lib.spice``.
+same whatever the number of cores. On the working tree of commit 95012cb
+a run took about 5 s, and about 4.5 s of that went to parsing the kit's
+``sky130.lib.spice``.
 
-The runs cannot share that parse. An unconnected source added to the deck
-of code 2 at ff moves the step at which its output falls on the rise from
-0.202 V to 0.208 V, and so does a swap of the deck's two instance lines. A
-deck that holds all seven replicas of a process therefore misses the
-committed sweeps by up to 228 mV, and one that gives each replica an input
-of its own by up to 158 mV. One ngspice session that sources the seven decks
-in turn gives the committed sweeps, but it parses the library again for each
-deck and more slowly each time. One process took 227 to 276 s that way,
-against about 35 s for its seven runs one after another.
+The runs cannot share that parse. These trials ran on the 7-code ladder
+and the sweeps of commit 95012cb. An unconnected source added to the deck of
+code 2 at ff moved the step at which its output falls on the rise from
+0.202 V to 0.208 V, and so did a swap of the deck's two instance lines. A
+deck that held all seven replicas of a process therefore missed the
+committed sweeps of that commit by up to 228 mV, and one that gave each
+replica an input of its own by up to 158 mV. One ngspice session that
+sourced the seven decks in turn gave the committed sweeps, but it parsed the
+library again for each deck and more slowly each time. One process took
+227 to 276 s that way, against about 35 s for its seven runs one after
+another.
 
-``python -m wimcells.replicas`` took 44 s on all 8 cores of this machine,
-with nothing else running, in the run on the working tree of the commit
-that adds the build's netlists. The 2-core time is the ``codes`` step of CI
-(CI budget).
+``make codes`` took 81 s for its 55 runs, 8 at a time, on the working tree
+of the commit that adds the settling solver. The 2-core time is the
+``codes`` step of CI (CI budget).
 
 What the codes cannot cover
 ---------------------------
 
-By the solver, no code puts both switching points inside 0.4 to 0.6 VDD at
-four corners: ``sf`` at 0 C and 50 C and ``fs`` at 0 C and 50 C. At ``sf``
-even code 0, the strongest pull-up, leaves the falling point at 0.286 VDD
-at 0 C in the solver and at 0.333 VDD at 25 C in the replicas. At ``fs``
-the code nearest the window is code 6, with switching points of 0.78 VDD
-and above.
+The specification asks, at every corner, for at least one code that puts
+the replica's trip point between 0.4 and 0.6 VDD. The extracted replicas at
+25 C meet it at tt, ss and ff and miss it at sf and fs. At sf the best code
+misses by 0.003 VDD in its falling point, and at fs by more than 0.2 VDD in
+both points. Three attempts were made at each process. The figures are the
+replica's switching points at the process and 25 C, as shares of VDD.
 
-The reason is the spread of the pfet-to-nfet current ratio over the
-corners, a factor of about 20,000 between ``sf``, 0 C and ``fs``, 25 C. One
-code keeps both points inside the window over about a factor of 3 of that
-ratio. The ladder spans a factor of 65, because the grid of the search ends
-at 8 series pfet fingers and 16 parallel nfet fingers. Reaching ``fs``
-would take about 100 series pfet fingers in P0 and P1, or about 100 times
-the nfet width, and reaching ``sf`` would take parallel pfet spares that
-the architecture does not have. Either is far beyond the specification's
-bitcell area of 100 um2.
+Two kinds of run give them. The extracted replica is ``make codes`` on the
+working tree of the commit that adds the settling solver, with the 9-code
+ladder that its search first gave or with the committed 11-code ladder.
+The schematic deck is the deck of the Trim range study of the ST NOT
+(``studies/trim_range/st_not_trim.sp``), with unit fingers and no
+extraction, run at the counts given. The schematic deck does not read like
+the extracted replica. At sf it gives 0.410 and 0.355 VDD at N0 = 2 and
+P0 = 1, against 0.404 and 0.341 VDD for the extracted replica, so compare
+its figures with each other, not with the window's edge.
 
-Four rules for choosing the codes have been run with ``make sizing``. The
+.. list-table:: Attempts at sf
+   :header-rows: 1
+
+   * - Attempt
+     - Counts (N0 = N1 parallel, P0 = P1 and P2 series)
+     - Run
+     - Rising point
+     - Falling point
+   * - First, the strongest code of the 9-code ladder
+     - N0 = 2, P0 = 1, P2 = 8
+     - extracted replica, 9 codes
+     - 0.404
+     - 0.341
+   * - Second, the ladder extended to N0 = 1, code 0 of the committed ladder
+     - N0 = 1, P0 = 1, P2 = 8
+     - extracted replica, 11 codes
+     - 0.476
+     - 0.397
+   * - Third, P2 changed at code 0
+     - N0 = 1, P0 = 1, P2 = 4
+     - schematic deck
+     - 0.474
+     - 0.399
+   * -
+     - N0 = 1, P0 = 1, P2 = 8
+     - schematic deck
+     - 0.474
+     - 0.403
+   * -
+     - N0 = 1, P0 = 1, P2 = 12
+     - schematic deck
+     - 0.474
+     - 0.407
+   * -
+     - N0 = 1, P0 = 1, P2 = 16
+     - schematic deck
+     - 0.474
+     - 0.407
+
+The second attempt gives the best figure, and sf carries code 0. In the
+third, P2 = 12 raises the deck's falling point by 0.004 VDD over P2 = 8,
+which would bring the extracted falling point to about 0.401 VDD. P2 is
+shared by every code, no code changes it, and the search picked 8 series
+for the contest of a held 1 at fs (R20 of Design review), so P2 = 12 is not
+drawn.
+
+.. list-table:: Attempts at fs
+   :header-rows: 1
+
+   * - Attempt
+     - Counts (N0 = N1 parallel, P0 = P1 and P2 series)
+     - Run
+     - Rising point
+     - Falling point
+   * - First, the weakest code of the 9-code ladder
+     - N0 = 16, P0 = 7, P2 = 8
+     - extracted replica, 9 codes
+     - 0.827
+     - 0.820
+   * - First, code 9 of the committed ladder
+     - N0 = 16, P0 = 7, P2 = 8
+     - extracted replica, 11 codes
+     - 0.827
+     - 0.820
+   * - First, code 10 of the committed ladder
+     - N0 = 16, P0 = 8, P2 = 8
+     - extracted replica, 11 codes
+     - 0.842
+     - 0.796
+   * - Second, more parallel nfets
+     - N0 = 16, P0 = 8, P2 = 8
+     - schematic deck
+     - 0.857
+     - 0.834
+   * -
+     - N0 = 24, P0 = 8, P2 = 8
+     - schematic deck
+     - 0.837
+     - 0.814
+   * -
+     - N0 = 32, P0 = 8, P2 = 8
+     - schematic deck
+     - 0.821
+     - 0.798
+   * -
+     - N0 = 48, P0 = 8, P2 = 8
+     - schematic deck
+     - 0.797
+     - 0.778
+   * - Third, another P2 length
+     - N0 = 16, P0 = 8, P2 = 2
+     - schematic deck
+     - 0.681
+     - 0.681
+   * -
+     - N0 = 32, P0 = 8, P2 = 2
+     - schematic deck
+     - 0.663
+     - 0.663
+   * -
+     - N0 = 16, P0 = 8, P2 = 4
+     - schematic deck
+     - 0.789
+     - 0.785
+   * -
+     - N0 = 16, P0 = 8, P2 = 16
+     - schematic deck
+     - 0.905
+     - 0.878
+
+The best drawn figure is code 9's, and fs carries code 9. Tripling the
+nfets moves the points by 0.06 VDD, and no P2 length of the third attempt
+reaches 0.6 VDD. At fs the pfet's on-current exceeds the nfet's by about
+two decades at 250 mV, and each decade of the strength ratio moves the
+switching points by about 0.24 VDD in these sweeps, so fs would need
+roughly ten times the present nfet width, and more if the points move as
+slowly as in the second attempt. A ladder that changes only metal draws
+every code from the same 16 nfet fingers per group and cannot reach that.
+
+The trim rows of ``array8x8`` at sf and fs therefore stay in
+``signoff/pending``, with the best figures above, those of code 0 at sf and
+of code 9 at fs.
+
+Five rules for choosing the codes have been run with ``make sizing``. The
 first three ran on the counts that the search picked at that time
 (N0 = N1 = 2, P0 = P1 = 5 series), before each process had its own search.
+The fourth ran on the per-process search before the settling solver, and
+the fifth is the rule in use. The corners inside count the solver's
+corners of 11 that some code puts inside the window.
 
-.. list-table:: Attempts to cover more corners
+.. list-table:: Rules for choosing the codes
    :header-rows: 1
 
    * - Rule
@@ -239,22 +402,20 @@ first three ran on the counts that the search picked at that time
      - 22 times
      - 6
    * - the ladder of each process's search, 7 codes, steps of at most 3
-       where the grid allows (the rule in use)
+       where the grid allows
      - 65 times
      - 7
-
-
-None reached ``sf`` or ``fs``. The extracted replicas at 25 C agree (the
-section on the code of each process above). The trim rows of ``array8x8``
-at these corners therefore stay in ``signoff/pending`` with the figures
-above.
+   * - the same ladder over N0 = N1 of 1 as well, with the grid's
+       strongest and weakest pull-up, 11 codes (the rule in use)
+     - 177 times
+     - 8
 
 Cells at a code
 ---------------
 
 The build draws every cell at a code under a name that ends in the code,
-such as ``st_nand2_code5``, and ``signoff/cells.toml`` names the cell of each
-process in its ``[vars]`` (``st_nand2_at_tt = "st_nand2_code5"``).
+such as ``st_nand2_code7``, and ``signoff/cells.toml`` names the cell of each
+process in its ``[vars]`` (``st_nand2_at_tt = "st_nand2_code7"``).
 
 .. list-table:: Cells that the build draws
    :header-rows: 1
@@ -268,9 +429,12 @@ process in its ``[vars]`` (``st_nand2_at_tt = "st_nand2_code5"``).
        ``write_driver_code{K}``
      - every code that some process carries in ``sizing/codes.toml``
 
-Every code of a cell comes from one placement. The rows are placed with no
-bypassed finger and every spare left out, and each code only rewires that
-placement. A bypassed finger has its inner nets joined to its group's
+Every code of a cell comes from one placement. The cells are drawn at
+code 0, where N0 and N1 of ``st_not`` have one nfet finger each and 15
+spares, and the other pull-down drive groups have their share (N0A and N0B
+of ``st_nand2`` have 2 fingers and 30 spares each). The rows are placed
+with no bypassed finger and every spare left out, and each code only
+rewires that placement. A bypassed finger has its inner nets joined to its group's
 source, and a strapped spare has its outer diffusion tied to the other net
 of its group and its gate to the group's input. A strapped spare is named
 ``_strapN`` in the netlist, where a spare that is left out keeps
@@ -344,7 +508,7 @@ Run the command from the repository's root on the file of one die, with
 the number of codes of ``sizing/trim.toml``, so that a die file that lacks a
 replica fails::
 
-    .venv/bin/python -m wimcells.calibrate die.csv --codes 8
+    .venv/bin/python -m wimcells.calibrate die.csv --codes 11
 
 A switching point is the input at which the output crosses ``VDDR``/2, found
 by linear interpolation between the two steps on either side. On a rising

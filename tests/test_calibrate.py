@@ -2,11 +2,12 @@
 
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
 from conftest import ROOT
-from wimcells import calibrate
+from wimcells import calibrate, replicas
 from wimcells.calibrate import CalibrationError, Points
 
 CASES = ROOT / "tests" / "cases"
@@ -160,6 +161,38 @@ def test_inside_code_beats_a_nearer_sum_outside():
     # Code 0 has the smaller sum but lies outside; code 1 lies inside
     points = {0: Points(0.5, 0.399), 1: Points(0.58, 0.42)}
     assert calibrate.pick(points).code == 1
+
+
+@pytest.mark.parametrize("side", ["rise", "fall"])
+@pytest.mark.parametrize("edge, inside", [(0.399, False), (0.401, True), (0.601, False), (0.599, True)])
+def test_process_whose_best_code_lies_at_a_window_edge(tmp_path, capsys, side, edge, inside):
+    # Put one point of code 1 at the edge and the other at 0.5, and codes 0 and 2 farther out
+    points_of = {0: (0.35, 0.5), 1: (edge, 0.5), 2: (0.65, 0.5)}
+    if side == "fall":
+        points_of = {code: (other, point) for code, (point, other) in points_of.items()}
+    path = write_case(tmp_path, [line for code, shares in points_of.items() for line in rows(code, *shares)])
+
+    # Pick the process's code
+    points = calibrate.switching_points(calibrate.read(path))
+    chosen = calibrate.pick(points)
+    print(f"{side} at {edge}: code {chosen.code}, rise {chosen.rise_ratio:.6f}, fall {chosen.fall_ratio:.6f}, "
+          f"inside {chosen.inside}")
+    assert chosen.code == 1
+    assert (chosen.rise_ratio, chosen.fall_ratio) == pytest.approx(points_of[1], abs=1e-9)
+    assert chosen.inside is inside
+
+    # Carry the flag into the process's entry of codes.toml
+    entry = tomllib.loads(replicas.codes_text({"sf": chosen}, {"sf": 0.25}))["process"]["sf"]
+    print(f"codes.toml: {entry}")
+    assert entry["code"] == 1
+    assert entry["inside"] is inside
+
+    # Exit 1 from the command on a pick outside the window
+    status, out, err = run(path, capsys=capsys)
+    assert status == (0 if inside else 1)
+    rise, fall = points_of[1]
+    assert out.splitlines()[-3:] == ["code = 1", f"rise_ratio = {rise:.6f}", f"fall_ratio = {fall:.6f}"]
+    assert ("no code has both switching points inside 0.4 to 0.6" in err) is not inside
 
 
 def test_no_code_inside(capsys):

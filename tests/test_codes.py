@@ -62,8 +62,8 @@ def test_end_codes_give_the_counts_of_the_trim_table(number):
         assert at[name]["parallel"] + at[name]["spare"] == drawn["parallel"] + drawn["spare"]
 
 
-def test_committed_table_has_codes_0_to_6():
-    assert codes.numbers(COMMITTED_TRIM) == list(range(7))
+def test_committed_table_has_codes_0_to_10():
+    assert codes.numbers(COMMITTED_TRIM) == list(range(11))
 
 
 def test_codes_span_the_drawn_fingers():

@@ -175,11 +175,12 @@ def test_template_that_cannot_be_renamed_fails(case, message):
 
 
 def test_processes_with_one_code_share_a_cell():
-    # ff and fs carry code 6 in the committed codes, and tt and ss code 4 as well in the case
+    # Share code 6 between ff and fs and code 4 between tt and ss in the case; the committed codes share none
     assert codes.carried(CASES / "codes_shared.toml")["tt"] == codes.carried(CASES / "codes_shared.toml")["ss"]
     for source in (SOURCES, sources("codes_shared.toml")):
         carried = codes.carried(ROOT / source.codes)
-        assert carried["ff"] == carried["fs"]
+        if source != SOURCES:
+            assert carried["ff"] == carried["fs"]
         table = tomllib.loads(configs.configurations(source)["signoff/cells.toml"])
         cells = table["library"]["cells"]
         assert len(cells) == len(set(cells)) == len({cell["name"] for cell in table["cell"]})
@@ -214,7 +215,7 @@ def test_codes_file_without_a_process_fails():
 
 
 def test_codes_file_with_a_code_that_the_trim_table_lacks_fails():
-    with pytest.raises(configs.ConfigError, match="process fs carries code 7, which the trim table lacks"):
+    with pytest.raises(configs.ConfigError, match="process fs carries code 11, which the trim table lacks"):
         configs.configurations(sources("codes_unknown_code.toml"))
 
 

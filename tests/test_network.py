@@ -209,3 +209,27 @@ def test_large_pull_up_takes_every_bypass():
         check_series_parallel(active, TERMINALS, {"VSS"})
         for name in ("P0", "P1"):
             assert sum(f.group == name and not f.shorted for f in active) == 10 - count, (name, count)
+
+
+# Pull-down of st_nand2 at the drawn code: one N1B finger and 15 spares beside N2's spare
+NAND2_DRAWN_PULL_DOWN = [
+    Group("N0A", "nfet", "A", "MN0", "VSS", parallel=2, spare=30),
+    Group("N0B", "nfet", "B", "XN", "MN0", parallel=2, spare=30),
+    Group("N1A", "nfet", "A", "Y", "MN1", parallel=1, spare=15),
+    Group("N1B", "nfet", "B", "MN1", "XN", parallel=1, spare=15),
+    Group("N2", "nfet", "Y", "VDD", "XN", spare=1),
+]
+
+
+def test_left_out_spares_stay_on_their_own_nets_at_every_strap_count():
+    # Strap every number of spares into the drive groups, and check each spare left out
+    trimmed = ("N0A", "N0B", "N1A", "N1B")
+    islands, fingers = place(NAND2_DRAWN_PULL_DOWN, trimmed=frozenset(trimmed))
+    check_islands(islands, fingers)
+    nets = {group.name: (group.drain, group.source) for group in NAND2_DRAWN_PULL_DOWN}
+    print(f"st_nand2 pull-down: {len(fingers)} fingers in {len(islands)} islands")
+    for count in range(16):
+        coded = at_code(islands, NAND2_DRAWN_PULL_DOWN, {},
+                        {"N0A": 2 * count, "N0B": 2 * count, "N1A": count, "N1B": count})
+        for finger in (f for island in coded for f in island.fingers if f.role == "spare"):
+            assert finger.left == finger.right and finger.left in nets[finger.group], (finger, count)

@@ -1,6 +1,5 @@
 """st_nand2 in the sizing solver"""
 
-import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -124,8 +123,8 @@ def not_output(counts, corner, level, start):
 
 # Input point of the tied check: tt, 25 C, on the high branch just short of the rising point
 # There the output already sags, so a change of strength moves it. The drawn
-# code's rising point at tt, 25 C lies near 0.8 VDD.
-TIED = ("tt_25", 0.75, 1.0)
+# code's rising point at tt, 25 C lies near 0.87 VDD.
+TIED = ("tt_25", 0.82, 1.0)
 TOLERANCE = 0.004
 
 
@@ -173,65 +172,3 @@ def test_nand2_truth_table_with_ideal_inputs():
         output = solve(circuit, "tt_25", {"A": a, "B": b}, 1.0 - a * b)["Y"]
         print(f"A={a} B={b}: Y {output:.3f} of VDD")
         assert (output > 0.9) if a * b == 0 else (output < 0.1)
-
-
-def nand2_result(candidate, nominal=0.1, margin=0.1, leakage=2e-9, centring=0.2, corners_count=3):
-    made = search.Nand2Result(candidate, np.full(corners_count, 1 - nominal), np.full(corners_count, nominal),
-                              np.full(corners_count, 1 - margin), np.full(corners_count, margin), leakage)
-    points = np.full(corners_count, 0.5 + centring)
-    made.rise = {"A": points, "B": points}
-    made.fall = {"A": points, "B": points}
-    return made
-
-
-def test_nand2_levels_just_past_the_band_fail():
-    small = search.Nand2(6, 4, 1, 6, 8, 3)
-    assert nand2_result(small, nominal=0.25, margin=0.25).passes()
-    assert not nand2_result(small, margin=0.251).passes()
-    assert nand2_result(small, margin=0.251).nominal_corners().all()
-    assert not nand2_result(small, nominal=np.nan, margin=np.nan).nominal_corners().any()
-
-
-def test_nand2_pick_is_the_same_in_both_orders():
-    small = search.Nand2(6, 4, 1, 6, 8, 3)
-    large = search.Nand2(12, 12, 2, 12, 16, 4)
-
-    # Prefer more corners held with the margin over better centring
-    held = nand2_result(large, centring=0.3)
-    missed = nand2_result(small, centring=0.0)
-    missed.margin_low[0] = 0.3
-    assert search.pick_nand2([held, missed]) is held
-    assert search.pick_nand2([missed, held]) is held
-
-    # Prefer more corners held nominally when the margin holds nowhere
-    nominal = nand2_result(large, margin=0.3, centring=0.3)
-    worse = nand2_result(small, margin=0.3, centring=0.0)
-    worse.low[1] = 0.3
-    assert search.pick_nand2([nominal, worse]) is nominal
-    assert search.pick_nand2([worse, nominal]) is nominal
-
-    # Prefer better centring, then fewer fingers
-    centred = nand2_result(large, centring=0.1)
-    skewed = nand2_result(small, centring=0.2)
-    assert search.pick_nand2([centred, skewed]) is centred
-    assert search.pick_nand2([skewed, centred]) is centred
-    assert search.pick_nand2([nand2_result(large), nand2_result(small)]).candidate == small
-    assert search.pick_nand2([nand2_result(small), nand2_result(large)]).candidate == small
-
-    # Reject leakage just over the limit before anything else
-    leaky = nand2_result(small, leakage=search.LEAKAGE_LIMIT * 1.001, centring=0.0)
-    assert search.pick_nand2([leaky, skewed]) is skewed
-    assert search.pick_nand2([skewed, leaky]) is skewed
-
-
-def test_unsettled_nand2_switching_point_never_wins():
-    broken = nand2_result(search.Nand2(6, 4, 1, 6, 8, 3), centring=0.0)
-    broken.fall = {"A": broken.fall["A"], "B": np.array([0.5, np.nan, 0.5])}
-    skewed = nand2_result(search.Nand2(12, 12, 2, 12, 16, 4), centring=0.3)
-    assert search.pick_nand2([broken, skewed]) is skewed
-    assert search.pick_nand2([skewed, broken]) is skewed
-
-
-def test_nand2_pick_of_nothing_fails():
-    with pytest.raises(ValueError):
-        search.pick_nand2([])

@@ -9,23 +9,17 @@ CORNERS = 3
 
 
 def result(candidate=search.Candidate(4, 1, 3, 2), not_low=0.1, not_high=0.9, latch_low=0.1, latch_high=0.9,
-           leakage=2e-9, centring=0.2):
+           leakage=2e-9):
     """Make a search result with every corner alike."""
-    made = search.Result(candidate, np.full(CORNERS, not_high), np.full(CORNERS, not_low),
+    return search.Result(candidate, np.full(CORNERS, not_high), np.full(CORNERS, not_low),
                          np.full(CORNERS, latch_high), np.full(CORNERS, latch_low), leakage)
-    made.rise = np.full(CORNERS, 0.5 + centring)
-    made.fall = np.full(CORNERS, 0.5 - centring / 2)
-    return made
 
 
 def test_levels_at_the_limit_pass():
-    assert result(not_low=0.25, not_high=0.75).not_passes()
     assert result(latch_low=0.25, latch_high=0.75).latch_corners().all()
 
 
 def test_levels_just_past_the_limit_fail():
-    assert not result(not_low=0.251).not_passes()
-    assert not result(not_high=0.749).not_passes()
     assert not result(latch_low=0.251).latch_corners().any()
     assert not result(latch_high=0.749).latch_corners().any()
 
@@ -36,47 +30,34 @@ def test_leakage_just_over_the_limit_fails():
 
 
 def test_unsettled_levels_fail():
-    assert not result(not_low=np.nan).not_passes()
     assert not result(latch_high=np.nan).latch_corners().any()
 
 
-def test_pick_is_the_same_in_both_orders():
-    # Prefer the better centred of two otherwise equal results
-    centred = result(search.Candidate(4, 1, 3, 2), centring=0.1)
-    skewed = result(search.Candidate(2, 1, 1, 1), centring=0.3)
-    assert search.pick([centred, skewed]) is centred
-    assert search.pick([skewed, centred]) is centred
-
-    # Prefer levels that hold over better centring
-    failing = result(search.Candidate(2, 1, 1, 1), not_low=0.3, centring=0.0)
-    assert search.pick([failing, skewed]) is skewed
-    assert search.pick([skewed, failing]) is skewed
-
-    # Prefer more latch corners over fewer fingers
-    fewer = result(search.Candidate(2, 1, 1, 1), centring=0.1)
-    fewer.latch_low[0] = 0.5
-    assert search.pick([fewer, skewed]) is skewed
-    assert search.pick([skewed, fewer]) is skewed
+@pytest.mark.parametrize("column", [0, CORNERS - 1])
+@pytest.mark.parametrize("name, value", [("latch_high", 0.749), ("latch_low", 0.251)])
+def test_latch_just_outside_the_band_fails_at_the_first_and_last_corner(column, name, value):
+    # Move one corner of an otherwise passing latch just outside the band
+    found = result()
+    getattr(found, name)[column] = value
+    corners = found.latch_corners()
+    print(f"{name} = {value} at corner {column}: {corners}")
+    assert not corners[column]
+    assert corners.sum() == CORNERS - 1
+    assert not found.works_at(list(range(CORNERS)))
 
 
-def test_pick_breaks_ties_by_fingers():
-    small = result(search.Candidate(2, 1, 1, 1))
-    large = result(search.Candidate(16, 2, 6, 4))
-    assert search.pick([small, large]) is small
-    assert search.pick([large, small]) is small
-
-
-def test_pick_of_nothing_fails():
-    with pytest.raises(ValueError):
-        search.pick([])
-
-
-def test_unsettled_switching_point_never_wins():
-    broken = result(search.Candidate(2, 1, 1, 1), centring=0.0)
-    broken.rise[1] = np.nan
-    skewed = result(search.Candidate(4, 1, 3, 2), centring=0.3)
-    assert search.pick([broken, skewed]) is skewed
-    assert search.pick([skewed, broken]) is skewed
+def test_ladder_ends_are_codes():
+    # Give the grid's strongest and weakest pull-up no window, so only the ends rule adds them
+    ratios = {(1, 1): 40.0, (1, 2): 20.0, (2, 4): 5.0, (4, 8): 1.0, (8, 16): 0.2}
+    points = {combo: (np.array([0.5 if combo == (4, 8) else 0.9]), np.array([0.5 if combo == (4, 8) else 0.9]))
+              for combo in ratios}
+    without, _ = trim.ladder([(4, 8)], ratios, points)
+    with_ends, _ = trim.ladder([(4, 8)], ratios, points, ends=True)
+    print(f"without ends {[(code.series, code.parallel) for code in without]}, "
+          f"with ends {[(code.series, code.parallel) for code in with_ends]}")
+    assert (1, 1) in [(code.series, code.parallel) for code in with_ends]
+    assert (8, 16) in [(code.series, code.parallel) for code in with_ends]
+    assert with_ends[0].ratio == 40.0 and with_ends[-1].ratio == 0.2
 
 
 def codes(ratios):

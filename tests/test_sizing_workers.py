@@ -4,10 +4,13 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from wimcells.sizing import evaluate, models, search
+from wimcells.sizing import circuit, evaluate, models, search
 
-# Corners of the small runs: the typical one, and the two where latch cases stop at the iteration limit
+# Corners of the small runs: the typical one, and the two where the latch settles slowest
 CORNERS = ("tt_25", "sf_0", "fs_50")
+
+# Iteration limit that stops some latch cases of the small runs before they settle
+SHORT_LIMIT = 60
 
 
 @pytest.fixture(scope="module")
@@ -40,17 +43,25 @@ def test_one_worker_and_two_give_the_same_figures(fitted):
     assert same(found[1], found[2])
 
 
-def test_latch_figures_do_not_depend_on_the_batch(fitted):
+@pytest.mark.parametrize("limit", [None, SHORT_LIMIT])
+def test_latch_figures_do_not_depend_on_the_batch(fitted, monkeypatch, limit):
     # Solve two candidates of one topology together and each alone
     corners, fits = fitted
+    if limit is not None:
+        monkeypatch.setattr(circuit, "ITERATION_LIMIT", limit)
     pair = [search.Candidate(2, 1, 1, 4), search.Candidate(3, 1, 1, 4)]
-    print("solving the latch of two candidates together and apart")
+    print(f"solving the latch of two candidates together and apart, limit {limit or circuit.ITERATION_LIMIT}")
     together = search.evaluate_latch(pair, corners, fits)
     apart = [search.evaluate_latch([candidate], corners, fits)[0] for candidate in pair]
     assert same(together, apart)
 
-    # Show that the run has a case that stops at the iteration limit
-    assert any(np.isnan(figures[0]).any() for figures in together)
+    # Show that the short limit stops some cases and not all, and the full limit none
+    stopped = [np.isnan(figures[0]) for figures in together]
+    print(f"cases stopped at the limit: {[list(found) for found in stopped]}")
+    if limit is None:
+        assert not any(found.any() for found in stopped)
+    else:
+        assert any(found.any() for found in stopped) and not all(found.all() for found in stopped)
 
 
 def test_model_sets_in_one_batch_give_the_chain_of_each_set(fitted):

@@ -315,7 +315,9 @@ def _attach_spares(islands, spares, nets, trimmed=frozenset()):
 
     A run of spares at a row end holds the spares of at most one group in
     `trimmed`, the groups whose spares some trim code straps in, so that
-    strapping any number of them in rewires only metal. A spare that fits
+    strapping any number of them in rewires only metal. No other spare
+    joins a run after them, because an odd number of straps moves the net
+    under the next spare to the trimmed group's other net. A spare that fits
     no end gets an island of its own, which later spares may join.
     """
     islands = [Island(list(i.fingers)) for i in islands]
@@ -327,11 +329,11 @@ def _attach_spares(islands, spares, nets, trimmed=frozenset()):
         right = islands[-1].nets[-1] if islands else None
         left = islands[0].nets[0] if islands else None
         left_main = bool(islands) and any(f.role != "spare" for f in islands[0].fingers)
-        if right in (drain, source) and (group is None or holder["right"] in (None, group)):
+        if right in (drain, source) and holder["right"] in (None, group):
             anchored = replace(spare, left=right, right=right)
             islands[-1].fingers.append(anchored)
             holder["right"] = holder["right"] or group
-        elif left_main and left in (drain, source) and (group is None or holder["left"] in (None, group)):
+        elif left_main and left in (drain, source) and holder["left"] in (None, group):
             anchored = replace(spare, left=left, right=left)
             islands[0].fingers.insert(0, anchored)
             holder["left"] = holder["left"] or group

@@ -44,9 +44,12 @@ def sweep_name(code, process):
     return f"{name(code)} at {process}"
 
 
-def workers():
-    """Return the number of cores that this process may run on, which taskset narrows."""
-    return len(os.sched_getaffinity(0))
+def worker_count():
+    """Return WIMCELLS_WORKERS if it is set, else the cores that this process may run on, which taskset narrows.
+
+    The replica sweeps here and the sizing solver (wimcells.sizing.search.WORKERS) both size their pools by it.
+    """
+    return int(os.environ.get("WIMCELLS_WORKERS", "0")) or len(os.sched_getaffinity(0))
 
 
 def trim_codes(path):
@@ -214,7 +217,7 @@ def simulate(supply_by_process, numbers, extracted, folder, log=print):
     jobs = [ngspice.Job(sweep_name(code, process),
                         deck(process, code, supply_by_process[process], extracted / f"{name(code)}.spice"), (TABLE,))
             for process, code in keys]
-    results = ngspice.Runner(folder, min(workers(), len(jobs))).run(jobs, log=log)
+    results = ngspice.Runner(folder, min(worker_count(), len(jobs))).run(jobs, log=log)
 
     # Read every sweep, naming its code and process at the first fault
     found = {process: {} for process in supply_by_process}
@@ -305,7 +308,7 @@ def main(argv=None):
         return 2
     runs = len(numbers) * len(supply_by_process)
     print(f"replicas: {len(numbers)} codes of {CELL} at {', '.join(supply_by_process)}, {TEMPERATURE} C, "
-          f"steps of {STEP * 1000:g} mV; {runs} ngspice runs, {min(workers(), runs)} at a time", flush=True)
+          f"steps of {STEP * 1000:g} mV; {runs} ngspice runs, {min(worker_count(), runs)} at a time", flush=True)
 
     # Remove the last run's codes, so that a failed run leaves none
     out = Path(args.out)

@@ -236,6 +236,9 @@ class Study:
         self.corners, self.by_process = limits()
         self.picks = code_file.carried(CODES)
 
+        # Take the tables' digests when they are read, so that a table changed during the run cannot pass
+        self.digests = tables()
+
         # Read the counts and codes, then apply the variant
         table = finger_file.load(FINGERS)
         trim = code_file.load(TRIM)
@@ -487,8 +490,10 @@ def run_study(args, argv):
         f"Codes: {' '.join(map(str, study.numbers))}",
         f"Scan: {'yes' if study.scan else 'no'}",
         f"Variant: {describe(args)}",
-        f"Tables: {tables()}",
+        f"Tables: {study.digests}",
     ]
+    if tables() != study.digests:
+        raise StudyError(f"the sizing tables changed during the run: {study.digests} at the start, {tables()} now")
     if args.kind == "mismatch":
         seeds = seed_range(args)
         notes.append(f"Seeds: {seeds[0]} to {seeds[-1]}")

@@ -1,4 +1,4 @@
-# Codes file in which fs carries code 7, one past the trim table's last code
+# Codes file in which fs carries code 11, one past the trim table's last code
 [process.tt]
 code = 5
 inside = true
@@ -24,7 +24,7 @@ rise_ratio = 0.421
 fall_ratio = 0.398
 
 [process.fs]
-code = 7
+code = 11
 inside = false
 rise_ratio = 0.818
 fall_ratio = 0.779

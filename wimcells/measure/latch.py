@@ -501,10 +501,18 @@ def _words(items, none="none"):
 YES = {True: "yes", False: "no"}
 
 
+def tables_sentence(notes):
+    """Return the sentence that names the sizing tables of a results file, by their digests."""
+    found = notes_named(notes, "Tables")
+    if not found:
+        return "The results file does not name the sizing tables that it ran on."
+    return f"It ran on the sizing tables {found[0]} (first 12 hex digits of each SHA-256)."
+
+
 def run_sentence(notes):
     """Return the sentence that names the run of a results file."""
     return (f"These figures come from ``{note(notes, 'Command')}``, run on commit {note(notes, 'Commit')} "
-            f"and started {note(notes, 'Date')}. It made {note(notes, 'Runs')}.")
+            f"and started {note(notes, 'Date')}. It made {note(notes, 'Runs')}. {tables_sentence(notes)}")
 
 
 def notes_named(notes, name):
@@ -527,7 +535,7 @@ def run_lines(notes):
     if len(parts) != len(commands):
         raise LatchError("the results name a part without its commit, date or runs")
     lines = [f"These figures come from the {len(parts)} runs below, joined by ``{note(notes, 'Command')}`` "
-             f"on commit {note(notes, 'Commit')}, started {note(notes, 'Date')}.", ""]
+             f"on commit {note(notes, 'Commit')}, started {note(notes, 'Date')}. {tables_sentence(notes)}", ""]
     rows = [(f"``{command}``", commit, date, runs) for command, commit, date, runs in parts]
     lines += _list_table("Runs joined in this table", ("Command", "Commit", "Started", "Runs"), rows)
     return lines + [""]

@@ -13,6 +13,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from wimcells import ngspice  # noqa: E402
 from wimcells.sizing import corners as corner_table  # noqa: E402
 from wimcells.sizing import fit, models, search, sweep, trim, write  # noqa: E402
+from wimcells.sizing.circuit import SolveError  # noqa: E402
 
 UNIT = {"nfet_width_nm": 420, "pfet_width_nm": 420, "length_nm": 350}
 GENERATOR = "python -m wimcells.sizing (make sizing)"
@@ -70,9 +71,9 @@ def main(argv=None):
 
     # Build the trim ladder through every process's counts
     shared = next(iter(picks.values())).candidate
-    ratios, points = trim.combination_table(shared, corners, fits, search.DRIVE_PARALLEL)
+    ratios, points = trim.combination_table(shared, corners, fits, trim.ladder_parallel())
     required = [(result.candidate.drive_series, result.candidate.drive_parallel) for result in picks.values()]
-    codes, covered = trim.ladder(required, ratios, points)
+    codes, covered = trim.ladder(required, ratios, points, ends=True)
     number = {(code.series, code.parallel): code.number for code in codes}
     searched = {process: number[combo] for process, combo in zip(picks, required)}
     default = trim.default_code(codes)
@@ -94,6 +95,9 @@ def main(argv=None):
 
     # Solve st_nand2 at every code, for the report
     nand_codes = trim.nand2_codes(nand.candidate, base, codes, corners, fits)
+
+    # Stop before writing if any case did not settle
+    search.require_settled(results, corners)
 
     # Write the tables
     write.fingers(out / "fingers.toml", base, nand.candidate, codes, unit, GENERATOR)
@@ -141,6 +145,7 @@ def committed_sweeps(corners, folder, check_name, out):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sweep.SweepError, ngspice.SpiceError, fit.FitError, models.ModelError, corner_table.CornerError) as error:
+    except (sweep.SweepError, ngspice.SpiceError, fit.FitError, models.ModelError, corner_table.CornerError,
+            search.SettleError, SolveError) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,6 +3,7 @@
 import numpy as np
 
 from wimcells.sizing import gates
+from wimcells.sizing.gates import repeated, repeated_counts
 from wimcells.sizing.models import batch
 
 CHAIN_STAGES = 6
@@ -118,17 +119,6 @@ NAND2_COMBINATIONS = ((0, 0), (0, 1), (1, 0), (1, 1))
 
 # Transitions that change the output of st_nand2, as (from, to) combination numbers
 NAND2_TRANSITIONS = ((0, 3), (1, 3), (2, 3), (3, 0), (3, 1), (3, 2))
-
-
-def repeated(models, thermal, supply, times):
-    """Return models, thermal voltages and supplies of a batch repeated `times` times, the batch fastest."""
-    return ({kind: {name: np.tile(values, times) for name, values in table.items()} for kind, table in models.items()},
-            np.tile(thermal, times), np.tile(supply, times))
-
-
-def repeated_counts(counts, times):
-    """Return counts over a batch repeated `times` times; shared counts stay as they are."""
-    return {name: np.tile(value, times) if np.ndim(value) else value for name, value in counts.items()}
 
 
 def start_state(circuit, supply, wanted):

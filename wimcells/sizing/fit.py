@@ -57,6 +57,64 @@ def channel(params, kind, drain, gate, source, body, thermal_voltage):
     return np.sign(drain - source) * current
 
 
+def channel_slopes(params, kind, drain, gate, source, body, thermal_voltage):
+    """Return the channel current into the drain and its exact derivatives by drain, gate and source.
+
+    The derivatives are those of channel() at these voltages. Where drain
+    and source meet, the current is zero and the drain's slope is the
+    channel's conductance there, so a shorted finger still has its slope.
+    """
+    drain, gate, source, body = (np.asarray(v, dtype=float) for v in (drain, gate, source, body))
+    vgs, vds, vbs = terminals(kind, drain, gate, source, body)
+    n = params["n"]
+    slope = n * thermal_voltage
+    x = (vgs - params["vth"] - params["eta"] * vds + params["beta"] * vbs) / slope
+
+    # Take each factor and its derivative
+    half = np.exp(x / 2)
+    soft = np.log1p(half)
+    interpolation = 4 * soft ** 2
+    interpolation_slope = 4 * soft * half / (1 + half)
+    saturation = -np.expm1(-vds / thermal_voltage)
+    saturation_slope = np.exp(-vds / thermal_voltage) / thermal_voltage
+    modulation = 1 + params["lambda"] * vds
+    scale = params["i_zero"]
+    current = np.sign(drain - source) * scale * interpolation * saturation * modulation
+
+    # Differentiate by the device's own vgs, vds and vbs
+    by_x = scale * interpolation_slope * saturation * modulation / slope
+    by_vgs = by_x
+    by_vds = (-params["eta"] * by_x + scale * interpolation * (saturation_slope * modulation
+                                                              + saturation * params["lambda"]))
+    by_vbs = params["beta"] * by_x
+
+    # Chain to the terminals on the side that acts as source
+    # A tie takes the drain-high side, whose limit is the conductance at zero vds.
+    forward = drain >= source
+    sense = np.where(forward, 1.0, -1.0)
+    if kind == "nfet":
+        by_gate = sense * by_vgs
+        high, low = by_vds, -(by_vgs + by_vds + by_vbs)
+    else:
+        by_gate = -sense * by_vgs
+        high, low = by_vgs + by_vds + by_vbs, -by_vds
+    by_drain = np.where(forward, high, -low)
+    by_source = np.where(forward, low, -high)
+    return current, by_drain, by_gate, by_source
+
+
+def junction_slope(params, kind, node, body, thermal_voltage):
+    """Return the junction current into a diffusion and its derivative by the diffusion's voltage."""
+    node, body = np.broadcast_arrays(np.asarray(node, dtype=float), np.asarray(body, dtype=float))
+    if kind == "pfet":
+        return np.zeros_like(node), np.zeros_like(node)
+    if kind != "nfet":
+        raise FitError(f"unknown device type {kind!r}")
+    width = params["m_junction"] * thermal_voltage
+    return (-params["i_junction"] * np.expm1((body - node) / width),
+            params["i_junction"] * np.exp((body - node) / width) / width)
+
+
 def junction(params, kind, node, body, thermal_voltage):
     """Return the current into a diffusion's terminal through its junction.
 

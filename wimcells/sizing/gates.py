@@ -116,6 +116,17 @@ def initial(circuit, supply, guesses, default=0.5):
     return voltages
 
 
+def repeated(models, thermal, supply, times):
+    """Return models, thermal voltages and supplies of a batch repeated `times` times, the batch fastest."""
+    return ({kind: {name: np.tile(values, times) for name, values in table.items()} for kind, table in models.items()},
+            np.tile(thermal, times), np.tile(supply, times))
+
+
+def repeated_counts(counts, times):
+    """Return counts over a batch repeated `times` times; shared counts stay as they are."""
+    return {name: np.tile(value, times) if np.ndim(value) else value for name, value in counts.items()}
+
+
 def transfer(circuit, models, thermal, supply, points=101, input_node="A", output="Y", swept=None):
     """Sweep the input up from 0 and back down from VDD; return input ratios and output ratios.
 
@@ -131,9 +142,8 @@ def transfer(circuit, models, thermal, supply, points=101, input_node="A", outpu
         swept = {input_node: np.ones(cases, dtype=bool)}
     inputs = tuple(swept)
     both = circuit.tiled(2)
-    both_models = {kind: {name: np.tile(values, 2) for name, values in table.items()} for kind, table in models.items()}
-    both_thermal, both_supply = np.tile(thermal, 2), np.tile(supply, 2)
-    both_swept = {name: np.tile(mask, 2) for name, mask in swept.items()}
+    both_models, both_thermal, both_supply = repeated(models, thermal, supply, 2)
+    both_swept = repeated_counts(swept, 2)
 
     # Start the up sweep high and the down sweep low
     start = np.repeat([1.0, 0.0], cases)

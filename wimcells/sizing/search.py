@@ -1,14 +1,14 @@
 """Finger search"""
 
 import concurrent.futures
-import os
 import itertools
 import math
 from dataclasses import dataclass
 
 import numpy as np
 
-from wimcells.sizing import evaluate
+from wimcells.replicas import worker_count
+from wimcells.sizing import circuit, evaluate
 
 # Candidate counts: N0 = N1 parallel, N2 parallel, P0 = P1 series, P2 series
 # The drive counts of every process come from one grid, so that the trim
@@ -57,9 +57,6 @@ NAND2_OUTER_SERIES = (6, 8, 10, 12)
 NAND2_INNER_SERIES = (8, 12, 16)
 NAND2_FEEDBACK_SERIES = (4,)
 
-# Corners where st_nand2 fails first; every candidate is screened there before the rest
-NAND2_SCREEN = ("fs_50", "sf_0")
-
 # Hold the chain's levels with each device type weakened this many times in turn.
 # The extracted chain at fs, 50 C sits about 0.06 VDD below the solver's low
 # level, from junctions and spares that the solver does not count.
@@ -67,8 +64,9 @@ MODEL_MARGIN = 2.0
 
 # Solver processes, one thread each, on every core that this process may use
 # WIMCELLS_WORKERS changes only the run time, because every batch is solved alike
-# in any process. With one, the solver runs in this process.
-WORKERS = int(os.environ.get("WIMCELLS_WORKERS", "0")) or len(os.sched_getaffinity(0))
+# in any process. With one, the solver runs in this process. The replica
+# sweeps take their pool from the same count.
+WORKERS = worker_count()
 
 # Leakage per bit: the latch, its read NAND2 and the periphery's share, in st_not gates
 LEAKAGE_LIMIT = 5e-9
@@ -164,29 +162,12 @@ class Result:
     leakage: float
     rise: np.ndarray = None
     fall: np.ndarray = None
-    latch_current: float = None
-    not_current: float = None
-
-    def not_passes(self):
-        return evaluate.levels_hold(self.not_high, self.not_low)
 
     def latch_corners(self):
         return (self.latch_high >= evaluate.BAND[1]) & (self.latch_low <= evaluate.BAND[0])
 
     def leakage_passes(self):
         return self.leakage <= LEAKAGE_LIMIT
-
-    def centring(self):
-        """Return the worst distance of a switching point from VDD/2 over the corners."""
-        return self.centring_at(slice(None))
-
-    def tier(self):
-        """Return the hard part of the pick: levels, leakage and latch corners."""
-        return (not self.not_passes(), not self.leakage_passes(), -int(self.latch_corners().sum()))
-
-    def key(self):
-        """Return the sort key of the pick: lowest first."""
-        return self.tier() + (self.centring(), self.candidate.fingers(), self.candidate)
 
     def margin(self, columns):
         """Return the worst distance of a chain or latch level inside its band at these corners, as a share of VDD.
@@ -316,6 +297,48 @@ def evaluate_latch(chosen, corners, fits):
     return evaluate.per_case(len(corners), high, low, current)
 
 
+# Cases of the search that did not settle, by reason, summed over every worker
+UNSETTLED = dict.fromkeys(circuit.TALLY, 0)
+
+
+def counted(function, *task):
+    """Return function(*task) and the cases that it left unsettled, by reason."""
+    before = dict(circuit.TALLY)
+    result = function(*task)
+    return result, {reason: circuit.TALLY[reason] - before[reason] for reason in before}
+
+
+class SettleError(RuntimeError):
+    """A search that left a case unsettled."""
+
+
+def unsettled_figures(results, corners):
+    """Return a line for every st_not or latch figure of the search that did not settle."""
+    lines = []
+    for result in results:
+        for name in ("not_high", "not_low", "latch_high", "latch_low"):
+            for column in np.flatnonzero(np.isnan(getattr(result, name))):
+                lines.append(f"{result.candidate}: {name} at {corners[column].name}")
+    return lines
+
+
+def require_settled(results, corners, log=print):
+    """Print how many cases of the search did not settle and why; raise SettleError if any did.
+
+    Every unsettled case stops the search, not only one that decides a pick,
+    a ladder code or an `inside` flag, so that no table rests on a case
+    that ran out of iterations.
+    """
+    total = sum(UNSETTLED.values())
+    log(f"search: {total} cases did not settle: {UNSETTLED['iterations']} ran out of iterations, "
+        f"{UNSETTLED['growing']} kept a growing mode after {circuit.PUSH_LIMIT} pushes, "
+        f"{UNSETTLED['floating']} had a node that nothing conducts to", flush=True)
+    if total:
+        lines = unsettled_figures(results, corners)
+        raise SettleError(f"{total} cases of the search did not settle, so no table is written; "
+                          f"figures without a value: " + ("; ".join(lines) if lines else "none of st_not or the latch"))
+
+
 def run_tasks(function, tasks, workers=None, costs=None):
     """Return function(*task) for every task, in the order of `tasks`, from `workers` processes or from this one.
 
@@ -325,14 +348,20 @@ def run_tasks(function, tasks, workers=None, costs=None):
     """
     workers = min(workers or WORKERS, len(tasks))
     if workers <= 1:
-        return [function(*task) for task in tasks]
-    order = sorted(range(len(tasks)), key=lambda number: -costs[number]) if costs else range(len(tasks))
-    results = [None] * len(tasks)
-    with concurrent.futures.ProcessPoolExecutor(workers) as executor:
-        futures = {number: executor.submit(function, *tasks[number]) for number in order}
-        for number, future in futures.items():
-            results[number] = future.result()
-    return results
+        found = [counted(function, *task) for task in tasks]
+    else:
+        order = sorted(range(len(tasks)), key=lambda number: -costs[number]) if costs else range(len(tasks))
+        found = [None] * len(tasks)
+        with concurrent.futures.ProcessPoolExecutor(workers) as executor:
+            futures = {number: executor.submit(counted, function, *tasks[number]) for number in order}
+            for number, future in futures.items():
+                found[number] = future.result()
+
+    # Add up the unsettled cases of every task
+    for _, tally in found:
+        for reason, count in tally.items():
+            UNSETTLED[reason] += count
+    return [result for result, _ in found]
 
 
 def run_groups(function, groups, corners, fits, workers, label, log):
@@ -390,9 +419,7 @@ def evaluate_all(chosen, corners, fits, workers=WORKERS, log=print):
         high, low, not_current = chains[candidate.base()]
         latch_high, latch_low, latch_current = latches[candidate]
         leakage = latch_current[leakage_column] + GATES_PER_BIT * not_current[leakage_column]
-        results.append(Result(candidate, high, low, latch_high, latch_low, float(leakage),
-                              latch_current=float(latch_current[leakage_column]),
-                              not_current=float(not_current[leakage_column])))
+        results.append(Result(candidate, high, low, latch_high, latch_low, float(leakage)))
     return results
 
 
@@ -414,61 +441,6 @@ def add_switching_points(results, corners, fits, workers=WORKERS, log=print):
     for result in results:
         result.rise, result.fall = points[result.candidate.base()]
     return results
-
-
-def pick(results):
-    """Return the best result; the order of `results` never changes the pick."""
-    if not results:
-        raise ValueError("no candidates to pick from")
-    return min(results, key=Result.key)
-
-
-def finalists(results):
-    """Return the results in the best tier of levels, leakage and latch corners."""
-    best = min(result.tier() for result in results)
-    return sorted((result for result in results if result.tier() == best), key=lambda result: result.candidate)
-
-
-@dataclass
-class Nand2Result:
-    """Levels of one st_nand2 candidate: nominal, and the worst with each device type weakened."""
-
-    candidate: Nand2
-    high: np.ndarray
-    low: np.ndarray
-    margin_high: np.ndarray
-    margin_low: np.ndarray
-    leakage: float
-    rise: dict = None
-    fall: dict = None
-
-    def nominal_corners(self):
-        return (self.high >= evaluate.BAND[1]) & (self.low <= evaluate.BAND[0])
-
-    def margin_corners(self):
-        return (self.margin_high >= evaluate.BAND[1]) & (self.margin_low <= evaluate.BAND[0])
-
-    def passes(self):
-        return bool(self.margin_corners().all())
-
-    def leakage_passes(self):
-        return self.leakage <= LEAKAGE_LIMIT
-
-    def centring(self):
-        """Return the worst distance of a switching point of either input from VDD/2 over the corners."""
-        if self.rise is None or self.fall is None:
-            raise ValueError(f"{self.candidate}: no switching points yet")
-        points = np.concatenate([self.rise["A"], self.rise["B"], self.fall["A"], self.fall["B"]])
-        if np.any(np.isnan(points)):
-            return np.inf
-        return float(np.max(np.abs(points - 0.5)))
-
-    def tier(self):
-        """Return the hard part of the pick: leakage, corners held with the margin, corners held nominally."""
-        return (not self.leakage_passes(), -int(self.margin_corners().sum()), -int(self.nominal_corners().sum()))
-
-    def key(self):
-        return self.tier() + (self.centring(), self.candidate.fingers(), self.candidate)
 
 
 def nand2_candidates(drive_parallel):
@@ -514,108 +486,6 @@ def nand2_tasks(chosen, corners, fits, base, kinds):
     tasks = [(group, corners, fits, base, kinds) for group in groups]
     costs = [len(group) * len(corners) * len(kinds) * sum(group[0].topology()) for group in groups]
     return tasks, groups, costs
-
-
-def run_nand2(chosen, corners, fits, base, kinds, workers, label, log):
-    """Evaluate st_nand2 candidates by topology on the process pool; return {candidate: (high, low, current)}."""
-    tasks, groups, costs = nand2_tasks(chosen, corners, fits, base, kinds)
-    results = {}
-    for group, found in zip(groups, run_tasks(evaluate_nand2, tasks, workers, costs)):
-        results.update(zip(group, found))
-    log(f"search: st_nand2 {label} done, {len(groups)} topologies, {len(chosen)} candidates at "
-        f"{len(corners)} corners", flush=True)
-    return results
-
-
-def evaluate_nand2_all(chosen, base_result, corners, fits, workers=WORKERS, log=print):
-    """Return an Nand2Result for every st_nand2 candidate, with the chain's st_not at the picked counts.
-
-    Every candidate is first solved with the fitted models at the screen
-    corners. Those that hold there are solved at the other corners, and those
-    that hold at every corner again with each device type weakened. A
-    figure that was not solved stays NaN, which holds nothing.
-    """
-    base = base_result.candidate
-    names = [corner.name for corner in corners]
-    screen = [corner for corner in corners if corner.name in NAND2_SCREEN]
-    rest = [corner for corner in corners if corner.name not in NAND2_SCREEN]
-    blank = np.full(len(corners), np.nan)
-    high = {candidate: blank.copy() for candidate in chosen}
-    low = {candidate: blank.copy() for candidate in chosen}
-    margin_high = {candidate: blank.copy() for candidate in chosen}
-    margin_low = {candidate: blank.copy() for candidate in chosen}
-    current = {candidate: blank.copy() for candidate in chosen}
-
-    def store(found, part, into_high, into_low, into_current=None):
-        columns = [names.index(corner.name) for corner in part]
-        for candidate, (part_high, part_low, part_current) in found.items():
-            into_high[candidate][columns] = part_high
-            into_low[candidate][columns] = part_low
-            if into_current is not None:
-                into_current[candidate][columns] = part_current
-
-    # Screen at the corners where st_nand2 fails first, then solve the rest
-    store(run_nand2(chosen, screen, fits, base, (None,), workers, "screen topology", log), screen, high, low, current)
-    holding = [candidate for candidate in chosen
-               if evaluate.levels_hold(high[candidate][[names.index(c.name) for c in screen]],
-                                       low[candidate][[names.index(c.name) for c in screen]])]
-    log(f"search: {len(holding)} of {len(chosen)} st_nand2 candidates hold at {', '.join(NAND2_SCREEN)}", flush=True)
-    if holding:
-        store(run_nand2(holding, rest, fits, base, (None,), workers, "topology", log), rest, high, low, current)
-
-    # Solve the candidates that hold everywhere with each device type weakened
-    nominal = [candidate for candidate in holding if evaluate.levels_hold(high[candidate], low[candidate])]
-    log(f"search: {len(nominal)} st_nand2 candidates hold at every corner with the fitted models", flush=True)
-    if nominal:
-        store(run_nand2(nominal, corners, fits, base, ("nfet", "pfet"), workers, "margin topology", log), corners,
-              margin_high, margin_low)
-    column = names.index(LEAKAGE_CORNER)
-    results = []
-    for candidate in chosen:
-        leakage = (base_result.latch_current + (GATES_PER_BIT - 1) * base_result.not_current
-                   + current[candidate][column])
-        results.append(Nand2Result(candidate, high[candidate], low[candidate],
-                                   np.minimum(high[candidate], margin_high[candidate]),
-                                   np.maximum(low[candidate], margin_low[candidate]), float(leakage)))
-    return results
-
-
-def nand2_switching_group(chosen, corners, fits, points=101):
-    """Return the switching points of st_nand2 for one topology, A swept and B swept."""
-    models, thermal, supply = evaluate.corner_batch(corners, fits, len(chosen))
-    rise, fall = evaluate.st_nand2_switching_points(nand2_counts(chosen, corners), nand2_slots(chosen), models,
-                                                    thermal, supply, points=points)
-    split = evaluate.per_case(len(corners), rise["A"], rise["B"], fall["A"], fall["B"])
-    return [({"A": a, "B": b}, {"A": c, "B": d}) for a, b, c, d in split]
-
-
-def add_nand2_switching_points(results, corners, fits, workers=WORKERS, log=print):
-    """Add the switching points of both inputs to each st_nand2 result."""
-    chosen = sorted({result.candidate for result in results})
-    if not chosen:
-        return results
-    groups = topologies(chosen, Nand2.topology)
-    points = {}
-    tasks = [(group, corners, fits) for group in groups]
-    for number, (group, found) in enumerate(zip(groups, run_tasks(nand2_switching_group, tasks, workers)), 1):
-        points.update(zip(group, found))
-        log(f"search: st_nand2 switching points of topology {number} of {len(groups)} done", flush=True)
-    for result in results:
-        result.rise, result.fall = points[result.candidate]
-    return results
-
-
-def pick_nand2(results):
-    """Return the best st_nand2 result; the order of `results` never changes the pick."""
-    if not results:
-        raise ValueError("no st_nand2 candidates to pick from")
-    return min(results, key=Nand2Result.key)
-
-
-def nand2_finalists(results):
-    """Return the st_nand2 results in the best tier of leakage and corners held."""
-    best = min(result.tier() for result in results)
-    return sorted((result for result in results if result.tier() == best), key=lambda result: result.candidate)
 
 
 def process_finalists(results, columns, leakage=False):

@@ -21,6 +21,11 @@ STRENGTH_CORNER = "tt_25"
 LARGEST_STEP = 3.0
 MOST_CODES = 16
 
+# Pull-down counts of the ladder beyond the search's grid
+# One nfet finger in N0 and N1 gives the strongest pull-up of all, which the
+# extracted replica at sf needs to reach the window (doc/trim.rst).
+LADDER_EXTRA_PARALLEL = (1,)
+
 
 class TrimError(ValueError):
     """A trim table that breaks the rules of the codes."""
@@ -114,7 +119,12 @@ def combination_table(base, corners, fits, parallel_choices, workers=search.WORK
     return ratios, points
 
 
-def ladder(required, ratios, points):
+def ladder_parallel():
+    """Return the parallel counts of N0 and N1 that the ladder may use, in rising order."""
+    return tuple(sorted(set(LADDER_EXTRA_PARALLEL) | set(search.DRIVE_PARALLEL)))
+
+
+def ladder(required, ratios, points, ends=False):
     """Return the codes of the trim ladder and the corners that some code puts inside the window.
 
     `required` lists the (series, parallel) combinations that the ladder must
@@ -123,10 +133,17 @@ def ladder(required, ratios, points):
     first, then the fewest fingers. Then the largest step of the strength
     ratio is split while it exceeds LARGEST_STEP and the grid has a
     combination inside it, the one nearest its geometric middle. Codes are
-    numbered in falling strength ratio, and no two share a ratio.
+    numbered in falling strength ratio, and no two share a ratio. With
+    `ends`, the grid's strongest and weakest pull-up are codes as well,
+    because the solver's window can miss a corner that an extracted replica
+    reaches only there.
     """
     windows = {combo: inside(*points[combo]) for combo in ratios}
     chosen = sorted(set(required))
+    if ends:
+        strongest = max(ratios, key=lambda combo: (ratios[combo], combo))
+        weakest = min(ratios, key=lambda combo: (ratios[combo], combo))
+        chosen = sorted(set(chosen) | {strongest, weakest})
     if len({ratios[combo] for combo in chosen}) != len(chosen):
         raise TrimError("two required combinations have the same strength ratio")
     if len(chosen) > MOST_CODES:

@@ -65,16 +65,16 @@ The sign-off simulates the project's own extracted netlists, which `make` writes
 
 ## Cells
 
-The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 6, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 3, 5 and 6. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
+The build draws every cell at a trim code, under a name that ends in the code. It draws `st_not` at every code 0 to 10, because these are the tile's replicas, and the other cells at the codes that some process carries, 0, 5, 7, 9 and 10. Processes with the same code share one drawn cell. `doc/trim.rst` gives the codes and the code of each process.
 
 | cell | codes | what it is |
 |---|---|---|
-| `st_not_code{K}` | 0 to 6 | ST NOT, merged style, in which neighbouring fingers share a diffusion |
-| `st_not_nonmerged_code{K}` | 0, 3, 5, 6 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
-| `st_nand2_code{K}` | 0, 3, 5, 6 | ST NAND2, merged style |
-| `st_nand2_nonmerged_code{K}` | 0, 3, 5, 6 | the same netlist as `st_nand2` in the non-merged style |
-| `keeper_code{K}` | 0, 3, 5, 6 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high, with a shunt chain in its pfet cut |
-| `write_driver_code{K}` | 0, 3, 5, 6 | the bitcell's write inverter, which drives its output from the data line only while the write line is high, with a shielded cut pair on both sides |
+| `st_not_code{K}` | 0 to 10 | ST NOT, merged style, in which neighbouring fingers share a diffusion |
+| `st_not_nonmerged_code{K}` | 0, 5, 7, 9, 10 | the same netlist as `st_not` in the non-merged style, in which every finger has its own diffusion and contacts |
+| `st_nand2_code{K}` | 0, 5, 7, 9, 10 | ST NAND2, merged style |
+| `st_nand2_nonmerged_code{K}` | 0, 5, 7, 9, 10 | the same netlist as `st_nand2` in the non-merged style |
+| `keeper_code{K}` | 0, 5, 7, 9, 10 | the bitcell's keeper, an ST inverter whose pull-up and pull-down are cut while the write line is high, with a shunt chain in its pfet cut |
+| `write_driver_code{K}` | 0, 5, 7, 9, 10 | the bitcell's write inverter, which drives its output from the data line only while the write line is high, with a shielded cut pair on both sides |
 
 ## Documents
 
