@@ -14,14 +14,8 @@ from wimcells.sizing import circuit as circuit_module
 from wimcells.sizing import evaluate, fit, gates, models, search, write
 from wimcells.sizing.circuit import Circuit, SolveError
 
-VDD = 0.25
-THERMAL = 8.617333262e-5 * 298.15
-MODELS = {
-    "nfet": {"i_zero": 3.0e-9, "vth": 0.38, "n": 1.33, "eta": 0.01, "beta": 0.29, "lambda": 0.8,
-             "i_junction": 2.0e-16, "m_junction": 1.27},
-    "pfet": {"i_zero": 4.0e-9, "vth": 0.11, "n": 1.41, "eta": 0.04, "beta": 0.25, "lambda": 16.0,
-             "i_junction": 0.0, "m_junction": 1.0},
-}
+from test_sizing_solver import MODELS, THERMAL, VDD
+
 COUNTS = {"N0": 4, "N1": 4, "N2": 1, "P0": 3, "P1": 3, "P2": 4}
 
 

@@ -31,7 +31,7 @@ Once the virtual environment exists, run the tests:
 make test
 ```
 
-`make test` first runs `make sizing` and `make codes`. `make codes` extracts the `st_not` replica of every trim code and sweeps each one at every process into `build/codes/`, which takes about 1.5 minutes on 2 cores, and `tests/test_replicas.py` then fails when its picks differ from `sizing/codes.toml`. `doc/sizing.rst` gives the time of `make sizing`.
+`make test` first runs `make sizing` and `make codes`. `make codes` extracts the `st_not` replica of every trim code and sweeps each one at every process into `build/codes/`, which takes about 4 minutes on 2 cores, and `tests/test_replicas.py` then fails when its picks differ from `sizing/codes.toml`. `doc/sizing.rst` gives the time of `make sizing`.
 
 `make` writes everything into `build/`. The schematics that Python writes go to `build/xschem/`, xschem's netlists to `build/spice/`, and Magic's scripts and layouts to `build/tcl/` and `build/mag/`.
 
