@@ -207,8 +207,13 @@ class Circuit:
             return merge
         return merge[rows]
 
-    def evaluate(self, voltages, models, thermal_voltage, rows=None):
-        """Return the currents into every node and the sum of magnitudes there, each summed at its merged node."""
+    def currents(self, voltages, models, thermal_voltage, rows=None):
+        """Return the current into every node and the sum of magnitudes there.
+
+        `rows` picks the cases of the batch that `voltages` holds, for counts
+        and straps that vary over the batch. A strapped node's current is
+        summed at the node that stands for it.
+        """
         compiled = self.compiled()
         cases, size = voltages.shape
         body = voltages[:, self.index[self.body]][:, None]
@@ -229,15 +234,6 @@ class Circuit:
         total = cases * size
         return (np.bincount(bins, np.concatenate(into, axis=1).ravel(), total).reshape(cases, size),
                 np.bincount(bins, np.concatenate(scale, axis=1).ravel(), total).reshape(cases, size))
-
-    def currents(self, voltages, models, thermal_voltage, rows=None):
-        """Return the current into every node and the sum of magnitudes there.
-
-        `rows` picks the cases of the batch that `voltages` holds, for counts
-        and straps that vary over the batch. A strapped node's current is
-        summed at the node that stands for it.
-        """
-        return self.evaluate(voltages, models, thermal_voltage, rows)
 
     def jacobian(self, voltages, models, thermal_voltage, rows=None):
         """Return d(current into free node)/d(free node voltage), from the model's exact slopes.
@@ -360,7 +356,7 @@ class Circuit:
                 part_supply = supply[rows][:, None]
                 taken = len(rows)
             if carried is None:
-                into, scale = self.evaluate(part, part_models, part_thermal, rows)
+                into, scale = self.currents(part, part_models, part_thermal, rows)
             else:
                 into, scale = carried
             residual = into[:, start:] * free_mask
@@ -397,7 +393,7 @@ class Circuit:
             trial = np.take_along_axis(trial, merge[rows], axis=1)
 
             # Judge the new state, and take back steps that raised the scaled residual
-            new_into, new_scale = self.evaluate(trial, part_models, part_thermal, rows)
+            new_into, new_scale = self.currents(trial, part_models, part_thermal, rows)
             new_residual = new_into[:, start:] * free_mask
             old_norm = np.linalg.norm(residual / diagonal, axis=1) + 1e-30
             new_norm = np.linalg.norm(new_residual / diagonal, axis=1) + 1e-30
@@ -490,23 +486,23 @@ class Circuit:
                 TALLY[reason] += len(found)
             voltages[failed] = np.nan
             return voltages
+        def state(case):
+            return " ".join(f"{name}={value:.4g}" for name, value in zip(self.names, voltages[case]))
+
         if len(unsettled["floating"]):
             worst = int(unsettled["floating"][0])
             raise SolveError(f"{len(unsettled['floating'])} of {cases} cases have a free node that nothing "
-                             f"conducts to; case {worst} has voltages "
-                             + " ".join(f"{name}={value:.4g}" for name, value in zip(self.names, voltages[worst])))
+                             f"conducts to; case {worst} has voltages {state(worst)}")
         if len(active):
             worst = int(rows[np.argmax(relative.max(axis=1))])
             where = int(np.argmax(relative.max(axis=1)))
             node = self.names[start + int(np.argmax(relative[where]))]
             raise SolveError(f"{len(active)} of {cases} cases did not settle in {limit} iterations; "
                              f"case {worst} has a relative residual of {relative[where].max():.2e} at {node}, "
-                             f"a last step of {np.abs(step[where]).max():.2e} V and voltages "
-                             + " ".join(f"{name}={value:.4g}" for name, value in zip(self.names, voltages[worst])))
+                             f"a last step of {np.abs(step[where]).max():.2e} V and voltages {state(worst)}")
         worst = int(failed[0])
         raise SolveError(f"{len(failed)} of {cases} cases still had a growing mode after {PUSH_LIMIT} pushes; "
-                         f"case {worst} has voltages "
-                         + " ".join(f"{name}={value:.4g}" for name, value in zip(self.names, voltages[worst])))
+                         f"case {worst} has voltages {state(worst)}")
 
 
 def pick_rows(value, rows):
