@@ -240,10 +240,14 @@ What the codes cannot cover
 
 The specification asks, at every corner, for at least one code that puts
 the replica's trip point between 0.4 and 0.6 VDD. The extracted replicas at
-25 C meet it at tt, ss and ff and miss it at sf and fs. At sf the best code
-misses by 0.003 VDD in its falling point, and at fs by more than 0.2 VDD in
-both points. Three attempts were made at each process. The figures are the
-replica's switching points at the process and 25 C, as shares of VDD.
+25 C meet it at tt, ss and ff and miss it at sf and fs. At 25 C the best
+code misses by 0.003 VDD in its falling point at sf, and by more than 0.2
+VDD in both points at fs. The sf row binds at 0 C and 50 C, and ``make
+codes`` sweeps the replicas at 25 C only. At sf, 0 C, a corner of the row,
+the solver puts code 0's falling point at 0.346 VDD (``sizing/trim.toml``),
+so the miss there is about 0.054 VDD. Three attempts were made at each
+process. The figures in the tables are the replica's switching points at
+the process and 25 C, as shares of VDD.
 
 Two kinds of run give them. The extracted replica is ``make codes`` on the
 working tree of the commit that adds the settling solver, with the 9-code
@@ -296,7 +300,8 @@ its figures with each other, not with the window's edge.
 
 The second attempt gives the best figure, and sf carries code 0. In the
 third, P2 = 12 raises the deck's falling point by 0.004 VDD over P2 = 8,
-which would bring the extracted falling point to about 0.401 VDD. P2 is
+which would bring the extracted falling point at 25 C to about 0.401 VDD.
+That estimate does not reach the window at sf, 0 C. P2 is
 shared by every code, no code changes it, and the search picked 8 series
 for the contest of a held 1 at fs (R20 of Design review), so P2 = 12 is not
 drawn.
